@@ -1,0 +1,26 @@
+* ==========================================================================
+* lna_buf.spice   Source follower into 50 ohm
+* ==========================================================================
+* Sizes cite tables/gmid_nfet_01v8_tt.csv (|VDS| 0.9 V).
+
+.subckt lna_buf DRN RFOUT VBS VDD VSS
+
+* ---- Follower -----------------------------------------------------------------
+* gm/ID 10 at L 0.15, 27.5 uA/um: 5.5 mA, gm about 55 mS. The body is tied to
+* the source, so the device is placed in a deep n-well.
+XMF   VDD  DRN  OUT  OUT  sky130_fd_pr__nfet_01v8  L=0.15  W=200  nf=40
++     ad=29     as=30.45  pd=211.6  ps=222.2
+
+* ---- Sink ---------------------------------------------------------------------
+* 55 copies of the 100 uA reference at 20 uA/um, L 0.5
+XMS   OUT  VBS  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=275  nf=55
++     ad=40.6   as=40.6   pd=296.2  ps=296.2
+
+* ---- DC block -----------------------------------------------------------------
+XCO   OUT  RFOUT sky130_fd_pr__cap_mim_m3_1  w=70  l=70
+
+* ---- Wire load estimates ------------------------------------------------------
+CWO   OUT   VSS  20f
+CWR   RFOUT VSS  20f
+
+.ends lna_buf

@@ -1,0 +1,37 @@
+* ==========================================================================
+* lna_core.spice   Inductively degenerated cascode core
+* ==========================================================================
+* Sizes cite tables/gmid_nfet_01v8_tt.csv (|VDS| 0.9 V).
+
+.subckt lna_core GATE SRC DRN VCAS VDD VSS
+
+* ---- Input device and cascode -------------------------------------------------
+* gm/ID 14.5 at L 0.15, 10 uA/um, fT 18 GHz: 4.5 mA, Cgg about 0.55 pF
+XM1   MID  GATE  SRC  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=450  nf=90
++     ad=65.25  as=66.7   pd=476.1  ps=486.7
+* 20 uA/um, gm/ID 11.5: half the width of M1 keeps the drain node small
+XM2   DRN  VCAS  MID  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=225  nf=45
++     ad=33.35  as=33.35  pd=243.3  ps=243.3
+
+* ---- Gate-source capacitor --------------------------------------------------
+* 0.25 pF beside M1 lowers the gate swing for core IIP3. Keep it small, because
+* NF rises about 0.5 dB for every further 0.25 pF.
+XCGS  GATE SRC   sky130_fd_pr__cap_mim_m3_1  w=11  l=11
+
+* ---- Cascode gate bypass ------------------------------------------------------
+XCC   VCAS VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
+* ---- Drain load ---------------------------------------------------------------
+* Rd in series with a triode nfet shunts the drain to VSS through a DC block.
+* The triode gate sits at VCAS, which moves with the threshold voltage, so the
+* load resistance follows the gm of M1 across process and temperature.
+XCD   DRN  LOADC sky130_fd_pr__cap_mim_m3_1  w=70  l=70
+XRD   LOADC LOADT VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
+XMT   LOADT VCAS VSS VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=15   nf=3
++     ad=2.9    as=2.9    pd=21.16  ps=21.16
+
+* ---- Wire load estimates ------------------------------------------------------
+CWM   MID  VSS   10f
+CWD   DRN  VSS   20f
+
+.ends lna_core
