@@ -2,8 +2,8 @@ gm/ID characterisation of nfet_01v8 and pfet_01v8
 * ==========================================================================
 * gmid.sp   gm/ID sweep of one nfet and one pfet
 * ==========================================================================
-* Models are not named here: lna/gmid.py places the kit's .lib line for its
-* corner after the title. Every L of the table is swept in one run.
+* The deck names no models, because lna/gmid.py adds the kit's .lib line for
+* each corner after the title. One run sweeps every L of the table.
 
 .param l_um = 0.15
 .param w_um = 5

@@ -8,21 +8,23 @@ Whole LNA macro in test mode with the sequencer in the loop
 * reading dV at -25 dBm, which sets the input window (the part's own input reading
 * would let a damaged pad pass).
 .param ktap   = {20*log10(11/2)}
-.param dvchar = 1.7m
+.param dvchar = 20.9m
 .param pin    = -25
 .param fc     = 2.44e9
-.param tset   = 170n
+.param tpower = 400n
+.param tset   = 130n
 .param tavg   = 30n
 .param tphase = 200n
 .param tbreak = 100n
 .param tgain  = 100n
 
 * ---- Schedule -----------------------------------------------------------------
-* Screen 1 reads VDET with the tone off and on, then runs the good window.
+* Screen 1 waits for the detector to power up, reads VDET with the tone off and
+* on, then runs the good window.
 * Screens 2 and 3 restart with RST_N and move the output window wholly above and
 * wholly below the output reading, so both must be rejected.
 .param t_test = 40n
-.param t_off  = {t_test + tset}
+.param t_off  = {t_test + tpower}
 .param t_in   = {t_off + tset}
 .param s11    = {t_in + 10n}
 .param h1     = {s11 + tphase}
@@ -93,8 +95,10 @@ CDONE  DONE    0       10f
 CPASS  PASS    0       10f
 
 * ---- Window thresholds, set by the tester during the run -----------------------
-VTHL   THLS    0       dc 0
-VTHH   THHS    0       dc {vdd}
+* They start near VDET, so the first window step kicks VDET little through the
+* comparator pairs.
+VTHL   THLS    0       dc {0.4*vdd}
+VTHH   THHS    0       dc {0.4*vdd}
 RTHL   THLS    VTH_LO  1k
 RTHH   THHS    VTH_HI  1k
 
@@ -227,6 +231,7 @@ let reject_above = (done_2 gt half) and (pass_2 lt half)
 let reject_below = (done_3 gt half) and (pass_3 lt half)
 let screen = good and reject_above and reject_below
 echo "screens: good part passes $&good, window above rejects $&reject_above, window below rejects $&reject_below"
+echo "pass = $&screen"
 
 * ---- Gain of the CW tone at RFOUT, over whole periods before the first START ------
 linearize v(rfout)
@@ -241,7 +246,6 @@ let im = 2*mean(vout*sin(phase))
 let pout = (re^2 + im^2)/(2*50)
 let gain = 10*log10(pout/(1e-3*10^(c_pin/10)))
 echo "gain_db = $&gain"
-echo "pass = $&screen"
 .endc
 
 .end

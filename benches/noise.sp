@@ -27,7 +27,10 @@ VTHH   VTH_HI  0       0.6
 RMET   VDET    0       10meg
 CMET   VDET    0       10p
 
-* ---- Source at 290 K and noiseless load -----------------------------------------
+* ---- Source and load ----------------------------------------------------------
+* This ngspice takes a resistor's instance temp as an offset from 27 C (temp=0
+* gives 300 K at every .temp), so the source is kept noiseless and its 290 K
+* noise, 4kT0*50, is added in the NF expression below.
 VIN    SRCP    0       dc 0  ac 1
 RSRC   SRCP    RFIN    50    noisy=0
 RLOAD  RFOUT   0       50    noisy=0

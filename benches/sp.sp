@@ -62,6 +62,9 @@ let peak = vecmax(s21all)
 let fr = real(frequency)
 let fpeak = 0
 let dpeak = 0
+let kpeak = 0
+let dhigh = 0
+let khigh = 1e9
 let index = 0
 while index < length(fr)
   if s21all[index] >= peak
@@ -70,12 +73,9 @@ while index < length(fr)
   if magdelta[index] >= dmax
     let dpeak = fr[index]
   end
-  let index = index + 1
-end
-let dhigh = 0
-let khigh = 1e9
-let index = 0
-while index < length(fr)
+  if kfactor[index] <= kmin
+    let kpeak = fr[index]
+  end
   if fr[index] >= 0.5e9
     if magdelta[index] > dhigh
       let dhigh = magdelta[index]
@@ -92,7 +92,7 @@ let s22lo = mag(S_2_2[0])
 let dlo = magdelta[0]
 let product = s11lo*s22lo
 echo "at 10 MHz: |S11| $&s11lo, |S22| $&s22lo, |Delta| $&dlo, |S11|*|S22| $&product"
-echo "|Delta| peaks at $&dpeak Hz; least mu $&mumin"
+echo "|Delta| peaks at $&dpeak Hz, K is least at $&kpeak Hz, least mu $&mumin"
 echo "S21 peaks at $&fpeak Hz with $&peak dB"
 .endc
 

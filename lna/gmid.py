@@ -1,10 +1,7 @@
 # ==========================================================================
 # gmid.py   gm/ID tables of nfet_01v8 and pfet_01v8
 # ==========================================================================
-"""Run benches/gmid.sp at tt, ss and ff and write tables/gmid_<device>_<corner>.csv.
-
-Usage: python3 -m lna.gmid [--corners tt ss ff] [--no-plot]
-"""
+"""Write tables/gmid_<device>_<corner>.csv and doc/plots/gmid.png from benches/gmid.sp."""
 
 import argparse
 import math

@@ -2,34 +2,72 @@
 * lna_cmp.spice   Window comparator on the detector output
 * ==========================================================================
 
-* ---- One open-loop comparator, OUT high while INP > INN ------------------
+* ---- One comparator, OUT high while INP is above INN -----------------------
 .subckt lna_cmp_half INP INN OUT VBC DET_EN DENB VDD VSS
-XMT   TAIL VBC  VSS  VSS sky130_fd_pr__nfet_01v8 L=2    W=4   nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1   D1   INP  TAIL VSS sky130_fd_pr__nfet_01v8 L=3    W=96  nf=12 ad=13.9 as=16.2 pd=113  ps=130
-XM2   O1   INN  TAIL VSS sky130_fd_pr__nfet_01v8 L=3    W=96  nf=12 ad=13.9 as=16.2 pd=113  ps=130
-XM3   D1   D1   VDD  VDD sky130_fd_pr__pfet_01v8 L=4    W=32  nf=4  ad=4.64 as=6.96 pd=37.2 ps=55.8
-XM4   O1   D1   VDD  VDD sky130_fd_pr__pfet_01v8 L=4    W=32  nf=4  ad=4.64 as=6.96 pd=37.2 ps=55.8
-XMU1  D1   DET_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMU2  O1   DET_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-XM5   Y    O1   VDD  VDD sky130_fd_pr__pfet_01v8 L=0.5  W=4   nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6   Y    VBC  VSS  VSS sky130_fd_pr__nfet_01v8 L=2    W=4   nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7   Y    DENB VSS  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Tail, 6 times the 5 uA VBC diode
+XMT   TAIL  VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=12    nf=2
++     ad=1.74   as=3.48   pd=13.2   ps=26.3
 
-XNP1  NX   Y    VDD  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2   nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNP2  OUT  DENB NX   VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2   nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN1  OUT  Y    VSS  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNN2  OUT  DENB VSS  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+* gm/ID 21 at L 3 (tables/gmid_nfet_01v8_tt.csv). 288 um2 per side gives
+* 0.3 mV sigma of offset, and the nfet pair keeps its range down to 0.6 V.
+XM1   D1    INP    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
++     ad=13.9   as=16.2   pd=113    ps=130
+XM2   O1    INN    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
++     ad=13.9   as=16.2   pd=113    ps=130
+
+* gm/ID 8.6 at L 4 (tables/gmid_pfet_01v8_tt.csv), so the load adds little
+* to the offset
+XM3   D1    D1     VDD   VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
++     ad=4.64   as=6.96   pd=37.2   ps=55.8
+XM4   O1    D1     VDD   VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
++     ad=4.64   as=6.96   pd=37.2   ps=55.8
+
+* Back-to-back clamps hold O1 within about 0.7 V of D1 instead of the full
+* rail, so a 2 mV overdrive is decided in about 50 ns.
+XMC1  O1    O1     D1    VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=2     nf=1
++     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMC2  D1    D1     O1    VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=2     nf=1
++     ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* Parked at VDD while disabled, so the second stage draws nothing
+XMU1  D1    DET_EN VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=0.5   nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMU2  O1    DET_EN VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=0.5   nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* ---- Second stage -----------------------------------------------------------
+* XM5 carries the 10 uA of XM6 with O1 at the level of D1, which trims the
+* systematic offset. A small XM5 keeps O1 light.
+XM5   Y     O1     VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.5   W=2     nf=1
++     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM6   Y     VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=4     nf=1
++     ad=1.16   as=1.16   pd=8.58   ps=8.58
+XM7   Y     DENB   VSS   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* ---- Output gate, low while DET_EN is low -----------------------------------
+XNP1  NX    Y      VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=2     nf=1
++     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XNP2  OUT   DENB   NX    VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=2     nf=1
++     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XNN1  OUT   Y      VSS   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
+XNN2  OUT   DENB   VSS   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
+
 .ends lna_cmp_half
 
 .subckt lna_cmp VDET VTH_LO VTH_HI ABOVE_LO BELOW_HI VBC DET_EN VDD VSS
 
-* ---- Enable ---------------------------------------------------------------
-XEP   DENB DET_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XEN   DENB DET_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- Enable -----------------------------------------------------------------
+XEP   DENB  DET_EN VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=1     nf=1
++     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XEN   DENB  DET_EN VSS   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
 
-* ---- Window ---------------------------------------------------------------
-XLO   VDET   VTH_LO ABOVE_LO VBC DET_EN DENB VDD VSS lna_cmp_half
-XHI   VTH_HI VDET   BELOW_HI VBC DET_EN DENB VDD VSS lna_cmp_half
+* ---- Window -----------------------------------------------------------------
+XLO   VDET    VTH_LO  ABOVE_LO  VBC  DET_EN  DENB  VDD  VSS  lna_cmp_half
+XHI   VTH_HI  VDET    BELOW_HI  VBC  DET_EN  DENB  VDD  VSS  lna_cmp_half
 
 .ends lna_cmp

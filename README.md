@@ -1,0 +1,88 @@
+# cadet-lark: 2.4 GHz LNA Hard Macro on SKY130
+
+cadet-lark is a low-noise amplifier macro for the receive front end of a 2.4 GHz radio on
+SKY130. It is an inductively degenerated cascode: Ls sets the real part of the input impedance
+to 50 ohm and Lg with Ls resonates the gate capacitance of M1. A bias mirror fed from a bench
+current, and a source-follower buffer into 50 ohm, complete the signal path. A test mode lets a
+production tester screen gain with one CW source and DC instruments. A square-law detector is
+switched between an input tap at the pad and an output tap at RFOUT, a window comparator judges
+its output VDET, and a SystemVerilog sequencer latches PASS when both tap readings lie in their
+windows.
+
+```
+ port 50R  bond wire       lna_rf (drawn core)                                      port 50R
+ RFIN ==Lbw== PAD --Cin-- LGA ==Lg== GATE --M1--M2-- DRN ==Ld== VDD
+               |                       |    |         |  Rd + triode load     DRN --follower-- Cout -- RFOUT
+               |                      RB   SRC==Ls== VSS                                 |
+         input tap (11 cells)          |                              output tap (2 + 9 cells)
+               +--------> detector <---+-- VB1 (lna_bias, from IBIAS)                    |
+                              |  Cf     <-----------------------------------------------+
+                            VDET pin (meter) ---> lna_cmp <--- VTH_LO, VTH_HI
+                                                     |  ABOVE_LO, BELOW_HI
+           TEST, START, CLK, RST_N ---> lna_seq ---> DET_EN, SEL_IN, SEL_OUT, DONE, PASS
+ == lumped coil, Q = 10 at 2.44 GHz, outside the drawn core
+```
+
+## Results
+
+The table below holds each locked row at the typical corner (tt, 1.8 V, 27 C). Every figure
+comes from the schematic, with transistors, and was made by the command in its last column. No
+block is drawn yet, so no figure comes from an extracted layout, and the model does not exist
+yet. Rows at the other corners are judged by `make check` and those that miss are listed in
+signoff/pending.
+
+| Row | Figure | Limit | Value at tt | Source | Run |
+|---|---|---|---|---|---|
+| s21 | sp.s21_db | >= 11 dB | RESULT_S21 | schematic | `signoff sim signoff/lna.toml sp --corner tt` |
+| s11 | sp.s11_db | <= -9 dB | RESULT_S11 | schematic | same |
+| k_normal | sp.k_min | > 1 | RESULT_K | schematic | same |
+| delta_normal | sp.delta_max | < 1 | RESULT_DELTA | schematic | same |
+| k_test | sp_test.k_min | > 1 | RESULT_KT | schematic | `signoff sim signoff/lna.toml sp_test --corner tt` |
+| delta_test | sp_test.delta_max | < 1 | RESULT_DT | schematic | same |
+| nf | noise.nf_db | <= 4.5 dB | RESULT_NF | schematic | `signoff sim signoff/lna.toml noise --corner tt` |
+| iip3 | iip3.iip3_dbm | >= -10 dBm | RESULT_IIP3 | schematic | `signoff sim signoff/lna.toml iip3 --corner tt` |
+| iip3_typ (stretch) | iip3.iip3_dbm | >= -5 dBm | RESULT_IIP3 | schematic | same |
+| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | RESULT_P1DB | schematic | `signoff sim signoff/lna.toml p1db --corner tt` |
+| det_gain | det.gain_err_db | <= 1.5 dB | RESULT_DET | schematic | `signoff sim signoff/lna.toml det --corner tt` |
+| power | power.p_mw | <= 21 mW | RESULT_POWER | schematic | `signoff sim signoff/lna.toml power --corner tt` |
+| main_typ | macro.gain_db | >= 11 dB | RESULT_GAIN | schematic with the RTL in Icarus | `signoff sim signoff/lna.toml macro --corner tt` |
+| screen | macro.pass | 1 | RESULT_PASS | schematic with the RTL in Icarus | same |
+| model_iip3 | model.iip3_err_db | <= 1 dB | not built | | |
+| seq_bench, seq_reset | seq_tb | 0 | not built | | |
+| flow_setup, flow_hold, flow_drc | seq_flow | >= 0 ns, 0 | not built | | |
+
+## Use
+
+`make typ` runs the main job: S-parameters, noise and the two-tone IIP3 of the whole macro at
+1.8 V and 27 C. `make check` runs the tests: it builds the cosimulation image, runs pytest, runs
+`signoff run` on each configuration in signoff/ and prints signoff/pending.
+
+Other targets:
+
+| Target | Action |
+|---|---|
+| `make` | builds the sequencer image for ngspice's d_cosim (build/lna_seq.vvp) |
+| `make gmid` | tabulates gm/ID, fT and ID/W of nfet_01v8 and pfet_01v8 into tables/ |
+| `make iip3 CORNER=ss` | sweeps equal tones from -40 to -25 dBm and records results/iip3-ss.csv |
+
+## Tools
+
+The project needs the SKY130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog,
+Yosys, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command installed
+on the machine. `signoff run` judges every locked row at every corner. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+is on the pending list, signoff/pending.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the upper levels lna_rf and lna |
+| rtl/ | the sequencer lna_seq.sv and its one-vector d_cosim wrapper |
+| benches/ | plain ngspice decks, one a locked bench, and the gm/ID sweep |
+| lna/ | the IIP3 measurement (waveform.py, iip3.py, sweep.py) and the gm/ID script |
+| tests/ | pytest tests, self-made inputs in tests/cases/, planted faults in tests/faults/ |
+| tables/ | gm/ID tables, generated by lna/gmid.py |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, design notes and plots |
+| results/ | recorded sweeps |
