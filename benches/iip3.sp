@@ -31,8 +31,10 @@ RMET   VDET    0       10meg
 CMET   VDET    0       10p
 
 * ---- Source and load ----------------------------------------------------------
-VT1    TONE    0       sin(0 {amp} 2.440g)
-VT2    SRCP    TONE    sin(0 {amp} 2.450g)
+* The tones start 1 ns after the operating point. Started at t = 0 with the tight
+* tolerances below, the -25 dBm step stopped with a time step too small on SEL_IN.
+VT1    TONE    0       sin(0 {amp} 2.440g 1n)
+VT2    SRCP    TONE    sin(0 {amp} 2.450g 1n)
 RSRC   SRCP    RFIN    50
 RLOAD  RFOUT   0       50
 

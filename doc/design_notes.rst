@@ -45,38 +45,86 @@ figures come from schematic runs at tt unless an entry says otherwise.
    spice/lna_cmp.spice was being rewritten. The rerun passed at +6.05 dBm. The cause was not
    confirmed, and the case is kept here to be watched in the corner runs.
 
-2. Measurement
+2. Detector and Comparator
+==========================
+
+2.1 No common-mode room with pfet input pairs
+   The first comparator had pfet input pairs, but pfet_01v8 needs about 1.15 V of VSG at 5 uA
+   and L of 2 um, which left no room for VDET. One device of W 120 um also found no model bin,
+   because the bins stop at 100 um of total width. The pairs are now nfets with their tail from
+   VBC, and no single device is wider than 100 um.
+
+2.2 Floating tap node stepped the detector gate
+   In normal mode the capacitor side of each tap floated at a leakage-defined voltage, so a make
+   stepped the detector gate by -0.44 V and VDET by about 0.5 V. A 0.1 Mohm res_high_po across
+   the first series switch now holds that node at the middle node, so a make moves no charge.
+
+2.3 Shunt-switch charge on VBD
+   Charge from the shunt switches recovered over hundreds of ns through the 0.5 uA VBD diode
+   with the tap capacitors on it. VDET moves about 30 mV per mV of gate bias, so readings
+   drifted and came out with the wrong sign. The detector gate now sits on 5 kohm to a local
+   replica bias fed from a copy of VBD held on 4 pF while DET_EN is high.
+
+2.4 Held bias undefined at DC
+   A DC solution taken with DET_EN already high let the held node float to 0.04 V, and the
+   detector stayed off. 1 Mohm of res_high_po across the hold switch defines the node, with a
+   4 us time constant.
+
+2.5 Hold step at DET_EN rise
+   The replica mirror coupled +1.2 mV onto the held node at 1.98 V, and its decay drifted VDET by
+   3 mV, so the gain read was off by 0.6 to 1.1 dB at 1.62 and 1.98 V. A dummy device couples
+   the opposite edge into the held node, which leaves a step of 0.2 mV or less and a gain
+   error of 0.3 dB or less.
+
+2.6 Slow comparator decision
+   The comparator took about 210 ns at 2 mV of overdrive, because its first-stage output swung
+   from rail to rail on a 10 uA tail. Back-to-back clamp devices, a 30 uA tail and a smaller
+   second stage bring it to 54 and 74 ns.
+
+2.7 Small reading at -25 dBm
+   dV at -25 dBm was 6.5 mV. The series-switch resistance against the gate-node capacitance lost
+   about 40 percent of the swing, and the comparator range held VDET_off near 0.8 V. The switches
+   are now 8 um wide, the detector 12 um, the unit cells 6 um, and a fixed sink lets the tone
+   term run on 0.43 mA while VDET rests at 0.73 V. dV is now 20.9 mV at the input tap.
+
+3. Measurement
 ==============
 
-2.1 IIP3 sweep on a changing circuit
+3.1 IIP3 sweep on a changing circuit
    A tt sweep gave an IM3 slope of 1.92 dB/dB and 8 dB of IIP3 spread, and the sweep code
    rejected it. The records came from circuits that changed between steps. Later step-halving,
    later-window and tighter-tolerance runs at -30 dBm agreed within 0.08 dB.
 
-2.2 Stale record measured in the sweep
+3.2 Stale record measured in the sweep
    When a step's record was missing, the sweep fell back to the same folder and measured an
    old file. A missing or stale step now returns no record and is refused, and a test covers it.
 
-2.3 Noise under the IM3 products
+3.3 Noise under the IM3 products
    The test case with noise 30 dB under the IM3 products read -5.21 dBm against -5.0 dBm,
    because such noise really moves the products by up to 0.3 dB. The test tolerance is 0.3 dB.
 
-3. Macro Bench
+4. Macro Bench
 ==============
 
-3.1 One Icarus image per ngspice run
+4.1 One Icarus image per ngspice run
    A second d_cosim instance of the same image stops with "This VVP simulation has already
    run and can not be reused", and a second transient after ``reset`` leaves the sequencer at
    the end of the first run. The good screen and both moved-window screens therefore run in
    sequence in one transient, and the tester sets its windows at ``stop`` points with
    ``alter`` and ``resume``.
 
-3.2 Detector powered down between screens
+4.2 Detector powered down between screens
    With DET_EN gated by the synchronised reset, restarting a screen with RST_N powered the
    detector down and VDET had to settle from zero, which did not fit the 3 us limit. DET_EN now
    follows TEST alone, so the detector stays powered with both taps open while RST_N is low.
 
-3.3 Control-section syntax
+4.3 Control-section syntax
    Braces are not expanded in the control section, and ``>`` and ``<`` are output
    redirections there. Bench values reach the control section through ``.csparam``, and
    comparisons use ``gt`` and ``lt``.
+
+4.4 VDET read before the detector had powered up
+   The first screen read VDET_off 210 ns after TEST rose, when VDET was still at 0.30 V of its
+   0.71 V, so the input window sat far below the reading and the good part failed. The tester
+   now waits 400 ns after TEST before its first reading, and its thresholds start near VDET so
+   that the first window step kicks VDET little through the comparator pairs.

@@ -94,7 +94,8 @@ that covers it in this tree. Where nothing covers it yet, the entry says so.
        bypass moved IIP3 by hundredths of a dB.
      - medium
      - Fault 1 is Lg at half value. Fault 2 is RB written 100 times too small.
-     - Fault 1 is a [[fault]] entry on row s11. Fault 2 comes with the model.
+     - Fault 1 is a [[fault]] entry on row s11. Planted once on the schematic, it moved S11 at
+       tt from -25.05 to -8.40 dB (sp bench). Fault 2 comes with the model.
    * - R10
      - Mirrors at L = 0.15 um with unequal drain voltages copied about 20 percent high, which
        took normal-mode power to about 21.2 mW.

@@ -33,23 +33,61 @@ signoff/pending.
 
 | Row | Figure | Limit | Value at tt | Source | Run |
 |---|---|---|---|---|---|
-| s21 | sp.s21_db | >= 11 dB | RESULT_S21 | schematic | `signoff sim signoff/lna.toml sp --corner tt` |
-| s11 | sp.s11_db | <= -9 dB | RESULT_S11 | schematic | same |
-| k_normal | sp.k_min | > 1 | RESULT_K | schematic | same |
-| delta_normal | sp.delta_max | < 1 | RESULT_DELTA | schematic | same |
-| k_test | sp_test.k_min | > 1 | RESULT_KT | schematic | `signoff sim signoff/lna.toml sp_test --corner tt` |
-| delta_test | sp_test.delta_max | < 1 | RESULT_DT | schematic | same |
-| nf | noise.nf_db | <= 4.5 dB | RESULT_NF | schematic | `signoff sim signoff/lna.toml noise --corner tt` |
-| iip3 | iip3.iip3_dbm | >= -10 dBm | RESULT_IIP3 | schematic | `signoff sim signoff/lna.toml iip3 --corner tt` |
-| iip3_typ (stretch) | iip3.iip3_dbm | >= -5 dBm | RESULT_IIP3 | schematic | same |
-| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | RESULT_P1DB | schematic | `signoff sim signoff/lna.toml p1db --corner tt` |
-| det_gain | det.gain_err_db | <= 1.5 dB | RESULT_DET | schematic | `signoff sim signoff/lna.toml det --corner tt` |
-| power | power.p_mw | <= 21 mW | RESULT_POWER | schematic | `signoff sim signoff/lna.toml power --corner tt` |
-| main_typ | macro.gain_db | >= 11 dB | RESULT_GAIN | schematic with the RTL in Icarus | `signoff sim signoff/lna.toml macro --corner tt` |
-| screen | macro.pass | 1 | RESULT_PASS | schematic with the RTL in Icarus | same |
+| s21 | sp.s21_db | >= 11 dB | 16.55 dB | schematic | `signoff sim signoff/lna.toml sp --corner tt` |
+| s11 | sp.s11_db | <= -9 dB | -24.83 dB | schematic | same |
+| k_normal | sp.k_min | > 1 | 22.10 | schematic | same |
+| delta_normal | sp.delta_max | < 1 | 0.9921 | schematic | same |
+| k_test | sp_test.k_min | > 1 | 22.16 | schematic | `signoff sim signoff/lna.toml sp_test --corner tt` |
+| delta_test | sp_test.delta_max | < 1 | 0.9924 | schematic | same |
+| nf | noise.nf_db | <= 4.5 dB | 2.48 dB | schematic | `signoff sim signoff/lna.toml noise --corner tt` |
+| iip3 | iip3.iip3_dbm | >= -10 dBm | +3.39 dBm | schematic | `signoff sim signoff/lna.toml iip3 --corner tt` |
+| iip3_typ (stretch) | iip3.iip3_dbm | >= -5 dBm | +3.39 dBm | schematic | same |
+| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -15.36 dBm | schematic | `signoff sim signoff/lna.toml p1db --corner tt` |
+| det_gain | det.gain_err_db | <= 1.5 dB | 0.33 dB | schematic | `signoff sim signoff/lna.toml det --corner tt` |
+| power | power.p_mw | <= 21 mW | 18.14 mW | schematic | `signoff sim signoff/lna.toml power --corner tt` |
+| main_typ | macro.gain_db | >= 11 dB | 16.43 dB | schematic with the RTL in Icarus | `signoff sim signoff/lna.toml macro --corner tt` |
+| screen | macro.pass | 1 | 1 | schematic with the RTL in Icarus | same |
 | model_iip3 | model.iip3_err_db | <= 1 dB | not built | | |
 | seq_bench, seq_reset | seq_tb | 0 | not built | | |
 | flow_setup, flow_hold, flow_drc | seq_flow | >= 0 ns, 0 | not built | | |
+
+The worst value of each row over the four locked corners (tt, ss, ss_cold and ff) comes from
+`signoff run signoff/lna.toml`, also on the schematic. Every binding row on transistors is met
+at every corner except det_gain (2.76 dB at ss_cold), screen (PASS = 0 at ss_cold) and
+screen_mm (2 of 4 samples fail at ss). Those three stand in signoff/pending with their reasons.
+The worst corners of the met rows are listed below.
+
+| Row | Worst value | Corner |
+|---|---|---|
+| s21 | 16.38 dB | ff |
+| nf | 3.10 dB | ss |
+| s11 | -17.08 dB | ff |
+| iip3 | -0.90 dBm | ff |
+| k_normal, k_test | 12.50, 12.40 | ff |
+| delta_normal, delta_test | 0.9926, 0.9928 | ss_cold, ss |
+| main | 16.29 dB | ff |
+| det_gain_mm | 0.66 dB | tt, sample 6 |
+
+The IIP3 row is read from one two-tone at -35 dBm per tone, as the specification asks. The
+recorded sweeps from -40 to -25 dBm show that this point lies near a null of the IM3 products,
+where the core and follower terms cancel, so the sweep code rejects both sweeps. At tt the IM3
+slope is 3.15 dB/dB and the per-step IIP3 runs from -4.91 to +3.40 dBm (spread 8.30 dB). At ss
+the slope is 3.64 dB/dB and the IIP3 runs from -6.61 to +1.37 dBm. The records are
+results/iip3-tt.csv and results/iip3-ss.csv, made by `make iip3 CORNER=tt` and
+`make iip3 CORNER=ss`.
+
+Fault 1 (Lg at half value, tests/faults/lg_half.patch) moves S11 at tt from -25.05 to
+-8.40 dB, and `signoff run` shows it caught by row s11.
+
+The run time of each bench at tt, one ngspice thread, is given below.
+
+| Bench | Run time |
+|---|---|
+| sp, sp_test, noise, power | 1 to 2 s each |
+| iip3 | 32 s |
+| p1db | 101 s |
+| det | 126 s |
+| macro | 260 s |
 
 ## Use
 
