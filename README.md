@@ -40,8 +40,8 @@ signoff/pending.
 | k_test | sp_test.k_min | > 1 | 22.16 | schematic | `signoff sim signoff/lna.toml sp_test --corner tt` |
 | delta_test | sp_test.delta_max | < 1 | 0.9924 | schematic | same |
 | nf | noise.nf_db | <= 4.5 dB | 2.48 dB | schematic | `signoff sim signoff/lna.toml noise --corner tt` |
-| iip3 | iip3.iip3_dbm | >= -10 dBm | +3.39 dBm | schematic | `signoff sim signoff/lna.toml iip3 --corner tt` |
-| iip3_typ (stretch) | iip3.iip3_dbm | >= -5 dBm | +3.39 dBm | schematic | same |
+| iip3 | iip3.iip3_dbm | >= -10 dBm | +3.40 dBm | schematic | `signoff sim signoff/lna.toml iip3 --corner tt` |
+| iip3_typ (stretch) | iip3.iip3_dbm | >= -5 dBm | +3.40 dBm | schematic | same |
 | p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -15.36 dBm | schematic | `signoff sim signoff/lna.toml p1db --corner tt` |
 | det_gain | det.gain_err_db | <= 1.5 dB | 0.33 dB | schematic | `signoff sim signoff/lna.toml det --corner tt` |
 | power | power.p_mw | <= 21 mW | 18.14 mW | schematic | `signoff sim signoff/lna.toml power --corner tt` |
@@ -62,7 +62,7 @@ The worst corners of the met rows are listed below.
 | s21 | 16.38 dB | ff |
 | nf | 3.10 dB | ss |
 | s11 | -17.08 dB | ff |
-| iip3 | -0.90 dBm | ff |
+| iip3 | -0.87 dBm | ff |
 | k_normal, k_test | 12.50, 12.40 | ff |
 | delta_normal, delta_test | 0.9926, 0.9928 | ss_cold, ss |
 | main | 16.29 dB | ff |
@@ -88,6 +88,9 @@ The run time of each bench at tt, one ngspice thread, is given below.
 | p1db | 101 s |
 | det | 126 s |
 | macro | 260 s |
+
+A whole `make check` from a clean clone took 9 min 48 s on 8 cores, of which `signoff run` took
+559 s.
 
 ## Use
 
