@@ -38,12 +38,23 @@ figures come from schematic runs at tt unless an entry says otherwise.
 1.7 Noise figure of the source alone read 0.39 dB high
    ngspice 45 takes a resistor's ``temp`` instance parameter as an offset from 27 C, whatever
    ``.temp`` says, so temp=16.85 gave 317 K. The source resistor of benches/noise.sp is now
-   noiseless and its 290 K noise is added in the NF expression, so NF holds at every corner.
+   noiseless and its 290 K noise is added in the NF expression, so the source sits at 290 K
+   at every corner.
 
-1.8 Transient abort at ss_cold
-   One iip3 run at ss_cold stopped with "timestep too small" on SEL_IN at 40 fs, while
-   spice/lna_cmp.spice was being rewritten. The rerun passed at +6.05 dBm. The cause was not
-   confirmed, and the case is kept here to be watched in the corner runs.
+1.8 Transient abort at the start of the two-tone run
+   An iip3 run at ss_cold, and later the -25 dBm step of ``make iip3 CORNER=tt``, stopped with
+   "timestep too small" on SEL_IN at 40 fs. Both tones started at t = 0 with a non-zero slope,
+   under the tight tolerances that the IIP3 record needs. The tones now start 1 ns after the
+   operating point, which cleared the abort and gave the same IIP3 as a run with relaxed
+   tolerances (-4.73 dBm at -25 dBm). The mechanism on SEL_IN was not analysed further.
+
+1.9 IIP3 at -35 dBm lies near an IM3 null
+   The recorded sweeps from -40 to -25 dBm were rejected at tt (IIP3 from -4.91 to +3.40 dBm,
+   spread 8.30 dB) and at ss (IM3 slope 3.64 dB/dB, spread 7.98 dB). The IM3 products of the core
+   and of the follower partly cancel near -35 dBm, so the one-point figure of the iip3 row is
+   flattered there. The DRN column of a tt record, read while the core was designed, gave
+   -5.37 dBm for the core alone. It was not read again on the final circuit. No fix is in place yet.
+   The balance between the two terms must be set so that the sweep holds its 3:1 slope.
 
 2. Detector and Comparator
 ==========================
