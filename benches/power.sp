@@ -37,26 +37,17 @@ XDUT   RFIN RFOUT VDET VTH_LO VTH_HI ABOVE_LO BELOW_HI SEL_IN SEL_OUT DET_EN IBI
 * A failed operating point would quietly become a transient one, so the current
 * is averaged over the second half of a 1 us run.
 .save i(vsup) v(ibias) v(vdd)
-.save @m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xrf.xbuf.xmf.msky130_fd_pr__nfet_01v8[id]
 .tran 1n 1u 500n
 
 .control
 run
-linearize i(vsup) v(ibias) @m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrf.xbuf.xmf.msky130_fd_pr__nfet_01v8[id]
+linearize i(vsup) v(ibias)
 let isup = -mean(i(vsup))
 let vbias = mean(v(ibias))
-let icore = mean(@m.xdut.xrf.xcore.xm1.msky130_fd_pr__nfet_01v8[id])
-let ibuf = mean(@m.xdut.xrf.xbuf.xmf.msky130_fd_pr__nfet_01v8[id])
-let irest = isup - icore - ibuf
 let pmw = 1e3*(vsupply*isup + vbias*ireference)
 echo "p_mw = $&pmw"
 let ima = 1e3*isup
-let cma = 1e3*icore
-let bma = 1e3*ibuf
-let rma = 1e3*irest
-echo "supply current $&ima mA: core $&cma mA, buffer $&bma mA, bias and rest $&rma mA"
-echo "IBIAS pin at $&vbias V"
+echo "supply current $&ima mA, IBIAS pin at $&vbias V"
 .endc
 
 .end

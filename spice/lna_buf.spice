@@ -17,7 +17,16 @@ XMS   OUT  VBS  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=275  nf=55
 +     ad=40.6   as=40.6   pd=296.2  ps=296.2
 
 * ---- DC block -----------------------------------------------------------------
-XCO   OUT  RFOUT sky130_fd_pr__cap_mim_m3_1  w=70  l=70
+* 9 units of 23.3 um, the area of one 70 um plate
+XCO1  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCO2  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCO3  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCO4  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCO5  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCO6  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCO7  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCO8  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCO9  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 
 * ---- Wire load estimates ------------------------------------------------------
 CWO   OUT   VSS  20f

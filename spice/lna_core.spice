@@ -25,7 +25,16 @@ XCC   VCAS VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * Rd in series with a triode nfet shunts the drain to VSS through a DC block.
 * The triode gate sits at VCAS, which moves with the threshold voltage, so the
 * load resistance follows the gm of M1 across process and temperature.
-XCD   DRN  LOADC sky130_fd_pr__cap_mim_m3_1  w=70  l=70
+* DC block as 9 units of 23.3 um, the area of one 70 um plate
+XCD1  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCD2  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCD3  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCD4  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCD5  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCD6  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCD7  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCD8  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
+XCD9  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XRD   LOADC LOADT VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
 XMT   LOADT VCAS VSS VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=15   nf=3
 +     ad=2.9    as=2.9    pd=21.16  ps=21.16

@@ -93,7 +93,11 @@ XMH   VBD   DEB   VBH  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.84  nf=1
 XDH   VBH   DET_EN VBH VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.42  nf=1
 +     ad=0.12   as=0.12   pd=1.42   ps=1.42
 XRH   VBD   VBH   VSS  sky130_fd_pr__res_high_po  w=0.35  l=1000
-XCBH  VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=45  l=45
+* 4 units of 22.5 um, the area of one 45 um plate
+XCBH1 VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
+XCBH2 VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
+XCBH3 VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
+XCBH4 VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
 
 * ---- Local gate bias --------------------------------------------------------
 * VBL is a replica near the density of the VBD diode (0.65 against 0.5 uA/um
