@@ -9,7 +9,7 @@ CORNER  ?= ss
 RTL     := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid typ iip3 check test signoff pending tools clean
+.PHONY: all cosim gmid typ iip3 mismatch cases check test signoff pending tools clean
 
 all: cosim
 
@@ -31,6 +31,15 @@ typ: cosim
 
 iip3: cosim
 	$(PYTHON) -m lna.sweep --corner $(CORNER)
+
+# ---- Records outside CI --------------------------------------------------------
+JOBS ?= 4
+
+mismatch: cosim
+	$(PYTHON) -m lna.records mismatch --jobs $(JOBS)
+
+cases: cosim
+	$(PYTHON) -m lna.records cases --jobs $(JOBS)
 
 # ---- Checks --------------------------------------------------------------------
 tools:
