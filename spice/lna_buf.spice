@@ -28,8 +28,4 @@ XCO7  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCO8  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCO9  OUT   RFOUT sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 
-* ---- Wire load estimates ------------------------------------------------------
-CWO   OUT   VSS  20f
-CWR   RFOUT VSS  20f
-
 .ends lna_buf

@@ -1,0 +1,363 @@
+# ============================================================================
+# lna_rf.tcl   Layout of the drawn RF core
+# ============================================================================
+
+set root [pwd]
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain *.mag] { file delete $old }
+snap internal
+
+# ============================================================================
+# Device sizes
+# ============================================================================
+# Written as in the schematics: type, total W, L, nf (um). A MIM is w, nx, ny.
+
+array set size {
+    XM1   {nfet 450  0.15 90}
+    XM2   {nfet 225  0.15 45}
+    XMT   {nfet 15   0.15 3}
+    XMF   {nfet 200  0.15 40}
+    XMS   {nfet 275  0.5  55}
+    XMR   {nfet 5    0.5  1}
+    XMN   {nfet 2.8  0.5  1}
+    XM1R  {nfet 5    0.15 1}
+    XM2R  {nfet 2.5  0.15 1}
+    XMC   {nfet 1.25 0.15 1}
+    XMD   {nfet 1    0.5  1}
+    XIN   {nfet 0.5  0.15 1}
+    XMB   {nfet 2    2    1}
+    XMO   {nfet 0.5  0.15 1}
+    XPD   {pfet 50   1    10}
+    XPR   {pfet 53   1    10}
+    XPC   {pfet 25   1    5}
+    XPT   {pfet 0.5  2.2  1}
+    XPK   {pfet 5    1    1}
+    XIP   {pfet 1    0.15 1}
+    XPS   {pfet 2    0.15 1}
+}
+array set mim {
+    XCGS  {11   1 1}
+    XCC   {30   1 1}
+    XCD   {23.3 3 3}
+    XCO   {23.3 3 3}
+    XCS   {30   1 1}
+    XCB   {30   1 1}
+    XCIN  {21   3 3}
+    XCV   {28   4 4}
+}
+array set res {
+    XRD   {5p73 0.5}
+    XRC   {0p35 16}
+    XRS   {0p35 50}
+    XRB   {0p35 10}
+}
+
+# ============================================================================
+# Drawing procedures
+# ============================================================================
+
+proc u {x} { return [expr {round($x * 200.0)}] }
+
+proc at {x0 y0 x1 y1} {
+    box values [u [expr {min($x0,$x1)}]] [u [expr {min($y0,$y1)}]] \
+        [u [expr {max($x0,$x1)}]] [u [expr {max($y0,$y1)}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    at $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Via stack from metal a to metal b over one rectangle
+proc via {a b x0 y0 x1 y1} {
+    for {set m $a} {$m < $b} {incr m} {
+        at $x0 $y0 $x1 $y1
+        sky130::via${m}_draw
+    }
+}
+
+# Labelled port on metal
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# Tap ring on the given centre line, contacted up to metal 1 on every side.
+# Drawn here rather than with the kit's guard ring, which fills its whole
+# inside with the well type and sets the cell's boundary.
+proc ring {kind x0 y0 x1 y1} {
+    if {$kind eq "p"} {
+        lassign {psd psc} tap cont
+    } else {
+        lassign {nsd nsc} tap cont
+    }
+    set sides [list $x0 $y0 $x1 $y0 h  $x0 $y1 $x1 $y1 h  $x0 $y0 $x0 $y1 v  $x1 $y0 $x1 $y1 v]
+    foreach {a b c d dir} $sides {
+        if {$kind eq "n"} {
+            rect nwell [expr {$a-0.6}] [expr {$b-0.6}] [expr {$c+0.6}] [expr {$d+0.6}]
+        }
+        rect $tap [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
+        rect li   [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
+        rect m1   [expr {$a-0.115}] [expr {$b-0.115}] [expr {$c+0.115}] [expr {$d+0.115}]
+        if {$dir eq "h"} {
+            rect $cont [expr {$a+0.3}] [expr {$b-0.085}] [expr {$c-0.3}] [expr {$d+0.085}]
+            at [expr {$a+0.45}] [expr {$b-0.085}] [expr {$c-0.45}] [expr {$d+0.085}]
+        } else {
+            rect $cont [expr {$a-0.085}] [expr {$b+0.3}] [expr {$c+0.085}] [expr {$d-0.3}]
+            at [expr {$a-0.085}] [expr {$b+0.45}] [expr {$c+0.085}] [expr {$d-0.45}]
+        }
+        sky130::mcon_draw
+    }
+}
+
+# Place a generated cell with its centre at (cx, cy)
+proc place {name cx cy} {
+    select cell $name
+    set b [box values]
+    set dx [expr {[u $cx] - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {[u $cy] - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    move to [expr {[lindex $b 0] + $dx}] [expr {[lindex $b 1] + $dy}]
+    select clear
+}
+
+# MOSFET from the kit's generator, no ring of its own
+proc mos {name cx cy} {
+    global size geo
+    lassign $size($name) type w l nf
+    set fw [expr {$w / double($nf)}]
+    set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set p w $fw
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
+    place $name $cx $cy
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set pad [expr {$type eq "nfet" ? 0.16 : 0.205}]
+    set geo($name) [dict create cx $cx cy $cy w $fw l $l nf $nf pitch $pitch pad $pad]
+    return $geo($name)
+}
+
+# Stripe x of source/drain k, and the device's diffusion edges
+proc stripe {name k} {
+    global geo
+    dict with geo($name) {}
+    return [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+}
+proc edges {name} {
+    global geo
+    dict with geo($name) {}
+    set half [expr {$nf * $pitch / 2.0 + 0.145}]
+    return [list [expr {$cx - $half}] [expr {$cy - $w/2.0}] \
+                 [expr {$cx + $half}] [expr {$cy + $w/2.0}]]
+}
+
+# Source/drain straps on metal 2: even stripes down to a bar below the
+# device, odd stripes up to a bar above it. Returns both bars.
+proc sd {name {bar 1.0} {gap 0.6}} {
+    global geo
+    dict with geo($name) {}
+    set yb [expr {$cy - $w/2.0}]
+    set yt [expr {$cy + $w/2.0}]
+    set lo [list]
+    set hi [list]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [stripe $name $k]
+        rect via1 [expr {$x-0.13}] [expr {$yb+0.05}] [expr {$x+0.13}] [expr {$yt-0.05}]
+        if {$k % 2 == 0} {
+            rect m2 [expr {$x-0.13}] [expr {$yb-$gap}] [expr {$x+0.13}] $yt
+            lappend lo $x
+        } else {
+            rect m2 [expr {$x-0.13}] $yb [expr {$x+0.13}] [expr {$yt+$gap}]
+            lappend hi $x
+        }
+    }
+    set a [list [expr {[lindex $lo 0]-0.13}] [expr {$yb-$gap-$bar}] \
+                [expr {[lindex $lo end]+0.13}] [expr {$yb-$gap}]]
+    set b [list [expr {[lindex $hi 0]-0.13}] [expr {$yt+$gap}] \
+                [expr {[lindex $hi end]+0.13}] [expr {$yt+$gap+$bar}]]
+    rect m2 {*}$a
+    rect m2 {*}$b
+    return [list $a $b]
+}
+
+# Gate bars on metal 1 over the poly contact rows, joined at the left.
+# Returns the join, from the bottom bar to the top bar.
+proc gate {name} {
+    global geo
+    dict with geo($name) {}
+    lassign [edges $name] x0 y0 x1 y1
+    set xl [expr {$x0 - 0.55}]
+    set xr [expr {[stripe $name $nf] - $pitch/2.0 + 0.15}]
+    set bot [list $xl [expr {$y0-$pad-0.23}] $xr [expr {$y0-$pad}]]
+    set top [list $xl [expr {$y1+$pad}] $xr [expr {$y1+$pad+0.23}]]
+    rect m1 {*}$bot
+    rect m1 {*}$top
+    set join [list $xl [lindex $bot 1] [expr {$xl+0.3}] [lindex $top 3]]
+    rect m1 {*}$join
+    return $join
+}
+
+# MIM array from the kit's generator, bottom plates merged on metal 3 and
+# top plates joined by a metal 4 bar above. Returns the plate, the bar and
+# the bar's outer half.
+proc caps {name cx cy {side top} {bar 2.4}} {
+    global mim
+    lassign $mim($name) w nx ny
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $w
+    dict set p nx $nx
+    dict set p ny $ny
+    dict set p bconnect 0
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    place $name $cx $cy
+    set pitch [expr {$w + 3.06}]
+    set hx [expr {$nx * $pitch / 2.0}]
+    set hy [expr {$ny * ($w + 1.6) / 2.0}]
+    set plate [list [expr {$cx-$hx+0.6}] [expr {$cy-$hy+0.6}] \
+                    [expr {$cx+$hx-0.6}] [expr {$cy+$hy-0.6}]]
+    rect m3 {*}$plate
+    set first [expr {$cx - $hx + $pitch/2.0 - 0.73}]
+    set last  [expr {$cx + $hx - $pitch/2.0 - 0.73}]
+    if {$side eq "top"} {
+        set top [list [expr {$first-0.26}] [expr {$cy+$hy}] [expr {$last+0.26}] [expr {$cy+$hy+$bar}]]
+    } else {
+        set top [list [expr {$first-0.26}] [expr {$cy-$hy-$bar}] [expr {$last+0.26}] [expr {$cy-$hy}]]
+    }
+    rect m4 {*}$top
+
+    # Vias land on the outer half of the bar, clear of the plate
+    lassign $top x0 y0 x1 y1
+    if {$side eq "top"} {
+        set land [list $x0 [expr {$y1 - $bar/2.0}] $x1 $y1]
+    } else {
+        set land [list $x0 $y0 $x1 [expr {$y0 + $bar/2.0}]]
+    }
+    return [list $plate $land]
+}
+
+# Poly resistor from the kit's generator, with its own ring. Returns the
+# metal 1 heads, bottom then top.
+proc poly {name cx cy} {
+    global res
+    lassign $res($name) kind l
+    set p [sky130::sky130_fd_pr__res_high_po_${kind}_defaults]
+    dict set p l $l
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$kind $name {*}$p
+    place $name $cx $cy
+    set hw [expr {$kind eq "0p35" ? 0.125 : 2.845}]
+    set y0 [expr {$l/2.0 + 0.1}]
+    set y1 [expr {$l/2.0 + 1.9}]
+    return [list [list [expr {$cx-$hw}] [expr {$cy-$y1}] [expr {$cx+$hw}] [expr {$cy-$y0}]] \
+                 [list [expr {$cx-$hw}] [expr {$cy+$y0}] [expr {$cx+$hw}] [expr {$cy+$y1}]]]
+}
+
+# Grow a rectangle by d on every side
+proc grow {r d} {
+    lassign $r x0 y0 x1 y1
+    return [list [expr {$x0-$d}] [expr {$y0-$d}] [expr {$x1+$d}] [expr {$y1+$d}]]
+}
+
+# Ring centre line around a device and its straps
+proc around {name} {
+    lassign [edges $name] x0 y0 x1 y1
+    return [list [expr {$x0-1.0}] [expr {$y0-0.8}] [expr {$x1+0.7}] [expr {$y1+0.8}]]
+}
+
+# Isolated p-well in a deep n-well. The p ring is the body, the n ring
+# holds the well at its own net. Returns the n ring's centre line.
+proc isolate {pring} {
+    set deep [grow $pring 2.1]
+    rect dnwell {*}$deep
+    rect pwell {*}[grow $pring 0.9]
+    ring p {*}$pring
+    set nring [grow $pring 1.6]
+    ring n {*}$nring
+    lassign $deep x0 y0 x1 y1
+    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect nwell [expr {$a-0.5}] [expr {$b-0.5}] [expr {$c+0.5}] [expr {$d+0.5}]
+        rect nwell [expr {$a-1.2}] [expr {$b-1.2}] [expr {$c+1.2}] [expr {$d+1.2}]
+    }
+    return $nring
+}
+
+proc cell {name} {
+    load $name
+    box 0 0 0 0
+}
+
+# ============================================================================
+# lna_buf
+# ============================================================================
+
+cell lna_buf
+
+# ---- Sink -----------------------------------------------------------------
+mos XMS 0 0
+lassign [sd XMS] sink_vss sink_out
+set sink_gate [gate XMS]
+set sink_ring [around XMS]
+ring p {*}$sink_ring
+
+# ---- Follower in its own p-well ---------------------------------------------
+set fy [expr {[lindex $sink_ring 3] + 10.5}]
+mos XMF 0 $fy
+lassign [sd XMF] fol_out fol_vdd
+set fol_gate [gate XMF]
+set fol_ring [around XMF]
+set fol_well [isolate $fol_ring]
+
+# ---- DC block ---------------------------------------------------------------
+lassign $mim(XCO) w nx ny
+set half [expr {$ny * ($w + 1.6) / 2.0}]
+set cy [expr {[lindex $fol_well 3] + 6.0 + $half}]
+lassign [caps XCO 0 $cy bottom] co_plate co_top
+
+# ---- OUT --------------------------------------------------------------------
+# One metal 2 sheet from the sink drains to the follower sources, tied to the
+# follower's p ring on its way
+set xl [expr {max([lindex $fol_out 0], [lindex $sink_out 0])}]
+set xr [expr {min([lindex $fol_out 2], [lindex $sink_out 2])}]
+rect m2 $xl [lindex $sink_out 1] $xr [lindex $fol_out 3]
+via 1 2 $xl [expr {[lindex $fol_ring 1]-0.13}] $xr [expr {[lindex $fol_ring 1]+0.13}]
+set ox0 [expr {$xr - 3.0}]
+rect m2 $ox0 [lindex $fol_out 1] $xr [lindex $fol_out 3]
+via 2 3 $ox0 [lindex $fol_out 1] $xr [lindex $fol_out 3]
+rect m3 $ox0 [lindex $fol_out 1] $xr [lindex $co_top 3]
+via 3 4 $ox0 [lindex $co_top 1] $xr [lindex $co_top 3]
+
+# ---- VDD --------------------------------------------------------------------
+set vy0 [lindex $fol_vdd 1]
+set vy1 [expr {[lindex $fol_well 3] + 1.0}]
+set vx0 [expr {[lindex $sink_ring 0] - 3.0}]
+rect m2 [lindex $fol_vdd 0] $vy0 [expr {$ox0 - 1.0}] $vy1
+via 1 2 [lindex $fol_vdd 0] [expr {[lindex $fol_well 3]-0.13}] [expr {$ox0 - 1.0}] [expr {[lindex $fol_well 3]+0.13}]
+pin VDD m2 $vx0 [expr {$vy1 - 2.0}] [lindex $fol_vdd 0] $vy1
+
+# ---- VSS --------------------------------------------------------------------
+lassign $sink_vss x0 y0 x1 y1
+set sy [lindex $sink_ring 1]
+rect m2 $x0 [expr {$sy - 1.0}] $x1 $y1
+via 1 2 $x0 [expr {$sy-0.13}] $x1 [expr {$sy+0.13}]
+pin VSS m2 $vx0 [expr {$sy - 1.0}] $x0 [expr {$sy + 1.0}]
+
+# ---- Gates ------------------------------------------------------------------
+foreach {net g} [list VBS $sink_gate DRN $fol_gate] {
+    lassign $g x0 y0 x1 y1
+    set ym [expr {($y0 + $y1) / 2.0}]
+    via 1 2 $x0 [expr {$ym-0.3}] $x1 [expr {$ym+0.3}]
+    pin $net m2 $vx0 [expr {$ym-0.3}] $x1 [expr {$ym+0.3}]
+}
+
+# ---- RFOUT ------------------------------------------------------------------
+lassign $co_plate x0 y0 x1 y1
+pin RFOUT m3 $x1 [expr {($y0+$y1)/2.0 - 2.0}] [expr {$x1 + 4.0}] [expr {($y0+$y1)/2.0 + 2.0}]
+
+gds write lna_buf.gds
+quit -noprompt
