@@ -184,21 +184,50 @@ proc sd {name {bar 1.0} {gap 0.6}} {
     return [list $a $b]
 }
 
-# Gate bars on metal 1 over the poly contact rows, joined at the left.
+# Gate bars on metal 1 over the poly contact rows, joined at one side.
 # Returns the join, from the bottom bar to the top bar.
-proc gate {name} {
+proc gate {name {side left}} {
     global geo
     dict with geo($name) {}
     lassign [edges $name] x0 y0 x1 y1
-    set xl [expr {$x0 - 0.55}]
-    set xr [expr {[stripe $name $nf] - $pitch/2.0 + 0.15}]
+    if {$side eq "left"} {
+        set xl [expr {$x0 - 0.55}]
+        set xr [expr {[stripe $name $nf] - $pitch/2.0 + 0.15}]
+        set jl $xl
+    } else {
+        set xl [expr {[stripe $name 0] + $pitch/2.0 - 0.15}]
+        set xr [expr {$x1 + 0.55}]
+        set jl [expr {$xr - 0.3}]
+    }
     set bot [list $xl [expr {$y0-$pad-0.23}] $xr [expr {$y0-$pad}]]
     set top [list $xl [expr {$y1+$pad}] $xr [expr {$y1+$pad+0.23}]]
     rect m1 {*}$bot
     rect m1 {*}$top
-    set join [list $xl [lindex $bot 1] [expr {$xl+0.3}] [lindex $top 3]]
+    set join [list $jl [lindex $bot 1] [expr {$jl+0.3}] [lindex $top 3]]
     rect m1 {*}$join
     return $join
+}
+
+# Dummy finger beside a row, gate, source and drain tied on metal 2 and
+# taken down to the ring at height tie
+proc dummy {name cx cy like tie} {
+    global size geo
+    lassign $size($like) type w l nf
+    set size($name) [list $type [expr {$w / double($nf)}] $l 1]
+    mos $name $cx $cy
+    dict with geo($name) {}
+    set xa [expr {[stripe $name 0] - 0.13}]
+    set xb [expr {[stripe $name 1] + 0.13}]
+    set yb [expr {$cy - $w/2.0}]
+    set yt [expr {$cy + $w/2.0}]
+    foreach k {0 1} {
+        set x [stripe $name $k]
+        rect via1 [expr {$x-0.13}] [expr {$yb+0.05}] [expr {$x+0.13}] [expr {$yt-0.05}]
+    }
+    via 1 2 [expr {$cx-0.13}] [expr {$yb-$pad-0.245}] [expr {$cx+0.13}] [expr {$yb-$pad+0.015}]
+    rect m1 [expr {$cx-0.2}] [expr {$yt+$pad}] [expr {$cx+0.2}] [expr {$yt+$pad+0.23}]
+    rect m2 $xa [expr {$tie-0.18}] $xb $yt
+    via 1 2 $xa [expr {$tie-0.13}] $xb [expr {$tie+0.13}]
 }
 
 # MIM array from the kit's generator, bottom plates merged on metal 3 and
@@ -224,12 +253,18 @@ proc caps {name cx cy {side top} {bar 2.4}} {
     rect m3 {*}$plate
     set first [expr {$cx - $hx + $pitch/2.0 - 0.73}]
     set last  [expr {$cx + $hx - $pitch/2.0 - 0.73}]
+    set bx0 [expr {min($first - 0.26, $cx - $hx + 0.6)}]
+    set bx1 [expr {max($last + 0.26, $cx + $hx - 0.6)}]
     if {$side eq "top"} {
-        set top [list [expr {$first-0.26}] [expr {$cy+$hy}] [expr {$last+0.26}] [expr {$cy+$hy+$bar}]]
+        set top [list $bx0 [expr {$cy+$hy}] $bx1 [expr {$cy+$hy+$bar}]]
     } else {
-        set top [list [expr {$first-0.26}] [expr {$cy-$hy-$bar}] [expr {$last+0.26}] [expr {$cy-$hy}]]
+        set top [list $bx0 [expr {$cy-$hy-$bar}] $bx1 [expr {$cy-$hy}]]
     }
     rect m4 {*}$top
+    for {set i 0} {$i < $nx} {incr i} {
+        set x [expr {$first + $i * $pitch}]
+        rect m4 [expr {$x-0.26}] [expr {$cy-$hy}] [expr {$x+0.26}] [expr {$cy+$hy}]
+    }
 
     # Vias land on the outer half of the bar, clear of the plate
     lassign $top x0 y0 x1 y1
@@ -291,6 +326,134 @@ proc cell {name} {
     load $name
     box 0 0 0 0
 }
+
+# ============================================================================
+# lna_core
+# ============================================================================
+
+cell lna_core
+
+# ---- Input device with end dummies ------------------------------------------
+mos XM1 0 0
+lassign [sd XM1] m1_src m1_mid
+set m1_gate [gate XM1]
+lassign [edges XM1] x0 y0 x1 y1
+set m1_ring [list [expr {$x0-2.1}] [expr {$y0-0.8}] [expr {$x1+1.6}] [expr {$y1+0.8}]]
+dummy DM1L [expr {$x0-1.235}] 0 XM1 [lindex $m1_ring 1]
+dummy DM1R [expr {$x1+0.735}] 0 XM1 [lindex $m1_ring 1]
+ring p {*}$m1_ring
+
+# ---- Cascode ----------------------------------------------------------------
+# Its source bar overlaps the drain bar of M1 (MID), and both rings share a side
+lassign $size(XM2) type w l nf
+set m2y [expr {$y1 + 2.0 + $w / (2.0 * $nf)}]
+mos XM2 0 $m2y
+lassign [sd XM2] m2_mid m2_drn
+set m2_gate [gate XM2 right]
+lassign [edges XM2] x0 y0 x1 y1
+set m2_ring [list [expr {$x0-1.0}] [lindex $m1_ring 3] [expr {$x1+1.2}] [expr {$y1+0.8}]]
+ring p {*}$m2_ring
+
+# ---- Triode load device, in the cascode's row --------------------------------
+lassign $size(XMT) type w l nf
+set mtx [expr {[lindex $m1_ring 2] + 2.2 + $nf * 0.24}]
+mos XMT $mtx $m2y
+lassign [sd XMT] mt_vss mt_loadt
+set mt_gate [gate XMT]
+lassign [edges XMT] x0 y0 x1 y1
+set mt_ring [list [expr {$x0-1.0}] [expr {$y0-0.8}] [expr {$x1+0.7}] [expr {$y1+0.8}]]
+ring p {*}$mt_ring
+rect m1 [expr {[lindex $m1_ring 2]-0.115}] [expr {[lindex $m1_ring 3]-0.115}] \
+    [expr {[lindex $mt_ring 0]+0.115}] [expr {[lindex $mt_ring 1]+0.115}]
+lassign $mt_vss x0 y0 x1 y1
+via 1 2 $x0 [expr {[lindex $mt_ring 1]-0.13}] $x1 [expr {[lindex $mt_ring 1]+0.13}]
+rect m2 $x0 [expr {[lindex $mt_ring 1]-0.13}] $x1 $y1
+
+# ---- VCAS -------------------------------------------------------------------
+# One metal 2 line from the cascode gate to the load gate
+lassign $m2_gate x0 y0 x1 y1
+lassign $mt_gate a0 b0 a1 b1
+set vcas [list $x0 [expr {$m2y-0.3}] $a1 [expr {$m2y+0.3}]]
+via 1 2 $x0 [lindex $vcas 1] $x1 [lindex $vcas 3]
+via 1 2 $a0 [lindex $vcas 1] $a1 [lindex $vcas 3]
+rect m2 {*}$vcas
+
+# ---- Drain load resistor -----------------------------------------------------
+lassign $res(XRD) kind l
+set rdy [expr {[lindex $mt_ring 3] + 6.0}]
+lassign [poly XRD $mtx $rdy] rd_bot rd_top
+lassign $rd_bot x0 y0 x1 y1
+via 1 2 $x0 $y0 $x1 $y1
+rect m2 $x0 [lindex $mt_loadt 1] $x1 $y1
+
+# ---- Drain DC block ----------------------------------------------------------
+lassign $mim(XCD) w nx ny
+set cdy [expr {[lindex $rd_top 3] + 4.0 + $ny * ($w + 1.6) / 2.0}]
+lassign [caps XCD 0 $cdy bottom] cd_plate cd_land
+lassign $rd_top x0 y0 x1 y1
+via 1 3 $x0 $y0 $x1 $y1
+rect m3 $x0 $y0 $x1 [expr {[lindex $cd_plate 1] + 2.0}]
+
+# ---- DRN --------------------------------------------------------------------
+lassign $m2_drn x0 y0 x1 y1
+via 2 3 $x0 $y0 $x1 $y1
+rect m3 $x0 $y0 $x1 [lindex $cd_land 3]
+via 3 4 $x0 [lindex $cd_land 1] $x1 [lindex $cd_land 3]
+
+# ---- Gate-source capacitor ---------------------------------------------------
+lassign $mim(XCGS) w nx ny
+lassign [edges XM1] x0 y0 x1 y1
+set hy [expr {$ny * ($w + 1.6) / 2.0}]
+set hx [expr {$nx * ($w + 3.06) / 2.0}]
+set cgy [expr {[lindex $m1_src 1] - 1.0 - 2.4 - $hy}]
+set cgx [expr {$x0 + $hx}]
+lassign [caps XCGS $cgx $cgy top] cg_plate cg_land
+
+# ---- GATE -------------------------------------------------------------------
+lassign $m1_gate x0 y0 x1 y1
+via 1 4 [expr {$x0 - 0.05}] -0.3 [expr {$x1 + 0.05}] 0.3
+lassign $cg_land a0 b0 a1 b1
+rect m4 [expr {$a0 - 4.0}] -0.3 $x1 0.3
+rect m4 [expr {$a0 - 4.0}] $b0 [expr {$a0 + 2.0}] 0.3
+pin GATE m4 [expr {$a0 - 4.0}] $b0 [expr {$a0 - 2.0}] $b1
+
+# ---- SRC --------------------------------------------------------------------
+lassign $cg_plate a0 b0 a1 b1
+lassign $m1_src x0 y0 x1 y1
+via 2 3 [expr {$a1 - 4.0}] $y0 $a1 $y1
+rect m3 [expr {$a1 - 4.0}] [expr {$b1 - 1.0}] $a1 $y1
+pin SRC m3 [expr {$a1 - 4.0}] [expr {$b0 - 2.0}] $a1 $b0
+
+# ---- Cascode gate bypass ------------------------------------------------------
+lassign $mim(XCC) w nx ny
+set hy [expr {$ny * ($w + 1.6) / 2.0}]
+set hx [expr {$nx * ($w + 3.06) / 2.0}]
+set ccx [expr {[lindex $m1_ring 2] + 3.0 + $hx}]
+set ccy [expr {[lindex $m1_ring 3] - 1.5 - 2.4 - $hy}]
+lassign [caps XCC $ccx $ccy top] cc_plate cc_land
+lassign $vcas x0 y0 x1 y1
+set vx [expr {[lindex $mt_gate 0] - 3.0}]
+via 2 4 [expr {$vx - 1.0}] $y0 $vx $y1
+lassign $cc_land a0 b0 a1 b1
+rect m4 [expr {$vx - 1.0}] $b0 $vx $y1
+rect m4 [expr {$vx - 1.0}] $b0 [expr {$a0 + 2.0}] $b1
+pin VCAS m4 $a1 $b0 [expr {$a1 + 2.0}] $b1
+
+# ---- VSS --------------------------------------------------------------------
+lassign $m1_ring x0 y0 x1 y1
+lassign $cc_plate a0 b0 a1 b1
+via 1 3 [expr {$x1 - 0.15}] [expr {$y0 + 0.5}] [expr {$x1 + 0.15}] [expr {$y1 - 0.5}]
+rect m3 [expr {$x1 - 0.15}] [expr {$y0 + 0.5}] [expr {$a0 + 1.0}] [expr {$y0 + 2.5}]
+pin VSS m3 $a0 [expr {$b0 - 2.0}] [expr {$a0 + 4.0}] $b0
+
+# ---- DRN port ---------------------------------------------------------------
+lassign $cd_land a0 b0 a1 b1
+pin DRN m4 [expr {$a0 - 2.0}] $b0 $a0 $b1
+
+# ---- VDD --------------------------------------------------------------------
+# The core draws no supply current, so its VDD port is a bare pad that the
+# top cell ties to the supply
+pin VDD m4 [expr {$a0 - 6.0}] [expr {$b1 + 2.0}] [expr {$a0 - 4.0}] [expr {$b1 + 4.0}]
 
 # ============================================================================
 # lna_buf
@@ -360,4 +523,6 @@ lassign $co_plate x0 y0 x1 y1
 pin RFOUT m3 $x1 [expr {($y0+$y1)/2.0 - 2.0}] [expr {$x1 + 4.0}] [expr {($y0+$y1)/2.0 + 2.0}]
 
 gds write lna_buf.gds
+load lna_core
+gds write lna_core.gds
 quit -noprompt

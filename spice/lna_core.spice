@@ -39,8 +39,4 @@ XRD   LOADC LOADT VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
 XMT   LOADT VCAS VSS VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=15   nf=3
 +     ad=2.9    as=2.9    pd=21.16  ps=21.16
 
-* ---- Wire load estimates ------------------------------------------------------
-CWM   MID  VSS   10f
-CWD   DRN  VSS   20f
-
 .ends lna_core
