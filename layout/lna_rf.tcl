@@ -122,6 +122,15 @@ proc place {name cx cy} {
     select clear
 }
 
+# Finger pitch of the kit's generator. Its nfet gates shorter than 0.185 um
+# keep the contact spacing of a 0.185 um gate.
+proc pitch {type l} {
+    if {$type eq "nfet"} {
+        return [expr {max($l, 0.19) + 0.29}]
+    }
+    return [expr {$l + 0.29}]
+}
+
 # MOSFET from the kit's generator, no ring of its own
 proc mos {name cx cy} {
     global size geo
@@ -135,7 +144,7 @@ proc mos {name cx cy} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$p
     place $name $cx $cy
-    set pitch [expr {max($l + 0.29, 0.48)}]
+    set pitch [pitch $type $l]
     set pad [expr {$type eq "nfet" ? 0.16 : 0.205}]
     set geo($name) [dict create cx $cx cy $cy w $fw l $l nf $nf pitch $pitch pad $pad]
     return $geo($name)
@@ -155,6 +164,13 @@ proc edges {name} {
                  [expr {$cx + $half}] [expr {$cy + $w/2.0}]]
 }
 
+# Via 1 along a source/drain stripe. The stripe's metal 1 is widened to the
+# via's width, so that it also covers the via's ends.
+proc stripevia {x y0 y1} {
+    rect m1 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y1
+    rect via1 [expr {$x-0.13}] [expr {$y0+0.05}] [expr {$x+0.13}] [expr {$y1-0.05}]
+}
+
 # Source/drain straps on metal 2: even stripes down to a bar below the
 # device, odd stripes up to a bar above it. Returns both bars.
 proc sd {name {bar 1.0} {gap 0.6}} {
@@ -166,7 +182,7 @@ proc sd {name {bar 1.0} {gap 0.6}} {
     set hi [list]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [stripe $name $k]
-        rect via1 [expr {$x-0.13}] [expr {$yb+0.05}] [expr {$x+0.13}] [expr {$yt-0.05}]
+        stripevia $x $yb $yt
         if {$k % 2 == 0} {
             rect m2 [expr {$x-0.13}] [expr {$yb-$gap}] [expr {$x+0.13}] $yt
             lappend lo $x
@@ -205,6 +221,7 @@ proc gate {name {side left}} {
     rect m1 {*}$top
     set join [list $jl [lindex $bot 1] [expr {$jl+0.3}] [lindex $top 3]]
     rect m1 {*}$join
+    dict set geo($name) join $join
     return $join
 }
 
@@ -222,7 +239,7 @@ proc dummy {name cx cy like tie} {
     set yt [expr {$cy + $w/2.0}]
     foreach k {0 1} {
         set x [stripe $name $k]
-        rect via1 [expr {$x-0.13}] [expr {$yb+0.05}] [expr {$x+0.13}] [expr {$yt-0.05}]
+        stripevia $x $yb $yt
     }
     via 1 2 [expr {$cx-0.13}] [expr {$yb-$pad-0.245}] [expr {$cx+0.13}] [expr {$yb-$pad+0.015}]
     rect m1 [expr {$cx-0.2}] [expr {$yt+$pad}] [expr {$cx+0.2}] [expr {$yt+$pad+0.23}]
@@ -456,6 +473,253 @@ pin DRN m4 [expr {$a0 - 2.0}] $b0 $a0 $b1
 pin VDD m4 [expr {$a0 - 6.0}] [expr {$b1 + 2.0}] [expr {$a0 - 4.0}] [expr {$b1 + 4.0}]
 
 # ============================================================================
+# lna_bias
+# ============================================================================
+# Devices stand in two rows about a band of metal 3 tracks, nfets below on
+# the left and pfets above on the right, so that no two leads share a column.
+# Each terminal reaches its track, or its row's supply ring, on one metal 2
+# lead.
+
+cell lna_bias
+
+# ---- Tracks -----------------------------------------------------------------
+set tracks {IBIAS PB VB1 VCAS MIDR CR VBD VBC ENB PK DET_EN}
+set ty [dict create]
+for {set i 0} {$i < [llength $tracks]} {incr i} {
+    dict set ty [lindex $tracks $i] [expr {0.6 + 1.2 * $i}]
+}
+set band [expr {1.2 * [llength $tracks]}]
+
+# Lead from stripe k (or the gate join, k = g) of a device to its net
+proc term {name k net} {
+    global geo ty rail
+    dict with geo($name) {}
+    if {$k eq "g"} {
+        lassign $join x0 ya x1 yb
+        set x [expr {($x0 + $x1) / 2.0}]
+        set hw 0.15
+    } else {
+        set x [stripe $name $k]
+        set hw 0.13
+        set ya [expr {$cy - $w/2.0}]
+        set yb [expr {$cy + $w/2.0}]
+        stripevia $x $ya $yb
+    }
+    if {[info exists rail($net)]} {
+        set t $rail($net)
+    } else {
+        set t [dict get $ty $net]
+    }
+    if {$k eq "g"} {
+        if {$t > $yb} {
+            set ya [expr {$yb - 0.3}]
+        } else {
+            set yb [expr {$ya + 0.3}]
+        }
+        via 1 2 [expr {$x-$hw}] $ya [expr {$x+$hw}] $yb
+    }
+    rect m2 [expr {$x-$hw}] [expr {min($ya, $t)}] [expr {$x+$hw}] [expr {max($yb, $t)}]
+    if {[info exists rail($net)]} {
+        via 1 2 [expr {$x-0.135}] [expr {$t-0.135}] [expr {$x+0.135}] [expr {$t+0.135}]
+    } else {
+        via 2 3 [expr {$x-0.14}] [expr {$t-0.14}] [expr {$x+0.14}] [expr {$t+0.14}]
+    }
+}
+
+# ---- nfet row ---------------------------------------------------------------
+# Tops aligned under the band. The M1 replica ends the row, between dummies,
+# so that it can stand in line with M1 in the top cell.
+set nrow {XMR XMN XM2R XMC XMD XIN XMO XMB XM1R}
+set ntop -2.5
+set wmax 0
+foreach name $nrow {
+    lassign $size($name) type w l nf
+    set wmax [expr {max($wmax, $w / double($nf))}]
+}
+set rail(VSS) [expr {$ntop - $wmax - 0.8}]
+set x 0.0
+foreach name $nrow {
+    lassign $size($name) type w l nf
+    set fw [expr {$w / double($nf)}]
+    set half [expr {($nf * [pitch $type $l] + 0.29) / 2.0}]
+    if {$name eq "XM1R"} {
+        set x [expr {$x + 1.7}]
+    }
+    set cx [expr {$x + 0.9 + $half}]
+    mos $name $cx [expr {$ntop - $fw / 2.0}]
+    gate $name
+    set x [expr {$cx + $half}]
+}
+lassign [edges XM1R] x0 y0 x1 y1
+dummy DM1RL [expr {$x0-1.235}] [expr {($y0+$y1)/2.0}] XM1R $rail(VSS)
+dummy DM1RR [expr {$x1+0.735}] [expr {($y0+$y1)/2.0}] XM1R $rail(VSS)
+set nring [list -0.3 $rail(VSS) [expr {$x1 + 1.6}] [expr {$ntop + 0.8}]]
+ring p {*}$nring
+
+foreach {name a b g} {
+    XMR  VSS  IBIAS IBIAS
+    XMN  VSS  PB    IBIAS
+    XM2R MIDR VB1   VCAS
+    XMC  CR   VCAS  VCAS
+    XMD  VSS  VBD   VBD
+    XIN  VSS  ENB   DET_EN
+    XMO  VSS  VBC   ENB
+    XMB  VSS  VBC   VBC
+    XM1R VSS  MIDR  VB1
+} {
+    term $name 0 $a
+    term $name 1 $b
+    term $name g $g
+}
+
+# ---- pfet mirror row ----------------------------------------------------------
+# The mirror is cut into units of two fingers (one where a finger is left
+# over) and the units interleaved, all under one gate line.
+set order {XPD XPR XPC XPD XPR XPK XPR XPD XPC XPR XPD XPC XPR XPD}
+set ptop [expr {$band + 7.6}]
+set rail(VDD) [expr {$ptop + 0.8}]
+set px0 [expr {[lindex $nring 2] + 3.0}]
+foreach name {XPD XPR XPC XPK} {
+    lassign $size($name) type w l nf
+    set left($name) $nf
+    set count($name) 0
+}
+set x $px0
+set units {}
+foreach name $order {
+    lassign $size($name) type w l nf
+    set fw [expr {$w / double($nf)}]
+    set n [expr {min(2, $left($name))}]
+    incr left($name) -$n
+    incr count($name)
+    set unit ${name}_$count($name)
+    set size($unit) [list $type [expr {$fw * $n}] $l $n]
+    set half [expr {($n * ($l + 0.29) + 0.29) / 2.0}]
+    set cx [expr {$x + 0.6 + $half}]
+    mos $unit $cx [expr {$ptop - $fw / 2.0}]
+    lappend units $unit $name
+    set x [expr {$cx + $half}]
+}
+lassign $size(XPT) type w l nf
+set half [expr {($l + 0.29 + 0.29) / 2.0}]
+set cx [expr {$x + 0.6 + $half}]
+mos XPT $cx [expr {$ptop - $w / 2.0}]
+set x [expr {$cx + $half}]
+
+set drain {XPD PB XPR VB1 XPC VCAS XPK PK}
+foreach {unit name} $units {
+    dict with geo($unit) {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        term $unit $k [expr {$k % 2 ? [dict get $drain $name] : "VDD"}]
+    }
+}
+term XPT 0 VDD
+term XPT 1 VBD
+
+set pline [list [expr {$px0-0.6}] [expr {$ptop + 0.205}] $x [expr {$ptop + 0.435}]]
+rect m1 {*}$pline
+dict set geo(PBLINE) join [list [expr {$px0-0.6}] [lindex $pline 1] [expr {$px0-0.3}] [lindex $pline 3]]
+dict set geo(PBLINE) cx 0
+dict set geo(PBLINE) cy 0
+term PBLINE g PB
+
+# ---- Comparator enable ----------------------------------------------------------
+foreach name {XIP XPS} {
+    lassign $size($name) type w l nf
+    set half [expr {([pitch $type $l] + 0.29) / 2.0}]
+    set cx [expr {$x + 1.6 + $half}]
+    mos $name $cx [expr {$ptop - $w / 2.0}]
+    gate $name
+    set x [expr {$cx + $half}]
+}
+foreach {name a b g} {
+    XIP  VDD  ENB  DET_EN
+    XPS  PK   VBC  ENB
+} {
+    term $name 0 $a
+    term $name 1 $b
+    term $name g $g
+}
+set pring [list [expr {$px0-1.6}] [expr {$ptop - $wmax - 1.1}] [expr {$x + 1.0}] $rail(VDD)]
+rect nwell {*}[grow $pring 0.6]
+ring n {*}$pring
+
+# ---- Gate filter and replica bypass capacitors ----------------------------------
+lassign $mim(XCB) w nx ny
+set hy [expr {$ny * ($w + 1.6) / 2.0}]
+set hx [expr {$nx * ($w + 3.06) / 2.0}]
+set cby [expr {-1.5 - 2.4 - $hy}]
+lassign [caps XCB [expr {$px0 + $hx}] $cby top] cb_plate cb_land
+set csx [expr {$px0 + 3.0 * $hx + 3.0}]
+lassign [caps XCS $csx $cby bottom] cs_plate cs_land
+
+# VB1 comes down on metal 4 from its track
+set t [dict get $ty VB1]
+lassign $cb_land x0 y0 x1 y1
+via 3 4 [expr {$x1-2.0}] [expr {$t-0.3}] $x1 [expr {$t+0.3}]
+rect m4 [expr {$x1-2.0}] $y0 $x1 [expr {$t+0.3}]
+
+# Bottom plates to a metal 1 line under the capacitors, joined to the nfet
+# ring. No via may stand under the MIM layer.
+set ys [expr {$cby - $hy - 1.0}]
+set xr [lindex $nring 2]
+rect m1 [expr {$xr-0.5}] [expr {$ys-0.5}] [expr {$xr+0.5}] $rail(VSS)
+rect m1 [expr {$xr-0.5}] [expr {$ys-0.5}] [expr {$csx+$hx}] [expr {$ys+0.5}]
+foreach plate [list $cb_plate $cs_plate] {
+    lassign $plate x0 y0 x1 y1
+    rect m3 [expr {$x1-3.0}] [expr {$ys-0.4}] [expr {$x1-1.0}] [expr {$y0+1.0}]
+    via 1 3 [expr {$x1-3.0}] [expr {$ys-0.4}] [expr {$x1-1.0}] [expr {$ys+0.4}]
+}
+
+# ---- Poly resistors ------------------------------------------------------------
+# Each top head sits on its track, so the track ends over the head
+set xres [expr {max($x + 1.0, $csx + $hx) + 3.0}]
+set xend(IBIAS) $xres
+set xend(CR) [expr {$xres + 3.0}]
+foreach {name net cx} [list XRS IBIAS $xres XRC CR [expr {$xres + 3.0}]] {
+    lassign $res($name) kind l
+    set t [dict get $ty $net]
+    lassign [poly $name $cx [expr {$t - $l/2.0 - 1.0}]] head(${name}_bot) head(${name}_top)
+    via 1 3 [expr {$cx-0.15}] [expr {$t-0.3}] [expr {$cx+0.15}] [expr {$t+0.3}]
+}
+
+
+# XRC's foot to the end of that line on metal 2
+lassign $head(XRC_bot) x0 y0 x1 y1
+set yf [expr {($y0 + $y1) / 2.0}]
+set xr [expr {$csx + $hx - 0.5}]
+via 1 2 [expr {$x0-0.025}] [expr {$yf-0.3}] [expr {$x1+0.025}] [expr {$yf+0.3}]
+rect m2 [expr {$xr-0.3}] [expr {$yf-0.3}] $x1 [expr {$yf+0.3}]
+rect m2 [expr {$xr-0.3}] [expr {min($yf, $ys)-0.3}] $xr [expr {max($yf, $ys)+0.3}]
+via 1 2 [expr {$xr-0.3}] [expr {$ys-0.3}] $xr [expr {$ys+0.3}]
+
+# VBS from the foot of XRS to the top plates of XCS, on metal 4
+lassign $head(XRS_bot) x0 y0 x1 y1
+set yf [expr {($y0 + $y1) / 2.0}]
+via 1 4 [expr {$x0-0.05}] [expr {$yf-0.3}] [expr {$x1+0.05}] [expr {$yf+0.3}]
+lassign $cs_land a0 b0 a1 b1
+set yv [expr {min($yf, $b0) - 2.0}]
+rect m4 [expr {$x0-0.05}] $yv [expr {$x1+0.05}] [expr {$yf+0.3}]
+rect m4 $a0 $yv [expr {$x1+0.05}] [expr {$yv+1.0}]
+rect m4 $a0 $yv [expr {$a0+2.0}] $b1
+pin VBS m4 [expr {$a0-2.0}] $yv $a0 [expr {$yv+1.0}]
+
+# ---- Tracks and their ports ---------------------------------------------------
+foreach net $tracks {
+    set y [dict get $ty $net]
+    set x1 [expr {[info exists xend($net)] ? $xend($net) : [expr {$xres - 2.0}]}]
+    rect m3 -3.0 [expr {$y-0.3}] $x1 [expr {$y+0.3}]
+}
+foreach net {IBIAS VB1 VCAS VBD VBC DET_EN} {
+    set y [dict get $ty $net]
+    pin $net m3 -5.0 [expr {$y-0.3}] -3.0 [expr {$y+0.3}]
+}
+via 1 2 [expr {$px0-1.7}] [expr {$rail(VDD)-0.135}] [expr {$px0-1.1}] [expr {$rail(VDD)+0.135}]
+pin VDD m2 -5.0 [expr {$rail(VDD)-0.5}] [expr {$px0-1.1}] [expr {$rail(VDD)+0.5}]
+via 1 2 -0.6 [expr {$rail(VSS)-0.135}] 0.0 [expr {$rail(VSS)+0.135}]
+pin VSS m2 -5.0 [expr {$rail(VSS)-0.5}] 0.0 [expr {$rail(VSS)+0.5}]
+
+# ============================================================================
 # lna_buf
 # ============================================================================
 
@@ -525,4 +789,6 @@ pin RFOUT m3 $x1 [expr {($y0+$y1)/2.0 - 2.0}] [expr {$x1 + 4.0}] [expr {($y0+$y1
 gds write lna_buf.gds
 load lna_core
 gds write lna_core.gds
+load lna_bias
+gds write lna_bias.gds
 quit -noprompt
