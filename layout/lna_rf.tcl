@@ -475,10 +475,9 @@ pin VDD m4 [expr {$a0 - 6.0}] [expr {$b1 + 2.0}] [expr {$a0 - 4.0}] [expr {$b1 +
 # ============================================================================
 # lna_bias
 # ============================================================================
-# Devices stand in two rows about a band of metal 3 tracks, nfets below on
-# the left and pfets above on the right, so that no two leads share a column.
-# Each terminal reaches its track, or its row's supply ring, on one metal 2
-# lead.
+# Devices stand about a band of metal 3 tracks: the poly resistors at its
+# left end, the pfets above, the capacitors and nfets below. Each terminal
+# reaches its track, or its row's supply ring, on one metal 2 lead.
 
 cell lna_bias
 
@@ -526,50 +525,18 @@ proc term {name k net} {
     }
 }
 
-# ---- nfet row ---------------------------------------------------------------
-# Tops aligned under the band. The M1 replica ends the row, between dummies,
-# so that it can stand in line with M1 in the top cell.
-set nrow {XMR XMN XM2R XMC XMD XIN XMO XMB XM1R}
-set ntop -2.5
-set wmax 0
-foreach name $nrow {
-    lassign $size($name) type w l nf
-    set wmax [expr {max($wmax, $w / double($nf))}]
-}
-set rail(VSS) [expr {$ntop - $wmax - 0.8}]
-set x 0.0
-foreach name $nrow {
-    lassign $size($name) type w l nf
-    set fw [expr {$w / double($nf)}]
-    set half [expr {($nf * [pitch $type $l] + 0.29) / 2.0}]
-    if {$name eq "XM1R"} {
-        set x [expr {$x + 1.7}]
-    }
-    set cx [expr {$x + 0.9 + $half}]
-    mos $name $cx [expr {$ntop - $fw / 2.0}]
-    gate $name
-    set x [expr {$cx + $half}]
-}
-lassign [edges XM1R] x0 y0 x1 y1
-dummy DM1RL [expr {$x0-1.235}] [expr {($y0+$y1)/2.0}] XM1R $rail(VSS)
-dummy DM1RR [expr {$x1+0.735}] [expr {($y0+$y1)/2.0}] XM1R $rail(VSS)
-set nring [list -0.3 $rail(VSS) [expr {$x1 + 1.6}] [expr {$ntop + 0.8}]]
-ring p {*}$nring
-
-foreach {name a b g} {
-    XMR  VSS  IBIAS IBIAS
-    XMN  VSS  PB    IBIAS
-    XM2R MIDR VB1   VCAS
-    XMC  CR   VCAS  VCAS
-    XMD  VSS  VBD   VBD
-    XIN  VSS  ENB   DET_EN
-    XMO  VSS  VBC   ENB
-    XMB  VSS  VBC   VBC
-    XM1R VSS  MIDR  VB1
-} {
-    term $name 0 $a
-    term $name 1 $b
-    term $name g $g
+# ---- Poly resistors ------------------------------------------------------------
+# Each top head sits under its own track, and the other tracks pass over
+set rail(VSS) 0
+set rail(VDD) 0
+set xres(XRS) 1.0
+set xres(XRC) 4.0
+foreach {name net} {XRS IBIAS XRC CR} {
+    lassign $res($name) kind l
+    set t [dict get $ty $net]
+    set cx $xres($name)
+    lassign [poly $name $cx [expr {$t - $l/2.0 - 1.0}]] head(${name}_bot) head(${name}_top)
+    via 1 3 [expr {$cx-0.15}] [expr {$t-0.3}] [expr {$cx+0.15}] [expr {$t+0.3}]
 }
 
 # ---- pfet mirror row ----------------------------------------------------------
@@ -577,8 +544,7 @@ foreach {name a b g} {
 # over) and the units interleaved, all under one gate line.
 set order {XPD XPR XPC XPD XPR XPK XPR XPD XPC XPR XPD XPC XPR XPD}
 set ptop [expr {$band + 7.6}]
-set rail(VDD) [expr {$ptop + 0.8}]
-set px0 [expr {[lindex $nring 2] + 3.0}]
+set px0 [expr {$xres(XRC) + 4.0}]
 foreach name {XPD XPR XPC XPK} {
     lassign $size($name) type w l nf
     set left($name) $nf
@@ -606,6 +572,68 @@ set cx [expr {$x + 0.6 + $half}]
 mos XPT $cx [expr {$ptop - $w / 2.0}]
 set x [expr {$cx + $half}]
 
+# ---- Comparator enable ----------------------------------------------------------
+foreach name {XIP XPS} {
+    lassign $size($name) type w l nf
+    set half [expr {([pitch $type $l] + 0.29) / 2.0}]
+    set cx [expr {$x + 1.6 + $half}]
+    mos $name $cx [expr {$ptop - $w / 2.0}]
+    gate $name
+    set x [expr {$cx + $half}]
+}
+
+set pwmax 0
+foreach name [concat [dict keys $units] XPT XIP XPS] {
+    set pwmax [expr {max($pwmax, [dict get $geo($name) w])}]
+}
+set rail(VDD) [expr {$ptop + 0.8}]
+set pring [list [expr {$px0-1.6}] [expr {$ptop - $pwmax - 1.1}] [expr {$x + 1.0}] $rail(VDD)]
+rect nwell {*}[grow $pring 0.6]
+ring n {*}$pring
+
+# ---- nfet row ---------------------------------------------------------------
+# Tops aligned under the band, right of the pfet row so that no two leads
+# share a column. The M1 replica ends the row between dummies, at the cell's
+# edge, so that it stands in line with M1 in the top cell.
+set nrow {XMR XMN XM2R XMC XMD XIN XMO XMB XM1R}
+set ntop -2.5
+set wmax 0
+foreach name $nrow {
+    lassign $size($name) type w l nf
+    set wmax [expr {max($wmax, $w / double($nf))}]
+}
+set rail(VSS) [expr {$ntop - $wmax - 0.8}]
+lassign $mim(XCB) w nx ny
+set hx [expr {$nx * ($w + 3.06) / 2.0}]
+set csx [expr {$xres(XRC) + 3.0 + $hx}]
+set cbx [expr {$csx + 2.0 * $hx + 3.0}]
+set nx0 [expr {max([lindex $pring 2] + 1.5, $cbx + $hx + 2.0)}]
+set x $nx0
+foreach name $nrow {
+    lassign $size($name) type w l nf
+    set fw [expr {$w / double($nf)}]
+    set half [expr {($nf * [pitch $type $l] + 0.29) / 2.0}]
+    if {$name eq "XM1R"} {
+        set x [expr {$x + 1.7}]
+    }
+    set cx [expr {$x + 0.9 + $half}]
+    mos $name $cx [expr {$ntop - $fw / 2.0}]
+    gate $name
+    set x [expr {$cx + $half}]
+}
+lassign [edges XM1R] x0 y0 x1 y1
+dummy DM1RL [expr {$x0-1.235}] [expr {($y0+$y1)/2.0}] XM1R $rail(VSS)
+dummy DM1RR [expr {$x1+0.735}] [expr {($y0+$y1)/2.0}] XM1R $rail(VSS)
+set nring [list [expr {$nx0 - 0.3}] $rail(VSS) [expr {$x1 + 1.6}] [expr {$ntop + 0.8}]]
+ring p {*}$nring
+
+# Rails a little wider than the rings, so that the lead vias sit inside them
+lassign $nring x0 y0 x1 y1
+rect m1 [expr {$x0-0.2}] [expr {$y0-0.2}] [expr {$x1+0.2}] [expr {$y0+0.2}]
+lassign $pring x0 y0 x1 y1
+rect m1 [expr {$x0-0.2}] [expr {$y1-0.2}] [expr {$x1+0.2}] [expr {$y1+0.2}]
+
+# ---- Leads --------------------------------------------------------------------
 set drain {XPD PB XPR VB1 XPC VCAS XPK PK}
 foreach {unit name} $units {
     dict with geo($unit) {}
@@ -616,42 +644,38 @@ foreach {unit name} $units {
 term XPT 0 VDD
 term XPT 1 VBD
 
-set pline [list [expr {$px0-0.6}] [expr {$ptop + 0.205}] $x [expr {$ptop + 0.435}]]
+set pline [list [expr {$px0-0.6}] [expr {$ptop + 0.205}] [dict get $geo(XPT) cx] [expr {$ptop + 0.435}]]
 rect m1 {*}$pline
-dict set geo(PBLINE) join [list [expr {$px0-0.6}] [lindex $pline 1] [expr {$px0-0.3}] [lindex $pline 3]]
+dict set geo(PBLINE) join [list [expr {$px0-0.6}] [expr {$ptop + 0.16}] [expr {$px0-0.3}] [expr {$ptop + 0.46}]]
 dict set geo(PBLINE) cx 0
 dict set geo(PBLINE) cy 0
 term PBLINE g PB
 
-# ---- Comparator enable ----------------------------------------------------------
-foreach name {XIP XPS} {
-    lassign $size($name) type w l nf
-    set half [expr {([pitch $type $l] + 0.29) / 2.0}]
-    set cx [expr {$x + 1.6 + $half}]
-    mos $name $cx [expr {$ptop - $w / 2.0}]
-    gate $name
-    set x [expr {$cx + $half}]
-}
 foreach {name a b g} {
-    XIP  VDD  ENB  DET_EN
-    XPS  PK   VBC  ENB
+    XIP  VDD  ENB   DET_EN
+    XPS  PK   VBC   ENB
+    XMR  VSS  IBIAS IBIAS
+    XMN  VSS  PB    IBIAS
+    XM2R MIDR VB1   VCAS
+    XMC  CR   VCAS  VCAS
+    XMD  VSS  VBD   VBD
+    XIN  VSS  ENB   DET_EN
+    XMO  VSS  VBC   ENB
+    XMB  VSS  VBC   VBC
+    XM1R VSS  MIDR  VB1
 } {
     term $name 0 $a
     term $name 1 $b
     term $name g $g
 }
-set pring [list [expr {$px0-1.6}] [expr {$ptop - $wmax - 1.1}] [expr {$x + 1.0}] $rail(VDD)]
-rect nwell {*}[grow $pring 0.6]
-ring n {*}$pring
 
 # ---- Gate filter and replica bypass capacitors ----------------------------------
 lassign $mim(XCB) w nx ny
 set hy [expr {$ny * ($w + 1.6) / 2.0}]
 set hx [expr {$nx * ($w + 3.06) / 2.0}]
-set cby [expr {-1.5 - 2.4 - $hy}]
-lassign [caps XCB [expr {$px0 + $hx}] $cby top] cb_plate cb_land
-set csx [expr {$px0 + 3.0 * $hx + 3.0}]
-lassign [caps XCS $csx $cby bottom] cs_plate cs_land
+set cy [expr {-1.5 - 2.4 - $hy}]
+lassign [caps XCS $csx $cy bottom] cs_plate cs_land
+lassign [caps XCB $cbx $cy top] cb_plate cb_land
 
 # VB1 comes down on metal 4 from its track
 set t [dict get $ty VB1]
@@ -661,54 +685,40 @@ rect m4 [expr {$x1-2.0}] $y0 $x1 [expr {$t+0.3}]
 
 # Bottom plates to a metal 1 line under the capacitors, joined to the nfet
 # ring. No via may stand under the MIM layer.
-set ys [expr {$cby - $hy - 1.0}]
-set xr [lindex $nring 2]
-rect m1 [expr {$xr-0.5}] [expr {$ys-0.5}] [expr {$xr+0.5}] $rail(VSS)
-rect m1 [expr {$xr-0.5}] [expr {$ys-0.5}] [expr {$csx+$hx}] [expr {$ys+0.5}]
+set ys [expr {$cy - $hy - 1.0}]
+set xr [lindex $nring 0]
+rect m1 [expr {$xr-0.6}] [expr {$ys-0.5}] [expr {$xr+0.1}] $rail(VSS)
+rect m1 [expr {$xres(XRC)-0.5}] [expr {$ys-0.5}] [expr {$xr+0.1}] [expr {$ys+0.5}]
 foreach plate [list $cb_plate $cs_plate] {
     lassign $plate x0 y0 x1 y1
     rect m3 [expr {$x1-3.0}] [expr {$ys-0.4}] [expr {$x1-1.0}] [expr {$y0+1.0}]
     via 1 3 [expr {$x1-3.0}] [expr {$ys-0.4}] [expr {$x1-1.0}] [expr {$ys+0.4}]
 }
 
-# ---- Poly resistors ------------------------------------------------------------
-# Each top head sits on its track, so the track ends over the head
-set xres [expr {max($x + 1.0, $csx + $hx) + 3.0}]
-set xend(IBIAS) $xres
-set xend(CR) [expr {$xres + 3.0}]
-foreach {name net cx} [list XRS IBIAS $xres XRC CR [expr {$xres + 3.0}]] {
-    lassign $res($name) kind l
-    set t [dict get $ty $net]
-    lassign [poly $name $cx [expr {$t - $l/2.0 - 1.0}]] head(${name}_bot) head(${name}_top)
-    via 1 3 [expr {$cx-0.15}] [expr {$t-0.3}] [expr {$cx+0.15}] [expr {$t+0.3}]
-}
-
-
-# XRC's foot to the end of that line on metal 2
+# XRC's foot straight down to that line
 lassign $head(XRC_bot) x0 y0 x1 y1
-set yf [expr {($y0 + $y1) / 2.0}]
-set xr [expr {$csx + $hx - 0.5}]
-via 1 2 [expr {$x0-0.025}] [expr {$yf-0.3}] [expr {$x1+0.025}] [expr {$yf+0.3}]
-rect m2 [expr {$xr-0.3}] [expr {$yf-0.3}] $x1 [expr {$yf+0.3}]
-rect m2 [expr {$xr-0.3}] [expr {min($yf, $ys)-0.3}] $xr [expr {max($yf, $ys)+0.3}]
-via 1 2 [expr {$xr-0.3}] [expr {$ys-0.3}] $xr [expr {$ys+0.3}]
+set xc $xres(XRC)
+via 1 2 [expr {$xc-0.15}] [expr {$y0+0.2}] [expr {$xc+0.15}] [expr {$y1-0.2}]
+rect m2 [expr {$xc-0.15}] [expr {$ys-0.3}] [expr {$xc+0.15}] [expr {$y1-0.2}]
+via 1 2 [expr {$xc-0.15}] [expr {$ys-0.3}] [expr {$xc+0.15}] [expr {$ys+0.3}]
 
 # VBS from the foot of XRS to the top plates of XCS, on metal 4
 lassign $head(XRS_bot) x0 y0 x1 y1
 set yf [expr {($y0 + $y1) / 2.0}]
-via 1 4 [expr {$x0-0.05}] [expr {$yf-0.3}] [expr {$x1+0.05}] [expr {$yf+0.3}]
+set xc $xres(XRS)
+via 1 4 [expr {$xc-0.17}] [expr {$yf-0.3}] [expr {$xc+0.17}] [expr {$yf+0.3}]
 lassign $cs_land a0 b0 a1 b1
 set yv [expr {min($yf, $b0) - 2.0}]
-rect m4 [expr {$x0-0.05}] $yv [expr {$x1+0.05}] [expr {$yf+0.3}]
-rect m4 $a0 $yv [expr {$x1+0.05}] [expr {$yv+1.0}]
+rect m4 [expr {$xc-0.15}] $yv [expr {$xc+0.15}] [expr {$yf+0.3}]
+rect m4 [expr {$xc-0.15}] $yv [expr {$a0+2.0}] [expr {$yv+1.0}]
 rect m4 $a0 $yv [expr {$a0+2.0}] $b1
-pin VBS m4 [expr {$a0-2.0}] $yv $a0 [expr {$yv+1.0}]
+pin VBS m4 [expr {$xc-2.15}] $yv [expr {$xc-0.15}] [expr {$yv+1.0}]
 
 # ---- Tracks and their ports ---------------------------------------------------
+set xend [lindex $nring 2]
 foreach net $tracks {
     set y [dict get $ty $net]
-    set x1 [expr {[info exists xend($net)] ? $xend($net) : [expr {$xres - 2.0}]}]
-    rect m3 -3.0 [expr {$y-0.3}] $x1 [expr {$y+0.3}]
+    rect m3 -3.0 [expr {$y-0.3}] $xend [expr {$y+0.3}]
 }
 foreach net {IBIAS VB1 VCAS VBD VBC DET_EN} {
     set y [dict get $ty $net]
@@ -716,8 +726,9 @@ foreach net {IBIAS VB1 VCAS VBD VBC DET_EN} {
 }
 via 1 2 [expr {$px0-1.7}] [expr {$rail(VDD)-0.135}] [expr {$px0-1.1}] [expr {$rail(VDD)+0.135}]
 pin VDD m2 -5.0 [expr {$rail(VDD)-0.5}] [expr {$px0-1.1}] [expr {$rail(VDD)+0.5}]
-via 1 2 -0.6 [expr {$rail(VSS)-0.135}] 0.0 [expr {$rail(VSS)+0.135}]
-pin VSS m2 -5.0 [expr {$rail(VSS)-0.5}] 0.0 [expr {$rail(VSS)+0.5}]
+set xr [lindex $nring 2]
+via 1 2 [expr {$xr-0.3}] [expr {$rail(VSS)-0.135}] [expr {$xr+0.3}] [expr {$rail(VSS)+0.135}]
+pin VSS m2 [expr {$xr-0.3}] [expr {$rail(VSS)-2.5}] [expr {$xr+0.3}] $rail(VSS)
 
 # ============================================================================
 # lna_buf
