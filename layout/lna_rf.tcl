@@ -79,9 +79,11 @@ proc via {a b x0 y0 x1 y1} {
 
 # Labelled port on metal
 proc pin {name layer x0 y0 x1 y1} {
+    global pins current
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make
+    set pins($current,$name) [list $layer $x0 $y0 $x1 $y1]
 }
 
 # Tap ring on the given centre line, contacted up to metal 1 on every side.
@@ -340,8 +342,32 @@ proc isolate {pring} {
 }
 
 proc cell {name} {
+    global current
     load $name
     box 0 0 0 0
+    set current $name
+}
+
+# Instance of a drawn block with its origin at (dx, dy)
+proc inst {name cellname dx dy} {
+    global offset
+    box 0 0 0 0
+    getcell $cellname child 0 0 parent [u $dx] [u $dy]
+    identify $name
+    select clear
+    set offset($cellname) [list $dx $dy]
+}
+
+# A block's pin or anchor rectangle, moved into the top cell
+proc moved {cellname r} {
+    global offset
+    lassign $offset($cellname) dx dy
+    lassign $r x0 y0 x1 y1
+    return [list [expr {$x0+$dx}] [expr {$y0+$dy}] [expr {$x1+$dx}] [expr {$y1+$dy}]]
+}
+proc pinof {cellname name} {
+    global pins
+    return [moved $cellname [lrange $pins($cellname,$name) 1 end]]
 }
 
 # ============================================================================
@@ -453,6 +479,7 @@ set vx [expr {[lindex $mt_gate 0] - 3.0}]
 via 2 4 [expr {$vx - 1.0}] $y0 $vx $y1
 lassign $cc_land a0 b0 a1 b1
 rect m4 [expr {$vx - 1.0}] $b0 $vx $y1
+set keep(core_vcas) [list [expr {$vx - 1.0}] $b0 $vx $y1]
 rect m4 [expr {$vx - 1.0}] $b0 [expr {$a0 + 2.0}] $b1
 pin VCAS m4 $a1 $b0 [expr {$a1 + 2.0}] $b1
 
@@ -464,6 +491,8 @@ rect m3 [expr {$x1 - 0.15}] [expr {$y0 + 0.5}] [expr {$a0 + 1.0}] [expr {$y0 + 2
 pin VSS m3 $a0 [expr {$b0 - 2.0}] [expr {$a0 + 4.0}] $b0
 
 # ---- DRN port ---------------------------------------------------------------
+set keep(core_drn) $cd_land
+set keep(core_ring) $m1_ring
 lassign $cd_land a0 b0 a1 b1
 pin DRN m4 [expr {$a0 - 2.0}] $b0 $a0 $b1
 
@@ -716,6 +745,8 @@ pin VBS m4 [expr {$xc-2.15}] $yv [expr {$xc-0.15}] [expr {$yv+1.0}]
 
 # ---- Tracks and their ports ---------------------------------------------------
 set xend [lindex $nring 2]
+set keep(bias_ring) $nring
+set keep(bias_pring) $pring
 foreach net $tracks {
     set y [dict get $ty $net]
     rect m3 -3.0 [expr {$y-0.3}] $xend [expr {$y+0.3}]
@@ -797,9 +828,153 @@ foreach {net g} [list VBS $sink_gate DRN $fol_gate] {
 lassign $co_plate x0 y0 x1 y1
 pin RFOUT m3 $x1 [expr {($y0+$y1)/2.0 - 2.0}] [expr {$x1 + 4.0}] [expr {($y0+$y1)/2.0 + 2.0}]
 
-gds write lna_buf.gds
-load lna_core
-gds write lna_core.gds
-load lna_bias
-gds write lna_bias.gds
+# ============================================================================
+# lna_rf
+# ============================================================================
+# Bias, core and buffer stand in one row, the M1 replica in line with M1.
+# Below them are Cin at the input side, the detector's place, and the supply
+# bypass under the buffer.
+
+cell lna_rf
+
+# ---- Blocks -------------------------------------------------------------------
+inst XCORE lna_core 0 0
+set m1_ring [moved lna_core $keep(core_ring)]
+set bias_edge [lindex $keep(bias_ring) 2]
+set bx [expr {[lindex $m1_ring 0] - 1.6 - $bias_edge}]
+set by [expr {0.0 - [dict get $geo(XM1R) cy]}]
+inst XBIAS lna_bias $bx $by
+set ux [expr {65.0 - [lindex $pins(lna_buf,VDD) 1]}]
+inst XBUF lna_buf $ux 0
+
+# ---- Gate bias resistor -------------------------------------------------------
+set bias_ring [moved lna_bias $keep(bias_ring)]
+lassign $res(XRB) kind l
+set rbx [expr {[lindex $bias_ring 2] - 6.0}]
+set rby [expr {[lindex $bias_ring 1] - 1.6 - 3.9 - $l / 2.0}]
+lassign [poly XRB $rbx $rby] rb_bot rb_top
+
+# VB1 from its track, down on metal 4
+set yb1 [expr {[dict get $ty VB1] + $by}]
+lassign $rb_top x0 y0 x1 y1
+via 3 4 [expr {$rbx-0.3}] [expr {$yb1-0.3}] [expr {$rbx+0.3}] [expr {$yb1+0.3}]
+rect m4 [expr {$rbx-0.3}] [expr {($y0+$y1)/2.0-0.3}] [expr {$rbx+0.3}] [expr {$yb1+0.3}]
+via 1 4 [expr {$rbx-0.17}] [expr {($y0+$y1)/2.0-0.3}] [expr {$rbx+0.17}] [expr {($y0+$y1)/2.0+0.3}]
+
+# GATE from the foot of XRB to the core's gate pin
+lassign $rb_bot x0 y0 x1 y1
+set yg [expr {($y0+$y1)/2.0}]
+via 1 4 [expr {$rbx-0.17}] [expr {$yg-0.3}] [expr {$rbx+0.17}] [expr {$yg+0.3}]
+lassign [pinof lna_core GATE] a0 b0 a1 b1
+rect m4 [expr {$rbx-0.3}] [expr {$yg-0.3}] $a1 [expr {$yg+0.3}]
+rect m4 $a0 [expr {$yg-0.3}] $a1 $b1
+pin GATE m4 [expr {$rbx-2.3}] [expr {$yg-0.3}] [expr {$rbx-0.3}] [expr {$yg+0.3}]
+
+# ---- VCAS ---------------------------------------------------------------------
+set yc [expr {[dict get $ty VCAS] + $by}]
+set xc [expr {[lindex $bias_ring 2] - 2.0}]
+via 3 4 [expr {$xc-0.6}] [expr {$yc-0.3}] $xc [expr {$yc+0.3}]
+lassign [moved lna_core $keep(core_vcas)] a0 b0 a1 b1
+rect m4 [expr {$xc-0.6}] [expr {$yc-0.3}] $a1 [expr {$yc+0.3}]
+rect m4 $a0 $b1 $a1 [expr {$yc+0.3}]
+
+# ---- DRN to the follower gate -------------------------------------------------
+lassign [moved lna_core $keep(core_drn)] a0 b0 a1 b1
+lassign [pinof lna_buf DRN] x0 y0 x1 y1
+set xd [expr {$x0 - 1.2}]
+rect m4 $a1 $b0 [expr {$xd+0.6}] $b1
+rect m4 $xd $y0 [expr {$xd+0.6}] $b1
+rect m2 $xd $y0 $x1 $y1
+via 2 4 $xd $y0 [expr {$xd+0.6}] $y1
+pin DRN m4 [expr {$a1-2.0}] $b0 $a1 $b1
+
+# ---- Supply bypass ------------------------------------------------------------
+lassign $mim(XCV) w nx ny
+set hx [expr {$nx * ($w + 3.06) / 2.0}]
+set hy [expr {$ny * ($w + 1.6) / 2.0}]
+lassign [pinof lna_buf VSS] x0 y0 x1 y1
+set cvx [expr {$x0 - 1.5 + $hx}]
+set cvy [expr {$y0 - 4.0 - 2.4 - $hy}]
+lassign [caps XCV $cvx $cvy top] cv_plate cv_land
+
+# ---- VDD ----------------------------------------------------------------------
+# A metal 5 trunk from the pfet ring of the bias, over the core, to the
+# buffer and down to the bypass
+set pring [moved lna_bias $keep(bias_pring)]
+lassign [pinof lna_buf VDD] x0 y0 x1 y1
+set yt0 $y0
+set yt1 [expr {$y0 + 2.0}]
+set xv [expr {[lindex $pring 2] - 1.0}]
+set yr [lindex $pring 3]
+via 1 2 [expr {$xv-0.15}] [expr {$yr-0.15}] [expr {$xv+0.15}] [expr {$yr+0.15}]
+rect m2 [expr {$xv-0.15}] [expr {$yr-0.15}] [expr {$xv+0.15}] [expr {$yr+2.0}]
+via 2 5 [expr {$xv-0.7}] [expr {$yr+1.0}] [expr {$xv+0.7}] [expr {$yr+2.4}]
+rect m5 [expr {$xv-0.8}] $yt0 [expr {$xv+0.8}] [expr {$yr+2.6}]
+set xb [expr {$x0 + 0.8}]
+rect m5 [expr {$xv-0.8}] $yt0 [expr {$xb+0.8}] $yt1
+via 2 5 [expr {$xb-0.7}] [expr {$yt0+0.3}] [expr {$xb+0.7}] [expr {$yt0+1.7}]
+lassign [pinof lna_core VDD] a0 b0 a1 b1
+rect m4 $a0 $yt0 $a1 $b1
+via 4 5 [expr {$a0+0.3}] [expr {$yt0+0.3}] [expr {$a0+1.7}] [expr {$yt0+1.7}]
+lassign $cv_land a0 b0 a1 b1
+rect m5 [expr {$xb-0.8}] [expr {$b1-1.8}] [expr {$xb+0.8}] $yt1
+via 4 5 [expr {$xb-0.7}] [expr {$b1-1.6}] [expr {$xb+0.7}] [expr {$b1-0.2}]
+pin VDD m5 [expr {$xv-0.8}] [expr {$yr+0.3}] [expr {$xv+0.8}] [expr {$yr+2.6}]
+
+# ---- VSS ----------------------------------------------------------------------
+# Buffer and core to the bypass plate on metal 3, bias ring to the core ring
+lassign [pinof lna_buf VSS] x0 y0 x1 y1
+lassign $cv_plate a0 b0 a1 b1
+via 2 3 $x0 $y0 [expr {$x0+1.0}] $y1
+rect m3 $x0 [expr {$b1-1.0}] [expr {$x0+1.0}] $y1
+lassign [pinof lna_core VSS] x0 y0 x1 y1
+set yv [expr {$b1 - 8.0}]
+rect m3 $x0 $yv $x1 $y1
+rect m3 $x0 $yv [expr {$a0+1.0}] [expr {$yv+2.0}]
+lassign [pinof lna_bias VSS] x0 y0 x1 y1
+via 1 2 $x0 $y0 $x1 [expr {$y0+0.3}]
+rect m1 $x0 $y0 [lindex $m1_ring 0] [expr {$y0+0.3}]
+rect m1 [expr {[lindex $m1_ring 0]-0.115}] $y0 [expr {[lindex $m1_ring 0]+0.115}] [lindex $m1_ring 1]
+pin VSS m3 [expr {$a0+1.0}] $yv [expr {$a0+3.0}] [expr {$yv+2.0}]
+
+# ---- VBS along the bottom of the blocks, on metal 4 ------------------------------
+lassign [pinof lna_bias VBS] x0 y0 x1 y1
+lassign [pinof lna_buf VBS] a0 b0 a1 b1
+set yv [expr {$y0 - 3.0}]
+set xs [expr {$a0 - 2.0}]
+rect m4 $x0 $yv $x1 $y1
+rect m4 $x0 $yv $xs [expr {$yv+1.0}]
+rect m4 [expr {$xs-0.3}] $yv [expr {$xs+0.3}] $b1
+rect m4 [expr {$xs-0.3}] $b0 [expr {$a0+0.6}] $b1
+via 2 4 $a0 $b0 [expr {$a0+0.6}] $b1
+
+# ---- Input coupling -------------------------------------------------------------
+lassign $mim(XCIN) w nx ny
+set hx [expr {$nx * ($w + 3.06) / 2.0}]
+set hy [expr {$ny * ($w + 1.6) / 2.0}]
+set cix [expr {$bx - 5.0 + $hx}]
+set ciy [expr {$yv - 3.0 - 2.4 - $hy}]
+lassign [caps XCIN $cix $ciy top] ci_plate ci_land
+lassign $ci_land a0 b0 a1 b1
+pin PAD m4 [expr {$a0-3.0}] $b0 $a0 $b1
+lassign $ci_plate a0 b0 a1 b1
+pin LGA m3 [expr {$a0-3.0}] $b0 $a0 [expr {$b0+2.0}]
+
+# ---- Detector place -------------------------------------------------------------
+# lna_det is not drawn yet. Its place, right of Cin, is kept free: 22 unit
+# MIM cells of 6 um in one array with dummies, the tap switches, the
+# square-law cell, its output mirrors and Cf, about 100 x 70 um.
+set detbox [list [expr {$a1 + 4.0}] [expr {$b0}] [expr {$a1 + 104.0}] [expr {$b0 + 70.0}]]
+lassign $detbox x0 y0 x1 y1
+foreach {name k} {VDET 0 SEL_IN 1 SEL_OUT 2} {
+    set x [expr {$x0 + 10.0 + 10.0 * $k}]
+    pin $name m4 $x [expr {$y0 - 3.0}] [expr {$x + 2.0}] [expr {$y0 - 1.0}]
+}
+
+# ---- Ports on the blocks ----------------------------------------------------------
+foreach {name cellname} {SRC lna_core IBIAS lna_bias VBC lna_bias DET_EN lna_bias RFOUT lna_buf} {
+    pin $name [lindex $pins($cellname,$name) 0] {*}[pinof $cellname $name]
+}
+
+gds write lna_rf.gds
 quit -noprompt

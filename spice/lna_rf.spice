@@ -43,10 +43,4 @@ XCV14 VDD   VSS   sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 XCV15 VDD   VSS   sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 XCV16 VDD   VSS   sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 
-* ---- Wire load estimates ------------------------------------------------------
-CWP   PAD   VSS   20f
-CWL   LGA   VSS   10f
-CWG   GATE  VSS   20f
-CWS   SRC   VSS   10f
-
 .ends lna_rf
