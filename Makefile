@@ -3,15 +3,17 @@
 # ============================================================================
 
 PYTHON  ?= python3
+PLOTPY  ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
+MAGIC   ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/lna.toml
 CORNER  ?= ss
 RTL     := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid typ iip3 check test signoff pending tools clean
+.PHONY: all cosim layout gmid typ iip3 check test signoff pending tools clean
 
-all: cosim
+all: cosim layout
 
 # ---- Cosimulation image --------------------------------------------------------
 cosim: build/lna_seq.vvp
@@ -19,6 +21,18 @@ cosim: build/lna_seq.vvp
 build/lna_seq.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s lna_seq_cosim $(RTL)
+
+# ---- Layout --------------------------------------------------------------------
+layout: build/layout/lna_rf.gds doc/plots/lna_rf.png
+
+build/layout/lna_rf.gds: layout/lna_rf.tcl
+	@mkdir -p build
+	@rm -f $@
+	$(MAGIC) layout/lna_rf.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { echo "no GDS written, see build/layout.log"; exit 1; }
+
+doc/plots/lna_rf.png: build/layout/lna_rf.gds layout/plot.py
+	$(PLOTPY) layout/plot.py $< lna_rf $@
 
 # ---- Characterisation ----------------------------------------------------------
 gmid:
