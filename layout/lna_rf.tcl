@@ -585,6 +585,9 @@ foreach name $order {
     lassign $size($name) type w l nf
     set fw [expr {$w / double($nf)}]
     set n [expr {min(2, $left($name))}]
+    if {$n == 0} {
+        continue
+    }
     incr left($name) -$n
     incr count($name)
     set unit ${name}_$count($name)
@@ -594,6 +597,11 @@ foreach name $order {
     mos $unit $cx [expr {$ptop - $fw / 2.0}]
     lappend units $unit $name
     set x [expr {$cx + $half}]
+}
+foreach name {XPD XPR XPC XPK} {
+    if {$left($name) > 0} {
+        error "$name has $left($name) fingers more than its places in the mirror row"
+    }
 }
 lassign $size(XPT) type w l nf
 set half [expr {($l + 0.29 + 0.29) / 2.0}]
