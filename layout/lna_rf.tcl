@@ -896,55 +896,6 @@ rect m2 $xd $y0 $x1 $y1
 via 2 4 $xd $y0 [expr {$xd+0.6}] $y1
 pin DRN m4 [expr {$a1-2.0}] $b0 $a1 $b1
 
-# ---- Supply bypass ------------------------------------------------------------
-lassign $mim(XCV) w nx ny
-set hx [expr {$nx * ($w + 3.06) / 2.0}]
-set hy [expr {$ny * ($w + 1.6) / 2.0}]
-lassign [pinof lna_buf VSS] x0 y0 x1 y1
-set cvx [expr {$x0 - 1.5 + $hx}]
-set cvy [expr {$y0 - 4.0 - 2.4 - $hy}]
-lassign [caps XCV $cvx $cvy top] cv_plate cv_land
-
-# ---- VDD ----------------------------------------------------------------------
-# A metal 5 trunk from the pfet ring of the bias, over the core, to the
-# buffer and down to the bypass
-set pring [moved lna_bias $keep(bias_pring)]
-lassign [pinof lna_buf VDD] x0 y0 x1 y1
-set yt0 $y0
-set yt1 [expr {$y0 + 2.0}]
-set xv [expr {[lindex $pring 2] - 1.0}]
-set yr [lindex $pring 3]
-via 1 2 [expr {$xv-0.15}] [expr {$yr-0.15}] [expr {$xv+0.15}] [expr {$yr+0.15}]
-rect m2 [expr {$xv-0.15}] [expr {$yr-0.15}] [expr {$xv+0.15}] [expr {$yr+2.0}]
-via 2 5 [expr {$xv-0.7}] [expr {$yr+1.0}] [expr {$xv+0.7}] [expr {$yr+2.4}]
-rect m5 [expr {$xv-0.8}] $yt0 [expr {$xv+0.8}] [expr {$yr+2.6}]
-set xb [expr {$x0 + 0.8}]
-rect m5 [expr {$xv-0.8}] $yt0 [expr {$xb+0.8}] $yt1
-via 2 5 [expr {$xb-0.7}] [expr {$yt0+0.3}] [expr {$xb+0.7}] [expr {$yt0+1.7}]
-lassign [pinof lna_core VDD] a0 b0 a1 b1
-rect m4 $a0 $yt0 $a1 $b1
-via 4 5 [expr {$a0+0.3}] [expr {$yt0+0.3}] [expr {$a0+1.7}] [expr {$yt0+1.7}]
-lassign $cv_land a0 b0 a1 b1
-rect m5 [expr {$xb-0.8}] [expr {$b1-1.8}] [expr {$xb+0.8}] $yt1
-via 4 5 [expr {$xb-0.7}] [expr {$b1-1.6}] [expr {$xb+0.7}] [expr {$b1-0.2}]
-pin VDD m5 [expr {$xv-0.8}] [expr {$yr+0.3}] [expr {$xv+0.8}] [expr {$yr+2.6}]
-
-# ---- VSS ----------------------------------------------------------------------
-# Buffer and core to the bypass plate on metal 3, bias ring to the core ring
-lassign [pinof lna_buf VSS] x0 y0 x1 y1
-lassign $cv_plate a0 b0 a1 b1
-via 2 3 $x0 $y0 [expr {$x0+1.0}] $y1
-rect m3 $x0 [expr {$b1-1.0}] [expr {$x0+1.0}] $y1
-lassign [pinof lna_core VSS] x0 y0 x1 y1
-set yv [expr {$b1 - 8.0}]
-rect m3 $x0 $yv $x1 $y1
-rect m3 $x0 $yv [expr {$a0+1.0}] [expr {$yv+2.0}]
-lassign [pinof lna_bias VSS] x0 y0 x1 y1
-via 1 2 $x0 $y0 $x1 [expr {$y0+0.3}]
-rect m1 $x0 $y0 [lindex $m1_ring 0] [expr {$y0+0.3}]
-rect m1 [expr {[lindex $m1_ring 0]-0.115}] $y0 [expr {[lindex $m1_ring 0]+0.115}] [lindex $m1_ring 1]
-pin VSS m3 [expr {$a0+1.0}] $yv [expr {$a0+3.0}] [expr {$yv+2.0}]
-
 # ---- VBS along the bottom of the blocks, on metal 4 ------------------------------
 lassign [pinof lna_bias VBS] x0 y0 x1 y1
 lassign [pinof lna_buf VBS] a0 b0 a1 b1
@@ -968,16 +919,69 @@ pin PAD m4 [expr {$a0-3.0}] $b0 $a0 $b1
 lassign $ci_plate a0 b0 a1 b1
 pin LGA m3 [expr {$a0-3.0}] $b0 $a0 [expr {$b0+2.0}]
 
+# ---- Supply bypass ------------------------------------------------------------
+lassign $mim(XCV) w nx ny
+set hx [expr {$nx * ($w + 3.06) / 2.0}]
+set hy [expr {$ny * ($w + 1.6) / 2.0}]
+set cvx [expr {$a1 + 4.0 + $hx}]
+set cvy [expr {$yv - 3.0 - 2.4 - $hy}]
+lassign [caps XCV $cvx $cvy top] cv_plate cv_land
+
 # ---- Detector place -------------------------------------------------------------
-# lna_det is not drawn yet. Its place, right of Cin, is kept free: 22 unit
-# MIM cells of 6 um in one array with dummies, the tap switches, the
-# square-law cell, its output mirrors and Cf, about 100 x 70 um.
-set detbox [list [expr {$a1 + 4.0}] [expr {$b0}] [expr {$a1 + 104.0}] [expr {$b0 + 70.0}]]
+# lna_det is not drawn yet. Its place, under the buffer between the bypass
+# and RFOUT, is kept free: 22 unit MIM cells of 6 um in one array with
+# dummies, the tap switches, the square-law cell, its output mirrors and Cf,
+# about 100 x 70 um.
+lassign $cv_plate a0 b0 a1 b1
+set detbox [list [expr {$a1 + 4.0}] [expr {$yv - 73.0}] [expr {$a1 + 104.0}] [expr {$yv - 3.0}]]
 lassign $detbox x0 y0 x1 y1
 foreach {name k} {VDET 0 SEL_IN 1 SEL_OUT 2} {
     set x [expr {$x0 + 10.0 + 10.0 * $k}]
     pin $name m4 $x [expr {$y0 - 3.0}] [expr {$x + 2.0}] [expr {$y0 - 1.0}]
 }
+
+# ---- VDD ----------------------------------------------------------------------
+# A metal 5 trunk from the pfet ring of the bias, over the core, to the
+# buffer, and down to the bypass
+set pring [moved lna_bias $keep(bias_pring)]
+lassign [pinof lna_buf VDD] x0 y0 x1 y1
+set yt0 $y0
+set yt1 [expr {$y0 + 2.0}]
+set xv [expr {[lindex $pring 2] - 1.0}]
+set yr [lindex $pring 3]
+via 1 2 [expr {$xv-0.15}] [expr {$yr-0.15}] [expr {$xv+0.15}] [expr {$yr+0.15}]
+rect m2 [expr {$xv-0.15}] [expr {$yr-0.15}] [expr {$xv+0.15}] [expr {$yr+2.0}]
+via 2 5 [expr {$xv-0.7}] [expr {$yr+1.0}] [expr {$xv+0.7}] [expr {$yr+2.4}]
+rect m5 [expr {$xv-0.8}] $yt0 [expr {$xv+0.8}] [expr {$yr+2.6}]
+set xb [expr {$x0 + 0.8}]
+rect m5 [expr {$xv-0.8}] $yt0 [expr {$xb+0.8}] $yt1
+via 2 5 [expr {$xb-0.7}] [expr {$yt0+0.3}] [expr {$xb+0.7}] [expr {$yt0+1.7}]
+lassign [pinof lna_core VDD] a0 b0 a1 b1
+rect m4 $a0 $yt0 $a1 $b1
+via 4 5 [expr {$a0+0.3}] [expr {$yt0+0.3}] [expr {$a0+1.7}] [expr {$yt0+1.7}]
+lassign $cv_land a0 b0 a1 b1
+set xd [expr {$a1 - 3.0}]
+rect m5 [expr {$xd-0.8}] [expr {$b1-1.8}] [expr {$xd+0.8}] $yt1
+via 4 5 [expr {$xd-0.7}] [expr {$b1-1.6}] [expr {$xd+0.7}] [expr {$b1-0.2}]
+pin VDD m5 [expr {$xv-0.8}] [expr {$yr+0.3}] [expr {$xv+0.8}] [expr {$yr+2.6}]
+
+# ---- VSS ----------------------------------------------------------------------
+# Buffer and core straight down to the bypass plate on metal 3, bias ring to
+# the core ring on metal 1
+lassign $cv_plate a0 b0 a1 b1
+foreach cellname {lna_buf lna_core} {
+    lassign [pinof $cellname VSS] x0 y0 x1 y1
+    if {$cellname eq "lna_buf"} {
+        via 2 3 $x0 $y0 [expr {$x0+1.0}] $y1
+        set x1 [expr {$x0+1.0}]
+    }
+    rect m3 $x0 [expr {$b1-1.0}] $x1 $y1
+}
+pin VSS m3 $x0 [expr {$b1+3.0}] $x1 [expr {$b1+5.0}]
+lassign [pinof lna_bias VSS] x0 y0 x1 y1
+via 1 2 $x0 $y0 $x1 [expr {$y0+0.3}]
+rect m1 $x0 $y0 [lindex $m1_ring 0] [expr {$y0+0.3}]
+rect m1 [expr {[lindex $m1_ring 0]-0.115}] $y0 [expr {[lindex $m1_ring 0]+0.115}] [lindex $m1_ring 1]
 
 # ---- Ports on the blocks ----------------------------------------------------------
 foreach {name cellname} {SRC lna_core IBIAS lna_bias VBC lna_bias DET_EN lna_bias RFOUT lna_buf} {
