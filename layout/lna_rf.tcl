@@ -2,10 +2,10 @@
 # lna_rf.tcl   Layout of the drawn RF core
 # ============================================================================
 
-set root [pwd]
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
+units internal
 snap internal
 
 # ============================================================================
@@ -124,11 +124,11 @@ proc place {name cx cy} {
     select clear
 }
 
-# Finger pitch of the kit's generator. Its nfet gates shorter than 0.185 um
-# keep the contact spacing of a 0.185 um gate.
+# Finger pitch of the kit's generator. Its short nfet fingers keep a pitch
+# of 0.48 um, wider than the gate length asks for.
 proc pitch {type l} {
     if {$type eq "nfet"} {
-        return [expr {max($l, 0.19) + 0.29}]
+        return [expr {max($l + 0.29, 0.48)}]
     }
     return [expr {$l + 0.29}]
 }
@@ -249,9 +249,10 @@ proc dummy {name cx cy like tie} {
     via 1 2 $xa [expr {$tie-0.13}] $xb [expr {$tie+0.13}]
 }
 
-# MIM array from the kit's generator, bottom plates merged on metal 3 and
-# top plates joined by a metal 4 bar above. Returns the plate, the bar and
-# the bar's outer half.
+# MIM array from the kit's generator, top plates joined by a metal 4 bar
+# above or below. The kit would join the bottom plates on metal 4 strips
+# that cross that bar, so its bottom connection is left out and the plates
+# are merged on metal 3 instead. Returns the plate and the bar's outer half.
 proc caps {name cx cy {side top} {bar 2.4}} {
     global mim
     lassign $mim($name) w nx ny
@@ -333,9 +334,11 @@ proc isolate {pring} {
     ring p {*}$pring
     set nring [grow $pring 1.6]
     ring n {*}$nring
+
+    # The n-well ring straddles the deep n-well's edge, which needs 0.4 um
+    # outside and 1.03 um inside
     lassign $deep x0 y0 x1 y1
     foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
-        rect nwell [expr {$a-0.5}] [expr {$b-0.5}] [expr {$c+0.5}] [expr {$d+0.5}]
         rect nwell [expr {$a-1.2}] [expr {$b-1.2}] [expr {$c+1.2}] [expr {$d+1.2}]
     }
     return $nring
@@ -399,7 +402,7 @@ ring p {*}$m2_ring
 
 # ---- Triode load device, in the cascode's row --------------------------------
 lassign $size(XMT) type w l nf
-set mtx [expr {[lindex $m1_ring 2] + 2.2 + $nf * 0.24}]
+set mtx [expr {[lindex $m1_ring 2] + 2.2 + $nf * [pitch $type $l] / 2.0}]
 mos XMT $mtx $m2y
 lassign [sd XMT] mt_vss mt_loadt
 set mt_gate [gate XMT]
@@ -556,8 +559,6 @@ proc term {name k net} {
 
 # ---- Poly resistors ------------------------------------------------------------
 # Each top head sits under its own track, and the other tracks pass over
-set rail(VSS) 0
-set rail(VDD) 0
 set xres(XRS) 1.0
 set xres(XRC) 4.0
 foreach {name net} {XRS IBIAS XRC CR} {
@@ -592,7 +593,7 @@ foreach name $order {
     incr count($name)
     set unit ${name}_$count($name)
     set size($unit) [list $type [expr {$fw * $n}] $l $n]
-    set half [expr {($n * ($l + 0.29) + 0.29) / 2.0}]
+    set half [expr {($n * [pitch $type $l] + 0.29) / 2.0}]
     set cx [expr {$x + 0.6 + $half}]
     mos $unit $cx [expr {$ptop - $fw / 2.0}]
     lappend units $unit $name
@@ -604,7 +605,7 @@ foreach name {XPD XPR XPC XPK} {
     }
 }
 lassign $size(XPT) type w l nf
-set half [expr {($l + 0.29 + 0.29) / 2.0}]
+set half [expr {([pitch $type $l] + 0.29) / 2.0}]
 set cx [expr {$x + 0.6 + $half}]
 mos XPT $cx [expr {$ptop - $w / 2.0}]
 set x [expr {$cx + $half}]
@@ -783,7 +784,8 @@ set sink_ring [around XMS]
 ring p {*}$sink_ring
 
 # ---- Follower in its own p-well ---------------------------------------------
-set fy [expr {[lindex $sink_ring 3] + 10.5}]
+lassign $size(XMF) type w l nf
+set fy [expr {[lindex $sink_ring 3] + 7.0 + $w / (2.0 * $nf)}]
 mos XMF 0 $fy
 lassign [sd XMF] fol_out fol_vdd
 set fol_gate [gate XMF]
@@ -890,8 +892,8 @@ rect m4 $a0 $b1 $a1 [expr {$yc+0.3}]
 lassign [moved lna_core $keep(core_drn)] a0 b0 a1 b1
 lassign [pinof lna_buf DRN] x0 y0 x1 y1
 set xd [expr {$x0 - 1.2}]
-rect m4 $a1 $b0 [expr {$xd+0.6}] $b1
-rect m4 $xd $y0 [expr {$xd+0.6}] $b1
+rect m4 [expr {$a1-1.2}] $y0 $a1 $b1
+rect m4 [expr {$a1-1.2}] $y0 [expr {$xd+0.6}] $y1
 rect m2 $xd $y0 $x1 $y1
 via 2 4 $xd $y0 [expr {$xd+0.6}] $y1
 pin DRN m4 [expr {$a1-2.0}] $b0 $a1 $b1
