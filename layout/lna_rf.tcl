@@ -842,8 +842,8 @@ pin RFOUT m3 $x1 [expr {($y0+$y1)/2.0 - 2.0}] [expr {$x1 + 4.0}] [expr {($y0+$y1
 # lna_rf
 # ============================================================================
 # Bias, core and buffer stand in one row, the M1 replica in line with M1.
-# Below them are Cin at the input side, the detector's place, and the supply
-# bypass under the buffer.
+# Below them are Cin at the input side, the supply bypass, and the
+# detector's place under the buffer.
 
 cell lna_rf
 
@@ -854,7 +854,7 @@ set bias_edge [lindex $keep(bias_ring) 2]
 set bx [expr {[lindex $m1_ring 0] - 1.6 - $bias_edge}]
 set by [expr {0.0 - [dict get $geo(XM1R) cy]}]
 inst XBIAS lna_bias $bx $by
-set ux [expr {65.0 - [lindex $pins(lna_buf,VDD) 1]}]
+set ux [expr {[lindex [pinof lna_core VCAS] 2] + 3.2 - [lindex $pins(lna_buf,VDD) 1]}]
 inst XBUF lna_buf $ux 0
 
 # ---- Gate bias resistor -------------------------------------------------------
@@ -956,13 +956,13 @@ rect m2 [expr {$xv-0.15}] [expr {$yr-0.15}] [expr {$xv+0.15}] [expr {$yr+2.0}]
 via 2 5 [expr {$xv-0.7}] [expr {$yr+1.0}] [expr {$xv+0.7}] [expr {$yr+2.4}]
 rect m5 [expr {$xv-0.8}] $yt0 [expr {$xv+0.8}] [expr {$yr+2.6}]
 set xb [expr {$x0 + 0.8}]
-rect m5 [expr {$xv-0.8}] $yt0 [expr {$xb+0.8}] $yt1
+set xd [expr {[lindex $cv_land 2] - 3.0}]
+rect m5 [expr {$xv-0.8}] $yt0 [expr {max($xb, $xd)+0.8}] $yt1
 via 2 5 [expr {$xb-0.7}] [expr {$yt0+0.3}] [expr {$xb+0.7}] [expr {$yt0+1.7}]
 lassign [pinof lna_core VDD] a0 b0 a1 b1
 rect m4 $a0 $yt0 $a1 $b1
 via 4 5 [expr {$a0+0.3}] [expr {$yt0+0.3}] [expr {$a0+1.7}] [expr {$yt0+1.7}]
 lassign $cv_land a0 b0 a1 b1
-set xd [expr {$a1 - 3.0}]
 rect m5 [expr {$xd-0.8}] [expr {$b1-1.8}] [expr {$xd+0.8}] $yt1
 via 4 5 [expr {$xd-0.7}] [expr {$b1-1.6}] [expr {$xd+0.7}] [expr {$b1-0.2}]
 pin VDD m5 [expr {$xv-0.8}] [expr {$yr+0.3}] [expr {$xv+0.8}] [expr {$yr+2.6}]
