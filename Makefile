@@ -48,7 +48,7 @@ iip3: cosim
 
 # ---- Checks --------------------------------------------------------------------
 tools:
-	@for tool in ngspice iverilog vvp yosys $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice iverilog vvp yosys magic $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
@@ -56,7 +56,7 @@ tools:
 test: tools cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools cosim
+signoff: tools cosim layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
