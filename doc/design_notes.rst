@@ -139,3 +139,53 @@ figures come from schematic runs at tt unless an entry says otherwise.
    0.71 V, so the input window sat far below the reading and the good part failed. The tester
    now waits 400 ns after TEST before its first reading, and its thresholds start near VDET so
    that the first window step kicks VDET little through the comparator pairs.
+
+5. Layout
+=========
+
+The entries below were met while lna_core, lna_bias, lna_buf and the top cell of lna_rf were
+drawn by layout/lna_rf.tcl. Each was seen in ``signoff extract`` (LVS) or in a DRC-and-LVS run of
+a private kind-analog configuration that holds the blocks as cells.
+
+5.1 MIM capacitors wider than the generator draws
+   Cin, the drain and output DC blocks, the supply bypass and the hold capacitor of the detector
+   were written as single plates of 45 to 80 um, and the kit's generator stops at 30 um. Each is
+   now written as repeated unit instances of the drawn size (21, 23.3, 28 and 22.5 um), with the
+   area of the old plate. S21 and S11 at tt moved by less than 0.1 dB.
+
+5.2 Kit guard ring swallowed the follower
+   ``sky130::guard_ring`` fills its whole inside with well and sets the cell boundary, so the
+   follower lost a device (one nfet in the layout against two in the schematic). Rings are now
+   drawn by a procedure of the script.
+
+5.3 Isolated p-well of the follower
+   Magic writes NWELL over the whole deep n-well except where p-well is painted, and on reading
+   the GDS back it joins the p-well only near a tap. The p-well is now painted, and the body ring
+   sits 0.8 um from the diffusion.
+
+5.4 Open MIM top plates
+   Units of a 1 x 1 array had no strip out to the top-plate bar, and the array's vertical pitch
+   was taken as w + 3.06 um where the generator uses w + 1.6 um. LVS reported open top plates
+   and merged units. The strips are drawn and the pitch corrected.
+
+5.5 Vias under a MIM plate
+   Vias placed under the MIM layer failed ``capm.8``. Plates are now reached from their free edge.
+
+5.6 Finger pitch of the pfet
+   A pfet at L 0.15 um has a finger pitch of 0.44 um against 0.48 um for an nfet, so vias missed
+   the stripes (48 to 64 ``via.5a`` errors). The pitch now comes from the device type, and the
+   metal 1 of stripes narrower than a via is widened to the via.
+
+5.7 Shorted leads in the bias cell
+   nfet and pfet leads that shared a column shorted VB1 to VBC and VBD to VCAS, and pins across
+   leads shorted IBIAS to VSS. The two rows keep separate x ranges, and the pins were moved.
+
+5.8 Second GDS write lost the resistor marking
+   A second ``gds write`` in one Magic session dropped the high-po marking of a resistor, which
+   then extracted as a generic poly resistor. The script writes one GDS that holds every cell.
+
+5.9 Generator's shortest drain-load resistor
+   ``sky130_fd_pr__res_high_po_5p73`` at l = 0.5 um, the generator's own minimum, leaves a
+   0.01 um sliver that Magic's rules report as ``P+ poly.1a``, while the KLayout deck passes it.
+   Lengths of 0.7 um and more are clean, so the drain-load resistor is drawn no shorter than
+   0.7 um.
