@@ -24,17 +24,17 @@ array set size {
     XM1R  {nfet 5    0.15 1}
     XM2R  {nfet 2.5  0.15 1}
     XMC   {nfet 1.25 0.15 1}
-    XMD   {nfet 1    0.5  1}
     XIN   {nfet 0.5  0.15 1}
     XMB   {nfet 2    2    1}
     XMO   {nfet 0.5  0.15 1}
     XPD   {pfet 50   1    10}
     XPR   {pfet 53   1    10}
     XPC   {pfet 25   1    5}
-    XPT   {pfet 0.5  2.2  1}
+    XPT   {pfet 8    1    2}
     XPK   {pfet 5    1    1}
     XIP   {pfet 1    0.15 1}
     XPS   {pfet 2    0.15 1}
+    XPTS  {pfet 2    0.15 1}
 }
 array set mim {
     XCGS  {11   1 1}
@@ -514,7 +514,7 @@ pin VDD m4 [expr {$a0 - 6.0}] [expr {$b1 + 2.0}] [expr {$a0 - 4.0}] [expr {$b1 +
 cell lna_bias
 
 # ---- Tracks -----------------------------------------------------------------
-set tracks {IBIAS PB VB1 VCAS MIDR CR VBD VBC ENB PK DET_EN}
+set tracks {IBIAS PB VB1 VCAS MIDR CR VBD PT VBC ENB PK DET_EN}
 set ty [dict create]
 for {set i 0} {$i < [llength $tracks]} {incr i} {
     dict set ty [lindex $tracks $i] [expr {0.6 + 1.2 * $i}]
@@ -605,13 +605,13 @@ foreach name {XPD XPR XPC XPK} {
     }
 }
 lassign $size(XPT) type w l nf
-set half [expr {([pitch $type $l] + 0.29) / 2.0}]
+set half [expr {($nf * [pitch $type $l] + 0.29) / 2.0}]
 set cx [expr {$x + 0.6 + $half}]
-mos XPT $cx [expr {$ptop - $w / 2.0}]
+mos XPT $cx [expr {$ptop - $w / $nf / 2.0}]
 set x [expr {$cx + $half}]
 
-# ---- Comparator enable ----------------------------------------------------------
-foreach name {XIP XPS} {
+# ---- Enable switches ---------------------------------------------------------------
+foreach name {XIP XPS XPTS} {
     lassign $size($name) type w l nf
     set half [expr {([pitch $type $l] + 0.29) / 2.0}]
     set cx [expr {$x + 1.6 + $half}]
@@ -621,7 +621,7 @@ foreach name {XIP XPS} {
 }
 
 set pwmax 0
-foreach name [concat [dict keys $units] XPT XIP XPS] {
+foreach name [concat [dict keys $units] XPT XIP XPS XPTS] {
     set pwmax [expr {max($pwmax, [dict get $geo($name) w])}]
 }
 set rail(VDD) [expr {$ptop + 0.8}]
@@ -633,7 +633,7 @@ ring n {*}$pring
 # Tops aligned under the band, right of the pfet row so that no two leads
 # share a column. The M1 replica ends the row between dummies, at the cell's
 # edge, so that it stands in line with M1 in the top cell.
-set nrow {XMR XMN XM2R XMC XMD XIN XMO XMB XM1R}
+set nrow {XMR XMN XM2R XMC XIN XMO XMB XM1R}
 set ntop -2.5
 set wmax 0
 foreach name $nrow {
@@ -680,9 +680,10 @@ foreach {unit name} $units {
     }
 }
 term XPT 0 VDD
-term XPT 1 VBD
+term XPT 1 PT
+term XPT 2 VDD
 
-set pline [list [expr {$px0-0.6}] [expr {$ptop + 0.205}] [dict get $geo(XPT) cx] [expr {$ptop + 0.435}]]
+set pline [list [expr {$px0-0.6}] [expr {$ptop + 0.205}] [expr {[stripe XPT 2] - 0.35}] [expr {$ptop + 0.435}]]
 rect m1 {*}$pline
 dict set geo(PBLINE) join [list [expr {$px0-0.6}] [expr {$ptop + 0.16}] [expr {$px0-0.3}] [expr {$ptop + 0.46}]]
 dict set geo(PBLINE) cx 0
@@ -692,11 +693,11 @@ term PBLINE g PB
 foreach {name a b g} {
     XIP  VDD  ENB   DET_EN
     XPS  PK   VBC   ENB
+    XPTS PT   VBD   ENB
     XMR  VSS  IBIAS IBIAS
     XMN  VSS  PB    IBIAS
     XM2R MIDR VB1   VCAS
     XMC  CR   VCAS  VCAS
-    XMD  VSS  VBD   VBD
     XIN  VSS  ENB   DET_EN
     XMO  VSS  VBC   ENB
     XMB  VSS  VBC   VBC
@@ -839,6 +840,534 @@ lassign $co_plate x0 y0 x1 y1
 pin RFOUT m3 $x1 [expr {($y0+$y1)/2.0 - 2.0}] [expr {$x1 + 4.0}] [expr {($y0+$y1)/2.0 + 2.0}]
 
 # ============================================================================
+# lna_det
+# ============================================================================
+# The tap, coupling and bypass capacitors form one array of 6 um units inside
+# a ring of dummy units. Below it stand bands of metal 3 tracks with the
+# devices above and below each band, as in lna_bias.
+
+cell lna_det
+set keep(bias_ty) $ty
+
+# ---- Devices: type, W, L, nf, then drain, gate, source -------------------------
+array set detdev {
+    XSIP  {pfet 1    0.15 1   SIB     SEL_IN  VDD}
+    XSIN  {nfet 0.5  0.15 1   SIB     SEL_IN  VSS}
+    XSOP  {pfet 1    0.15 1   SOB     SEL_OUT VDD}
+    XSON  {nfet 0.5  0.15 1   SOB     SEL_OUT VSS}
+    XENP  {pfet 1    0.15 1   DEB     DET_EN  VDD}
+    XENN  {nfet 0.5  0.15 1   DEB     DET_EN  VSS}
+    XSI1  {nfet 8    0.15 2   TI      SEL_IN  MI}
+    XSIH  {nfet 0.5  0.15 1   MI      SIB     VSS}
+    XSI2  {nfet 8    0.15 2   MI      SEL_IN  SW}
+    XDI1  {nfet 4    0.15 1   TI      SIB     TI}
+    XDI2  {nfet 8    0.15 2   MI      SIB     MI}
+    XDI3  {nfet 4    0.15 1   SW      SIB     SW}
+    XSO1  {nfet 8    0.15 2   TO      SEL_OUT MO}
+    XSOH  {nfet 0.5  0.15 1   MO      SOB     VSS}
+    XSO2  {nfet 8    0.15 2   MO      SEL_OUT SW}
+    XDO1  {nfet 4    0.15 1   TO      SOB     TO}
+    XDO2  {nfet 8    0.15 2   MO      SOB     MO}
+    XDO3  {nfet 4    0.15 1   SW      SOB     SW}
+    XMA   {nfet 8    1    2   VBD     VBD     VSS}
+    XMB1  {nfet 16   1    2   NB      VBD     SB}
+    XMB2  {nfet 16   1    2   NB      VBD     SB}
+    XMB3  {nfet 16   1    2   NB      VBD     SB}
+    XMB4  {nfet 16   1    2   NB      VBD     SB}
+    XPB   {pfet 8    2    2   NB      NB      VDD}
+    XPR1  {pfet 8    2    2   VBL     NB      VDD}
+    XPR2  {pfet 8    2    2   VBL     NB      VDD}
+    XMR1  {nfet 32   0.5  4   VBL     VBL     VSS}
+    XMR2  {nfet 32   0.5  4   VBL     VBL     VSS}
+    XMD   {nfet 16   0.5  2   DX      DG      VSS}
+    XMEN  {nfet 4    0.15 2   PDI     DET_EN  DX}
+    XMPD  {pfet 4    2    1   PDI     PDI     VDD}
+    XPO1  {pfet 20   2    4   ND      PDI     VDD}
+    XPO2  {pfet 20   2    4   ND      PDI     VDD}
+    XNO   {nfet 22   1    4   ND      ND      VSS}
+    XNOD  {nfet 0.5  0.15 1   ND      DEB     VSS}
+    XSK1  {nfet 50   1    10  VDET    ND      VSS}
+    XSK2  {nfet 50   1    10  VDET    ND      VSS}
+    XSK3  {nfet 50   1    10  VDET    ND      VSS}
+    XSK4  {nfet 50   1    10  VDET    ND      VSS}
+    XSK5  {nfet 50   1    10  VDET    ND      VSS}
+    XSK6  {nfet 50   1    10  VDET    ND      VSS}
+    XSK7  {nfet 50   1    10  VDET    ND      VSS}
+    XSK8  {nfet 50   1    10  VDET    ND      VSS}
+}
+foreach name [array names detdev] {
+    set size($name) [lrange $detdev($name) 0 3]
+}
+
+# Poly resistors: kind, length of one segment, segments, then the nets at the
+# band-facing end and at the far end. An even snake has both ends facing the
+# band. Its end segments carry the heads, so its segments are drawn longer
+# than an equal share of the schematic's length (100 um and 10 um here).
+# XRB and XRL stay straight, because their values set the reading.
+array set detres {
+    XRI   {0p35 12.91 8  TI   MI}
+    XRO   {0p35 12.91 8  TO   MO}
+    XRSW  {0p35 7.02  2  SW   VSS}
+    XRG   {0p35 7.02  2  VBL  DG}
+    XRB   {0p35 15    1  SB   VSS}
+    XRL   {2p85 11.5  1  VDET VDD}
+}
+
+# ---- Capacitor array -------------------------------------------------------------
+# Rows from the top, columns from the left, inside the dummy ring. A unit kind
+# gives its top plate net, bottom plate net, the metal 5 line that takes its
+# top plate (L1 or L2), and whether its bottom plate leaves on the tab line T.
+# Nets in tbars leave the array at its top, those in bbars at its bottom, each
+# list from the array outwards.
+set detmap {
+    {D A B A B A D}
+    {D A C A C A D}
+    {D A C A C A D}
+    {D A C E C A D}
+    {D D C E C D D}
+    {D D E E C D D}
+}
+array set unitkind {
+    A {PAD   TI  L1 1}
+    B {RFOUT TO  L1 1}
+    C {TO    VSS L2 0}
+    D {DG    SW  L2 1}
+    E {VBL   VSS L1 0}
+}
+set tbars {TI RFOUT PAD}
+set bbars {TO SW DG VBL}
+
+set unitw   6
+set upitch  10.0
+set vpitch  7.6
+set lineoff [dict create L1 -2.6 L2 0.6 T 4.2]
+
+# One unit from the kit's generator, centred at (cx, cy)
+proc unit {name cx cy} {
+    global unitw
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $unitw
+    dict set p l $unitw
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    place $name $cx $cy
+}
+
+# Via 4 from a unit's plate or tab up to its metal 5 line
+proc lineto {x y} {
+    via 4 5 [expr {$x-0.6}] [expr {$y-0.6}] [expr {$x+0.6}] [expr {$y+0.6}]
+}
+
+set ax0 12.0
+set ay0 -10.0
+set ncol [expr {[llength [lindex $detmap 0]] + 2}]
+set nrow [expr {[llength $detmap] + 2}]
+for {set i 0} {$i < $ncol} {incr i} {
+    for {set j 0} {$j < $nrow} {incr j} {
+        set cx [expr {$ax0 + $i * $upitch}]
+        set cy [expr {$ay0 - $j * $vpitch}]
+        set ucx($i,$j) $cx
+        set ucy($i,$j) $cy
+        unit CU${i}_$j $cx $cy
+        if {$i == 0 || $j == 0 || $i == $ncol-1 || $j == $nrow-1} {
+            set ubot($i,$j) VSS
+            rect m4 [expr {$cx+2.0}] [expr {$cy-0.5}] [expr {$cx+3.5}] [expr {$cy+0.5}]
+            continue
+        }
+        lassign $unitkind([lindex $detmap [expr {$j-1}] [expr {$i-1}]]) top bot line tab
+        set ubot($i,$j) $bot
+        lappend onto($i,$line) [list $j $top]
+        if {$tab} {
+            rect m4 [expr {$cx+3.43}] [expr {$cy-0.6}] [expr {$cx+4.8}] [expr {$cy+0.6}]
+            lappend onto($i,T) [list $j $bot]
+        }
+    }
+}
+
+# Bottom plates of equal nets merged on metal 3
+for {set i 0} {$i < $ncol} {incr i} {
+    for {set j 0} {$j < $nrow} {incr j} {
+        set cx $ucx($i,$j)
+        set cy $ucy($i,$j)
+        if {$i+1 < $ncol && $ubot($i,$j) eq $ubot([expr {$i+1}],$j)} {
+            rect m3 [expr {$cx+3.9}] [expr {$cy-3.2}] [expr {$cx+$upitch-3.9}] [expr {$cy+3.2}]
+        }
+        if {$j+1 < $nrow && $ubot($i,$j) eq $ubot($i,[expr {$j+1}])} {
+            rect m3 [expr {$cx-3.93}] [expr {$cy-$vpitch+3.1}] [expr {$cx+3.93}] [expr {$cy-3.1}]
+        }
+    }
+}
+
+# ---- Bars and metal 5 lines ------------------------------------------------------
+# Each line carries one net up to the top bars and one down to the bottom
+# bars. The bars are metal 4 outside the array, crossed by the lines.
+set ytop [expr {$ay0 + 3.2}]
+set ybot [expr {$ay0 - ($nrow - 1) * $vpitch - 3.2}]
+set k 0
+foreach net $tbars {
+    dict set bary $net [expr {$ytop + 1.7 + 2.2 * $k}]
+    incr k
+}
+set k 0
+foreach net $bbars {
+    dict set bary $net [expr {$ybot - 1.7 - 2.2 * $k}]
+    incr k
+}
+for {set i 1} {$i < $ncol - 1} {incr i} {
+    foreach line {L1 L2 T} {
+        if {![info exists onto($i,$line)]} {
+            continue
+        }
+        set x [expr {$ucx($i,0) + [dict get $lineoff $line]}]
+        set up {}
+        set down {}
+        foreach item [lsort -integer -index 0 $onto($i,$line)] {
+            lassign $item j net
+            if {[lsearch $tbars $net] >= 0} {
+                if {[llength $down]} {
+                    error "column $i line $line: $net lies below a net that leaves at the bottom"
+                }
+                lappend up $j $net
+            } else {
+                lappend down $j $net
+            }
+        }
+        foreach {group end} [list $up top $down bottom] {
+            if {![llength $group]} {
+                continue
+            }
+            set nets [lsort -unique [dict values $group]]
+            if {[llength $nets] > 1} {
+                error "column $i line $line: $nets share one line"
+            }
+            set by [dict get $bary $nets]
+            set ys {}
+            foreach {j net} $group {
+                lineto $x $ucy($i,$j)
+                lappend ys $ucy($i,$j)
+            }
+            lineto $x $by
+            lappend barx($nets) $x
+            set y0 [expr {min($by, [tcl::mathfunc::min {*}$ys])}]
+            set y1 [expr {max($by, [tcl::mathfunc::max {*}$ys])}]
+            rect m5 [expr {$x-0.8}] [expr {$y0-0.8}] [expr {$x+0.8}] [expr {$y1+0.8}]
+        }
+    }
+}
+
+# Bars, with their exits: a drop on metal 2 at the left, or the cell's edge
+set xcell1 [expr {$ax0 + ($ncol - 1) * $upitch + 6.0}]
+set dropx [dict create TI 2.6 VBL 3.4 DG 4.2 SW 5.0 TO 5.8 ND 6.6 VDET 7.4]
+foreach net [concat $tbars $bbars] {
+    set y [dict get $bary $net]
+    set x0 [expr {[tcl::mathfunc::min {*}$barx($net)] - 0.7}]
+    set x1 [expr {[tcl::mathfunc::max {*}$barx($net)] + 0.7}]
+    if {$net eq "PAD"} {
+        set x0 0
+    } elseif {$net eq "RFOUT"} {
+        set x1 $xcell1
+    } else {
+        set x0 [expr {[dict get $dropx $net] - 0.3}]
+        via 2 4 $x0 [expr {$y-0.3}] [expr {$x0+0.6}] [expr {$y+0.3}]
+    }
+    rect m4 $x0 [expr {$y-0.7}] $x1 [expr {$y+0.7}]
+    set barend($net) [list $x0 $x1]
+}
+lassign [dict get $bary PAD] y
+pin PAD m4 0 [expr {$y-0.7}] 2.0 [expr {$y+0.7}]
+set y [dict get $bary RFOUT]
+pin RFOUT m4 [expr {$xcell1-2.0}] [expr {$y-0.7}] $xcell1 [expr {$y+0.7}]
+
+# ============================================================================
+# Detector bands
+# ============================================================================
+
+proc band {nets top} {
+    global ty
+    set ty [dict create]
+    set i 0
+    foreach net $nets {
+        dict set ty $net [expr {$top - 0.6 - 1.2 * $i}]
+        incr i
+    }
+    return [expr {$top - 1.2 * $i}]
+}
+
+# Resistor from the kit's generator with its band-facing end at height y,
+# above (side 1) or below (side -1) the band. Returns its right edge.
+proc resistor {name x side y} {
+    global detres geo
+    lassign $detres($name) kind l nx near far
+    set p [sky130::sky130_fd_pr__res_high_po_${kind}_defaults]
+    dict set p l $l
+    dict set p nx $nx
+    if {$nx > 1} {
+        dict set p snake 1
+    }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$kind $name {*}$p
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    select clear
+    set hw [expr {($bx1 - $bx0) / 400.0}]
+    set hh [expr {($by1 - $by0) / 400.0}]
+    set cx [expr {$x + $hw}]
+    set cy [expr {$y + $side * ($hh - 0.1)}]
+    place $name $cx $cy
+    if {$side < 0} {
+        select cell $name
+        upsidedown
+        select clear
+    }
+    if {$nx > 1} {
+        set off [expr {($nx - 1) / 2.0 * 0.83}]
+        set ya [expr {$cy - $side * $l / 2.0}]
+        set yb [expr {$ya + $side * 2.16}]
+        set heads [list [expr {$cx - $off}] $ya $yb $near [expr {$cx + $off}] $ya $yb $far]
+        foreach {hx ya yb net} $heads {
+            at [expr {$hx-0.145}] [expr {min($ya,$yb)+0.1}] [expr {$hx+0.145}] [expr {max($ya,$yb)-0.1}]
+            sky130::mcon_draw
+            rlead $hx $ya $yb $net 0
+        }
+    } else {
+        set y0 [expr {$l / 2.0 + 0.1}]
+        set y1 [expr {$l / 2.0 + 1.9}]
+        rlead $cx [expr {$cy - $side * $y1}] [expr {$cy - $side * $y0}] $near 0
+        rlead $cx [expr {$cy + $side * $y0}] [expr {$cy + $side * $y1}] $far [expr {$hw + 0.9}]
+    }
+    return [expr {$x + 2.0 * $hw}]
+}
+
+# Lead from a resistor head to its track, with a sideways jog for the far end
+proc rlead {x ya yb net jog} {
+    global ty
+    set t [dict get $ty $net]
+    set y0 [expr {min($ya, $yb)}]
+    set y1 [expr {max($ya, $yb)}]
+    set ym [expr {($y0 + $y1) / 2.0}]
+    via 1 2 [expr {$x-0.13}] [expr {$ym-0.3}] [expr {$x+0.13}] [expr {$ym+0.3}]
+    set xl [expr {$x + $jog}]
+    if {$jog != 0} {
+        rect m2 [expr {$x-0.13}] [expr {$ym-0.2}] [expr {$xl+0.15}] [expr {$ym+0.2}]
+    }
+    rect m2 [expr {$xl-0.15}] [expr {min($ym, $t)-0.15}] [expr {$xl+0.15}] [expr {max($ym, $t)+0.15}]
+    via 2 3 [expr {$xl-0.15}] [expr {$t-0.15}] [expr {$xl+0.15}] [expr {$t+0.15}]
+}
+
+# Dummy finger with gate, source and drain tied to the rail at height tie
+proc tied {name cx cy like tie} {
+    global size geo
+    lassign $size($like) type w l nf
+    set size($name) [list $type [expr {$w / double($nf)}] $l 1]
+    mos $name $cx $cy
+    dict with geo($name) {}
+    set xa [expr {[stripe $name 0] - 0.13}]
+    set xb [expr {[stripe $name 1] + 0.13}]
+    set yb [expr {$cy - $w/2.0}]
+    set yt [expr {$cy + $w/2.0}]
+    foreach k {0 1} {
+        stripevia [stripe $name $k] $yb $yt
+    }
+    set yg [expr {$yb - $pad - 0.245}]
+    via 1 2 [expr {$cx-0.13}] $yg [expr {$cx+0.13}] [expr {$yb-$pad+0.015}]
+    rect m1 [expr {$cx-0.2}] [expr {$yt+$pad}] [expr {$cx+0.2}] [expr {$yt+$pad+0.23}]
+    rect m2 $xa [expr {min($tie-0.18, $yg)}] $xb [expr {max($tie+0.18, $yt)}]
+    via 1 2 $xa [expr {$tie-0.13}] $xb [expr {$tie+0.13}]
+}
+
+# Row of devices from x, above (side 1) or below (side -1) the band, its edge
+# near the band at height y. An entry NAME:LIKE is a dummy finger of LIKE.
+# Returns the row's ring.
+proc devrow {entries side y x} {
+    global size geo detdev detres rail
+    set wmax 0
+    set type ""
+    foreach entry $entries {
+        set like [lindex [split $entry :] end]
+        if {[info exists detdev($like)]} {
+            lassign $size($like) type w l nf
+            set wmax [expr {max($wmax, $w / double($nf))}]
+        }
+    }
+    set gap [expr {$type eq "pfet" ? 1.1 : 0.8}]
+    set near [expr {$y - $side * $gap}]
+    set far [expr {$y + $side * ($wmax + $gap)}]
+    array unset rail
+    set supply [expr {$type eq "pfet" ? "VDD" : "VSS"}]
+    set rail($supply) $far
+    set xring [expr {$x - 0.3}]
+    set x [expr {$x + 0.9}]
+    set lastdev ""
+    set xend $x
+    foreach entry $entries {
+        lassign [split $entry :] name like
+        if {$like ne ""} {
+            lassign $size($like) ltype lw ll lnf
+            set fw [expr {$lw / double($lnf)}]
+            set half [expr {([pitch $ltype $ll] + 0.29) / 2.0}]
+            set cx [expr {$x - 0.55 + $half}]
+            tied $name $cx [expr {$y + $side * $fw / 2.0}] $like $far
+            set x [expr {$cx + $half + 0.9}]
+            set xend [expr {$cx + $half}]
+            continue
+        }
+        lassign $size($name) type w l nf
+        set fw [expr {$w / double($nf)}]
+        set half [expr {($nf * [pitch $type $l] + 0.29) / 2.0}]
+        set cx [expr {$x + 0.6 + $half}]
+        mos $name $cx [expr {$y + $side * $fw / 2.0}]
+        gate $name
+        lassign $detdev($name) type w l nf dnet gnet snet
+        for {set k 0} {$k <= $nf} {incr k} {
+            term $name $k [expr {$k % 2 ? $dnet : $snet}]
+        }
+        term $name g $gnet
+        set x [expr {$cx + $half + 0.9}]
+        set xend [expr {$cx + $half}]
+    }
+    set r [list $xring [expr {min($near, $far)}] [expr {$xend + 1.0}] [expr {max($near, $far)}]]
+    if {$type eq "pfet"} {
+        rect nwell {*}[grow $r 0.6]
+        ring n {*}$r
+    } else {
+        ring p {*}$r
+    }
+    return $r
+}
+
+# Resistors side by side from x, each in its own guard ring. Returns the
+# right edge.
+proc resrow {names side y x} {
+    foreach name $names {
+        set x [expr {[resistor $name $x $side $y] + 1.5}]
+    }
+    return $x
+}
+
+# ---- Band layout ------------------------------------------------------------------
+# Every band's rows stand in separate x ranges, so that no two leads share a
+# column. Nets that several bands share drop on metal 2 at the left edge.
+dict set dropx SB 8.2
+set detpins {SEL_IN SEL_OUT VBD DET_EN VDET}
+set xvdd 0.5
+set xvss 1.5
+set rings {}
+set bands {}
+
+proc tracks {xend} {
+    global ty dropx detpins xvdd xvss bands
+    dict for {net y} $ty {
+        if {[lsearch $detpins $net] >= 0} {
+            set x0 0
+        } elseif {$net eq "VDD"} {
+            set x0 [expr {$xvdd - 0.3}]
+            via 2 3 $x0 [expr {$y-0.3}] [expr {$x0+0.6}] [expr {$y+0.3}]
+        } elseif {$net eq "VSS"} {
+            set x0 [expr {$xvss - 0.3}]
+            via 2 3 $x0 [expr {$y-0.3}] [expr {$x0+0.6}] [expr {$y+0.3}]
+        } elseif {[dict exists $dropx $net]} {
+            set x0 [expr {[dict get $dropx $net] - 0.3}]
+        } else {
+            set x0 8.7
+        }
+        rect m3 $x0 [expr {$y-0.3}] $xend [expr {$y+0.3}]
+    }
+    lappend bands $ty
+}
+
+# ---- Band A: tap switches, select inverters, resistors ------------------------------
+set yrow [expr {[dict get $bary VBL] - 0.7 - 21.0}]
+set bottom [band {SEL_IN SEL_OUT SIB SOB VDD TI MI SW TO MO VSS SB VBL DG VDET} [expr {$yrow - 2.0}]]
+set r [devrow {XSIP XSOP} 1 $yrow 9.0]
+lappend rings n $r
+set x [resrow {XRI XRO XRSW XRB XRG XRL} 1 $yrow [expr {[lindex $r 2] + 2.5}]]
+set r [devrow {XSIN XSON XDI1 XSI1 XDI2 XSIH XSI2 XDI3 XDO1 XSO1 XDO2 XSOH XSO2 XDO3} \
+           -1 [expr {$bottom - 1.7}] $x]
+lappend rings p $r
+tracks [expr {[lindex $r 2] + 0.5}]
+set xwide [lindex $r 2]
+
+# ---- Band B: ratio pair, square-law cell and replica, output pfets ----------------
+set ytopb [expr {[lindex $r 1] - 1.5}]
+set prow {DPL:XPR1 XPR1 XPB XPR2 DPM:XPR2 DOL:XPO1 XPO1 XMPD XPO2 DOR:XPO2 XENP}
+set pw 0
+foreach name {XPR1 XPO1 XMPD XENP} {
+    lassign $size($name) type w l nf
+    set pw [expr {max($pw, $w / double($nf))}]
+}
+set yrow [expr {$ytopb - 1.7 - $pw}]
+set bottom [band {NB VBL PDI DET_EN DEB VBD SB DG DX ND} [expr {$yrow - 2.0}]]
+set r [devrow $prow 1 $yrow 9.0]
+lappend rings n $r
+set x [expr {[lindex $r 2] + 1.0}]
+set nrow {DBL:XMB1 XMB1 XMB2 XMA XMB3 XMB4 DBR:XMB4 DRL:XMR1 XMR1 XMD XMR2 DRR:XMR2 XMEN XENN XNOD}
+set r [devrow $nrow -1 [expr {$bottom - 1.7}] $x]
+lappend rings p $r
+tracks [expr {[lindex $r 2] + 0.5}]
+set xwide [expr {max($xwide, [lindex $r 2])}]
+
+# ---- Bands C: output sinks about the output diode ----------------------------------
+set ytopc [expr {[lindex $r 1] - 1.0}]
+foreach row {{XSK1 XSK2 XNO XSK3 XSK4} {XSK5 XSK6 XSK7 XSK8}} {
+    set bottom [band {ND VDET} $ytopc]
+    set r [devrow $row -1 [expr {$bottom - 1.7}] 9.0]
+    lappend rings p $r
+    tracks [expr {[lindex $r 2] + 0.5}]
+    set xwide [expr {max($xwide, [lindex $r 2])}]
+    set ytopc [expr {[lindex $r 1] - 1.0}]
+}
+
+# ---- Drops --------------------------------------------------------------------------
+dict for {net x} $dropx {
+    set ys {}
+    if {[dict exists $bary $net]} {
+        lappend ys [dict get $bary $net]
+    }
+    foreach ty $bands {
+        if {[dict exists $ty $net]} {
+            set y [dict get $ty $net]
+            lappend ys $y
+            via 2 3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+        }
+    }
+    rect m2 [expr {$x-0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x+0.2}] [tcl::mathfunc::max {*}$ys]
+}
+
+# ---- Supplies -------------------------------------------------------------------------
+# VSS enters on metal 3 through the dummy ring, VDD on metal 4 above it
+set yss $ucy(0,4)
+rect m3 0 [expr {$yss-0.5}] [expr {$ucx(0,4)-3.0}] [expr {$yss+0.5}]
+via 2 3 [expr {$xvss-0.3}] [expr {$yss-0.3}] [expr {$xvss+0.3}] [expr {$yss+0.3}]
+pin VSS m3 0 [expr {$yss-0.5}] 1.0 [expr {$yss+0.5}]
+set ydd -4.0
+rect m4 0 [expr {$ydd-0.3}] [expr {$xvdd+0.3}] [expr {$ydd+0.3}]
+via 2 4 [expr {$xvdd-0.3}] [expr {$ydd-0.3}] [expr {$xvdd+0.3}] [expr {$ydd+0.3}]
+pin VDD m4 0 [expr {$ydd-0.3}] 0.6 [expr {$ydd+0.3}]
+set ylow $ydd
+foreach {kind r} $rings {
+    lassign $r x0 y0 x1 y1
+    set ym [expr {($y0 + $y1) / 2.0}]
+    set xl [expr {$kind eq "n" ? $xvdd : $xvss}]
+    rect m1 [expr {$xl-0.3}] [expr {$ym-0.3}] $x0 [expr {$ym+0.3}]
+    via 1 2 [expr {$xl-0.3}] [expr {$ym-0.3}] [expr {$xl+0.3}] [expr {$ym+0.3}]
+    set low($kind) $ym
+}
+rect m2 [expr {$xvdd-0.3}] $low(n) [expr {$xvdd+0.3}] $ydd
+rect m2 [expr {$xvss-0.3}] $low(p) [expr {$xvss+0.3}] $yss
+
+# ---- Ports on the tracks ---------------------------------------------------------------
+foreach ty $bands {
+    dict for {net y} $ty {
+        if {[lsearch $detpins $net] >= 0 && ![info exists pinned($net)]} {
+            pin $net m3 0 [expr {$y-0.3}] 1.0 [expr {$y+0.3}]
+            set pinned($net) 1
+        }
+    }
+}
+set ty $keep(bias_ty)
+set keep(det_width) [expr {max($xwide, $xcell1)}]
+
+# ============================================================================
 # lna_rf
 # ============================================================================
 # Bias, core and buffer stand in one row, the M1 replica in line with M1.
@@ -929,17 +1458,50 @@ set cvx [expr {$a1 + 4.0 + $hx}]
 set cvy [expr {$yv - 3.0 - 2.4 - $hy}]
 lassign [caps XCV $cvx $cvy top] cv_plate cv_land
 
-# ---- Detector place -------------------------------------------------------------
-# lna_det is not drawn yet. Its place, under the buffer between the bypass
-# and RFOUT, is kept free: 22 unit MIM cells of 6 um in one array with
-# dummies, the tap switches, the square-law cell, its output mirrors and Cf,
-# about 100 x 70 um.
+# ---- Detector ----------------------------------------------------------------------
+# Under the buffer, beside the bypass. PAD runs on metal 4 between the bars
+# and the VBS line, RFOUT down the right side.
 lassign $cv_plate a0 b0 a1 b1
-set detbox [list [expr {$a1 + 4.0}] [expr {$yv - 73.0}] [expr {$a1 + 104.0}] [expr {$yv - 3.0}]]
-lassign $detbox x0 y0 x1 y1
-foreach {name k} {VDET 0 SEL_IN 1 SEL_OUT 2} {
-    set x [expr {$x0 + 10.0 + 10.0 * $k}]
-    pin $name m4 $x [expr {$y0 - 3.0}] [expr {$x + 2.0}] [expr {$y0 - 1.0}]
+set dx [expr {$a1 + 6.4}]
+set dy -52.0
+inst XDET lna_det $dx $dy
+
+lassign $ci_land x0 y0 x1 y1
+lassign [pinof lna_det PAD] a0 b0 a1 b1
+rect m4 [expr {$x1-2.0}] $y0 $x1 $b1
+rect m4 [expr {$x1-2.0}] $b0 $a1 $b1
+
+lassign [pinof lna_buf RFOUT] x0 y0 x1 y1
+lassign [pinof lna_det RFOUT] a0 b0 a1 b1
+rect m3 $x0 $y0 $a1 $y1
+via 3 4 $a0 $y0 $a1 $y1
+rect m4 $a0 $b0 $a1 $y1
+
+lassign [pinof lna_det VDD] a0 b0 a1 b1
+lassign $cv_land x0 y0 x1 y1
+rect m4 [expr {$x1-1.0}] $b0 $a1 $b1
+
+lassign [pinof lna_det VSS] a0 b0 a1 b1
+lassign $cv_plate x0 y0 x1 y1
+rect m3 [expr {$x1-1.0}] $b0 $a1 $b1
+
+# VBD and DET_EN from the bias tracks, left of the bias, along the channel
+# under it and down beside the bypass
+set k 0
+foreach {net ych xdown} [list DET_EN [expr {$dy-1.4}] [expr {$dx-4.5}] VBD [expr {$dy-0.6}] [expr {$dx-3.5}]] {
+    lassign [pinof lna_bias $net] x0 y0 x1 y1
+    set xup [expr {$x0 - 2.4 + 0.8 * $k}]
+    set yp [expr {($y0 + $y1) / 2.0}]
+    via 2 3 $x0 [expr {$yp-0.3}] [expr {$x0+0.6}] [expr {$yp+0.3}]
+    rect m2 [expr {$xup-0.2}] [expr {$yp-0.2}] [expr {$x0+0.6}] [expr {$yp+0.2}]
+    rect m2 [expr {$xup-0.2}] [expr {$ych-0.2}] [expr {$xup+0.2}] [expr {$yp+0.2}]
+    rect m2 [expr {$xup-0.2}] [expr {$ych-0.2}] [expr {$xdown+0.2}] [expr {$ych+0.2}]
+    lassign [pinof lna_det $net] a0 b0 a1 b1
+    set yd [expr {($b0 + $b1) / 2.0}]
+    rect m2 [expr {$xdown-0.2}] [expr {$yd-0.3}] [expr {$xdown+0.2}] [expr {$ych+0.2}]
+    via 2 3 [expr {$xdown-0.3}] [expr {$yd-0.3}] [expr {$xdown+0.3}] [expr {$yd+0.3}]
+    rect m3 [expr {$xdown-0.3}] [expr {$yd-0.3}] $a1 [expr {$yd+0.3}]
+    incr k
 }
 
 # ---- VDD ----------------------------------------------------------------------
@@ -986,7 +1548,8 @@ rect m1 $x0 $y0 [lindex $m1_ring 0] [expr {$y0+0.3}]
 rect m1 [expr {[lindex $m1_ring 0]-0.115}] $y0 [expr {[lindex $m1_ring 0]+0.115}] [lindex $m1_ring 1]
 
 # ---- Ports on the blocks ----------------------------------------------------------
-foreach {name cellname} {SRC lna_core IBIAS lna_bias VBC lna_bias DET_EN lna_bias RFOUT lna_buf} {
+foreach {name cellname} {SRC lna_core IBIAS lna_bias VBC lna_bias DET_EN lna_bias RFOUT lna_buf
+                         SEL_IN lna_det SEL_OUT lna_det VDET lna_det} {
     pin $name [lindex $pins($cellname,$name) 0] {*}[pinof $cellname $name]
 }
 
