@@ -940,7 +940,10 @@ set bbars {TO SW DG VBL}
 set unitw   6
 set upitch  10.0
 set vpitch  7.6
-set lineoff [dict create L1 -2.6 L2 0.6 T 4.2]
+# Line offsets from a unit's centre. A via 4 keeps the generator's via 3 grid
+# phase and stays 0.7 um in from the top plate's edge, because Magic reads a
+# narrower leftover of the plate contact as a width error (via3.1).
+set lineoff [dict create L1 -2.2 L2 1.0 T 4.2]
 
 # One unit from the kit's generator, centred at (cx, cy)
 proc unit {name cx cy} {
