@@ -1358,6 +1358,16 @@ foreach {kind r} $rings {
 rect m2 [expr {$xvdd-0.3}] $low(n) [expr {$xvdd+0.3}] $ydd
 rect m2 [expr {$xvss-0.3}] $low(p) [expr {$xvss+0.3}] $yss
 
+# ---- Guard ring -------------------------------------------------------------------------
+select top cell
+lassign [box values] x0 y0 x1 y1
+select clear
+set guard [list [expr {$x0 / 200.0 - 1.5}] [expr {$y0 / 200.0 - 1.5}] \
+               [expr {$x1 / 200.0 + 1.5}] [expr {$y1 / 200.0 + 1.5}]]
+ring p {*}$guard
+rect m1 [lindex $guard 0] [expr {$yss-0.3}] [expr {$xvss+0.3}] [expr {$yss+0.3}]
+via 1 2 [expr {$xvss-0.3}] [expr {$yss-0.3}] [expr {$xvss+0.3}] [expr {$yss+0.3}]
+
 # ---- Ports on the tracks ---------------------------------------------------------------
 foreach ty $bands {
     dict for {net y} $ty {
