@@ -1384,8 +1384,8 @@ set keep(det_width) [expr {max($xwide, $xcell1)}]
 # lna_rf
 # ============================================================================
 # Bias, core and buffer stand in one row, the M1 replica in line with M1.
-# Below them are Cin at the input side, the supply bypass, and the
-# detector's place under the buffer.
+# Below them are Cin at the input side and the supply bypass, with the
+# detector under the buffer beside the bypass.
 
 cell lna_rf
 
