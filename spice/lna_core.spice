@@ -23,8 +23,13 @@ XCC   VCAS VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ---- Drain load ---------------------------------------------------------------
 * Rd in series with a triode nfet shunts the drain to VSS through a DC block.
-* The triode gate sits at VCAS, which moves with the threshold voltage, so the
+* The triode gate follows VCAS, which moves with the threshold voltage, so the
 * load resistance follows the gm of M1 across process and temperature.
+* The triode sits at VDS 0, where source and drain swap every half cycle and
+* velocity saturation gives an odd V*|V| term whose IM3 rises 2 dB per dB. At
+* L 0.15 and 40 percent of the load that term cancelled the cubic of M1 and the
+* follower near -35 dBm, so the triode is kept at L 1 and a fifth of the load.
+
 * DC block as 9 units of 23.3 um, the area of one 70 um plate
 XCD1  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCD2  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
@@ -35,9 +40,14 @@ XCD6  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCD7  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCD8  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCD9  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
-XRD   LOADC LOADT VSS  sky130_fd_pr__res_high_po  w=5.73  l=0.5
-XMT   LOADT VCAS VSS VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=15   nf=3
-+     ad=2.9    as=2.9    pd=21.16  ps=21.16
+* 99 ohm, four fifths of the 120 ohm branch that sets S21 near 14 dB
+XRD   LOADC LOADT VSS  sky130_fd_pr__res_high_po  w=5.85  l=0.5
+* 21 ohm at VDS 0 (48 mS at tt, VGS 1.31 V), 5 um fingers
+XMT   LOADT LOADG VSS VSS  sky130_fd_pr__nfet_01v8  L=1     W=265  nf=53
++     ad=39.15  as=39.15  pd=285.66 ps=285.66
+* Own gate filter, because 1 pF of triode Cgd on VCAS would move the cascode gate
+XRG   VCAS  LOADG VSS  sky130_fd_pr__res_high_po  w=0.35  l=20
+XCG   LOADG VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ---- Wire load estimates ------------------------------------------------------
 CWM   MID  VSS   10f
