@@ -2,14 +2,15 @@
 # Makefile   Build, characterise and check the LNA macro
 # ============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/lna.toml
-CORNER  ?= ss
-RTL     := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+CONFIG    := signoff/lna.toml
+CORNER    ?= ss
+RTL       := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS ?= xslow_cold,xfast_hot,xfast_cold_rc,xfast_cold_rc_lv,xfs,xsf
 
-.PHONY: all cosim gmid typ iip3 check test signoff pending tools clean
+.PHONY: all cosim gmid typ iip3 crossings check test signoff pending tools clean
 
 all: cosim
 
@@ -31,6 +32,10 @@ typ: cosim
 
 iip3: cosim
 	$(PYTHON) -m lna.sweep --corner $(CORNER)
+
+# Outside CI: the shortest benches at the crossings, two runs at a time
+crossings: cosim
+	$(PYTHON) crossings/table.py --corners $(CROSSINGS)
 
 # ---- Checks --------------------------------------------------------------------
 tools:
