@@ -15,7 +15,8 @@ CPO   RFOUT VSS   150f
 XLG   LGA   GATE  coil  l=5.1n
 * Re(Zin) of 50 ohm with the coil losses
 XLS   SRC   VSS   coil  l=1.1n
-* drain node resonant near 2.3 GHz, low Q under the drain load
+* drain node resonant below the band with the triode load, low Q (S21 peaks
+* near 2.0 GHz at tt)
 XLD   DRN   VDD   coil  l=10n
 
 * ---- RF core and comparators --------------------------------------------------
