@@ -187,5 +187,5 @@ a private kind-analog configuration that holds the blocks as cells.
 5.9 Generator's shortest drain-load resistor
    ``sky130_fd_pr__res_high_po_5p73`` at l = 0.5 um, the generator's own minimum, leaves a
    0.01 um sliver that Magic's rules report as ``P+ poly.1a``, while the KLayout deck passes it.
-   Lengths of 0.7 um and more are clean, so the drain-load resistor is drawn no shorter than
-   0.7 um.
+   Lengths of 0.7 um and more are clean, so the 99 ohm drain-load resistor is written as two
+   5.73 um bars of 2.2 um in parallel (98.7 ohm at tt).

@@ -40,8 +40,11 @@ XCD6  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCD7  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCD8  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
 XCD9  DRN   LOADC sky130_fd_pr__cap_mim_m3_1  w=23.3  l=23.3
-* 99 ohm, four fifths of the 120 ohm branch that sets S21 near 14 dB
-XRD   LOADC LOADT VSS  sky130_fd_pr__res_high_po  w=5.85  l=0.5
+* 99 ohm, four fifths of the 120 ohm branch that sets S21 near 14 dB. Two
+* 5.73 um bars of 2.2 um in parallel, because the generator's 0.5 um bar fails
+* Magic's poly rules.
+XRD1  LOADC LOADT VSS  sky130_fd_pr__res_high_po  w=5.73  l=2.2
+XRD2  LOADC LOADT VSS  sky130_fd_pr__res_high_po  w=5.73  l=2.2
 * 21 ohm at VDS 0 (48 mS at tt, VGS 1.31 V), 5 um fingers
 XMT   LOADT LOADG VSS VSS  sky130_fd_pr__nfet_01v8  L=1     W=265  nf=53
 +     ad=39.15  as=39.15  pd=285.66 ps=285.66
