@@ -53,8 +53,41 @@ figures come from schematic runs at tt unless an entry says otherwise.
    spread 8.30 dB) and at ss (IM3 slope 3.64 dB/dB, spread 7.98 dB). The IM3 products of the core
    and of the follower partly cancel near -35 dBm, so the one-point figure of the iip3 row is
    flattered there. The DRN column of a tt record, read while the core was designed, gave
-   -5.37 dBm for the core alone. It was not read again on the final circuit. No fix is in place yet.
-   The balance between the two terms must be set so that the sweep holds its 3:1 slope.
+   -5.37 dBm for the core alone. It was not read again on that circuit. Entry 1.10 gives the
+   cause and the fix.
+
+1.10 Triode drain load made the opposing IM3 term
+   The IM3 at RFOUT was split into the part that arrives through DRN and the follower's own part,
+   from the phases of the two-tone records. The core's part was expansive (IIP3 at DRN -7.8 to
+   -1.8 dBm over the sweep, rising about 2 dB per dB), and the follower's was compressive (-4.7 to
+   -6.4 dBm), 170 to 176 degrees apart, so the two cancelled near -35 dBm. With a linear resistor
+   in place of the triode of the drain load the core alone read a flat +3.2 dBm. The triode sits
+   at VDS 0, where source and drain swap every half cycle and velocity saturation gives an odd
+   V*|V| term. The triode is now L 1 um and 21 ohm, a fifth of a 120 ohm branch, with its own
+   gate filter from VCAS. S21 fell about 2.7 dB, to 13.8 dB at tt, and ``make iip3`` is accepted
+   at tt (spread 0.88 dB) and ss (0.85 dB).
+
+1.11 Follower short of its IIP3 budget
+   At tt and -35 dBm the follower's own term refers to -2.69 dBm at the input, against a budget of
+   0 dBm, while the core at DRN reads +1.25 dBm. A wider follower (W 300, -3.36 dBm) and a longer
+   one (L 0.18, -2.93 dBm) were worse, and 57 sink copies gained 0.25 dB at 18.49 mW. More current
+   is the only lever left, and the power target leaves none, so the follower stays as it is. The
+   macro's IIP3 at -35 dBm is -3.57 dBm at tt, inside the stretch row.
+
+1.12 Sweep at ss_cold rejected by 0.17 dB
+   ``make iip3 CORNER=ss_cold`` gives an IM3 slope of 3.14 dB/dB and a spread of 1.17 dB, most of
+   it at the -25 dBm step, where the follower's own term falls from -3.1 to -4.3 dBm. The sink keeps
+   0.47 V above its saturation voltage there, and a follower of W 150 did not reduce the spread.
+   This record is open. The locked sweeps at tt and ss are accepted.
+
+1.13 Scratch decks and signoff's ngspice setting
+   A scratch deck of the same netlist run without ``ngbehavior=hsa`` gave 10.97 mA of supply
+   current where signoff's run gave 10.03 mA. Scratch decks now set it as signoff does.
+
+1.14 Run folders of parallel signoff calls
+   ``signoff sim`` takes every core of its CPU affinity by default, and two calls of the same bench
+   share one run folder, so the results of two corners were lost. Sweeps run one call at a time
+   with ``-j`` set.
 
 2. Detector and Comparator
 ==========================
