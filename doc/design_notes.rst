@@ -82,7 +82,7 @@ figures come from schematic runs at tt unless an entry says otherwise.
 
 1.13 Scratch decks and signoff's ngspice setting
    A scratch deck of the same netlist run without ``ngbehavior=hsa`` gave 10.97 mA of supply
-   current where signoff's run gave 10.03 mA. Scratch decks now set it as signoff does.
+   current where signoff's run gave 10.03 mA. A scratch deck must set it as signoff does.
 
 1.14 Run folders of parallel signoff calls
    ``signoff sim`` takes every core of its CPU affinity by default, and two calls of the same bench
