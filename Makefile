@@ -2,16 +2,18 @@
 # Makefile   Build, characterise and check the LNA macro
 # ============================================================================
 
-PYTHON  ?= python3
-PLOTPY  ?= $(or $(PYTHON_EXE),$(PYTHON))
-SIGNOFF ?= signoff
-MAGIC   ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIG  := signoff/lna.toml
-CORNER  ?= ss
-RTL     := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON    ?= python3
+PLOTPY    ?= $(or $(PYTHON_EXE),$(PYTHON))
+SIGNOFF   ?= signoff
+MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG    := signoff/lna.toml
+CORNER    ?= ss
+RTL       := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS ?= xslow_cold,xfast_hot,xfast_cold_rc,xfast_cold_rc_lv,xfs,xsf
+JOBS      ?= 4
 
-.PHONY: all cosim layout gmid typ iip3 mismatch cases check test signoff pending tools clean
+.PHONY: all cosim layout gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
 
 all: cosim layout
 
@@ -47,7 +49,9 @@ iip3: cosim
 	$(PYTHON) -m lna.sweep --corner $(CORNER)
 
 # ---- Records outside CI --------------------------------------------------------
-JOBS ?= 4
+# Shortest benches at the crossings, two runs at a time
+crossings: cosim
+	$(PYTHON) crossings/table.py --corners $(CROSSINGS)
 
 mismatch: cosim
 	$(PYTHON) -m lna.records mismatch --jobs $(JOBS)
