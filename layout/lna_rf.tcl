@@ -16,7 +16,7 @@ snap internal
 array set size {
     XM1   {nfet 450  0.15 90}
     XM2   {nfet 225  0.15 45}
-    XMT   {nfet 15   0.15 3}
+    XMT   {nfet 265  1    53}
     XMF   {nfet 200  0.15 40}
     XMS   {nfet 275  0.5  55}
     XMR   {nfet 5    0.5  1}
@@ -43,14 +43,17 @@ array set mim {
     XCO   {23.3 3 3}
     XCS   {30   1 1}
     XCB   {30   1 1}
+    XCG   {30   1 1}
     XCIN  {21   3 3}
     XCV   {28   4 4}
 }
 array set res {
-    XRD   {5p73 0.5}
+    XRD1  {5p73 2.2}
+    XRD2  {5p73 2.2}
     XRC   {0p35 16}
     XRS   {0p35 50}
     XRB   {0p35 10}
+    XRG   {0p35 20}
 }
 
 # ============================================================================
@@ -400,45 +403,58 @@ lassign [edges XM2] x0 y0 x1 y1
 set m2_ring [list [expr {$x0-1.0}] [lindex $m1_ring 3] [expr {$x1+1.2}] [expr {$y1+0.8}]]
 ring p {*}$m2_ring
 
-# ---- Triode load device, in the cascode's row --------------------------------
+# ---- Triode load device, above the cascode -------------------------------------
+# Its row spans the core between the bias and the buffer, clear of the DRN bar
 lassign $size(XMT) type w l nf
-set mtx [expr {[lindex $m1_ring 2] + 2.2 + $nf * [pitch $type $l] / 2.0}]
-mos XMT $mtx $m2y
+set fw [expr {$w / double($nf)}]
+set half [expr {$nf * [pitch $type $l] / 2.0 + 0.145}]
+set mtx [expr {[lindex $m1_ring 0] + 1.6 + $half}]
+lassign $size(XM2) t2 w2 l2 nf2
+set mty [expr {$m2y + $w2 / (2.0 * $nf2) + 3.5 + $fw / 2.0}]
+mos XMT $mtx $mty
 lassign [sd XMT] mt_vss mt_loadt
 set mt_gate [gate XMT]
 lassign [edges XMT] x0 y0 x1 y1
 set mt_ring [list [expr {$x0-1.0}] [expr {$y0-0.8}] [expr {$x1+0.7}] [expr {$y1+0.8}]]
 ring p {*}$mt_ring
-rect m1 [expr {[lindex $m1_ring 2]-0.115}] [expr {[lindex $m1_ring 3]-0.115}] \
+rect m1 [expr {[lindex $m1_ring 0]-0.115}] [expr {[lindex $m1_ring 3]-0.115}] \
     [expr {[lindex $mt_ring 0]+0.115}] [expr {[lindex $mt_ring 1]+0.115}]
 lassign $mt_vss x0 y0 x1 y1
 via 1 2 $x0 [expr {[lindex $mt_ring 1]-0.13}] $x1 [expr {[lindex $mt_ring 1]+0.13}]
-rect m2 $x0 [expr {[lindex $mt_ring 1]-0.13}] $x1 $y1
 
-# ---- VCAS -------------------------------------------------------------------
-# One metal 2 line from the cascode gate to the load gate
+# ---- VCAS ---------------------------------------------------------------------
+# From the cascode gate to the bypass capacitor, right of the input ring
 lassign $m2_gate x0 y0 x1 y1
-lassign $mt_gate a0 b0 a1 b1
-set vcas [list $x0 [expr {$m2y-0.3}] $a1 [expr {$m2y+0.3}]]
+set vx [expr {[lindex $m1_ring 2] + 2.0}]
+set vcas [list $x0 [expr {$m2y-0.3}] $vx [expr {$m2y+0.3}]]
 via 1 2 $x0 [lindex $vcas 1] $x1 [lindex $vcas 3]
-via 1 2 $a0 [lindex $vcas 1] $a1 [lindex $vcas 3]
 rect m2 {*}$vcas
 
 # ---- Drain load resistor -----------------------------------------------------
-lassign $res(XRD) kind l
+# Two bars side by side, right of the DRN strap, from the triode drains up to
+# the DC block's plate
+lassign $m2_drn x0 y0 x1 y1
+set rdx [expr {$x1 + 8.0}]
 set rdy [expr {[lindex $mt_ring 3] + 6.0}]
-lassign [poly XRD $mtx $rdy] rd_bot rd_top
-lassign $rd_bot x0 y0 x1 y1
-via 1 2 $x0 $y0 $x1 $y1
-rect m2 $x0 [lindex $mt_loadt 1] $x1 $y1
+set rdtop {}
+foreach name {XRD1 XRD2} {
+    lassign [poly $name $rdx $rdy] rd_bot rd_top
+    lassign $rd_bot x0 y0 x1 y1
+    via 1 2 $x0 $y0 $x1 $y1
+    rect m2 $x0 [lindex $mt_loadt 1] $x1 $y1
+    lappend rdtop $rd_top
+    set rdx [expr {$rdx + 8.0}]
+}
 
 # ---- Drain DC block ----------------------------------------------------------
 lassign $mim(XCD) w nx ny
 set cdy [expr {[lindex $rd_top 3] + 4.0 + $ny * ($w + 1.6) / 2.0}]
 lassign [caps XCD 0 $cdy bottom] cd_plate cd_land
-lassign $rd_top x0 y0 x1 y1
-via 1 3 $x0 $y0 $x1 $y1
-rect m3 $x0 $y0 $x1 [expr {[lindex $cd_plate 1] + 2.0}]
+foreach rd_top $rdtop {
+    lassign $rd_top x0 y0 x1 y1
+    via 1 3 $x0 $y0 $x1 $y1
+    rect m3 $x0 $y0 $x1 [expr {[lindex $cd_plate 1] + 2.0}]
+}
 
 # ---- DRN --------------------------------------------------------------------
 lassign $m2_drn x0 y0 x1 y1
@@ -478,7 +494,6 @@ set ccx [expr {[lindex $m1_ring 2] + 3.0 + $hx}]
 set ccy [expr {[lindex $m1_ring 3] - 1.5 - 2.4 - $hy}]
 lassign [caps XCC $ccx $ccy top] cc_plate cc_land
 lassign $vcas x0 y0 x1 y1
-set vx [expr {[lindex $mt_gate 0] - 3.0}]
 via 2 4 [expr {$vx - 1.0}] $y0 $vx $y1
 lassign $cc_land a0 b0 a1 b1
 rect m4 [expr {$vx - 1.0}] $b0 $vx $y1
@@ -503,6 +518,53 @@ pin DRN m4 [expr {$a0 - 2.0}] $b0 $a0 $b1
 # The core draws no supply current, so its VDD port is a bare pad that the
 # top cell ties to the supply
 pin VDD m4 [expr {$a0 - 6.0}] [expr {$b1 + 2.0}] [expr {$a0 - 4.0}] [expr {$b1 + 4.0}]
+
+# ---- Triode gate filter -------------------------------------------------------
+# Left of the DC block, over the free corner above the bias. LOADG leaves the
+# triode's gate join on metal 2, VCAS comes from the bias track on metal 4.
+lassign $mt_gate x0 y0 x1 y1
+set yg [expr {[lindex $mt_ring 3] + 2.5}]
+set xg [expr {[lindex $cd_plate 0] - 8.0}]
+via 1 2 $x0 [expr {$y1-0.3}] $x1 $y1
+rect m2 $x0 [expr {$y1-0.3}] $x1 [expr {$yg+0.2}]
+rect m2 $xg [expr {$yg-0.2}] $x1 [expr {$yg+0.2}]
+
+lassign $mim(XCG) w nx ny
+set hx [expr {$nx * ($w + 3.06) / 2.0}]
+set hy [expr {$ny * ($w + 1.6) / 2.0}]
+set cgbar [expr {[lindex $cd_land 3] + 1.0}]
+set xcg [expr {$xg - 6.5 - $hx}]
+lassign [caps XCG $xcg [expr {$cgbar + 2.4 + $hy}] bottom] cgf_plate cgf_land
+lassign $cgf_land a0 b0 a1 b1
+set yl [expr {($b0 + $b1) / 2.0}]
+via 2 4 [expr {$a1-0.6}] [expr {$yl-0.3}] $a1 [expr {$yl+0.3}]
+rect m2 [expr {$a1-0.6}] [expr {$yl-0.2}] [expr {$xg+0.2}] [expr {$yl+0.2}]
+rect m2 [expr {$xg-0.2}] [expr {$yg-0.2}] [expr {$xg+0.2}] $yl
+
+lassign $res(XRG) kind l
+set xr [expr {$xg - 3.0}]
+lassign [poly XRG $xr [expr {$b1 + 3.0 + $l / 2.0}]] rg_bot rg_top
+lassign $rg_bot x0 y0 x1 y1
+set yb [expr {($y0 + $y1) / 2.0}]
+via 1 2 [expr {$xr-0.13}] [expr {$yb-0.3}] [expr {$xr+0.13}] [expr {$yb+0.3}]
+rect m2 [expr {$xr-0.13}] [expr {$yb-0.2}] [expr {$xg+0.2}] [expr {$yb+0.2}]
+rect m2 [expr {$xg-0.2}] $yl [expr {$xg+0.2}] [expr {$yb+0.2}]
+lassign $rg_top x0 y0 x1 y1
+set yt [expr {($y0 + $y1) / 2.0}]
+via 1 4 [expr {$xr-0.17}] [expr {$yt-0.3}] [expr {$xr+0.17}] [expr {$yt+0.3}]
+set xv [expr {$xr - 1.6}]
+rect m4 [expr {$xv-0.3}] [expr {$yt-0.3}] [expr {$xr+0.17}] [expr {$yt+0.3}]
+set keep(core_vcas_gf) [list [expr {$xv-0.3}] [expr {$yg+1.0}] [expr {$xv+0.3}] [expr {$yt+0.3}]]
+rect m4 {*}$keep(core_vcas_gf)
+
+# The filter's VSS plate reaches the triode ring on metal 3
+lassign $mt_ring x0 y0 x1 y1
+set ys [expr {$yg + 2.5}]
+via 1 3 [expr {$x0+1.0}] [expr {$y1-0.15}] [expr {$x0+1.6}] [expr {$y1+0.15}]
+rect m3 [expr {$x0+1.0}] [expr {$y1-0.15}] [expr {$x0+1.6}] [expr {$ys+0.3}]
+lassign $cgf_plate a0 b0 a1 b1
+rect m3 [expr {$a1-2.0}] [expr {$ys-0.3}] [expr {$x0+1.6}] [expr {$ys+0.3}]
+rect m3 [expr {$a1-2.0}] [expr {$ys-0.3}] [expr {$a1-1.0}] [expr {$b0+1.0}]
 
 # ============================================================================
 # lna_bias
@@ -1429,6 +1491,11 @@ via 3 4 [expr {$xc-0.6}] [expr {$yc-0.3}] $xc [expr {$yc+0.3}]
 lassign [moved lna_core $keep(core_vcas)] a0 b0 a1 b1
 rect m4 [expr {$xc-0.6}] [expr {$yc-0.3}] $a1 [expr {$yc+0.3}]
 rect m4 $a0 $b1 $a1 [expr {$yc+0.3}]
+
+# VCAS also reaches the triode gate filter, on metal 4 from the same track
+lassign [moved lna_core $keep(core_vcas_gf)] a0 b0 a1 b1
+via 3 4 $a0 [expr {$yc-0.3}] $a1 [expr {$yc+0.3}]
+rect m4 $a0 [expr {$yc-0.3}] $a1 $b0
 
 # ---- DRN to the follower gate -------------------------------------------------
 lassign [moved lna_core $keep(core_drn)] a0 b0 a1 b1
