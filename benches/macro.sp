@@ -8,11 +8,11 @@ Whole LNA macro in test mode with the sequencer in the loop
 * reading dV at -25 dBm, which sets the input window (the part's own input reading
 * would let a damaged pad pass).
 .param ktap   = {20*log10(11/2)}
-.param dvchar = 20.9m
+.param dvchar = -17.1m
 .param pin    = -25
 .param fc     = 2.44e9
-.param tpower = 400n
-.param tset   = 130n
+.param tpower = 460n
+.param tset   = 120n
 .param tavg   = 30n
 .param tphase = 200n
 .param tbreak = 100n
@@ -97,8 +97,8 @@ CPASS  PASS    0       10f
 * ---- Window thresholds, set by the tester during the run -----------------------
 * They start near VDET, so the first window step kicks VDET little through the
 * comparator pairs.
-VTHL   THLS    0       dc {0.4*vdd}
-VTHH   THHS    0       dc {0.4*vdd}
+VTHL   THLS    0       dc {vdd - 0.75}
+VTHH   THHS    0       dc {vdd - 0.75}
 RTHL   THLS    VTH_LO  1k
 RTHH   THHS    VTH_HI  1k
 
@@ -160,10 +160,14 @@ resume
 let from = c_tin - c_tavg
 meas tran tester_in avg v(vdet) from=$&from to=$&c_tin
 let dvin = tester_in - tester_off
-let in_lo = tester_off + c_dvc*10^(-0.3)
-let in_hi = tester_off + c_dvc*10^(0.3)
-let out_lo = tester_off + dvin*10^((11 - c_ktap)/10)
-let out_hi = tester_off + dvin*10^((19 - c_ktap)/10)
+let in_a = tester_off + c_dvc*10^(-0.3)
+let in_b = tester_off + c_dvc*10^(0.3)
+let out_a = tester_off + dvin*10^((11 - c_ktap)/10)
+let out_b = tester_off + dvin*10^((19 - c_ktap)/10)
+let in_lo = (in_a + in_b - abs(in_a - in_b))/2
+let in_hi = (in_a + in_b + abs(in_a - in_b))/2
+let out_lo = (out_a + out_b - abs(out_a - out_b))/2
+let out_hi = (out_a + out_b + abs(out_a - out_b))/2
 echo "tester: VDET off $&tester_off V, input tap $&tester_in V, dV in $&dvin V"
 echo "tester: input window $&in_lo to $&in_hi V, output window $&out_lo to $&out_hi V"
 alter VTHL dc = $&in_lo
@@ -186,8 +190,8 @@ resume
 alter VTHL dc = $&in_lo
 alter VTHH dc = $&in_hi
 resume
-let above_lo = tester_out + 0.5*dvout
-let above_hi = tester_out + 1.5*dvout
+let above_lo = tester_out + 0.5*abs(dvout)
+let above_hi = tester_out + 1.5*abs(dvout)
 alter VTHL dc = $&above_lo
 alter VTHH dc = $&above_hi
 resume
@@ -200,8 +204,8 @@ resume
 alter VTHL dc = $&in_lo
 alter VTHH dc = $&in_hi
 resume
-let below_lo = tester_out - 1.5*dvout
-let below_hi = tester_out - 0.5*dvout
+let below_lo = tester_out - 1.5*abs(dvout)
+let below_hi = tester_out - 0.5*abs(dvout)
 alter VTHL dc = $&below_lo
 alter VTHH dc = $&below_hi
 resume

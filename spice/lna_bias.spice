@@ -26,10 +26,8 @@ XPR   VB1   PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=53   nf=10
 +     ad=7.685  as=9.222  pd=55.9   ps=67.08
 XPC   VCAS  PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=25   nf=5
 +     ad=4.35   as=4.35   pd=31.74  ps=31.74
-* 0.5 uA comes from a longer L, because a 0.5 um wide pfet copies about twice
-* its width ratio
-XPT   VBD   PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=2.2   W=0.5  nf=1
-+     ad=0.145  as=0.145  pd=1.58   ps=1.58
+XPT   PT    PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=8    nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
 XPK   PK    PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=5    nf=1
 +     ad=1.45   as=1.45   pd=10.58  ps=10.58
 
@@ -51,9 +49,10 @@ XMC   VCAS  VCAS  CR  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=1.25 nf=1
 +     ad=0.3625 as=0.3625 pd=3.08   ps=3.08
 XRC   CR    VSS   VSS  sky130_fd_pr__res_high_po  w=0.35  l=16
 
-* ---- Detector gate bias -------------------------------------------------------
-XMD   VBD   VBD   VSS VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=1    nf=1
-+     ad=0.29   as=0.29   pd=2.58   ps=2.58
+* ---- Detector bias current, on with DET_EN ------------------------------------
+* 8 uA into the ratio pair of lna_det, which turns it into the detector bias
+XPTS  VBD   ENB   PT  VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=2    nf=1
++     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ---- Comparator tail bias, on with DET_EN --------------------------------------
 XIP   ENB   DET_EN VDD VDD sky130_fd_pr__pfet_01v8  L=0.15  W=1    nf=1

@@ -9,19 +9,39 @@
 XMT   TAIL  VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=12    nf=2
 +     ad=1.74   as=3.48   pd=13.2   ps=26.3
 
-* gm/ID 21 at L 3 (tables/gmid_nfet_01v8_tt.csv). 288 um2 per side gives
-* 0.3 mV sigma of offset, and the nfet pair keeps its range down to 0.6 V.
-XM1   D1    INP    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
+* gm/ID 21 at L 3 (tables/gmid_nfet_01v8_tt.csv). Two devices of 288 um2 per
+* side give 0.25 mV sigma of offset.
+XM1A  D1    INP    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
 +     ad=13.9   as=16.2   pd=113    ps=130
-XM2   O1    INN    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
+XM1B  D1    INP    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
++     ad=13.9   as=16.2   pd=113    ps=130
+XM2A  O1    INN    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
++     ad=13.9   as=16.2   pd=113    ps=130
+XM2B  O1    INN    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
 +     ad=13.9   as=16.2   pd=113    ps=130
 
-* gm/ID 8.6 at L 4 (tables/gmid_pfet_01v8_tt.csv), so the load adds little
-* to the offset
-XM3   D1    D1     VDD   VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
+* The pfet load needs 1.36 V at 1.62 V and -40 C, which as a diode would
+* leave the pair drains at 0.26 V. MF1 holds the mirror gate G3 one VGS below
+* D1 instead, so the drains sit about 0.7 V higher and the pair takes inputs
+* up to about VDD. MF2 shifts O1 alike for the second stage. Neither adds
+* offset, because M3 and M4 still share one gate. Each load is two L 4
+* devices in series, at gm/ID near 6, so it adds 0.13 mV sigma.
+XM3A  X3    G3     VDD   VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
 +     ad=4.64   as=6.96   pd=37.2   ps=55.8
-XM4   O1    D1     VDD   VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
+XM3B  D1    G3     X3    VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
 +     ad=4.64   as=6.96   pd=37.2   ps=55.8
+XM4A  X4    G3     VDD   VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
++     ad=4.64   as=6.96   pd=37.2   ps=55.8
+XM4B  O1    G3     X4    VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
++     ad=4.64   as=6.96   pd=37.2   ps=55.8
+XMF1  VDD   D1     G3    VSS  sky130_fd_pr__nfet_01v8  L=1     W=8     nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
+XNS1  G3    VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=8     nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
+XMF2  VDD   O1     O2    VSS  sky130_fd_pr__nfet_01v8  L=1     W=8     nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
+XNS2  O2    VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=8     nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
 
 * Back-to-back clamps hold O1 within about 0.7 V of D1 instead of the full
 * rail, so a 2 mV overdrive is decided in about 50 ns.
@@ -31,15 +51,15 @@ XMC2  D1    D1     O1    VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=2     nf=1
 +     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Parked at VDD while disabled, so the second stage draws nothing
-XMU1  D1    DET_EN VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=0.5   nf=1
+XMU1  G3    DET_EN VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=0.5   nf=1
 +     ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMU2  O1    DET_EN VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=0.5   nf=1
+XMU2  O2    DET_EN VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=0.5   nf=1
 +     ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ---- Second stage -----------------------------------------------------------
-* XM5 carries the 10 uA of XM6 with O1 at the level of D1, which trims the
-* systematic offset. A small XM5 keeps O1 light.
-XM5   Y     O1     VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.5   W=2     nf=1
+* XM5 carries the 10 uA of XM6 with O2 at the level of G3, which trims the
+* systematic offset. A small XM5 keeps O2 light.
+XM5   Y     O2     VDD   VDD  sky130_fd_pr__pfet_01v8  L=1     W=2     nf=1
 +     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XM6   Y     VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=4     nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58

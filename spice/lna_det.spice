@@ -32,12 +32,14 @@ XCI9  PAD   TI    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCI10 PAD   TI    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCI11 PAD   TI    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
-* Series switches of about 150 ohm each keep the tap loss small at 2.44 GHz
+* The whole switch path rests at VSS, so the series switches see the full
+* supply as VGS with no body effect. Each is about 70 ohm at tt and 160 ohm at
+* ss_cold, which keeps the tap loss nearly the same at every corner.
 XSI1  TI    SEL_IN  MI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
-XSIH  MI    SIB     VBD  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
+XSIH  MI    SIB     VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
 +     ad=0.145  as=0.145  pd=1.58   ps=1.58
-XSI2  MI    SEL_IN  DG   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
+XSI2  MI    SEL_IN  SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=2.32   as=1.16   pd=18.3   ps=9.16
 
 * The open tap node would otherwise float. 0.1 Mohm holds it at the middle
@@ -50,7 +52,7 @@ XDI1  TI    SIB   TI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XDI2  MI    SIB   MI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
-XDI3  DG    SIB   DG   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
+XDI3  SW    SIB   SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ---- Output tap -------------------------------------------------------------
@@ -70,91 +72,120 @@ XCP9  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
 XSO1  TO    SEL_OUT MO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
-XSOH  MO    SOB     VBD  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
+XSOH  MO    SOB     VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
 +     ad=0.145  as=0.145  pd=1.58   ps=1.58
-XSO2  MO    SEL_OUT DG   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
+XSO2  MO    SEL_OUT SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=2.32   as=1.16   pd=18.3   ps=9.16
 XRO   TO    MO    VSS  sky130_fd_pr__res_high_po  w=0.35  l=100
 XDO1  TO    SOB   TO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XDO2  MO    SOB   MO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
-XDO3  DG    SOB   DG   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
+XDO3  SW    SOB   SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* ---- Held copy of VBD -------------------------------------------------------
-* The detector output moves about 30 mV per mV of gate bias, and each make
-* or break dumps charge into VBD, which recovers over hundreds of ns through
-* its 0.5 uA diode. VBD is therefore held on CBH while DET_EN is high. RH keeps
-* VBH defined in a DC solution with DET_EN high and leaks VBD into it with a
-* time constant of 4 us.
-XMH   VBD   DEB   VBH  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.84  nf=1
-+     ad=0.24   as=0.24   pd=2.26   ps=2.26
-XDH   VBH   DET_EN VBH VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.42  nf=1
-+     ad=0.12   as=0.12   pd=1.42   ps=1.42
-XRH   VBD   VBH   VSS  sky130_fd_pr__res_high_po  w=0.35  l=1000
-* 4 units of 22.5 um, the area of one 45 um plate
-XCBH1 VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
-XCBH2 VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
-XCBH3 VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
-XCBH4 VBH   VSS   sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
+* ---- Switch node and coupling ----------------------------------------------
+* SW is held at VSS while both taps are open. CC is common to both taps, so it
+* scales both readings alike and stays out of K_tap.
+XRSW  SW    VSS   VSS  sky130_fd_pr__res_high_po  w=0.35  l=10
+XCC1  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC2  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC3  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC4  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC5  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC6  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC7  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC8  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC9  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC10 DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC11 DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC12 DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC13 DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC14 DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC15 DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCC16 DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
-* ---- Local gate bias --------------------------------------------------------
-* VBL is a replica near the density of the VBD diode (0.65 against 0.5 uA/um
-* at L 0.5), 10 uA through 1 pF, so the detector gate recovers from a make
-* within 10 ns
-XMB1  NB    VBH    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=16    nf=4
-+     ad=2.32   as=3.48   pd=9.2    ps=13.8
+* ---- Bias current ------------------------------------------------------------
+* VBD carries 8 uA from lna_bias while DET_EN is high. MB is 8 times MA and
+* runs at a tenth of its density, so RB drops Ut*ln(8*8/5), about 0.07 V, and
+* IB (5 uA) is proportional to absolute temperature over RB. The full scale at
+* VDET is then a resistor ratio times Ut, which follows the 1/(n*Ut)^2 of the
+* square law halfway and does not move with the resistor corner.
+XMA   VBD   VBD    VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=8     nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
+XMB1  NB    VBD    SB   VSS  sky130_fd_pr__nfet_01v8  L=1     W=16    nf=2
++     ad=2.32   as=4.64   pd=18.6   ps=37.2
+XMB2  NB    VBD    SB   VSS  sky130_fd_pr__nfet_01v8  L=1     W=16    nf=2
++     ad=2.32   as=4.64   pd=18.6   ps=37.2
+XMB3  NB    VBD    SB   VSS  sky130_fd_pr__nfet_01v8  L=1     W=16    nf=2
++     ad=2.32   as=4.64   pd=18.6   ps=37.2
+XMB4  NB    VBD    SB   VSS  sky130_fd_pr__nfet_01v8  L=1     W=16    nf=2
++     ad=2.32   as=4.64   pd=18.6   ps=37.2
+XRB   SB    VSS   VSS  sky130_fd_pr__res_high_po  w=0.35  l=15
 
-* NB rises 0.7 V and NBP falls 1.1 V when DET_EN rises. XDB couples the fall
-* into VBH against the rise through XMB1, which leaves a hold step of
-* 0.2 mV or less from 1.62 to 1.98 V. The step decays through RH and would
-* otherwise drift VDET by several mV during a screen.
-XDB   NBP   VBH    NBP  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=9     nf=1
-+     ad=2.61   as=2.61   pd=18.6   ps=18.6
-XMBE  NBP   DET_EN NB   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=1     nf=1
-+     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMBP  NBP   NBP    VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.5   W=8     nf=2
+* 0.6 uA/um at L 2 (tables/gmid_pfet_01v8_tt.csv): long pfets for the copy
+XPB   NB    NB     VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
-XMBU  NBP   DET_EN VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=1     nf=1
-+     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMBQ  VBL   NBP    VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.5   W=8     nf=2
+XPR1  VBL   NB     VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
-XMDR  VBL   VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=16    nf=4
-+     ad=2.32   as=3.48   pd=9.2    ps=13.8
-XCBL  VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+XPR2  VBL   NB     VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=8     nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
+
+* ---- Gate bias -----------------------------------------------------------------
+* Replica of the detector at four times its width, 10 uA
+XMR1  VBL   VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=32    nf=4
++     ad=4.64   as=6.96   pd=37.2   ps=55.8
+XMR2  VBL   VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=32    nf=4
++     ad=4.64   as=6.96   pd=37.2   ps=55.8
+
+* RF that leaks through RG would be rectified by the replica as well and
+* take back part of the reading, so VBL is bypassed to VSS.
+XCBL1 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCBL2 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCBL3 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCBL4 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+
+* 20 kohm against CC and the gate sets 14 ns, so a make is forgotten well
+* within the settle time, and costs the tone little.
+XRG   VBL   DG    VSS  sky130_fd_pr__res_high_po  w=0.35  l=10
 
 * ---- Square-law cell --------------------------------------------------------
-* 5 kohm is 40 times the tap reactance, so it takes no signal
-XRG   VBL   DG    VSS  sky130_fd_pr__res_high_po  w=0.35  l=5
-
-* gm/ID 20 at L 0.5 (tables/gmid_nfet_01v8_tt.csv), 8.4 uA, Cgg 28 fF
-XMD   DX    DG     VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=12    nf=2
-+     ad=1.74   as=3.48   pd=13.2   ps=26.3
+* gm/ID 22 at 0.16 uA/um and L 1 (tables/gmid_nfet_01v8_tt.csv), 2.5 uA
+XMD   DX    DG     VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=16    nf=2
++     ad=2.32   as=4.64   pd=18.6   ps=37.2
 XMEN  PDI   DET_EN DX   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=2
 +     ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMPD  PDI   PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.5   W=2     nf=1
-+     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPU  PDI   DET_EN VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=1     nf=1
-+     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPD  PDI   PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=4     nf=1
++     ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ---- Output -----------------------------------------------------------------
-* The pfets copy the detector 51 times (0.43 mA) and the nfets sink a fixed
-* 0.22 mA from VBL, so VDET rests near 0.73 V while the tone term keeps the
-* full 0.43 mA scale. RL (3.5 kohm) sets 40 ns with the meter's 10 pF.
-XMPO1 VDET  PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.5   W=60    nf=12
-+     ad=8.7    as=10.2   pd=74     ps=87
-XMPO2 VDET  PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.5   W=60    nf=12
-+     ad=8.7    as=10.2   pd=74     ps=87
-XMS1  VDET  VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=96    nf=12
-+     ad=13.9   as=16.2   pd=113    ps=130
-XMS2  VDET  VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=96    nf=12
-+     ad=13.9   as=16.2   pd=113    ps=130
-XMS3  VDET  VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=96    nf=12
-+     ad=13.9   as=16.2   pd=113    ps=130
-XMS4  VDET  VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=16    nf=2
-+     ad=2.32   as=4.64   pd=18.6   ps=37.2
-XRL   VDET  VSS   VSS  sky130_fd_pr__res_high_po  w=1.41  l=14
-XCF   VDET  VSS   sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+* x10 in pfets, then x10 in nfets: 250 uA full scale from VDD through RL, so
+* VDET = VDD - 50*IB*RL, with nothing subtracted. RL against the meter's
+* 10 pF and the comparator gates sets about 30 ns.
+XPO1  ND    PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=20    nf=4
++     ad=2.9    as=4.35   pd=23.2   ps=34.8
+XPO2  ND    PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=20    nf=4
++     ad=2.9    as=4.35   pd=23.2   ps=34.8
+XNO   ND    ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=22    nf=4
++     ad=3.19   as=4.79   pd=25.5   ps=38.3
+XNOD  ND    DEB    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
+XSK1  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
++     ad=7.25   as=8.7    pd=61.5   ps=73.8
+XSK2  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
++     ad=7.25   as=8.7    pd=61.5   ps=73.8
+XSK3  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
++     ad=7.25   as=8.7    pd=61.5   ps=73.8
+XSK4  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
++     ad=7.25   as=8.7    pd=61.5   ps=73.8
+XSK5  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
++     ad=7.25   as=8.7    pd=61.5   ps=73.8
+XSK6  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
++     ad=7.25   as=8.7    pd=61.5   ps=73.8
+XSK7  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
++     ad=7.25   as=8.7    pd=61.5   ps=73.8
+XSK8  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
++     ad=7.25   as=8.7    pd=61.5   ps=73.8
+XRL   VDD   VDET  VSS  sky130_fd_pr__res_high_po  w=2.85  l=11.5
 
 .ends lna_det
