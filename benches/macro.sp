@@ -11,8 +11,8 @@ Whole LNA macro in test mode with the sequencer in the loop
 .param dvchar = -17.1m
 .param pin    = -25
 .param fc     = 2.44e9
-.param tpower = 460n
-.param tset   = 120n
+.param tpower = 580n
+.param tset   = 100n
 .param tavg   = 30n
 .param tphase = 200n
 .param tbreak = 100n

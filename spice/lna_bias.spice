@@ -26,6 +26,7 @@ XPR   VB1   PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=53   nf=10
 +     ad=7.685  as=9.222  pd=55.9   ps=67.08
 XPC   VCAS  PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=25   nf=5
 +     ad=4.35   as=4.35   pd=31.74  ps=31.74
+* 8 uA at the density of XPD for the detector bias
 XPT   PT    PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=8    nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
 XPK   PK    PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=5    nf=1

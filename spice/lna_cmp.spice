@@ -10,7 +10,7 @@ XMT   TAIL  VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=12    nf=2
 +     ad=1.74   as=3.48   pd=13.2   ps=26.3
 
 * gm/ID 21 at L 3 (tables/gmid_nfet_01v8_tt.csv). Two devices of 288 um2 per
-* side give 0.25 mV sigma of offset.
+* side, so the whole comparator stays near 0.3 mV sigma of offset.
 XM1A  D1    INP    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
 +     ad=13.9   as=16.2   pd=113    ps=130
 XM1B  D1    INP    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
@@ -25,7 +25,9 @@ XM2B  O1    INN    TAIL  VSS  sky130_fd_pr__nfet_01v8  L=3     W=96    nf=12
 * D1 instead, so the drains sit about 0.7 V higher and the pair takes inputs
 * up to about VDD. MF2 shifts O1 alike for the second stage. Neither adds
 * offset, because M3 and M4 still share one gate. Each load is two L 4
-* devices in series, at gm/ID near 6, so it adds 0.13 mV sigma.
+* devices in series, at gm/ID near 8, so it adds less offset than the pair.
+* XNS gives the followers 20 uA, which pulls G3 down within about 100 ns of
+* DET_EN.
 XM3A  X3    G3     VDD   VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
 +     ad=4.64   as=6.96   pd=37.2   ps=55.8
 XM3B  D1    G3     X3    VDD  sky130_fd_pr__pfet_01v8  L=4     W=32    nf=4
@@ -43,6 +45,11 @@ XMF2  VDD   O1     O2    VSS  sky130_fd_pr__nfet_01v8  L=1     W=8     nf=2
 XNS2  O2    VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
 
+* MF1 closes a loop through M3 with a pole at G3 of about 15 MHz, which rang
+* at -40 C with one side of the pair starved. CD gives D1 the dominant pole.
+XCD1  D1    VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XCD2  D1    VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
 * Back-to-back clamps hold O1 within about 0.7 V of D1 instead of the full
 * rail, so a 2 mV overdrive is decided in about 50 ns.
 XMC1  O1    O1     D1    VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=2     nf=1
@@ -58,7 +65,7 @@ XMU2  O2    DET_EN VDD   VDD  sky130_fd_pr__pfet_01v8  L=0.15  W=0.5   nf=1
 
 * ---- Second stage -----------------------------------------------------------
 * XM5 carries the 10 uA of XM6 with O2 at the level of G3, which trims the
-* systematic offset. A small XM5 keeps O2 light.
+* systematic offset to 0.35 mV or less. A small XM5 keeps O2 light.
 XM5   Y     O2     VDD   VDD  sky130_fd_pr__pfet_01v8  L=1     W=2     nf=1
 +     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XM6   Y     VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=4     nf=1

@@ -85,8 +85,8 @@ XDO3  SW    SOB   SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ---- Switch node and coupling ----------------------------------------------
-* SW is held at VSS while both taps are open. CC is common to both taps, so it
-* scales both readings alike and stays out of K_tap.
+* SW is held at VSS through 10 kohm, which loses 0.2 dB of the tone. CC is
+* common to both taps, so it scales both readings alike and stays out of K_tap.
 XRSW  SW    VSS   VSS  sky130_fd_pr__res_high_po  w=0.35  l=10
 XCC1  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCC2  DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
@@ -107,10 +107,11 @@ XCC16 DG    SW    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
 * ---- Bias current ------------------------------------------------------------
 * VBD carries 8 uA from lna_bias while DET_EN is high. MB is 8 times MA and
-* runs at a tenth of its density, so RB drops Ut*ln(8*8/5), about 0.07 V, and
-* IB (5 uA) is proportional to absolute temperature over RB. The full scale at
-* VDET is then a resistor ratio times Ut, which follows the 1/(n*Ut)^2 of the
-* square law halfway and does not move with the resistor corner.
+* runs near a tenth of its density, so RB drops about 0.1 V, a multiple of Ut,
+* and IB (6.5 uA at tt) is proportional to absolute temperature over RB. The
+* full scale at VDET is then a resistor ratio times Ut: it follows the
+* 1/(n*Ut)^2 of the square law halfway and does not move with the resistor
+* corner. MA's current enters only through a logarithm.
 XMA   VBD   VBD    VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
 XMB1  NB    VBD    SB   VSS  sky130_fd_pr__nfet_01v8  L=1     W=16    nf=2
@@ -123,7 +124,8 @@ XMB4  NB    VBD    SB   VSS  sky130_fd_pr__nfet_01v8  L=1     W=16    nf=2
 +     ad=2.32   as=4.64   pd=18.6   ps=37.2
 XRB   SB    VSS   VSS  sky130_fd_pr__res_high_po  w=0.35  l=15
 
-* 0.6 uA/um at L 2 (tables/gmid_pfet_01v8_tt.csv): long pfets for the copy
+* 0.8 uA/um at L 2 (tables/gmid_pfet_01v8_tt.csv), gm/ID 9: long pfets for
+* the copy, XPR twice XPB
 XPB   NB    NB     VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
 XPR1  VBL   NB     VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=8     nf=2
@@ -132,7 +134,7 @@ XPR2  VBL   NB     VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
 
 * ---- Gate bias -----------------------------------------------------------------
-* Replica of the detector at four times its width, 10 uA
+* Replica of the detector at four times its width, 13 uA
 XMR1  VBL   VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=32    nf=4
 +     ad=4.64   as=6.96   pd=37.2   ps=55.8
 XMR2  VBL   VBL    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=32    nf=4
@@ -145,12 +147,14 @@ XCBL2 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCBL3 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCBL4 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
-* 20 kohm against CC and the gate sets 14 ns, so a make is forgotten well
-* within the settle time, and costs the tone little.
+* 10 kohm against CC sets 13 ns, so the charge of a make has gone from the
+* gate well within the settle time. The detector moves VDET by about 20 mV per
+* mV of gate bias, which rules out a slower gate bias. SW is held the same way.
 XRG   VBL   DG    VSS  sky130_fd_pr__res_high_po  w=0.35  l=10
 
 * ---- Square-law cell --------------------------------------------------------
-* gm/ID 22 at 0.16 uA/um and L 1 (tables/gmid_nfet_01v8_tt.csv), 2.5 uA
+* gm/ID 22.5 at 0.2 uA/um and L 0.5 (tables/gmid_nfet_01v8_tt.csv), 3.3 uA.
+* L 0.5 keeps the gate light against CC.
 XMD   DX    DG     VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=16    nf=2
 +     ad=2.32   as=4.64   pd=18.6   ps=37.2
 XMEN  PDI   DET_EN DX   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=2
@@ -159,9 +163,11 @@ XMPD  PDI   PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=4     nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ---- Output -----------------------------------------------------------------
-* x10 in pfets, then x10 in nfets: 250 uA full scale from VDD through RL, so
-* VDET = VDD - 50*IB*RL, with nothing subtracted. RL against the meter's
-* 10 pF and the comparator gates sets about 30 ns.
+* x10 in pfets, then x18 in nfets: 0.53 mA from VDD through RL, so VDET rests
+* near VDD - 0.8 V and falls with the tone, with nothing subtracted. PDI is
+* left floating while DET_EN is low, so it starts near its level and the copy
+* powers up within about 200 ns. RL against the meter's 10 pF and the
+* comparator gates sets about 20 ns.
 XPO1  ND    PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=20    nf=4
 +     ad=2.9    as=4.35   pd=23.2   ps=34.8
 XPO2  ND    PDI    VDD  VDD  sky130_fd_pr__pfet_01v8  L=2     W=20    nf=4
