@@ -6,13 +6,18 @@ Whole LNA macro in test mode with the sequencer in the loop
 * ---- Tester programme ---------------------------------------------------------
 * Tap count ratio of lna_det.spice (N = 11, Cs = 2) and the characterised input
 * reading dV at -25 dBm, which sets the input window (the part's own input reading
-* would let a damaged pad pass).
+* would let a damaged pad pass). VDET falls as the tone rises, so every dV is
+* negative and each window takes the lower and the higher of its two edges.
+* tpower, ttone and tset are the waits after TEST, after the tone is applied
+* and after a tap is made. VDET settles with about 25 ns through RL and the
+* meter's 10 pF at ss_cold.
 .param ktap   = {20*log10(11/2)}
 .param dvchar = -17.1m
 .param pin    = -25
 .param fc     = 2.44e9
-.param tpower = 580n
-.param tset   = 100n
+.param tpower = 540n
+.param ttone  = 150n
+.param tset   = 105n
 .param tavg   = 30n
 .param tphase = 200n
 .param tbreak = 100n
@@ -25,7 +30,7 @@ Whole LNA macro in test mode with the sequencer in the loop
 * wholly below the output reading, so both must be rejected.
 .param t_test = 40n
 .param t_off  = {t_test + tpower}
-.param t_in   = {t_off + tset}
+.param t_in   = {t_off + ttone}
 .param s11    = {t_in + 10n}
 .param h1     = {s11 + tphase}
 .param s12    = {h1 + 10n}
@@ -95,8 +100,8 @@ CDONE  DONE    0       10f
 CPASS  PASS    0       10f
 
 * ---- Window thresholds, set by the tester during the run -----------------------
-* They start near VDET, so the first window step kicks VDET little through the
-* comparator pairs.
+* They start near VDET (VDD - 0.8 V at tt), so the first window step kicks VDET
+* little through the comparator pairs.
 VTHL   THLS    0       dc {vdd - 0.75}
 VTHH   THHS    0       dc {vdd - 0.75}
 RTHL   THLS    VTH_LO  1k

@@ -51,7 +51,7 @@ XCD1  D1    VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XCD2  D1    VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * Back-to-back clamps hold O1 within about 0.7 V of D1 instead of the full
-* rail, so a 2 mV overdrive is decided in about 50 ns.
+* rail, so a 5 mV overdrive is decided within about 80 ns.
 XMC1  O1    O1     D1    VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=2     nf=1
 +     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC2  D1    D1     O1    VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=2     nf=1
