@@ -232,6 +232,20 @@ let res_in = max(abs(in_max - tester_in), abs(in_min - tester_in))
 let res_out = max(abs(out_max - tester_out), abs(out_min - tester_out))
 echo "VDET while sampling the input tap: $&in_min to $&in_max V, residue $&res_in V"
 echo "VDET while sampling the output tap: $&out_min to $&out_max V, residue $&res_out V"
+let inside_in = min(in_min - in_lo, in_hi - in_max)
+let inside_out = min(out_min - out_lo, out_hi - out_max)
+let dv_in_mv = 1e3*dvin
+let dv_out_mv = 1e3*dvout
+let residue_in_mv = 1e3*res_in
+let residue_out_mv = 1e3*res_out
+let inside_in_mv = 1e3*inside_in
+let inside_out_mv = 1e3*inside_out
+echo "dv_in_mv = $&dv_in_mv"
+echo "dv_out_mv = $&dv_out_mv"
+echo "residue_in_mv = $&residue_in_mv"
+echo "residue_out_mv = $&residue_out_mv"
+echo "inside_in_mv = $&inside_in_mv"
+echo "inside_out_mv = $&inside_out_mv"
 
 * ---- Verdict ------------------------------------------------------------------
 let half = c_vdd/2
@@ -240,6 +254,7 @@ let reject_above = (done_2 gt half) and (pass_2 lt half)
 let reject_below = (done_3 gt half) and (pass_3 lt half)
 let screen = good and reject_above and reject_below
 echo "screens: good part passes $&good, window above rejects $&reject_above, window below rejects $&reject_below"
+echo "screen_good = $&good"
 echo "pass = $&screen"
 
 * ---- Gain of the CW tone at RFOUT, over whole periods before the first START ------

@@ -180,3 +180,50 @@ this tree, and the table gives its status.
        synchronised release.
      - rtl/lna_seq.sv carries the fix. The stopped-clock sequence belongs to seq_tb, which is
        not built yet.
+
+4. Review of the First Cut
+==========================
+
+The first cut was read as netlists, benches and records, and its benches were run at the locked
+corners. The findings below were accepted, and the table gives the fix in this tree and the test
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The tt sweep's IM3 read -93.6 dBm at -40 dBm and -95.2 dBm at -35 dBm, then rose 24 and
+       22 dB per 5 dB step. The iip3 row read +3.40 dBm on that null while the small-signal
+       intercept was about -5 dBm, and a cubic model cannot agree within 1 dB with a figure
+       taken on a null.
+     - high
+     - The opposing term came from the triode of the drain load (design note 1.10). The triode
+       is now L 1 um and a fifth of the load, so the follower's compressive term dominates.
+     - ``make iip3`` at tt and ss: TT_SWEEP. Row iip3 at every corner. Row model_iip3 arrives
+       with the model.
+   * - C2
+     - The input reading at -25 dBm was 20.9 mV at tt and 3.2 to 3.7 mV at ss_cold, and VDET
+       rested on the difference of two mirrored currents, so the rest point moved with supply,
+       temperature and mismatch (0.15 V between samples) and left the comparators' range.
+     - high
+     - DET_FIX
+     - DET_TEST
+   * - C3
+     - benches/power.sp took figures from @m device probes, which fail on an extracted netlist,
+       where devices are renumbered.
+     - medium
+     - Power comes from the supply current and the IBIAS pin alone.
+     - power bench on the extracted lna_rf: POWER_EXT
+   * - C4
+     - Cin (63 um), the drain and output DC blocks (70 um), the supply bypass (80 um) and the
+       hold capacitor (45 um) exceeded the 30 um that the kit's MIM generator draws, and LVS
+       merges only equal units.
+     - medium
+     - Each is written as repeated unit instances of the drawn size (design note 5.1).
+     - LVS of lna_rf: LVS_RESULT
