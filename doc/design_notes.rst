@@ -131,6 +131,47 @@ figures come from schematic runs at tt unless an entry says otherwise.
    are now 8 um wide, the detector 12 um, the unit cells 6 um, and a fixed sink lets the tone
    term run on 0.43 mA while VDET rests at 0.73 V. dV is now 20.9 mV at the input tap.
 
+2.8 Tap switches at the gate bias
+   With the tap path resting at the detector's gate bias, the series switches saw VDD less
+   about 0.5 V with body effect. Their resistance ran from 585 ohm at ss_cold to 64 ohm at ff,
+   and the gate amplitude against the pad from 0.50 to 0.83, which moved the reading 4.6 dB. The
+   switch path now rests at VSS and reaches the square-law cell through a coupling capacitor of
+   16 unit cells that is common to both taps.
+
+2.9 Rest point on a difference of two currents
+   VDET rested on 0.43 mA of pfet copies less 0.22 mA of nfet sinks in 3.5 kohm, and mismatch
+   moved it about 0.15 V. The output is now one chain of copies (x10 in pfets, x18 in nfets)
+   into RL from VDD, with nothing subtracted, and the detector current comes from a ratio-8 pair
+   over RB, so the full scale is a resistor ratio times Ut and half of the square law's
+   temperature term cancels.
+
+2.10 No common-mode room at 1.62 V and -40 C
+   A diode-connected pfet load needs 1.36 V there, which left the pair drains at 0.26 V. The load
+   gate is now held one VGS below the pair drain by a source follower, so the pairs take inputs
+   up to VDD. A resistive level shift was also considered, and it shifts the wrong way.
+
+2.11 Slow restore of the switch node
+   SW held by 100 kohm drifted VDET by 1.7 mV between taps, and a 20 kohm gate resistor settled
+   too slowly, because VDET moves about 20 mV per mV of gate bias. Both are now 10 kohm.
+
+2.12 Slow power-up
+   Wider comparator bias devices put 3.8 pF on the 5 uA VBC node, and start-up took 570 ns. The
+   original widths were restored, the detector branch was raised to 3.3 uA, and the follower
+   branches run 20 uA. VDET now settles 450 to 500 ns after TEST.
+
+2.13 Follower loop of the comparator oscillated
+   At ss_cold, with one side of the pair starved, D1 rang by 45 mV with a period near 30 ns and
+   moved VDET by 0.4 mV. 3.6 pF on D1 damps it.
+
+2.14 Tone reading cut short
+   A tester wait of 100 ns after the tone read the input tap 3 mV low at ss_cold. The tone now has
+   its own wait (ttone, 150 ns), apart from the tap settle time (tset, 105 ns).
+
+2.15 No output filter capacitor
+   The redesigned detector has no cap_mim_m3_1 filter on VDET. RL with the meter and the
+   comparator gates sets about 20 ns, and the review of the detector plan estimated 1.4 mV rms of
+   noise at VDET (finding D3). This is open and listed in signoff/pending.
+
 3. Measurement
 ==============
 
@@ -222,3 +263,30 @@ a private kind-analog configuration that holds the blocks as cells.
    0.01 um sliver that Magic's rules report as ``P+ poly.1a``, while the KLayout deck passes it.
    Lengths of 0.7 um and more are clean, so the 99 ohm drain-load resistor is written as two
    5.73 um bars of 2.2 um in parallel (98.7 ohm at tt).
+
+5.10 Detector larger than its reserved place
+   The reserved 100 x 70 um region could not hold 72 unit cells in one array with its dummy
+   ring and 400 um of L 1 sinks. The detector is about 124 x 182 um, and lna_rf grew to 331 x
+   338 um.
+
+5.11 Floating gate in the bias cell
+   LVS reported one pfet more in the layout than in the schematic, because the bias gate line
+   stopped at the centre of XPT and left its second finger's gate floating. The line now runs
+   over both fingers.
+
+5.12 Snake resistor lengths
+   LVS read XRI as L 96.75 um against 100 um, because a snake's heads sit on its end segments.
+   The segments are now sized so that the drawn length equals the schematic's.
+
+5.13 Plate contact at a MIM top plate
+   A via4 on a top plate left a 0.32 um strip of plate contact, which Magic's rules reported 34
+   times as ``via3.1``. The KLayout deck passed it. The via lines were moved clear of the
+   contact's edge.
+
+5.14 Triode ring joined only through the substrate
+   The ring of the triode in the drain load reached VSS only through the substrate, and LVS still
+   matched. It is now joined to the ring of M1 on metal 1.
+
+5.15 Supply short in the core
+   A VSS via overlapped the triode's gate lead, and the gate filter's bar overlapped a VDD via
+   stack of the bias cell, so LVS reported VDD and VSS shorted. Both were moved.

@@ -205,25 +205,32 @@ or run that covers it.
      - high
      - The opposing term came from the triode of the drain load (design note 1.10). The triode
        is now L 1 um and a fifth of the load, so the follower's compressive term dominates.
-     - ``make iip3`` at tt and ss: TT_SWEEP. Row iip3 at every corner. Row model_iip3 arrives
-       with the model.
+     - ``make iip3`` accepted at tt (IM3 slope 3.10 dB/dB, spread 0.88 dB) and ss (3.09, 0.85 dB)
+       on the schematic, results/iip3-tt.csv and results/iip3-ss.csv. The ss_cold sweep is
+       rejected by a spread of 1.17 dB. The sweeps were not repeated on the extracted netlist.
+       Row iip3 at every corner. Row model_iip3 arrives with the model.
    * - C2
      - The input reading at -25 dBm was 20.9 mV at tt and 3.2 to 3.7 mV at ss_cold, and VDET
        rested on the difference of two mirrored currents, so the rest point moved with supply,
        temperature and mismatch (0.15 V between samples) and left the comparators' range.
      - high
-     - DET_FIX
+     - The tap path rests at VSS and reaches the square-law cell through a coupling capacitor
+       common to both taps. A ratio-8 pair over RB makes the detector current, so the full
+       scale is a resistor ratio times Ut. VDET is one chain of copies from VDD with nothing
+       subtracted. A follower holds the comparator load one VGS below the pair drain, so the
+       pairs take inputs up to VDD (design notes 2.8 to 2.14). The plan was reviewed again
+       (section 5).
      - DET_TEST
    * - C3
      - benches/power.sp took figures from @m device probes, which fail on an extracted netlist,
        where devices are renumbered.
      - medium
      - Power comes from the supply current and the IBIAS pin alone.
-     - power bench on the extracted lna_rf: POWER_EXT
+     - power bench, which runs on the extracted lna_rf in ``signoff run signoff/lna.toml``.
    * - C4
      - Cin (63 um), the drain and output DC blocks (70 um), the supply bypass (80 um) and the
        hold capacitor (45 um) exceeded the 30 um that the kit's MIM generator draws, and LVS
        merges only equal units.
      - medium
      - Each is written as repeated unit instances of the drawn size (design note 5.1).
-     - LVS of lna_rf: LVS_RESULT
+     - LVS of lna_rf in ``signoff run signoff/lna_rf.toml``, matched with 166 devices.
