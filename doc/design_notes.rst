@@ -290,3 +290,10 @@ a private kind-analog configuration that holds the blocks as cells.
 5.15 Supply short in the core
    A VSS via overlapped the triode's gate lead, and the gate filter's bar overlapped a VDD via
    stack of the bias cell, so LVS reported VDD and VSS shorted. Both were moved.
+
+5.16 Detector reading lost on the extracted core
+   With lna_rf's layout key in signoff/lna.toml, the input reading at -25 dBm fell from 17 mV on
+   the schematic to 7.0 mV at tt and 4.4 mV at ss, and det_gain read 1.65 dB at tt and 5.87 dB
+   at ss. The extracted macro runs also passed signoff's 30-minute limit. The cause has not been
+   analysed, so the layout key is kept out of signoff/lna.toml and the case is listed in
+   signoff/pending.

@@ -220,13 +220,16 @@ or run that covers it.
        subtracted. A follower holds the comparator load one VGS below the pair drain, so the
        pairs take inputs up to VDD (design notes 2.8 to 2.14). The plan was reviewed again
        (section 5).
-     - DET_TEST
+     - det_gain, screen, det_gain_mm and screen_mm met at every locked corner and sample on the
+       schematic. det and macro at six crossings, results/crossings-detector.csv. On the
+       extracted lna_rf, det_gain is missed (signoff/pending, extracted_rows).
    * - C3
      - benches/power.sp took figures from @m device probes, which fail on an extracted netlist,
        where devices are renumbered.
      - medium
      - Power comes from the supply current and the IBIAS pin alone.
-     - power bench, which runs on the extracted lna_rf in ``signoff run signoff/lna.toml``.
+     - power bench. With lna_rf's layout key in signoff/lna.toml it ran on the extracted
+       netlist and gave 18.13 mW at tt.
    * - C4
      - Cin (63 um), the drain and output DC blocks (70 um), the supply bypass (80 um) and the
        hold capacitor (45 um) exceeded the 30 um that the kit's MIM generator draws, and LVS
@@ -234,3 +237,64 @@ or run that covers it.
      - medium
      - Each is written as repeated unit instances of the drawn size (design note 5.1).
      - LVS of lna_rf in ``signoff run signoff/lna_rf.toml``, matched with 166 devices.
+
+5. Review of the Detector Plan
+==============================
+
+The redesigned detector and comparator input stage changed the architecture of the test path,
+so its plan was given to one reviewer together with the specification alone. The reviewer worked
+the cases by hand and with single-device ngspice decks on the kit's models. The table gives each
+finding and what the circuit in this tree does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The planned resistive level shift in the comparator load shifts the wrong way. At ss,
+       -40 C and 1.62 V the pfet diode needs 1.36 V, the pair drains sit at 0.03 V and the
+       pairs have no input range at VDET of 1.15 to 1.2 V.
+     - high
+     - The load gate is held one VGS below the pair drain by a source follower, so the pairs
+       take inputs up to VDD (design note 2.10).
+     - screen at every corner and screen_mm in ``signoff run signoff/lna.toml``. A unit deck of
+       the comparator range at nine corners was run while designing and is not committed.
+   * - D2
+     - Charge at a tap make. With 100 kohm on the switch node, the detector current was still
+       0.55 to 0.84 percent off 150 ns after a make, which reads 2.7 to 3.8 mV low out of 16 mV.
+     - high
+     - The switch node and the detector gate are restored through 10 kohm (13 ns against the
+       coupling capacitor). No reset switch was added.
+     - tap-change cases at ss_cold and ff in results/screen-cases.csv, which print the
+       residue and the least distance of VDET from the good windows while sampling.
+   * - D3
+     - Noise at VDET. About 1.4 mV rms up to 1 GHz at tt with 12 pF, so 5 mV of overdrive less
+       the offset is 2.8 sigma. The plan had no cap_mim_m3_1 filter on the output.
+     - medium
+     - Not fixed. The detector still has no output filter capacitor.
+     - None yet. Listed in signoff/pending as det_filter.
+   * - D4
+     - A 150 pF meter gives 380 ns on VDET, so a fixed settle count of 80 ns would pass a low-gain
+       part, and power-up takes 3.3 us.
+     - medium
+     - None needed in the circuit. The sequencer holds at each tap until the tester pulses
+       START, so the tester's own wait sets the settling.
+     - slow-meter case of ``make cases``, with the tester's waits lengthened for the slower
+       meter. It ran but printed no figures and is listed in signoff/pending.
+   * - D5
+     - The switch resistance is highest at ss and 85 C, which the plan did not check, the
+       crossings were optional, and six samples cannot show a 3-sigma rest point.
+     - low
+     - The det bench runs at every locked corner, and the crossings and a 30-sample record were
+       run on the schematic. The 30-sample records were not finished.
+     - results/crossings-detector.csv. The mismatch records are listed in signoff/pending.
+
+The reviewer found holding the conversion gain over process (within 0.05 dB), its temperature
+drift (+1.07 and -0.83 dB), the gate-to-pad ratio (0.78 to 0.80 across corners), the offset of
+the input pairs (0.28 mV sigma from the kit's matching coefficients), zero current in normal mode,
+and the start-up of the ratio pair, which is forced by its reference current.

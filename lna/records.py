@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -71,19 +72,12 @@ def figure(values, name, log):
     return values[name]
 
 
-def run_folder(root, bench):
-    return root / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.{bench}" / "spec" / bench
-
-
-def simulate(root, bench, corner, jobs, samples=None):
+def simulate(root, bench, corner, jobs, out, samples=None):
     # Records run on the schematic, because the extracted core runs about five times slower
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs), "--schematic"]
-    if samples is not None:
-        command += ["--samples", str(samples)]
+    command += ["--samples", str(samples if samples is not None else 0), "--out", str(out)]
     print("running: " + " ".join(command) + f"   (in {root})", flush=True)
-    folder = run_folder(root, bench)
-    if folder.exists():
-        shutil.rmtree(folder)
+    folder = out / "spec" / bench
     try:
         subprocess.run(command, cwd=root, check=False)
     except OSError as error:
@@ -136,7 +130,8 @@ MISMATCH = (
 
 
 def record_mismatch(job, root, jobs, output):
-    command, folder = simulate(root, job.bench, job.corner, jobs, job.samples)
+    out = root / "build" / "records" / job.name
+    command, folder = simulate(root, job.bench, job.corner, jobs, out, job.samples)
     rows = [locked_row(name, root) for name in job.rows]
     names = [row["figure"].split(".", 1)[1] for row in rows]
 
@@ -214,7 +209,8 @@ CASES = (
 
 def run_case(case, root, jobs):
     where = project_copy(root, case.name, case.patch) if case.patch else root
-    command, folder = simulate(where, case.bench, case.corner, jobs)
+    out = root / "build" / "records" / case.name
+    command, folder = simulate(where, case.bench, case.corner, jobs, out)
     log = folder / case.corner / "run.log"
     rows = []
     verdict = "recorded"
@@ -242,8 +238,10 @@ def record_cases(names, root, jobs, output):
         writer.writerow(["case", "corner", "figure", "value", "bound", "verdict", "about",
                          "command"])
         held = True
-        for case in chosen:
-            command, rows, verdict = run_case(case, root, jobs)
+        # Each case is one ngspice run in its own folder, so the cases run side by side
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            outcomes = list(pool.map(lambda case: run_case(case, root, 1), chosen))
+        for case, (command, rows, verdict) in zip(chosen, outcomes):
             held &= verdict in ("met", "recorded")
             for name, value, bound, state in rows:
                 writer.writerow([case.name, case.corner, name, format_value(value), bound,

@@ -25,11 +25,15 @@ windows.
 
 ## Results
 
-The table below holds each locked row at the typical corner (tt, 1.8 V, 27 C). Every figure
-comes from the schematic, with transistors, and was made by the command in its last column. No
-block is drawn yet, so no figure comes from an extracted layout, and the model does not exist
-yet. Rows at the other corners are judged by `make check` and those that miss are listed in
-signoff/pending.
+The table below holds each locked row at the typical corner (tt, 1.8 V, 27 C) as the first cut
+gave it. The circuit has changed since (drain load, detector, comparators), so these figures are
+out of date, except where the text below gives newer ones. lna_rf is drawn by layout/lna_rf.tcl
+(`make layout`), and `signoff run signoff/lna_rf.toml` judges it with DRC, LVS and its s21 row on
+the extracted netlist: 13.93 dB at tt, 14.61 dB at ss, 14.72 dB at ss_cold and 13.60 dB at ff,
+SIGNOFF PASS in 31 s. signoff/lna.toml still simulates the schematic of lna_rf (signoff/pending,
+extracted_rows). On the schematic, with every block of the present tree, `signoff sim
+signoff/lna.toml det macro sp_test power sp noise --corner tt,ss,ss_cold,ff` met every row,
+with det_gain at most 1.13 dB (ff), S21 at least 13.55 dB (ff) and power 18.13 mW at tt.
 
 | Row | Figure | Limit | Value at tt | Source | Run |
 |---|---|---|---|---|---|
