@@ -13,9 +13,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS ?= xslow_cold,xfast_hot,xfast_cold_rc,xfast_cold_rc_lv,xfs,xsf
 JOBS      ?= 4
 
-.PHONY: all cosim layout gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
+.PHONY: all cosim layout extracted gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
 
-all: cosim layout
+all: cosim layout extracted
 
 # ---- Cosimulation image --------------------------------------------------------
 cosim: build/lna_seq.vvp
@@ -36,16 +36,25 @@ build/layout/lna_rf.gds: layout/lna_rf.tcl
 doc/plots/lna_rf.png: build/layout/lna_rf.gds layout/plot.py
 	$(PLOTPY) layout/plot.py $< lna_rf $@
 
+# Magic's extraction of lna_rf with each transistor's fingers joined by m, the
+# netlist that signoff/lna.toml simulates (layout/fingers.py says why)
+extracted: build/extracted/lna_rf_nf.spice
+
+build/extracted/lna_rf_nf.spice: build/layout/lna_rf.gds layout/fingers.py $(wildcard spice/lna_*.spice)
+	@rm -f $@ build/extracted/lna_rf.spice
+	$(SIGNOFF) extract signoff/lna_rf.toml lna_rf
+	$(PYTHON) layout/fingers.py build/extracted/lna_rf.spice $@
+
 # ---- Characterisation ----------------------------------------------------------
 gmid:
 	$(PYTHON) -m lna.gmid
 
-typ: cosim
+typ: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) sp --corner tt
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt
 	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt
 
-iip3: cosim
+iip3: cosim extracted
 	$(PYTHON) -m lna.sweep --corner $(CORNER)
 
 # ---- Records outside CI --------------------------------------------------------
@@ -69,7 +78,7 @@ tools:
 test: tools cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools cosim layout
+signoff: tools cosim layout extracted
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

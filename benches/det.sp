@@ -7,7 +7,7 @@ Gain read at the detector pin against S21
 .param ncells = 11
 .param ncs    = 2
 .param fc     = 2.44e9
-.param tseg   = 250n
+.param tseg   = 500n
 .param tavg   = 40n
 
 .include $ROOT/spice/coils.spice

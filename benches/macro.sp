@@ -17,7 +17,7 @@ Whole LNA macro in test mode with the sequencer in the loop
 .param fc     = 2.44e9
 .param tpower = 540n
 .param ttone  = 150n
-.param tset   = 105n
+.param tset   = 400n
 .param tavg   = 30n
 .param tphase = 200n
 .param tbreak = 100n

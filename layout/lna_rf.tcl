@@ -919,18 +919,18 @@ array set detdev {
     XSON  {nfet 0.5  0.15 1   SOB     SEL_OUT VSS}
     XENP  {pfet 1    0.15 1   DEB     DET_EN  VDD}
     XENN  {nfet 0.5  0.15 1   DEB     DET_EN  VSS}
-    XSI1  {nfet 8    0.15 2   TI      SEL_IN  MI}
+    XSI1  {nfet 16   0.15 4   TI      SEL_IN  MI}
     XSIH  {nfet 0.5  0.15 1   MI      SIB     VSS}
-    XSI2  {nfet 8    0.15 2   MI      SEL_IN  SW}
-    XDI1  {nfet 4    0.15 1   TI      SIB     TI}
-    XDI2  {nfet 8    0.15 2   MI      SIB     MI}
-    XDI3  {nfet 4    0.15 1   SW      SIB     SW}
-    XSO1  {nfet 8    0.15 2   TO      SEL_OUT MO}
+    XSI2  {nfet 16   0.15 4   MI      SEL_IN  SW}
+    XDI1  {nfet 8    0.15 2   TI      SIB     TI}
+    XDI2  {nfet 16   0.15 4   MI      SIB     MI}
+    XDI3  {nfet 8    0.15 2   SW      SIB     SW}
+    XSO1  {nfet 16   0.15 4   TO      SEL_OUT MO}
     XSOH  {nfet 0.5  0.15 1   MO      SOB     VSS}
-    XSO2  {nfet 8    0.15 2   MO      SEL_OUT SW}
-    XDO1  {nfet 4    0.15 1   TO      SOB     TO}
-    XDO2  {nfet 8    0.15 2   MO      SOB     MO}
-    XDO3  {nfet 4    0.15 1   SW      SOB     SW}
+    XSO2  {nfet 16   0.15 4   MO      SEL_OUT SW}
+    XDO1  {nfet 8    0.15 2   TO      SOB     TO}
+    XDO2  {nfet 16   0.15 4   MO      SOB     MO}
+    XDO3  {nfet 8    0.15 2   SW      SOB     SW}
     XMA   {nfet 8    1    2   VBD     VBD     VSS}
     XMB1  {nfet 16   1    2   NB      VBD     SB}
     XMB2  {nfet 16   1    2   NB      VBD     SB}
@@ -988,6 +988,7 @@ set detmap {
     {D A C E C A D}
     {D D C E C D D}
     {D D E E C D D}
+    {F F E G F F F}
 }
 array set unitkind {
     A {PAD   TI  L1 1}
@@ -995,9 +996,11 @@ array set unitkind {
     C {TO    VSS L2 0}
     D {DG    SW  L2 1}
     E {VBL   VSS L1 0}
+    F {VDET  VSS L1 0}
+    G {VDET  VSS L2 0}
 }
 set tbars {TI RFOUT PAD}
-set bbars {TO SW DG VBL}
+set bbars {TO SW DG VBL VDET}
 
 set unitw   6
 set upitch  10.0

@@ -33,14 +33,14 @@ XCI10 PAD   TI    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCI11 PAD   TI    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
 * The whole switch path rests at VSS, so the series switches see the full
-* supply as VGS with no body effect. Each is about 70 ohm at tt and 160 ohm at
+* supply as VGS with no body effect. Each is about 35 ohm at tt and 80 ohm at
 * ss_cold, which keeps the tap loss nearly the same at every corner.
-XSI1  TI    SEL_IN  MI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
-+     ad=1.16   as=2.32   pd=9.16   ps=18.3
+XSI1  TI    SEL_IN  MI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=16    nf=4
++     ad=2.32   as=3.48   pd=18.3   ps=27.5
 XSIH  MI    SIB     VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
 +     ad=0.145  as=0.145  pd=1.58   ps=1.58
-XSI2  MI    SEL_IN  SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
-+     ad=2.32   as=1.16   pd=18.3   ps=9.16
+XSI2  MI    SEL_IN  SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=16    nf=4
++     ad=3.48   as=2.32   pd=27.5   ps=18.3
 
 * The open tap node would otherwise float. 0.1 Mohm holds it at the middle
 * node, so a make moves no charge, and adds no noise at the pad.
@@ -48,12 +48,12 @@ XRI   TI    MI    VSS  sky130_fd_pr__res_high_po  w=0.35  l=100
 
 * Shorted dummies of half the switch charge on each node, driven by the
 * complement, cancel most of the charge that a make or break injects.
-XDI1  TI    SIB   TI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
-+     ad=1.16   as=1.16   pd=8.58   ps=8.58
-XDI2  MI    SIB   MI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
+XDI1  TI    SIB   TI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
-XDI3  SW    SIB   SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
-+     ad=1.16   as=1.16   pd=8.58   ps=8.58
+XDI2  MI    SIB   MI   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=16    nf=4
++     ad=2.32   as=3.48   pd=18.3   ps=27.5
+XDI3  SW    SIB   SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
 
 * ---- Output tap -------------------------------------------------------------
 * Cs = 2 cells from RFOUT and Cp = 9 cells to VSS, so the detector sees the
@@ -70,19 +70,19 @@ XCP7  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCP8  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCP9  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
-XSO1  TO    SEL_OUT MO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
-+     ad=1.16   as=2.32   pd=9.16   ps=18.3
+XSO1  TO    SEL_OUT MO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=16    nf=4
++     ad=2.32   as=3.48   pd=18.3   ps=27.5
 XSOH  MO    SOB     VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
 +     ad=0.145  as=0.145  pd=1.58   ps=1.58
-XSO2  MO    SEL_OUT SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
-+     ad=2.32   as=1.16   pd=18.3   ps=9.16
+XSO2  MO    SEL_OUT SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=16    nf=4
++     ad=3.48   as=2.32   pd=27.5   ps=18.3
 XRO   TO    MO    VSS  sky130_fd_pr__res_high_po  w=0.35  l=100
-XDO1  TO    SOB   TO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
-+     ad=1.16   as=1.16   pd=8.58   ps=8.58
-XDO2  MO    SOB   MO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
+XDO1  TO    SOB   TO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
-XDO3  SW    SOB   SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=4     nf=1
-+     ad=1.16   as=1.16   pd=8.58   ps=8.58
+XDO2  MO    SOB   MO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=16    nf=4
++     ad=2.32   as=3.48   pd=18.3   ps=27.5
+XDO3  SW    SOB   SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
++     ad=1.16   as=2.32   pd=9.16   ps=18.3
 
 * ---- Switch node and coupling ----------------------------------------------
 * SW is held at VSS through 10 kohm, which loses 0.2 dB of the tone. CC is
@@ -146,6 +146,7 @@ XCBL1 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCBL2 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCBL3 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCBL4 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCBL5 VBL   VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
 * 10 kohm against CC sets 13 ns, so the charge of a make has gone from the
 * gate well within the settle time. The detector moves VDET by about 20 mV per
@@ -193,5 +194,16 @@ XSK7  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
 XSK8  VDET  ND     VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=50    nf=10
 +     ad=7.25   as=8.7    pd=61.5   ps=73.8
 XRL   VDD   VDET  VSS  sky130_fd_pr__res_high_po  w=2.85  l=11.5
+
+* ---- Output filter ------------------------------------------------------------
+* Six 6 um cells from VDET to VSS, 0.46 pF, in the bottom row of the tap
+* array. With RL they hold VDET's ripple at 2fc and the edges of a tap change
+* on the core, whatever the meter and the comparators add outside it.
+XCF1  VDET  VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCF2  VDET  VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCF3  VDET  VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCF4  VDET  VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCF5  VDET  VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCF6  VDET  VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
 .ends lna_det
