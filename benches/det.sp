@@ -7,6 +7,8 @@ Gain read at the detector pin against S21
 .param ncells = 11
 .param ncs    = 2
 .param fc     = 2.44e9
+* Each segment waits 500 ns, because the first reading after a tap change is
+* 1 mV off after 200 ns on the extracted core (design note 2.16)
 .param tseg   = 500n
 .param tavg   = 40n
 

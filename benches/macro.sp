@@ -5,17 +5,19 @@ Whole LNA macro in test mode with the sequencer in the loop
 
 * ---- Tester programme ---------------------------------------------------------
 * Tap count ratio of lna_det.spice (N = 11, Cs = 2) and the characterised input
-* reading dV at -25 dBm, which sets the input window (the part's own input reading
-* would let a damaged pad pass). VDET falls as the tone rises, so every dV is
+* reading dV at -25 dBm of the extracted core at tt, which sets the input window
+* (the part's own input reading would let a damaged pad pass). VDET falls as the tone rises, so every dV is
 * negative and each window takes the lower and the higher of its two edges.
 * tpower, ttone and tset are the waits after TEST, after the tone is applied
-* and after a tap is made. VDET settles with about 25 ns through RL and the
-* meter's 10 pF at ss_cold.
+* and after a tap is made. A tone step settles with about 40 ns through RL, the
+* meter's 10 pF and the comparator gates. A tap change settles more slowly,
+* because the switch charge on SW leaves the square-law gate a few tens of uV
+* off for about 200 ns, and VDET moves 20 mV per mV there.
 .param ktap   = {20*log10(11/2)}
-.param dvchar = -17.1m
+.param dvchar = -7.3m
 .param pin    = -25
 .param fc     = 2.44e9
-.param tpower = 540n
+.param tpower = 1000n
 .param ttone  = 150n
 .param tset   = 400n
 .param tavg   = 30n

@@ -168,9 +168,24 @@ figures come from schematic runs at tt unless an entry says otherwise.
    its own wait (ttone, 150 ns), apart from the tap settle time (tset, 105 ns).
 
 2.15 No output filter capacitor
-   The redesigned detector has no cap_mim_m3_1 filter on VDET. RL with the meter and the
-   comparator gates sets about 20 ns, and the review of the detector plan estimated 1.4 mV rms of
-   noise at VDET (finding D3). This is open and listed in signoff/pending.
+   The redesigned detector had no cap_mim_m3_1 filter on VDET. Six 6 um cells from VDET to VSS
+   (0.46 pF) now stand in the bottom row of the tap array, so VDET is filtered on the core
+   whatever the meter and the comparators add. They do not set the noise bandwidth, which the
+   meter's 10 pF and the comparator gates still set (design review, finding D3).
+
+2.16 First reading after a tap change
+   On the extracted core, det_gain read 1.65 dB at tt and 5.87 dB at ss, almost all of it at
+   -30 dBm. The output tap's tone-off reading was taken 230 ns after the tap change, while VDET
+   was still 1 to 1.3 mV low. The switch charge moves SW by 4 mV, SW and the square-law gate
+   recover with about 40 ns, and 40 uV left at the gate is about 1 mV at VDET. The det bench now
+   waits 500 ns in every segment, and the macro bench waits 400 ns after each tap is made (tset).
+
+2.17 Tap loss on the extracted core
+   Extraction added about 150 fF to SW and the square-law gate, and the 70 ohm tap switches with
+   that load lost 3.6 dB of the input tone at the gate. The output tap lost 0.5 dB less than the
+   input tap at tt and 1.0 dB less at ss, because the two taps' source impedances differ and the
+   switch resistance rises at ss. The tap switches and their dummies are now twice as wide, which
+   brings the difference to 0.3 dB at tt and 0.6 dB at ss in an AC run of the extracted core.
 
 3. Measurement
 ==============
@@ -294,6 +309,16 @@ a private kind-analog configuration that holds the blocks as cells.
 5.16 Detector reading lost on the extracted core
    With lna_rf's layout key in signoff/lna.toml, the input reading at -25 dBm fell from 17 mV on
    the schematic to 7.0 mV at tt and 4.4 mV at ss, and det_gain read 1.65 dB at tt and 5.87 dB
-   at ss. The extracted macro runs also passed signoff's 30-minute limit. The cause has not been
-   analysed, so the layout key is kept out of signoff/lna.toml and the case is listed in
-   signoff/pending.
+   at ss. The gain error came from the reading taken too soon after a tap change (note 2.16), and
+   the lower reading from the load that extraction adds to the switch node (note 2.17). The
+   characterised input reading of the macro bench (dvchar) is now taken from the extracted core.
+
+5.17 Extracted runs passed the 30-minute limit
+   Magic writes every finger of a transistor as its own device, 480 in lna_rf against 56 in the
+   schematic, and the extracted macro runs took more than 30 minutes at tt, ss and ss_cold.
+   layout/fingers.py joins the fingers of each device with m, keeping each finger's width and
+   the mean of their drain and source areas, and copies every parasitic capacitor. The kit's
+   models take the narrow-width threshold shift from w, so joining the fingers into one wide
+   device with nf would move the operating point (VDET rests 28 mV higher at tt), while m keeps
+   it. The det bench at tt and ss gave the same readings to 1 uV on both netlists, in 2 min 21 s
+   against 11 min 42 s.

@@ -1,14 +1,14 @@
 # ==============================================================================
-# fingers.py   Join the parallel fingers of Magic's extraction into nf devices
+# fingers.py   Join the parallel fingers of an extraction with m
 # ==============================================================================
-# Magic writes every finger of a transistor as its own device. The schematic
-# writes one device with nf fingers, and ngspice evaluates the model once per
-# device, so the flat extraction of lna_rf runs about five times slower than
-# the schematic. This script writes the same netlist with each group of
-# fingers that share drain/source, gate, bulk, model, L and finger width as one
-# device: W and nf are the sums, and so are the drain and source areas and
-# perimeters. Capacitors, resistors and every parasitic capacitor are copied
-# unchanged, so the file keeps all of Magic's capacitance.
+# Magic writes every finger of a transistor as its own device, and ngspice
+# evaluates the model once per device, so the flat extraction of lna_rf runs
+# about five times slower than the schematic. The fingers that share drain and
+# source, gate, bulk, model, L and W are written here as one finger with m, and
+# the mean of their drain and source areas and perimeters. The kit's models take
+# the narrow-width threshold shift from w, so m keeps each finger's operating
+# point where one wide device with nf would not. Capacitors, resistors and every
+# parasitic capacitor are copied unchanged.
 #
 #     python3 layout/fingers.py build/extracted/lna_rf.spice build/extracted/lna_rf_nf.spice
 
