@@ -54,8 +54,10 @@ typ: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt
 	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt
 
+# Two ngspice runs at a time unless JOBS is given on the command line
+iip3: JOBS = 2
 iip3: cosim extracted
-	$(PYTHON) -m lna.sweep --corner $(CORNER)
+	$(PYTHON) -m lna.sweep --corner $(CORNER) --jobs $(JOBS)
 
 # ---- Records outside CI --------------------------------------------------------
 # Shortest benches at the crossings, two runs at a time

@@ -5,9 +5,11 @@
 import argparse
 import csv
 import math
+import shlex
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,6 +26,8 @@ IM3_SLOPE     = 3.0
 SLOPE_SLACK   = 0.3         # dB/dB
 SPREAD_LIMIT  = 1.0         # dB, largest less smallest IIP3
 PIN_MATCH     = 0.01        # dB, folder name against closing line
+JOBS          = 2           # ngspice runs at a time
+CELL          = "lna_rf"
 
 CSV_FIELDS = ["item", "pin_dbm", "fund_dbm", "im3_low_dbm", "im3_high_dbm", "side",
               "iip3_dbm", "floor_dbm", "value", "note"]
@@ -126,10 +130,12 @@ def step_row(step):
     return row
 
 
-def write_csv(sweep, path):
+def write_csv(sweep, path, header=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
+        for line in header:
+            stream.write(f"# {line}\n")
         writer = csv.DictWriter(stream, fieldnames=CSV_FIELDS, restval="")
         writer.writeheader()
         for step in sweep.steps:
@@ -198,10 +204,16 @@ def find_records(folder, corner, pins, newer_than=None):
     return pairs
 
 
-def simulate(root, corner, pins, config=CONFIG, bench=BENCH):
+def sim_command(corner, pins, config=CONFIG, bench=BENCH, jobs=JOBS, samples=None):
     command = ["signoff", "sim", str(config), bench, "--corner", corner,
-               "--at", "pin=" + ",".join(f"{pin:g}" for pin in pins)]
-    print("running: " + " ".join(command), flush=True)
+               "--at", "pin=" + ",".join(f"{pin:g}" for pin in pins), "-j", str(jobs)]
+    if samples is not None:
+        command += ["--samples", str(samples)]
+    return command
+
+
+def simulate(root, command):
+    print("running: " + shlex.join(command), flush=True)
     try:
         completed = subprocess.run(command, cwd=root)
     except OSError as error:
@@ -210,6 +222,46 @@ def simulate(root, corner, pins, config=CONFIG, bench=BENCH):
     if completed.returncode:
         print(f"signoff sim exited with {completed.returncode}", flush=True)
     return completed.returncode
+
+
+# ---- Provenance ----------------------------------------------------------------
+
+def cell_line(cells, cell=CELL):
+    """What signoff wrote of the cell among the comments that open a run's cells.spice."""
+    for line in cells.read_text().splitlines():
+        if not line.startswith("*"):
+            break
+        words = line.lstrip("* ").split(", ", 1)
+        if len(words) == 2 and words[0] == cell:
+            return words[1]
+    return ""
+
+
+def netlist_source(root, pairs, config=CONFIG, cell=CELL):
+    """Where the runs took the cell from, read from their own cells.spice."""
+    stated = set()
+    for _, path in pairs:
+        cells = None if path is None else Path(path).parent / "cells.spice"
+        if cells is None or not cells.exists():
+            return f"{cell} netlist not read, a run folder has no cells.spice"
+        stated.add(cell_line(cells, cell))
+    if len(stated) != 1:
+        return f"{cell} netlist differs between the runs"
+    stated = stated.pop()
+    if not stated.startswith("extracted"):
+        return f"{cell} not given as an extraction, so its schematic or signoff's own extraction"
+
+    # The extracted netlist says on its first line how it was made
+    try:
+        with (root / config).open("rb") as stream:
+            entries = tomllib.load(stream).get("cell", [])
+        netlist = next(entry["extracted"] for entry in entries
+                       if entry.get("name") == cell and "extracted" in entry)
+        first = (root / netlist).read_text().splitlines()[0].lstrip("* ")
+    except (OSError, StopIteration, IndexError, tomllib.TOMLDecodeError):
+        return f"extracted layout, {cell} {stated}, netlist not named by {config}"
+    first = first.removeprefix(Path(netlist).name + ": ")
+    return f"extracted layout, {cell} {stated} with Magic (make extracted), {netlist}: {first}"
 
 
 def parse_arguments(argv):
@@ -224,27 +276,40 @@ def parse_arguments(argv):
     parser.add_argument("--root", type=Path, default=ROOT, help="project root")
     parser.add_argument("--config", default=CONFIG, help="signoff configuration, from the root")
     parser.add_argument("--bench", default=BENCH)
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
+    parser.add_argument("--samples", type=int,
+                        help="passed to signoff sim, 0 leaves the sampled rows out")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parse_arguments(argv)
     pins = [float(text) for text in arguments.pins.split(",")]
     root = arguments.root.resolve()
     output = arguments.output or root / "results" / f"iip3-{arguments.corner}.csv"
 
+    folder = run_folder(root, arguments.config, arguments.bench)
+    header = ["made by: " + shlex.join(["python3", "-m", "lna.sweep"] + argv)]
+
     started = None
-    if not arguments.no_sim:
+    if arguments.no_sim:
+        header.append(f"records already in {folder.relative_to(root)}")
+    else:
+        command = sim_command(arguments.corner, pins, arguments.config, arguments.bench,
+                              arguments.jobs, arguments.samples)
         started = time.time()
-        simulate(root, arguments.corner, pins, arguments.config, arguments.bench)
+        code = simulate(root, command)
+        seconds = time.time() - started
+        header.append(f"signoff sim: {shlex.join(command)}, exit {code}, {seconds:.0f} s")
 
     # Records older than this run are left out, so a failed step cannot reuse a stale one
-    folder = run_folder(root, arguments.config, arguments.bench)
     pairs = find_records(folder, arguments.corner, pins, newer_than=started)
+    header.append("source: " + netlist_source(root, pairs, arguments.config))
     sweep = analyse(pairs)
-    for line in report(sweep):
+    for line in header + report(sweep):
         print(line)
-    write_csv(sweep, output)
+    write_csv(sweep, output, header)
     print(f"written: {output}")
     return 0 if sweep.accepted else 1
 
