@@ -72,13 +72,17 @@ figures come from schematic runs at tt unless an entry says otherwise.
    0 dBm, while the core at DRN reads +1.25 dBm. A wider follower (W 300, -3.36 dBm) and a longer
    one (L 0.18, -2.93 dBm) were worse, and 57 sink copies gained 0.25 dB at 18.49 mW. More current
    is the only lever left, and the power target leaves none, so the follower stays as it is. The
-   macro's IIP3 at -35 dBm is -3.57 dBm at tt, inside the stretch row.
+   macro's IIP3 at -35 dBm is -3.57 dBm at tt on the schematic and -4.54 dBm on the extracted
+   core, inside the stretch row by 0.46 dB.
 
-1.12 Sweep at ss_cold rejected by 0.17 dB
-   ``make iip3 CORNER=ss_cold`` gives an IM3 slope of 3.14 dB/dB and a spread of 1.17 dB, most of
-   it at the -25 dBm step, where the follower's own term falls from -3.1 to -4.3 dBm. The sink keeps
-   0.47 V above its saturation voltage there, and a follower of W 150 did not reduce the spread.
-   This record is open. The locked sweeps at tt and ss are accepted.
+1.12 Sweep at ss_cold rejected by 0.32 dB
+   On the extracted core, ``make iip3 CORNER=ss_cold`` gives an IM3 slope of 3.15 dB/dB and a
+   spread of 1.32 dB (1.17 dB on the schematic), most of it at the -25 dBm step. The IIP3 falls
+   0.18, 0.29 and 0.85 dB per 5 dB step, about three times per step, which is a fifth-order
+   term rather than noise, and without the -25 dBm step the spread would be 0.47 dB. Both the
+   core at DRN and the follower's own term fall there, and the follower sets the level. The
+   sink keeps 0.47 V above its saturation voltage, and a follower of W 150 did not reduce the
+   spread on the schematic. This record is open. The sweeps at tt, ss and ff are accepted.
 
 1.13 Scratch decks and signoff's ngspice setting
    A scratch deck of the same netlist run without ``ngbehavior=hsa`` gave 10.97 mA of supply

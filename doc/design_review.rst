@@ -205,10 +205,10 @@ or run that covers it.
      - high
      - The opposing term came from the triode of the drain load (design note 1.10). The triode
        is now L 1 um and a fifth of the load, so the follower's compressive term dominates.
-     - ``make iip3`` accepted at tt (IM3 slope 3.10 dB/dB, spread 0.88 dB) and ss (3.09, 0.85 dB)
-       on the schematic, results/iip3-tt.csv and results/iip3-ss.csv. The ss_cold sweep is
-       rejected by a spread of 1.17 dB. The sweeps were not repeated on the extracted netlist.
-       Row iip3 at every corner. Row model_iip3 arrives with the model.
+     - ``make iip3`` on the extracted core accepted at tt (IM3 slope 3.10 dB/dB, spread
+       0.85 dB), ss (3.09, 0.82 dB) and ff (3.11, 0.94 dB), results/iip3-tt.csv, iip3-ss.csv
+       and iip3-ff.csv. The ss_cold sweep is rejected by a spread of 1.32 dB (design note
+       1.12). Row iip3 at every corner. Row model_iip3 arrives with the model.
    * - C2
      - The input reading at -25 dBm was 20.9 mV at tt and 3.2 to 3.7 mV at ss_cold, and VDET
        rested on the difference of two mirrored currents, so the rest point moved with supply,
@@ -220,16 +220,16 @@ or run that covers it.
        subtracted. A follower holds the comparator load one VGS below the pair drain, so the
        pairs take inputs up to VDD (design notes 2.8 to 2.14). The plan was reviewed again
        (section 5).
-     - det_gain, screen, det_gain_mm and screen_mm met at every locked corner and sample on the
-       schematic. det and macro at six crossings, results/crossings-detector.csv. On the
-       extracted lna_rf, det_gain is missed (signoff/pending, extracted_rows).
+     - det_gain, screen, det_gain_mm and screen_mm in ``signoff run signoff/lna.toml`` on the
+       extracted lna_rf. det_gain reads 0.30 dB at tt and 0.48 dB at ss there, after the
+       repairs of design notes 2.15 to 2.17. det and macro at six crossings in
+       results/crossings.csv.
    * - C3
      - benches/power.sp took figures from @m device probes, which fail on an extracted netlist,
        where devices are renumbered.
      - medium
      - Power comes from the supply current and the IBIAS pin alone.
-     - power bench. With lna_rf's layout key in signoff/lna.toml it ran on the extracted
-       netlist and gave 18.13 mW at tt.
+     - power bench on the extracted lna_rf in ``signoff run signoff/lna.toml``, 18.13 mW at tt.
    * - C4
      - Cin (63 um), the drain and output DC blocks (70 um), the supply bypass (80 um) and the
        hold capacitor (45 um) exceeded the 30 um that the kit's MIM generator draws, and LVS
@@ -269,15 +269,24 @@ finding and what the circuit in this tree does about it.
        0.55 to 0.84 percent off 150 ns after a make, which reads 2.7 to 3.8 mV low out of 16 mV.
      - high
      - The switch node and the detector gate are restored through 10 kohm (13 ns against the
-       coupling capacitor). No reset switch was added.
+       coupling capacitor). No reset switch was added. On the extracted core the wider switches
+       leave the gate a few tens of uV off for about 200 ns, which is about 1 mV at VDET, so the
+       tester waits 400 ns after each tap make and the det bench 500 ns (design note 2.16).
      - tap-change cases at ss_cold and ff in results/screen-cases.csv, which print the
        residue and the least distance of VDET from the good windows while sampling.
    * - D3
      - Noise at VDET. About 1.4 mV rms up to 1 GHz at tt with 12 pF, so 5 mV of overdrive less
        the offset is 2.8 sigma. The plan had no cap_mim_m3_1 filter on the output.
      - medium
-     - Not fixed. The detector still has no output filter capacitor.
-     - None yet. Listed in signoff/pending as det_filter.
+     - Partly fixed. A 0.46 pF cap_mim_m3_1 filter now holds VDET on the core (design note
+       2.15), but the noise bandwidth is still set by RL with the meter and the comparator gates.
+       The det_noise bench gives 1.31 mV rms at tt and 1.37 mV at ss on the extracted core
+       (1 kHz to 3 GHz), most of it the square-law cell's shot noise through the copies. At ss
+       the input reading of 5.1 mV is 1.4 mV inside the lower window edge, about one sigma, so a
+       single comparator decision at ss can fail a good part. Raising RL and cutting the copy
+       ratio by the same factor would narrow the bandwidth at the same full scale, at the cost
+       of a slower VDET. This is not done.
+     - det_noise bench in ``signoff run signoff/lna.toml`` at every corner (printed, no row).
    * - D4
      - A 150 pF meter gives 380 ns on VDET, so a fixed settle count of 80 ns would pass a low-gain
        part, and power-up takes 3.3 us.

@@ -25,76 +25,74 @@ windows.
 
 ## Results
 
-The table below holds each locked row at the typical corner (tt, 1.8 V, 27 C) as the first cut
-gave it. The circuit has changed since (drain load, detector, comparators), so these figures are
-out of date, except where the text below gives newer ones. lna_rf is drawn by layout/lna_rf.tcl
-(`make layout`), and `signoff run signoff/lna_rf.toml` judges it with DRC, LVS and its s21 row on
-the extracted netlist: 13.93 dB at tt, 14.61 dB at ss, 14.72 dB at ss_cold and 13.60 dB at ff,
-SIGNOFF PASS in 31 s. signoff/lna.toml still simulates the schematic of lna_rf (signoff/pending,
-extracted_rows). On the schematic, with every block of the present tree, `signoff sim
-signoff/lna.toml det macro sp_test power sp noise --corner tt,ss,ss_cold,ff` met every row,
-with det_gain at most 1.13 dB (ff), S21 at least 13.55 dB (ff) and power 18.13 mW at tt.
+The RF core lna_rf (core, bias, buffer, detector, Cin and the supply bypass) is drawn by
+layout/lna_rf.tcl (`make layout`) and simulated from its extraction. `make extracted` runs
+Magic's extraction through `signoff extract` and joins each transistor's fingers with m
+(layout/fingers.py, design note 5.17), and signoff/lna.toml simulates that netlist. The
+comparators and the top level stay schematic. The table below gives each locked row's worst
+value over the four locked corners (tt, ss, ss_cold and ff) and its value at tt. The figures
+come from `signoff sim signoff/lna.toml sp sp_test noise power det macro iip3 p1db --corner
+tt,ss,ss_cold,ff --samples 0` on this tree, extracted lna_rf.
 
-| Row | Figure | Limit | Value at tt | Source | Run |
-|---|---|---|---|---|---|
-| s21 | sp.s21_db | >= 11 dB | 16.55 dB | schematic | `signoff sim signoff/lna.toml sp --corner tt` |
-| s11 | sp.s11_db | <= -9 dB | -24.83 dB | schematic | same |
-| k_normal | sp.k_min | > 1 | 22.10 | schematic | same |
-| delta_normal | sp.delta_max | < 1 | 0.9921 | schematic | same |
-| k_test | sp_test.k_min | > 1 | 22.16 | schematic | `signoff sim signoff/lna.toml sp_test --corner tt` |
-| delta_test | sp_test.delta_max | < 1 | 0.9924 | schematic | same |
-| nf | noise.nf_db | <= 4.5 dB | 2.48 dB | schematic | `signoff sim signoff/lna.toml noise --corner tt` |
-| iip3 | iip3.iip3_dbm | >= -10 dBm | +3.40 dBm | schematic | `signoff sim signoff/lna.toml iip3 --corner tt` |
-| iip3_typ (stretch) | iip3.iip3_dbm | >= -5 dBm | +3.40 dBm | schematic | same |
-| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -15.36 dBm | schematic | `signoff sim signoff/lna.toml p1db --corner tt` |
-| det_gain | det.gain_err_db | <= 1.5 dB | 0.33 dB | schematic | `signoff sim signoff/lna.toml det --corner tt` |
-| power | power.p_mw | <= 21 mW | 18.14 mW | schematic | `signoff sim signoff/lna.toml power --corner tt` |
-| main_typ | macro.gain_db | >= 11 dB | 16.43 dB | schematic with the RTL in Icarus | `signoff sim signoff/lna.toml macro --corner tt` |
-| screen | macro.pass | 1 | 1 | schematic with the RTL in Icarus | same |
-| model_iip3 | model.iip3_err_db | <= 1 dB | not built | | |
-| seq_bench, seq_reset | seq_tb | 0 | not built | | |
-| flow_setup, flow_hold, flow_drc | seq_flow | >= 0 ns, 0 | not built | | |
+| Row | Figure | Limit | Worst value | Corner | At tt | Source |
+|---|---|---|---|---|---|---|
+| s21 | sp.s21_db | >= 11 dB | 13.60 dB | ff | 13.95 dB | extracted |
+| nf | noise.nf_db | <= 4.5 dB | 3.37 dB | ss | 2.71 dB | extracted |
+| s11 | sp.s11_db | <= -9 dB | -15.16 dB | ff | -21.20 dB | extracted |
+| iip3 | iip3.iip3_dbm | >= -10 dBm | -6.06 dBm | ss | -4.54 dBm | extracted |
+| k_normal | sp.k_min | >= 1 | 2.07 | ff | 3.12 | extracted |
+| delta_normal | sp.delta_max | <= 1 | 0.9925 | ss | 0.9922 | extracted |
+| k_test | sp_test.k_min | >= 1 | 2.12 | ff | 3.13 | extracted |
+| delta_test | sp_test.delta_max | <= 1 | 0.9925 | ss | 0.9922 | extracted |
+| det_gain | det.gain_err_db | <= 1.5 dB | 0.48 dB | ss | 0.30 dB | extracted |
+| power (tt only) | power.p_mw | <= 21 mW | | | 18.13 mW | extracted |
+| main_typ, main | macro.gain_db | >= 11 dB | 13.29 dB | ff | 13.60 dB | extracted, comparators schematic, RTL in Icarus |
+| screen | macro.pass | 1 | 1 | every corner | 1 | same |
+| iip3_typ (stretch, tt) | iip3.iip3_dbm | >= -5 dBm | | | -4.54 dBm | extracted |
+| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -16.46 dBm | ss | -15.24 dBm | extracted |
+| model_iip3 | model.iip3_err_db | <= 1 dB | not built | | | |
+| seq_bench, seq_reset | seq_tb | 0 | not built | | | |
+| flow_setup, flow_hold, flow_drc | seq_flow | >= 0 ns, 0 | not built | | | |
 
-The worst value of each row over the four locked corners (tt, ss, ss_cold and ff) comes from
-`signoff run signoff/lna.toml`, also on the schematic. Every binding row on transistors is met
-at every corner except det_gain (2.76 dB at ss_cold), screen (PASS = 0 at ss_cold) and
-screen_mm (2 of 4 samples fail at ss). Those three stand in signoff/pending with their reasons.
-The worst corners of the met rows are listed below.
+The mismatch rows det_gain_mm (six samples at tt) and screen_mm (four samples at ss) are judged
+by `signoff run signoff/lna.toml`. The unbuilt rows stand in signoff/pending.
 
-| Row | Worst value | Corner |
+Extraction moved the RF figures as below, each the extracted value less the schematic value
+from `signoff sim signoff/lna.toml sp noise iip3 --corner tt,ss --schematic` on the same tree.
+
+| Figure | Shift at tt | Shift at ss |
 |---|---|---|
-| s21 | 16.38 dB | ff |
-| nf | 3.10 dB | ss |
-| s11 | -17.08 dB | ff |
-| iip3 | -0.87 dBm | ff |
-| k_normal, k_test | 12.50, 12.40 | ff |
-| delta_normal, delta_test | 0.9926, 0.9928 | ss_cold, ss |
-| main | 16.29 dB | ff |
-| det_gain_mm | 0.66 dB | tt, sample 6 |
+| S21 | +0.13 dB | +0.23 dB |
+| NF | +0.03 dB | +0.08 dB |
+| S11 | -0.36 dB | -1.68 dB |
+| IIP3 at -35 dBm | -1.13 dB | -1.42 dB |
+| Rollett K, least | 19.5 to 3.1 | 29.4 to 3.8 |
 
-The IIP3 row is read from one two-tone at -35 dBm per tone, as the specification asks. The
-recorded sweeps from -40 to -25 dBm show that this point lies near a null of the IM3 products,
-where the core and follower terms cancel, so the sweep code rejects both sweeps. At tt the IM3
-slope is 3.15 dB/dB and the per-step IIP3 runs from -4.91 to +3.40 dBm (spread 8.30 dB). At ss
-the slope is 3.64 dB/dB and the IIP3 runs from -6.61 to +1.37 dBm. The records are
-results/iip3-tt.csv and results/iip3-ss.csv, made by `make iip3 CORNER=tt` and
-`make iip3 CORNER=ss`.
+`signoff run signoff/lna_rf.toml` judges the drawn core alone: DRC with zero errors, LVS
+matched, the s21 row on Magic's own flat extraction at every corner, and fault 3 (one via of
+the DRN strap left out, tests/faults/drn_via.patch) caught by LVS. Fault 1 (Lg at half value,
+tests/faults/lg_half.patch) is caught by row s11 in signoff/lna.toml.
 
-Fault 1 (Lg at half value, tests/faults/lg_half.patch) moves S11 at tt from -25.05 to
--8.40 dB, and `signoff run` shows it caught by row s11.
+The two-tone sweeps of `make iip3` (-40 to -25 dBm per tone) on the extracted core are recorded
+in results/iip3-CORNER.csv. They are accepted at tt, ss and ff and rejected at ss_cold, where
+the -25 dBm step widens the spread to 1.32 dB (design note 1.12).
 
-The run time of each bench at tt, one ngspice thread, is given below.
+| Corner | IM3 slope | Spread | IIP3 at -40, -35, -30, -25 dBm | Verdict |
+|---|---|---|---|---|
+| tt | 3.10 dB/dB | 0.85 dB | -4.50, -4.54, -4.74, -5.35 dBm | accepted |
+| ss | 3.09 dB/dB | 0.82 dB | -6.04, -6.06, -6.25, -6.86 dBm | accepted |
+| ss_cold | 3.15 dB/dB | 1.32 dB | -5.07, -5.25, -5.54, -6.39 dBm | rejected |
+| ff | 3.11 dB/dB | 0.94 dB | -3.53, -3.66, -3.89, -4.47 dBm | accepted |
+
+The run time of each bench at tt on the extracted core, one ngspice thread, is given below.
 
 | Bench | Run time |
 |---|---|
-| sp, sp_test, noise, power | 1 to 2 s each |
-| iip3 | 32 s |
-| p1db | 101 s |
-| det | 126 s |
-| macro | 260 s |
-
-A whole `make check` from a clean clone took 9 min 48 s on 8 cores, of which `signoff run` took
-559 s.
+| sp, sp_test, noise, power, det_noise | 1 to 2 s each |
+| iip3 | 55 s |
+| p1db | 127 s |
+| det | 276 s |
+| macro | 535 s |
 
 ## Use
 
@@ -107,12 +105,17 @@ Other targets:
 | Target | Action |
 |---|---|
 | `make` | builds the sequencer image for ngspice's d_cosim (build/lna_seq.vvp) |
+| `make layout` | draws lna_rf into build/layout/lna_rf.gds and plots doc/plots/lna_rf.png |
+| `make extracted` | extracts lna_rf and joins its fingers into build/extracted/lna_rf_nf.spice |
 | `make gmid` | tabulates gm/ID, fT and ID/W of nfet_01v8 and pfet_01v8 into tables/ |
 | `make iip3 CORNER=ss` | sweeps equal tones from -40 to -25 dBm and records results/iip3-ss.csv |
+| `make crossings` | runs the benches at the six crossings into results/crossings.csv |
+| `make mismatch` | records 30 mismatch samples of the macro screen at ss and the det bench at tt |
+| `make cases` | runs the screen cases of lna/records.py into results/screen-cases.csv |
 
 ## Tools
 
-The project needs the SKY130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog,
+The project needs the SKY130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic,
 Yosys, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command installed
 on the machine. `signoff run` judges every locked row at every corner. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
@@ -125,9 +128,11 @@ is on the pending list, signoff/pending.
 | spice/ | one hand-written subcircuit a block, and the upper levels lna_rf and lna |
 | rtl/ | the sequencer lna_seq.sv and its one-vector d_cosim wrapper |
 | benches/ | plain ngspice decks, one a locked bench, and the gm/ID sweep |
-| lna/ | the IIP3 measurement (waveform.py, iip3.py, sweep.py) and the gm/ID script |
+| layout/ | the Magic script of lna_rf, its plot script and the finger joiner |
+| lna/ | the IIP3 measurement (waveform.py, iip3.py, sweep.py), the records and the gm/ID script |
+| crossings/ | the crossing corners and the script that tabulates them |
 | tests/ | pytest tests, self-made inputs in tests/cases/, planted faults in tests/faults/ |
 | tables/ | gm/ID tables, generated by lna/gmid.py |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
-| results/ | recorded sweeps |
+| results/ | recorded sweeps, crossings, mismatch samples and screen cases |
