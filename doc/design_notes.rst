@@ -169,13 +169,15 @@ figures come from schematic runs at tt unless an entry says otherwise.
 
 2.14 Tone reading cut short
    A tester wait of 100 ns after the tone read the input tap 3 mV low at ss_cold. The tone now has
-   its own wait (ttone, 150 ns), apart from the tap settle time (tset, 105 ns).
+   its own wait (ttone, 150 ns), apart from the tap settle time (tset, now 400 ns, note 2.16).
 
 2.15 No output filter capacitor
    The redesigned detector had no cap_mim_m3_1 filter on VDET. Six 6 um cells from VDET to VSS
    (0.46 pF) now stand in the bottom row of the tap array, so VDET is filtered on the core
    whatever the meter and the comparators add. They do not set the noise bandwidth, which the
-   meter's 10 pF and the comparator gates still set (design review, finding D3).
+   meter's 10 pF and the comparator gates still set (design review, finding D3). The extra row
+   took a fifth VBL bypass cell at its one column with no free line, and lna_rf grew to
+   331 x 346 um.
 
 2.16 First reading after a tap change
    On the extracted core, det_gain read 1.65 dB at tt and 5.87 dB at ss, almost all of it at
