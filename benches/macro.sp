@@ -12,7 +12,10 @@ Whole LNA macro in test mode with the sequencer in the loop
 * and after a tap is made. A tone step settles with about 40 ns through RL, the
 * meter's 10 pF and the comparator gates. A tap change settles more slowly,
 * because the switch charge on SW leaves the square-law gate a few tens of uV
-* off for about 200 ns, and VDET moves 20 mV per mV there.
+* off for about 200 ns, and VDET moves 20 mV per mV there. tcmp is the wait
+* between setting the input window and START: a comparator takes up to 200 ns
+* to turn over at 0.2 mV of overdrive, and the sequencer samples 60 to 140 ns
+* after START.
 .param ktap   = {20*log10(11/2)}
 .param dvchar = -7.3m
 .param pin    = -25
@@ -20,6 +23,7 @@ Whole LNA macro in test mode with the sequencer in the loop
 .param tpower = 1000n
 .param ttone  = 150n
 .param tset   = 400n
+.param tcmp   = 300n
 .param tavg   = 30n
 .param tphase = 200n
 .param tbreak = 100n
@@ -33,7 +37,7 @@ Whole LNA macro in test mode with the sequencer in the loop
 .param t_test = 40n
 .param t_off  = {t_test + tpower}
 .param t_in   = {t_off + ttone}
-.param s11    = {t_in + 10n}
+.param s11    = {t_in + tcmp}
 .param h1     = {s11 + tphase}
 .param s12    = {h1 + 10n}
 .param o1     = {s12 + tbreak + tset}
@@ -41,14 +45,14 @@ Whole LNA macro in test mode with the sequencer in the loop
 .param d1     = {s13 + tphase}
 .param r2     = {d1 + 10n}
 .param i2     = {r2 + 60n + tset}
-.param s21    = {i2 + 10n}
+.param s21    = {i2 + tcmp}
 .param h2     = {s21 + tphase}
 .param s22    = {h2 + 10n}
 .param s23    = {s22 + tbreak + tset + 10n}
 .param d2     = {s23 + tphase}
 .param r3     = {d2 + 10n}
 .param i3     = {r3 + 60n + tset}
-.param s31    = {i3 + 10n}
+.param s31    = {i3 + tcmp}
 .param h3     = {s31 + tphase}
 .param s32    = {h3 + 10n}
 .param s33    = {s32 + tbreak + tset + 10n}
