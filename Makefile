@@ -58,8 +58,9 @@ iip3: cosim extracted
 	$(PYTHON) -m lna.sweep --corner $(CORNER)
 
 # ---- Records outside CI --------------------------------------------------------
-# Shortest benches at the crossings, two runs at a time
-crossings: cosim
+# Shortest benches at the crossings on the extracted core, three corners side
+# by side with one ngspice run each
+crossings: cosim extracted
 	$(PYTHON) crossings/table.py --corners $(CROSSINGS)
 
 mismatch: cosim

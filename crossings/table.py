@@ -9,15 +9,23 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT     = Path(__file__).resolve().parents[1]
-CONFIG   = "crossings/lna_crossings.toml"
-LIMITS   = "signoff/lna.limits.toml"
-BENCHES  = ("sp", "noise", "power", "sp_test", "iip3", "det", "macro")
-CORNERS  = ("xslow_cold", "xfast_hot", "xfast_cold_rc", "xfast_cold_rc_lv", "xfs", "xsf")
-OUTPUT   = "results/crossings.csv"
-FIELDS   = ["figure", "corner", "value", "limit", "verdict", "row"]
+ROOT      = Path(__file__).resolve().parents[1]
+CONFIG    = "crossings/lna_crossings.toml"
+LIMITS    = "signoff/lna.limits.toml"
+EXTRACTED = "build/extracted/lna_rf_nf.spice"
+BENCHES   = ("sp", "noise", "power", "sp_test", "iip3", "det", "macro")
+CORNERS   = ("xslow_cold", "xfast_hot", "xfast_cold_rc", "xfast_cold_rc_lv", "xfs", "xsf")
+OUTPUT    = "results/crossings.csv"
+FIELDS    = ["figure", "corner", "value", "limit", "verdict", "row"]
+ROW_LINE  = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+
+# At most three ngspice runs go at once, because the machine's cores are
+# shared. Each corner is one signoff call with -j 1, and three corners run
+# side by side.
+JOBS      = 3
 
 
 # ---- Rows of the locked file --------------------------------------------------
@@ -33,20 +41,14 @@ def load_rows(path):
     return rows
 
 
-def table_status(path, rows):
-    """Limit and status of each row, as signoff wrote them in table.md."""
-    by_about = {spec["about"]: name for name, spec in rows.items()}
-    found = {}
-    if not path.is_file():
-        return found
-    for line in path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
-        if len(cells) < 8:
-            continue
-        name = by_about.get(cells[0].replace("\\|", "|"))
-        if name:
-            found[name] = (cells[1], cells[7])
-    return found
+def limit_text(spec):
+    bounds = []
+    if "min" in spec:
+        bounds.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        bounds.append(f"at most {spec['max']:g}")
+    text = ", ".join(bounds)
+    return f"{text} {spec['unit']}" if spec.get("unit") else text
 
 
 def table_values(path):
@@ -58,19 +60,60 @@ def table_values(path):
     return values
 
 
+def netlist_source(folder):
+    """Where a run's lna_rf came from, as signoff wrote it into cells.spice."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        return ""
+    lines = cells.read_text(errors="replace").splitlines()
+    if "* lna_rf, extracted by the project" in lines:
+        return "extracted layout"
+    return "schematic"
+
+
 # ---- Runs ----------------------------------------------------------------------
 
+def say(text):
+    # One write a line, so that the corners running side by side do not mix their lines
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
+def simulate_command(config, benches, corner, folder):
+    return ["signoff", "sim", config, *benches, "--corner", corner, "-j", "1",
+            "--samples", "0", "--out", str(folder)]
+
+
 def simulate(config, benches, corner, folder):
-    command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", "2",
-               "--samples", "0", "--out", str(folder)]
-    print("running: " + " ".join(command), flush=True)
+    command = simulate_command(config, benches, corner, folder)
+    say("running: " + " ".join(command))
     started = time.time()
-    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (folder.parent / f"{corner}.log").write_text(completed.stdout + completed.stderr)
-    for line in completed.stdout.splitlines():
+    try:
+        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output, code = completed.stdout + completed.stderr, completed.returncode
+    except OSError as error:
+        output, code = f"signoff did not start: {error}\n", -1
+    seconds = time.time() - started
+    (folder.parent / f"{corner}.log").write_text(output)
+    for line in output.splitlines():
         if re.match(r"^[a-z_0-9]+ [a-z_0-9]+: ", line):
-            print("  " + line, flush=True)
-    return time.time() - started
+            say(f"  {line}")
+    return output, code, seconds
+
+
+def row_status(output):
+    """Status and text of every row, from the lines that signoff sim prints."""
+    found = {}
+    for line in output.splitlines():
+        match = ROW_LINE.match(line.strip())
+        if match:
+            found[match.group(1)] = (match.group(2), match.group(3))
+    return found
+
+
+def last_line(output):
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
 
 
 def drain_iip3(folder, corner):
@@ -81,7 +124,71 @@ def drain_iip3(folder, corner):
     match = re.search(r"^iip3_dbm = (\S+)", completed.stdout, re.MULTILINE)
     if match:
         return match.group(1), "read at DRN"
-    return "", "not measured: " + (completed.stderr.strip() or "no record")
+    reason = completed.stderr.strip().splitlines()[-1:] or ["no record"]
+    return "", "failed: " + reason[0]
+
+
+# ---- Rows of one crossing --------------------------------------------------------
+
+def corner_lines(corner, folder, output, code, seconds, rows, benches):
+    status = row_status(output)
+    values = table_values(folder / "spec" / "values.csv")
+    lines = []
+
+    for name, spec in rows.items():
+        bench = spec["figure"].split(".")[0]
+        if bench not in benches:
+            continue
+        value = values.get(name, "")
+        word, text = status.get(name, ("", ""))
+        word = word.removesuffix(" on the schematic")
+        source = netlist_source(folder / "spec" / bench / corner)
+
+        # A row with no figure is a failure, whatever signoff said of it
+        if word in ("met", "missed") and value and source:
+            verdict = f"{word} on the {source}"
+        elif word:
+            verdict = f"failed: {text or word}"
+        else:
+            verdict = f"failed: signoff sim exited {code} with no line for the row: {last_line(output)}"
+        if verdict.startswith("failed"):
+            value = ""
+        if spec.get("corners"):
+            verdict += "; the locked row holds at " + ", ".join(spec["corners"]) + " alone"
+        lines.append({"figure": spec["figure"], "corner": corner, "value": value,
+                      "limit": limit_text(spec), "verdict": verdict, "row": name})
+
+    if "iip3" in benches:
+        value, verdict = drain_iip3(folder, corner)
+        source = netlist_source(folder / "spec" / "iip3" / corner)
+        if value and source:
+            verdict += f", {source}"
+        lines.append({"figure": "iip3.iip3_dbm at DRN", "corner": corner, "value": value,
+                      "limit": "", "verdict": verdict, "row": ""})
+
+    lines.append({"figure": "run.seconds", "corner": corner, "value": f"{seconds:.0f}",
+                  "limit": "", "verdict": "wall time of the corner, one ngspice run at a time",
+                  "row": ""})
+    return lines
+
+
+def sources_of(base, corners, benches):
+    found = set()
+    for corner in corners:
+        for bench in benches:
+            source = netlist_source(base / corner / "spec" / bench / corner)
+            if source:
+                found.add(source)
+    return found
+
+
+def commit_of():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip() or "unknown"
+    # Records in results/ change with every run, so only the sources count as changes
+    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":(exclude)results"],
+                             cwd=ROOT).returncode
+    return head + " with local changes" * bool(changed)
 
 
 # ---- Main ----------------------------------------------------------------------
@@ -104,47 +211,54 @@ def main(argv=None):
     rows = load_rows(ROOT / LIMITS)
     base = ROOT / arguments.out
     base.mkdir(parents=True, exist_ok=True)
+    commit = commit_of()
+    started = time.time()
+
+    def run(corner):
+        return simulate(arguments.config, benches, corner, base / corner)
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        outcomes = list(pool.map(run, corners))
 
     lines = []
-    for corner in corners:
-        folder = base / corner
-        seconds = simulate(arguments.config, benches, corner, folder)
-        status = table_status(folder / "spec" / "table.md", rows)
-        values = table_values(folder / "spec" / "values.csv")
+    for corner, (output, code, seconds) in zip(corners, outcomes):
+        lines += corner_lines(corner, base / corner, output, code, seconds, rows, benches)
+    total = time.time() - started
 
-        for name, spec in rows.items():
-            if spec["figure"].split(".")[0] not in benches:
-                continue
-            limit, verdict = status.get(name, ("", "not run"))
-            if limit and spec.get("unit"):
-                limit += " " + spec["unit"]
-            if spec.get("corners"):
-                verdict += "; the locked row holds at " + ", ".join(spec["corners"]) + " alone"
-            lines.append({"figure": spec["figure"], "corner": corner,
-                          "value": values.get(name, ""), "limit": limit,
-                          "verdict": verdict, "row": name})
-
-        if "iip3" in benches:
-            value, verdict = drain_iip3(folder, corner)
-            lines.append({"figure": "iip3.iip3_dbm at DRN", "corner": corner, "value": value,
-                          "limit": "", "verdict": verdict, "row": ""})
-        lines.append({"figure": "run.seconds", "corner": corner, "value": f"{seconds:.0f}",
-                      "limit": "", "verdict": "wall time, two ngspice runs at a time", "row": ""})
+    # Header
+    sources = sources_of(base, corners, benches)
+    if sources == {"extracted layout"}:
+        source = (f"source: lna_rf extracted by Magic with each transistor's fingers joined by m "
+                  f"({EXTRACTED}), lna_cmp from spice/lna_cmp.spice")
+    else:
+        source = "source: lna_rf from " + (" and ".join(sorted(sources)) or "no run")
+    example = simulate_command(arguments.config, benches, "CORNER",
+                               Path(arguments.out) / "CORNER")
+    header = [
+        f"made by make crossings at commit {commit}: python3 crossings/table.py "
+        f"--corners {','.join(corners)} --benches {','.join(benches)}",
+        f"each corner: {' '.join(example)}, corners run {min(JOBS, len(corners))} at a time, "
+        f"{total:.0f} s in all",
+        source,
+    ]
 
     output = ROOT / arguments.output
     output.parent.mkdir(parents=True, exist_ok=True)
     with output.open("w", newline="") as stream:
-        stream.write("# made by make crossings: python3 crossings/table.py --corners "
-                     f"{','.join(corners)} --benches {','.join(benches)}\n")
+        stream.writelines(f"# {line}\n" for line in header)
         writer = csv.DictWriter(stream, fieldnames=FIELDS)
         writer.writeheader()
         writer.writerows(lines)
     print(f"written: {output}")
-    missed = [line for line in lines if line["verdict"].startswith(("missed", "not"))]
-    for line in missed:
-        print(f"miss: {line['row'] or line['figure']} at {line['corner']}: {line['value']} "
-              f"({line['limit']}), {line['verdict']}")
-    return 0
+
+    failed = False
+    for line in lines:
+        word = line["verdict"].split()[0].rstrip(":;,")
+        if word in ("missed", "failed"):
+            failed |= word == "failed"
+            print(f"{word}: {line['row'] or line['figure']} at {line['corner']}: "
+                  f"{line['value']} ({line['limit']})", flush=True)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
