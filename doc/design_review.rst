@@ -221,8 +221,9 @@ or run that covers it.
        pairs take inputs up to VDD (design notes 2.8 to 2.14). The plan was reviewed again
        (section 5).
      - det_gain, screen, det_gain_mm and screen_mm met at every locked corner and sample on the
-       schematic. det and macro at six crossings, results/crossings-detector.csv. On the
-       extracted lna_rf, det_gain is missed (signoff/pending, extracted_rows).
+       schematic. det and macro at the six crossings on the extracted lna_rf,
+       results/crossings.csv, where screen is missed at xfast_cold_rc (signoff/pending,
+       crossings). On the extracted lna_rf, det_gain is missed (signoff/pending, extracted_rows).
    * - C3
      - benches/power.sp took figures from @m device probes, which fail on an extracted netlist,
        where devices are renumbered.
@@ -292,7 +293,8 @@ finding and what the circuit in this tree does about it.
      - low
      - The det bench runs at every locked corner, and the crossings and a 30-sample record were
        run on the schematic. The 30-sample records were not finished.
-     - results/crossings-detector.csv. The mismatch records are listed in signoff/pending.
+     - results/crossings.csv, on the extracted lna_rf, with det_gain met at every crossing.
+       The mismatch records are listed in signoff/pending.
 
 The reviewer found holding the conversion gain over process (within 0.05 dB), its temperature
 drift (+1.07 and -0.83 dB), the gate-to-pad ratio (0.78 to 0.80 across corners), the offset of
