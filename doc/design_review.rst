@@ -301,7 +301,8 @@ finding and what the circuit in this tree does about it.
      - low
      - The det bench runs at every locked corner, and the crossings and a 30-sample record were
        run on the schematic. The 30-sample records were not finished.
-     - results/crossings-detector.csv. The mismatch records are listed in signoff/pending.
+     - results/crossings.csv, on the extracted lna_rf, with det_gain met at every crossing.
+       The mismatch records are listed in signoff/pending.
 
 The reviewer found holding the conversion gain over process (within 0.05 dB), its temperature
 drift (+1.07 and -0.83 dB), the gate-to-pad ratio (0.78 to 0.80 across corners), the offset of
