@@ -11,6 +11,7 @@ CORNER    ?= ss
 RTL       := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS ?= xslow_cold,xfast_hot,xfast_cold_rc,xfast_cold_rc_lv,xfs,xsf
+CROSSJOBS ?= 3
 JOBS      ?= 4
 
 .PHONY: all cosim layout extracted gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
@@ -63,7 +64,7 @@ iip3: cosim extracted
 # Shortest benches at the crossings on the extracted core, three corners side
 # by side with one ngspice run each
 crossings: cosim extracted
-	$(PYTHON) crossings/table.py --corners $(CROSSINGS)
+	$(PYTHON) crossings/table.py --corners $(CROSSINGS) --jobs $(CROSSJOBS)
 
 mismatch: cosim
 	$(PYTHON) -m lna.records mismatch --jobs $(JOBS)

@@ -199,6 +199,7 @@ def parse_arguments(argv):
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--jobs", type=int, default=JOBS, help="corners run at once")
     parser.add_argument("--output", default=OUTPUT)
     parser.add_argument("--out", default="build/crossings", help="run folders")
     return parser.parse_args(argv)
@@ -217,7 +218,7 @@ def main(argv=None):
     def run(corner):
         return simulate(arguments.config, benches, corner, base / corner)
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         outcomes = list(pool.map(run, corners))
 
     lines = []
@@ -237,7 +238,7 @@ def main(argv=None):
     header = [
         f"made by make crossings at commit {commit}: python3 crossings/table.py "
         f"--corners {','.join(corners)} --benches {','.join(benches)}",
-        f"each corner: {' '.join(example)}, corners run {min(JOBS, len(corners))} at a time, "
+        f"each corner: {' '.join(example)}, corners run {min(arguments.jobs, len(corners))} at a time, "
         f"{total:.0f} s in all",
         source,
     ]
