@@ -12,6 +12,7 @@ RTL       := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS ?= xslow_cold,xfast_hot,xfast_cold_rc,xfast_cold_rc_lv,xfs,xsf
 JOBS      ?= 4
+RECORDS   ?=
 
 .PHONY: all cosim layout extracted gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
 
@@ -62,11 +63,11 @@ iip3: cosim extracted
 crossings: cosim
 	$(PYTHON) crossings/table.py --corners $(CROSSINGS)
 
-mismatch: cosim
-	$(PYTHON) -m lna.records mismatch --jobs $(JOBS)
+mismatch: cosim extracted
+	$(PYTHON) -m lna.records mismatch --jobs $(JOBS) $(RECORDS)
 
-cases: cosim
-	$(PYTHON) -m lna.records cases --jobs $(JOBS)
+cases: cosim extracted
+	$(PYTHON) -m lna.records cases --jobs $(JOBS) $(RECORDS)
 
 # ---- Checks --------------------------------------------------------------------
 tools:

@@ -14,10 +14,21 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT    = Path(__file__).resolve().parents[1]
-CONFIG  = "signoff/lna.toml"
-LIMITS  = "signoff/lna.limits.toml"
-FIGURE  = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+ROOT      = Path(__file__).resolve().parents[1]
+CONFIG    = "signoff/lna.toml"
+LIMITS    = "signoff/lna.limits.toml"
+FIGURE    = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+SEED      = re.compile(r"^\.option\b.*\bseed=(\d+)", re.IGNORECASE | re.MULTILINE)
+
+# Drawn core and its sources
+LAYOUT    = "build/layout/lna_rf.gds"
+EXTRACTED = "build/extracted"
+NETLIST   = "build/extracted/lna_rf_nf.spice"
+RF_CELLS  = ("spice/lna_rf.spice", "spice/lna_core.spice", "spice/lna_bias.spice",
+             "spice/lna_buf.spice", "spice/lna_det.spice")
+EXTRACTED_SOURCE = (f"lna_rf from its extraction ({NETLIST}), the comparators and the top "
+                    "level from their schematics")
+SCHEMATIC_SOURCE = "every cell from its schematic (--schematic)"
 
 
 class RecordError(Exception):
@@ -72,10 +83,25 @@ def figure(values, name, log):
     return values[name]
 
 
-def simulate(root, bench, corner, jobs, out, samples=None):
-    # Records run on the schematic, because the extracted core runs about five times slower
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs), "--schematic"]
+def read_seed(deck):
+    """The seed that signoff wrote into a run's deck, or None."""
+    deck = Path(deck)
+    if not deck.is_file():
+        return None
+    match = SEED.search(deck.read_text(errors="replace"))
+    return int(match.group(1)) if match else None
+
+
+def sim_command(bench, corner, jobs, out, samples=None, schematic=False):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs)]
+    if schematic:
+        command.append("--schematic")
     command += ["--samples", str(samples if samples is not None else 0), "--out", str(out)]
+    return command
+
+
+def simulate(root, bench, corner, jobs, out, samples=None, schematic=False):
+    command = sim_command(bench, corner, jobs, out, samples, schematic)
     print("running: " + " ".join(command) + f"   (in {root})", flush=True)
     folder = out / "spec" / bench
     try:
@@ -85,10 +111,72 @@ def simulate(root, bench, corner, jobs, out, samples=None):
     return " ".join(command), folder
 
 
+# ---- Extraction of the drawn core ------------------------------------------------
+
+def patched_files(patch):
+    """Paths inside the project that a unified diff changes."""
+    patch = Path(patch)
+    if not patch.is_file():
+        raise RecordError(f"no patch at {patch}")
+    files = []
+    for line in patch.read_text(errors="replace").splitlines():
+        if not line.startswith("+++ "):
+            continue
+        path = line[4:].split("\t")[0].split()[0]
+        if path == "/dev/null":
+            continue
+        path = path.split("/", 1)[1] if path.startswith(("a/", "b/")) else path
+        if path not in files:
+            files.append(path)
+    if not files:
+        raise RecordError(f"{patch} changes no file")
+    return files
+
+
+def rf_files(files):
+    """The files of a list that describe a cell of lna_rf or its layout."""
+    return [path for path in files if path in RF_CELLS or path.startswith("layout/")]
+
+
+def extraction_current(root):
+    """Whether make would leave the root's extraction of lna_rf as it is."""
+    query = subprocess.run(["make", "-q", NETLIST], cwd=root, capture_output=True, text=True)
+    return query.returncode == 0
+
+
+def copy_extraction(root, destination):
+    """Give a case copy the root's layout and extraction of lna_rf."""
+    for path in (LAYOUT, NETLIST):
+        if not (root / path).is_file():
+            raise RecordError(f"no {path} in {root}, run make layout extracted there first")
+    target = destination / LAYOUT
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy2(root / LAYOUT, target)
+    if (destination / EXTRACTED).exists():
+        shutil.rmtree(destination / EXTRACTED)
+    shutil.copytree(root / EXTRACTED, destination / EXTRACTED)
+
+
+def check_extraction(root):
+    if not (root / NETLIST).is_file():
+        raise RecordError(f"no {NETLIST} in {root}, run make layout extracted there first")
+    if not extraction_current(root):
+        raise RecordError(f"{NETLIST} is older than its sources in {root}, run make extracted")
+
+
 # ---- Project copies with a case patch --------------------------------------------
 
-def project_copy(root, name, patch):
+def project_copy(root, name, patch, schematic=False):
     """A copy of the tracked tree under build/cases/NAME with PATCH applied."""
+    # The copy borrows the root's extraction, which is only valid while the patch
+    # leaves every cell of lna_rf alone
+    if not schematic:
+        changed = rf_files(patched_files(root / patch))
+        if changed:
+            raise RecordError(f"{patch} changes {', '.join(changed)}, which the root's "
+                              "extraction does not hold, so the case must run with --schematic")
+        check_extraction(root)
+
     destination = root / "build" / "cases" / name
     if destination.exists():
         shutil.rmtree(destination)
@@ -109,6 +197,8 @@ def project_copy(root, name, patch):
     built = subprocess.run(["make", "cosim"], cwd=destination, capture_output=True, text=True)
     if built.returncode:
         raise RecordError(f"make cosim failed in the copy: {built.stdout}{built.stderr}")
+    if not schematic:
+        copy_extraction(root, destination)
     return destination
 
 
@@ -120,51 +210,91 @@ class Mismatch:
     bench:   str
     corner:  str
     rows:    tuple
+    report:  tuple = ()
+    ties:    tuple = ()          # figures whose least value ranks samples of equal margin
     samples: int = 30
 
 
 MISMATCH = (
-    Mismatch("macro-ss", "macro", "ss", rows=("screen_mm", "main")),
     Mismatch("det-tt",   "det",   "tt", rows=("det_gain_mm",)),
+    Mismatch("macro-ss", "macro", "ss", rows=("screen_mm", "main"),
+             report=("dv_in_mv", "dv_out_mv", "inside_in_mv", "inside_out_mv"),
+             ties=("inside_in_mv", "inside_out_mv")),
 )
 
 
-def record_mismatch(job, root, jobs, output):
+def judge_sample(folder, rows, names, report):
+    """Figures, least margin and verdict of one sample's run."""
+    log = folder / "run.log"
+    entry = {"seed": read_seed(folder / "run.sp")}
+    notes = []
+    try:
+        values = read_figures(log)
+        for row, name in zip(rows, names):
+            entry[name] = figure(values, name, log)
+        entry["margin"] = min(margin(row, entry[name]) for row, name in zip(rows, names))
+        entry["verdict"] = "pass" if entry["margin"] >= 0 else "fail"
+        for name in report:
+            if name in values:
+                entry[name] = values[name]
+        missing = [name for name in report if name not in values]
+        if missing:
+            notes.append(f"prints no {', '.join(missing)}")
+    except RecordError as error:
+        entry["margin"] = -math.inf
+        entry["verdict"] = "fail"
+        notes.append(str(error))
+    if notes:
+        entry["note"] = "; ".join(notes)
+    return entry
+
+
+def worst_sample(lines, ties=()):
+    """The sample of least margin, the least tie figure deciding between equals."""
+    def spare(entry, name):
+        value = entry.get(name, -math.inf)
+        return value if not math.isnan(value) else -math.inf
+
+    return min(lines, key=lambda entry: (entry["margin"],
+                                         min((spare(entry, name) for name in ties), default=0.0)))
+
+
+def record_mismatch(job, root, jobs, output, invocation):
     out = root / "build" / "records" / job.name
     command, folder = simulate(root, job.bench, job.corner, jobs, out, job.samples)
     rows = [locked_row(name, root) for name in job.rows]
     names = [row["figure"].split(".", 1)[1] for row in rows]
+    report = [name for name in job.report if name not in names]
 
     lines = []
     for index in range(1, job.samples + 1):
-        log = folder / f"{job.corner}_sample_{index}" / "run.log"
-        entry = {"sample": index}
-        try:
-            values = read_figures(log)
-            for row, name in zip(rows, names):
-                entry[name] = figure(values, name, log)
-            entry["margin"] = min(margin(row, entry[name]) for row, name in zip(rows, names))
-            entry["verdict"] = "pass" if entry["margin"] >= 0 else "fail"
-        except RecordError as error:
-            entry["margin"] = -math.inf
-            entry["verdict"] = "fail"
-            entry["note"] = str(error)
-        lines.append(entry)
+        entry = judge_sample(folder / f"{job.corner}_sample_{index}", rows, names, report)
+        lines.append({"sample": index, **entry})
 
     passed = sum(entry["verdict"] == "pass" for entry in lines)
-    worst = min(lines, key=lambda entry: entry["margin"])
-    fields = ["sample"] + names + ["margin", "verdict", "note"]
+    worst = worst_sample(lines, job.ties)
+    fields = ["sample", "seed"] + names + report + ["margin", "verdict", "note"]
+    ranking = "the least margin"
+    if job.ties:
+        ranking += f", and among equal margins the least of {', '.join(job.ties)}"
     with output.open("w", newline="") as stream:
-        stream.write(f"# made by: {command}\n")
-        stream.write(f"# schematic, rows {', '.join(job.rows)} of {LIMITS}; margin is the "
-                     "least distance inside a row's bound\n")
+        stream.write(f"# Made by {invocation}, which ran {command}\n")
+        stream.write(f"# {EXTRACTED_SOURCE}\n")
+        stream.write(f"# {job.samples} samples at {job.corner} with signoff's fixed seeds, "
+                     f"judged by rows {', '.join(job.rows)} of {LIMITS}\n")
+        stream.write(f"# Margin is the least distance inside a row's bound. The worst sample has "
+                     f"{ranking}.\n")
         writer = csv.DictWriter(stream, fieldnames=fields, restval="")
         writer.writeheader()
         for entry in lines:
             writer.writerow({key: format_value(value) for key, value in entry.items()})
-        writer.writerow({"sample": "yield", "verdict": f"{passed}/{job.samples}"})
-        writer.writerow({"sample": "worst", "margin": format_value(worst["margin"]),
-                         "note": f"sample {worst['sample']}"})
+        writer.writerow({"sample": "yield", "verdict": f"{passed}/{job.samples}",
+                         "note": f"{100*passed/job.samples:.1f} % of samples pass"})
+        summary = {key: format_value(value) for key, value in worst.items()}
+        summary["note"] = "; ".join(filter(None, (f"sample {worst['sample']}",
+                                                  worst.get("note", ""))))
+        summary["sample"] = "worst"
+        writer.writerow(summary)
     print(f"{job.name}: {passed} of {job.samples} samples pass, worst sample "
           f"{worst['sample']}; written {output}", flush=True)
     return passed == job.samples
@@ -174,24 +304,27 @@ def record_mismatch(job, root, jobs, output):
 
 @dataclass
 class Case:
-    name:    str
-    bench:   str
-    corner:  str
-    expect:  tuple = ()          # (figure, "min" or "max", bound)
-    patch:   str = ""
-    report:  tuple = ()
-    about:   str = ""
+    name:      str
+    bench:     str
+    corner:    str
+    expect:    tuple = ()        # (figure, "min" or "max", bound)
+    patch:     str = ""
+    report:    tuple = ()
+    about:     str = ""
+    schematic: bool = False
 
 
+# The slow meter runs longest, so it goes first and the rest share the other workers
 CASES = (
+    Case("slow_meter", "macro", "tt", patch="tests/cases/slow_meter.patch",
+         expect=(("pass", "min", 1),),
+         report=("gain_db", "dv_in_mv", "dv_out_mv", "residue_in_mv", "residue_out_mv"),
+         about="150 pF of meter and cable on VDET, tester waits for its meter before each "
+               "reading and each START"),
     Case("leaky_pad", "macro", "tt", patch="tests/cases/leaky_pad.patch",
          expect=(("screen_good", "max", 0),),
          report=("gain_db", "dv_in_mv", "dv_out_mv"),
          about="25 ohm from PAD to VSS must be rejected by the good-part windows"),
-    Case("slow_meter", "macro", "tt", patch="tests/cases/slow_meter.patch",
-         expect=(("pass", "min", 1),),
-         report=("gain_db", "residue_in_mv", "residue_out_mv"),
-         about="150 pF of meter and cable on VDET, tester waits for its meter before START"),
     Case("tap_change_ss_cold", "macro", "ss_cold",
          expect=(("inside_in_mv", "min", 0), ("inside_out_mv", "min", 0)),
          report=("residue_in_mv", "residue_out_mv", "pass"),
@@ -200,17 +333,35 @@ CASES = (
          expect=(("inside_in_mv", "min", 0), ("inside_out_mv", "min", 0)),
          report=("residue_in_mv", "residue_out_mv", "pass"),
          about="VDET stays inside the good windows through every sample after each tap make"),
-    Case("nf_with_taps", "noise", "tt", report=("nf_db",),
-         about="normal-mode NF with the tap network in place"),
+    Case("nf_with_taps", "noise", "tt", report=("nf_db",), schematic=True,
+         about="normal-mode NF with the tap network in place, on the schematic of lna_rf "
+               "like nf_without_taps"),
     Case("nf_without_taps", "noise", "tt", patch="tests/cases/no_taps.patch",
-         report=("nf_db",), about="normal-mode NF with both taps cut from PAD and RFOUT"),
+         report=("nf_db",), schematic=True,
+         about="normal-mode NF with both taps cut from PAD and RFOUT, on the schematic of "
+               "lna_rf because the cut core has no layout to extract"),
 )
 
 
+def source_of(case):
+    return "schematic" if case.schematic else "extracted"
+
+
 def run_case(case, root, jobs):
-    where = project_copy(root, case.name, case.patch) if case.patch else root
     out = root / "build" / "records" / case.name
-    command, folder = simulate(where, case.bench, case.corner, jobs, out)
+    command = " ".join(sim_command(case.bench, case.corner, jobs, out, schematic=case.schematic))
+    try:
+        if case.patch:
+            where = project_copy(root, case.name, case.patch, case.schematic)
+        else:
+            where = root
+            if not case.schematic:
+                check_extraction(root)
+    except RecordError as error:
+        return command, [("error", math.nan, "", str(error))], "failed to run"
+
+    command, folder = simulate(where, case.bench, case.corner, jobs, out,
+                               schematic=case.schematic)
     log = folder / case.corner / "run.log"
     rows = []
     verdict = "recorded"
@@ -230,13 +381,16 @@ def run_case(case, root, jobs):
     return command, rows, verdict
 
 
-def record_cases(names, root, jobs, output):
+def record_cases(names, root, jobs, output, invocation):
     chosen = [case for case in CASES if not names or case.name in names]
     with output.open("w", newline="") as stream:
-        stream.write("# made by: make cases (python3 -m lna.records cases), schematic\n")
+        stream.write(f"# Made by {invocation}. Each case ran the signoff sim command in its "
+                     "rows.\n")
+        stream.write(f"# Source extracted: {EXTRACTED_SOURCE}. Source schematic: "
+                     f"{SCHEMATIC_SOURCE}.\n")
         writer = csv.writer(stream)
-        writer.writerow(["case", "corner", "figure", "value", "bound", "verdict", "about",
-                         "command"])
+        writer.writerow(["case", "corner", "source", "figure", "value", "bound", "verdict",
+                         "about", "command"])
         held = True
         # Each case is one ngspice run in its own folder, so the cases run side by side
         with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -244,10 +398,10 @@ def record_cases(names, root, jobs, output):
         for case, (command, rows, verdict) in zip(chosen, outcomes):
             held &= verdict in ("met", "recorded")
             for name, value, bound, state in rows:
-                writer.writerow([case.name, case.corner, name, format_value(value), bound,
-                                 state, case.about, command])
-            writer.writerow([case.name, case.corner, "verdict", "", "", verdict, case.about,
-                             command])
+                writer.writerow([case.name, case.corner, source_of(case), name,
+                                 format_value(value), bound, state, case.about, command])
+            writer.writerow([case.name, case.corner, source_of(case), "verdict", "", "", verdict,
+                             case.about, command])
             stream.flush()
             print(f"{case.name}: {verdict}", flush=True)
     print(f"written {output}", flush=True)
@@ -259,29 +413,37 @@ def record_cases(names, root, jobs, output):
 def format_value(value):
     if isinstance(value, float):
         return f"{value:.6g}" if math.isfinite(value) else str(value)
-    return value
+    return "" if value is None else value
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m lna.records")
     parser.add_argument("what", choices=("mismatch", "cases"))
     parser.add_argument("names", nargs="*", help="records or cases to run, default all")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--root", type=Path, default=ROOT)
     arguments = parser.parse_args(argv)
+    known = [entry.name for entry in (CASES if arguments.what == "cases" else MISMATCH)]
+    unknown = [name for name in arguments.names if name not in known]
+    if unknown:
+        parser.error(f"no {arguments.what} named {', '.join(unknown)} (known: {', '.join(known)})")
     root = arguments.root.resolve()
     results = root / "results"
     results.mkdir(exist_ok=True)
+    invocation = " ".join(["python3 -m lna.records"] + argv)
 
     if arguments.what == "cases":
-        held = record_cases(arguments.names, root, arguments.jobs, results / "screen-cases.csv")
+        held = record_cases(arguments.names, root, arguments.jobs,
+                            results / "screen-cases.csv", invocation)
         return 0 if held else 1
 
     held = True
     for job in MISMATCH:
         if arguments.names and job.name not in arguments.names:
             continue
-        held &= record_mismatch(job, root, arguments.jobs, results / f"mismatch-{job.name}.csv")
+        held &= record_mismatch(job, root, arguments.jobs,
+                                results / f"mismatch-{job.name}.csv", invocation)
     return 0 if held else 1
 
 
