@@ -13,6 +13,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS ?= xslow_cold,xfast_hot,xfast_cold_rc,xfast_cold_rc_lv,xfs,xsf
 CROSSJOBS ?= 3
 JOBS      ?= 4
+RECORDS   ?=
 
 .PHONY: all cosim layout extracted gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
 
@@ -66,11 +67,11 @@ iip3: cosim extracted
 crossings: cosim extracted
 	$(PYTHON) crossings/table.py --corners $(CROSSINGS) --jobs $(CROSSJOBS)
 
-mismatch: cosim
-	$(PYTHON) -m lna.records mismatch --jobs $(JOBS)
+mismatch: cosim extracted
+	$(PYTHON) -m lna.records mismatch --jobs $(JOBS) $(RECORDS)
 
-cases: cosim
-	$(PYTHON) -m lna.records cases --jobs $(JOBS)
+cases: cosim extracted
+	$(PYTHON) -m lna.records cases --jobs $(JOBS) $(RECORDS)
 
 # ---- Checks --------------------------------------------------------------------
 tools:
