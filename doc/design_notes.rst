@@ -193,6 +193,15 @@ figures come from schematic runs at tt unless an entry says otherwise.
    switch resistance rises at ss. The tap switches and their dummies are now twice as wide, which
    brings the difference to 0.3 dB at tt and 0.6 dB at ss in an AC run of the extracted core.
 
+2.18 Comparator sampled before it turned over
+   On the extracted core a part with a 25 ohm pad leak read 1.78 mV at the input tap, 1.7 mV
+   outside the input window, and still passed, and the good part failed at the xfast_cold_rc
+   crossing with VDET 0.4 to 1.2 mV inside the window's deep edge. The tester set the window
+   10 ns before START, and the sequencer samples 60 to 140 ns after START, while a comparator
+   takes 140 ns to turn over at 1.7 mV of overdrive and 200 ns at 0.2 mV. The tester now waits
+   300 ns (tcmp) between setting the input window and START. With it the leaky part is rejected
+   at tt and the good part passes at every locked corner on the extracted core.
+
 3. Measurement
 ==============
 

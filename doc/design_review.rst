@@ -293,16 +293,17 @@ finding and what the circuit in this tree does about it.
      - medium
      - None needed in the circuit. The sequencer holds at each tap until the tester pulses
        START, so the tester's own wait sets the settling.
-     - slow-meter case of ``make cases``, with the tester's waits lengthened for the slower
-       meter. It ran but printed no figures and is listed in signoff/pending.
+     - slow-meter case of ``make cases`` (results/screen-cases.csv), with the tester's waits
+       lengthened for the slower meter and the run allowed 90 minutes.
    * - D5
      - The switch resistance is highest at ss and 85 C, which the plan did not check, the
        crossings were optional, and six samples cannot show a 3-sigma rest point.
      - low
-     - The det bench runs at every locked corner, and the crossings and a 30-sample record were
-       run on the schematic. The 30-sample records were not finished.
-     - results/crossings.csv, on the extracted lna_rf, with det_gain met at every crossing.
-       The mismatch records are listed in signoff/pending.
+     - The det bench runs at every locked corner, and the crossings and the 30-sample records
+       run on the extracted lna_rf.
+     - results/crossings.csv, with det_gain met at every crossing, and
+       results/mismatch-det-tt.csv, 30 of 30 samples within 0.74 dB. The macro screen's
+       30-sample record at ss is listed in signoff/pending.
 
 The reviewer found holding the conversion gain over process (within 0.05 dB), its temperature
 drift (+1.07 and -0.83 dB), the gate-to-pad ratio (0.78 to 0.80 across corners), the offset of
