@@ -55,7 +55,14 @@ tt,ss,ss_cold,ff --samples 0` on this tree, extracted lna_rf.
 | flow_setup, flow_hold, flow_drc | seq_flow | >= 0 ns, 0 | not built | | | |
 
 The mismatch rows det_gain_mm (six samples at tt) and screen_mm (four samples at ss) are judged
-by `signoff run signoff/lna.toml`. The unbuilt rows stand in signoff/pending.
+by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`) holds 30
+samples of the det bench at tt on the extracted core, all met, the worst (sample 6) at 0.74 dB.
+The unbuilt rows and the records still to be made stand in signoff/pending.
+
+The tester programme of the macro bench, and so of the test mode, waits 1000 ns after TEST for
+the detector to power up, 150 ns after the tone is applied, 400 ns after each tap is made, and
+300 ns between setting the input window and START (design notes 2.16 and 2.18). The input
+window is the characterised reading of the extracted core at tt (-7.3 mV at -25 dBm) +/- 3 dB.
 
 Extraction moved the RF figures as below, each the extracted value less the schematic value
 from `signoff sim signoff/lna.toml sp noise iip3 --corner tt,ss --schematic` on the same tree.
@@ -92,7 +99,13 @@ The run time of each bench at tt on the extracted core, one ngspice thread, is g
 | iip3 | 55 s |
 | p1db | 127 s |
 | det | 276 s |
-| macro | 535 s |
+| macro | 535 s without the 300 ns comparator wait; 791 s with it, while about 12 runs shared 8 cores |
+
+A whole `make check` from a clean clone of the tree before the comparator wait took 3074 s, of
+which `signoff run signoff/lna.toml` took 2913 s, while five to six other simulations shared
+the 8 cores, and the det and macro runs took about twice their time on an idle machine. It ended SIGNOFF
+OPEN for signoff/lna.toml, with only the unbuilt rows failing, and SIGNOFF PASS for
+signoff/lna_rf.toml.
 
 ## Use
 
