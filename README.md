@@ -59,6 +59,15 @@ by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`)
 samples of the det bench at tt on the extracted core, all met, the worst (sample 6) at 0.74 dB.
 The unbuilt rows and the records still to be made stand in signoff/pending.
 
+`make crossings` ran every bench at the six crossings on the extracted core
+(results/crossings.csv) and every row is met there. The worst values are S21 12.90 dB (xfast_hot),
+NF 3.31 dB (xfs), S11 -16.47 dB (xslow_cold), IIP3 -5.33 dBm (xfast_cold_rc_lv), K 1.87
+(xfast_cold_rc), det_gain 0.81 dB (xfast_hot) and macro gain 12.58 dB (xfast_hot), with PASS at
+every crossing. `make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
+passes the good part with a 150 pF meter when the tester waits for it, keeps VDET inside the
+windows after each tap make at ss_cold and ff, and gives an NF of 2.678 dB with the tap network
+and 2.671 dB without it (both on the schematic).
+
 The tester programme of the macro bench, and so of the test mode, waits 1000 ns after TEST for
 the detector to power up, 150 ns after the tone is applied, 400 ns after each tap is made, and
 300 ns between setting the input window and START (design notes 2.16 and 2.18). The input
