@@ -423,7 +423,7 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="records or cases to run, default all")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--root", type=Path, default=ROOT)
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_intermixed_args(argv)
     known = [entry.name for entry in (CASES if arguments.what == "cases" else MISMATCH)]
     unknown = [name for name in arguments.names if name not in known]
     if unknown:

@@ -265,3 +265,11 @@ def test_case_record_names_its_source(tmp_path, monkeypatch):
 def test_unknown_record_names_are_refused(tmp_path):
     with pytest.raises(SystemExit):
         records.main(["mismatch", "macro-tt", "--root", str(tmp_path)])
+
+
+def test_record_names_are_read_after_options(tmp_path, monkeypatch):
+    chosen = []
+    monkeypatch.setattr(records, "record_mismatch",
+                        lambda job, root, jobs, output, invocation: chosen.append((job.name, jobs)) or True)
+    assert records.main(["mismatch", "--jobs", "2", "macro-ss", "--root", str(tmp_path)]) == 0
+    assert chosen == [("macro-ss", 2)]
