@@ -70,7 +70,8 @@ that covers it in this tree. Where nothing covers it yet, the entry says so.
      - high
      - The screen runs at -25 dBm, the comparators use long-channel pairs, and screen_mm draws
        its samples at ss.
-     - screen_mm row (4 samples at ss). The 30-sample record at ss is not run yet.
+     - screen_mm row (4 samples at ss), and results/mismatch-macro-ss.csv (``make mismatch``),
+       30 of 30 samples passed at ss, the worst input reading 1.20 mV inside its window.
    * - R7
      - A solver step that varies with the beat makes intermodulation near -65 dBc, a record
        cut at 87 percent of its stop time was accepted, and a floor rule on both IM3 sides
@@ -302,8 +303,8 @@ finding and what the circuit in this tree does about it.
      - The det bench runs at every locked corner, and the crossings and the 30-sample records
        run on the extracted lna_rf.
      - results/crossings.csv, with det_gain met at every crossing, and
-       results/mismatch-det-tt.csv, 30 of 30 samples within 0.74 dB. The macro screen's
-       30-sample record at ss is listed in signoff/pending.
+       results/mismatch-det-tt.csv, 30 of 30 samples within 0.74 dB, and
+       results/mismatch-macro-ss.csv, 30 of 30 screens passed at ss.
 
 The reviewer found holding the conversion gain over process (within 0.05 dB), its temperature
 drift (+1.07 and -0.83 dB), the gate-to-pad ratio (0.78 to 0.80 across corners), the offset of

@@ -57,6 +57,9 @@ tt,ss,ss_cold,ff --samples 0` on this tree, extracted lna_rf.
 The mismatch rows det_gain_mm (six samples at tt) and screen_mm (four samples at ss) are judged
 by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`) holds 30
 samples of the det bench at tt on the extracted core, all met, the worst (sample 6) at 0.74 dB.
+results/mismatch-macro-ss.csv holds 30 samples of the macro screen at ss on the extracted core.
+All 30 latch PASS with a gain of at least 13.36 dB, and the worst (sample 25) reads 1.20 mV inside
+its input window. The record took 45 minutes with eight runs at a time.
 The unbuilt rows and the records still to be made stand in signoff/pending.
 
 `make crossings` ran every bench at the six crossings on the extracted core
