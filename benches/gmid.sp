@@ -4,6 +4,8 @@ gm/ID characterisation of nfet_01v8 and pfet_01v8
 * ==========================================================================
 * The deck names no models, because lna/gmid.py adds the kit's .lib line for
 * each corner after the title. One run sweeps every L of the table.
+* Its @m probes name the deck's own bare devices. It runs in plain ngspice
+* (make gmid) and never on an extracted netlist, where devices are renumbered.
 
 .param l_um = 0.15
 .param w_um = 5

@@ -13,6 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lna.sweep import cell_line  # noqa: E402
+
 CONFIG    = "crossings/lna_crossings.toml"
 LIMITS    = "signoff/lna.limits.toml"
 EXTRACTED = "build/extracted/lna_rf_nf.spice"
@@ -65,8 +69,7 @@ def netlist_source(folder):
     cells = folder / "cells.spice"
     if not cells.is_file():
         return ""
-    lines = cells.read_text(errors="replace").splitlines()
-    if "* lna_rf, extracted by the project" in lines:
+    if cell_line(cells) == "extracted by the project":
         return "extracted layout"
     return "schematic"
 

@@ -218,6 +218,11 @@ figures come from schematic runs at tt unless an entry says otherwise.
    The test case with noise 30 dB under the IM3 products read -5.21 dBm against -5.0 dBm,
    because such noise really moves the products by up to 0.3 dB. The test tolerance is 0.3 dB.
 
+3.4 Record names refused after the options
+   ``make mismatch RECORDS=macro-ss`` stopped at once with an argument error, because the
+   Makefile passes the names after ``--jobs`` and the parser took them only before it. The
+   records script now reads names on either side of its options, and a test covers it.
+
 4. Macro Bench
 ==============
 
