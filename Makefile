@@ -15,7 +15,7 @@ CROSSJOBS ?= 3
 JOBS      ?= 4
 RECORDS   ?=
 
-.PHONY: all cosim layout extracted gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
+.PHONY: all cosim layout extracted gmid typ iip3 crossings mismatch cases seq_tb check test signoff pending tools clean
 
 all: cosim layout extracted
 
@@ -72,6 +72,11 @@ mismatch: cosim extracted
 
 cases: cosim extracted
 	$(PYTHON) -m lna.records cases --jobs $(JOBS) $(RECORDS)
+
+# ---- Sequencer bench -----------------------------------------------------------
+# Builds and runs in the run folder, build/signoff/lna.sim.seq_tb
+seq_tb:
+	$(SIGNOFF) sim $(CONFIG) seq_tb --corner tt -j 1
 
 # ---- Checks --------------------------------------------------------------------
 tools:
