@@ -6,6 +6,7 @@ PYTHON    ?= python3
 PLOTPY    ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF   ?= signoff
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+FLOW_HOME ?= /opt/orfs/flow
 CONFIG    := signoff/lna.toml
 CORNER    ?= ss
 RTL       := rtl/lna_seq.sv rtl/lna_seq_cosim.sv
@@ -15,9 +16,11 @@ CROSSJOBS ?= 3
 JOBS      ?= 4
 RECORDS   ?=
 
-.PHONY: all cosim layout extracted gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
+export FLOW_HOME
 
-all: cosim layout extracted
+.PHONY: all cosim layout extracted flow gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
+
+all: cosim layout extracted flow
 
 # ---- Cosimulation image --------------------------------------------------------
 cosim: build/lna_seq.vvp
@@ -47,6 +50,11 @@ build/extracted/lna_rf_nf.spice: build/layout/lna_rf.gds layout/fingers.py $(wil
 	$(SIGNOFF) extract signoff/lna_rf.toml lna_rf
 	$(PYTHON) layout/fingers.py build/extracted/lna_rf.spice $@
 
+# ---- Sequencer flow ------------------------------------------------------------
+# The stock OpenROAD flow of lna_seq on sky130hd, two cores, into build/flow
+flow:
+	$(PYTHON) flow/seq_flow.py --work build/flow
+
 # ---- Characterisation ----------------------------------------------------------
 gmid:
 	$(PYTHON) -m lna.gmid
@@ -75,10 +83,12 @@ cases: cosim extracted
 
 # ---- Checks --------------------------------------------------------------------
 tools:
-	@for tool in ngspice iverilog vvp yosys magic $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice iverilog vvp yosys magic openroad klayout $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing flow: $(FLOW_HOME)"; exit 1; }
+	@test -d "$$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" || { echo "missing Liberty: sky130_fd_sc_hd"; exit 1; }
 
 test: tools cosim
 	$(PYTHON) -m pytest -q tests
