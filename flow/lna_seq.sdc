@@ -21,10 +21,9 @@ set inputs  [all_inputs -no_clocks]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
-# SEL_IN and SEL_OUT each drive two 16 um tap switch gates in lna_det, about 70 fF
+# SEL_IN and SEL_OUT each drive two 16 um tap switches in lna_det, about 70 fF
 set_load 0.07 $outputs
 
-# START, ABOVE_LO, BELOW_HI, TEST and RST_N are asynchronous and each meets a
-# synchroniser first, so the input delay only bounds the wire into that stage
+# Inputs are asynchronous and synchronised inside, so their delay is a wiring budget
 set_input_delay  [expr {$period * $io_share}] -clock clk $inputs
 set_output_delay [expr {$period * $io_share}] -clock clk $outputs
