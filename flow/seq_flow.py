@@ -71,6 +71,9 @@ def run_flow(work, cores):
         raise FlowError("missing tool: " + " ".join(missing))
     home = flow_home()
 
+    # The flow's folder names include results/, which the project has too
+    if work == ROOT or work in ROOT.parents:
+        raise FlowError(f"{work} holds the project, give the flow a folder of its own")
     work.mkdir(parents=True, exist_ok=True)
     for name in FLOW_DIRS:
         shutil.rmtree(work / name, ignore_errors=True)
@@ -78,6 +81,7 @@ def run_flow(work, cores):
     hook = work / "corner_slack.tcl"
     hook.write_text(CORNER_TCL)
 
+    # Yosys's abc can hang under a long TMPDIR, such as a run folder's
     env = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(home))
     env.setdefault("PDK_ROOT", "/opt/pdk")
     command = ["make", "-f", str(home / "Makefile"),
