@@ -7,12 +7,14 @@
 module seq_tb;
 
     // ---- Detector law -----------------------------------------------------------
-    // dV = -k*a^2/(1 + a^2/asat^2), a being the tone amplitude at the tap node
-    // times the tap ratio. k gives -7.3 mV at 17.8 mV on PAD, the input reading
-    // of the extracted core at tt. That core reads a square law within 0.05 %
-    // from -30 to -25 dBm, and asat of 0.5 V keeps the law within 0.1 % there.
-    parameter real DET_K    = 23.1;      // 1/V
-    parameter real DET_ASAT = 0.5;       // V
+    // dV = -k*a^2/(1 + s*a^2), a being the tone amplitude at the tap node times
+    // the tap ratio, with s = 1/asat^2 carrying the sign of the bend. The values
+    // are the model's fit at tt on the extracted core (model bench, lna/model.py).
+    // The detector expands slightly there, so both s are negative.
+    parameter real DET_K_IN   = 23.760;    // 1/V
+    parameter real DET_S_IN   = -3.60;     // 1/V^2
+    parameter real DET_K_OUT  = 25.551;    // 1/V
+    parameter real DET_S_OUT  = -19.8;     // 1/V^2
 
     localparam real VDD      = 1.8;
     localparam real VREST    = VDD - 0.8;
@@ -152,8 +154,10 @@ module seq_tb;
     endfunction
 
     function automatic real det_law(input real amplitude);
-        return -DET_K * amplitude * amplitude
-               / (1.0 + amplitude * amplitude / (DET_ASAT * DET_ASAT));
+        real k, s;
+        k = SEL_OUT === 1'b1 ? DET_K_OUT : DET_K_IN;
+        s = SEL_OUT === 1'b1 ? DET_S_OUT : DET_S_IN;
+        return -k * amplitude * amplitude / (1.0 + s * amplitude * amplitude);
     endfunction
 
     // A leak at the pad divides the source EMF against 50 ohm in parallel with
