@@ -14,8 +14,9 @@ CROSSINGS ?= xslow_cold,xfast_hot,xfast_cold_rc,xfast_cold_rc_lv,xfs,xsf
 CROSSJOBS ?= 3
 JOBS      ?= 4
 RECORDS   ?=
+MODELCORNERS ?= tt,ss
 
-.PHONY: all cosim layout extracted gmid typ iip3 crossings mismatch cases check test signoff pending tools clean
+.PHONY: all cosim layout extracted gmid typ iip3 model model-records crossings mismatch cases check test signoff pending tools clean
 
 all: cosim layout extracted
 
@@ -61,7 +62,16 @@ iip3: JOBS = 2
 iip3: cosim extracted
 	$(PYTHON) -m lna.sweep --corner $(CORNER) --jobs $(JOBS)
 
+# Behavioural model against its own transistor two-tone at one corner
+model: cosim extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) -j 1
+
 # ---- Records outside CI --------------------------------------------------------
+# Model compression, blocker and two-tone records against transistor points,
+# one ngspice run for each corner at a time
+model-records: cosim extracted
+	$(PYTHON) -m lna.model --records --corners $(MODELCORNERS) --jobs $(JOBS)
+
 # Shortest benches at the crossings on the extracted core, three corners side
 # by side with one ngspice run each
 crossings: cosim extracted
