@@ -17,7 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lna.iip3 import LOAD_OHM, TONES_HZ, MeasurementError, bin_of, measure, tone_spectrum
+from lna.iip3 import (LOAD_OHM, TONES_HZ, MeasurementError, bin_of, measure, spectral_floor,
+                      tone_spectrum)
 from lna.waveform import RecordError, read_record
 
 ROOT          = Path(__file__).resolve().parents[1]
@@ -138,8 +139,7 @@ def fit_stage(amplitudes, gains, order=5):
     if solution[0] == 0:
         raise ModelError("fitted linear gain is zero")
 
-    stage = Stage(*(complex(value) for value in solution), *([0j] if order == 3 else []))
-    return stage
+    return Stage(*(complex(value) for value in solution))
 
 
 def fit_residual(stage, amplitudes, gains):
@@ -167,10 +167,9 @@ def two_tone(stages, amplitude, points=256):
     spectrum = np.fft.fft(envelope * np.exp(0.5j * phase)) / points
     products = {}
     for order in (1, 3, 5, 7):
-        upper = (order + 1) // 2
         lower = -((order - 1) // 2)
-        products[order] = (float(abs(spectrum[lower % points]) if order > 1 else
-                                 abs(spectrum[0])),
+        upper = (order + 1) // 2
+        products[order] = (float(abs(spectrum[lower % points])),
                            float(abs(spectrum[upper % points])))
     return products
 
@@ -813,12 +812,14 @@ def describe(parameters, details=None):
                      f"a5 {complex_text(stage.a5)} /V^4")
     lines.append(f"core IIP3 alone: {iip3_dbm(core):.2f} dBm, cubic at "
                  f"{im3_phase_deg(core):.1f} deg from a1")
-    buffer_in = Stage(core.a1 * buffer.a1, buffer.a3 * core.a1 * abs(core.a1) ** 2)
-    lines.append(f"buffer IIP3 referred to the input: {iip3_dbm(buffer_in):.2f} dBm, cubic at "
+    # The two parts of c3: the core's cubic through the buffer, the buffer's own
+    from_core = core.a3 * buffer.a1
+    from_buffer = buffer.a3 * core.a1 * abs(core.a1) ** 2
+    lines.append(f"buffer IIP3 referred to the input: "
+                 f"{iip3_dbm(Stage(macro.a1, from_buffer)):.2f} dBm, cubic at "
                  f"{im3_phase_deg(buffer):.1f} deg from b1")
-    lines.append(f"cubic terms of core and buffer at the output: "
-                 f"{abs(math.degrees(np.angle(core.a3 * buffer.a1 / (buffer.a3 * core.a1 * abs(core.a1) ** 2)))):.1f}"
-                 " deg apart")
+    apart = abs(math.degrees(np.angle(from_core / from_buffer)))
+    lines.append(f"cubic parts of core and buffer at the output: {apart:.1f} deg apart")
     if details:
         lines.append("fit misfit, share of a1: core {:.2e}, buffer {:.2e}".format(
             *details["residuals"]))
@@ -911,23 +912,30 @@ def desensitised_db(parameters, blocker_hz, blocker_dbm):
 RECORD_LEVELS_DBM  = tuple(-40.0 + 0.5 * step for step in range(81))
 BLOCKER_LEVELS_DBM = tuple(-40.0 + step for step in range(41))
 WANTED_DBM         = -40.0
-BLOCKER_POINT_DBM  = -10.0
+BLOCKER_POINTS_DBM = (-20.0, -15.0)
 TWO_TONE_LEVELS    = (-35.0, -25.0)
 TOLERANCE_DB       = {"compression": 0.5, "blocker": 0.5, "im3": 2.0, "im5": 3.0}
 
 
-def blocker_deck(setup, blocker_dbm=BLOCKER_POINT_DBM):
-    """Wanted tone alone, then beside a blocker at each blocker frequency."""
+def blocker_points():
+    return [(frequency, level) for frequency in BLOCKERS_HZ for level in BLOCKER_POINTS_DBM]
+
+
+def blocker_deck(setup):
+    """Wanted tone alone, then beside each blocker point in turn."""
     period = 1.0 / FC_HZ
     segment = 40 * period
     first = TONE_START
-    stop = first + (1 + len(BLOCKERS_HZ)) * segment
-    sources = [envelope_source([WANTED_DBM] * (1 + len(BLOCKERS_HZ)), segment, first),
+    points = blocker_points()
+    stop = first + (1 + len(points)) * segment
+    sources = [envelope_source([WANTED_DBM] * (1 + len(points)), segment, first),
                f"BRF    SRCW    0       v = v(ENV)*sin(2*3.141592653589793*{FC_HZ:.6e}*time)\n"]
     node = "SRCW"
     for index, frequency in enumerate(BLOCKERS_HZ):
-        levels = [None] * (1 + len(BLOCKERS_HZ))
-        levels[index + 1] = blocker_dbm
+        levels = [None] * (1 + len(points))
+        for step, (other, level) in enumerate(points, start=1):
+            if other == frequency:
+                levels[step] = level
         source = envelope_source(levels, segment, first).replace("VENV   ENV ",
                                                                   f"VENV{index} ENV{index}")
         sources.append(source)
@@ -952,16 +960,16 @@ def blocker_deck(setup, blocker_dbm=BLOCKER_POINT_DBM):
 
 
 def blocker_gains(record):
-    """Wanted gain in dB alone and beside each blocker."""
+    """Wanted gain in dB alone and beside each blocker point."""
     period = 1.0 / FC_HZ
     segment = 40 * period
     gains = []
-    for index in range(1 + len(BLOCKERS_HZ)):
+    for index, point in enumerate([None] + blocker_points()):
         stop = TONE_START + (index + 1) * segment
         start = stop - 25 * period
         frequencies = [FC_HZ, 2 * FC_HZ]
-        if index:
-            blocker = BLOCKERS_HZ[index - 1]
+        if point is not None:
+            blocker = point[0]
             frequencies += [blocker, 2 * FC_HZ - blocker, 2 * blocker - FC_HZ, 2 * blocker,
                             FC_HZ + blocker]
         wanted = phasors(record.time, record.vectors[0], frequencies, start, stop)[0] / 2.0
@@ -971,7 +979,8 @@ def blocker_gains(record):
 
 
 def product_powers(record, pin_dbm):
-    """Fundamental, IM3 and IM5 powers of both sides of a transistor two-tone."""
+    """Fundamental, IM3 and IM5 powers of both sides of a transistor two-tone, and the
+    spectral floor."""
     low, high = TONES_HZ
     samples = record.vectors[0, :-1]
     resolution = 1.0 / record.span
@@ -982,13 +991,20 @@ def product_powers(record, pin_dbm):
         above = (order + 1) // 2 * high - (order - 1) // 2 * low
         found[order] = tuple(float(power[bin_of(frequency, resolution, f"order {order}")])
                              for frequency in (below, above))
-    return found
+    return found, spectral_floor(power, low, high, resolution)
 
 
 def model_powers(parameters, pin_dbm):
     products = two_tone([parameters.core, parameters.buffer], dbm_to_amplitude(pin_dbm))
     return {order: tuple(amplitude_to_dbm(value) for value in products[order])
             for order in (1, 3, 5)}
+
+
+def beyond(level_dbm):
+    if level_dbm <= max(TONE_LEVELS_DBM):
+        return ""
+    return (f"above the top fitted level of {max(TONE_LEVELS_DBM):g} dBm, so the "
+            "polynomial is extrapolated")
 
 
 def verdict(difference, tolerance):
@@ -1011,7 +1027,8 @@ def record_compression(setup, parameters, header, output):
     small = 20.0 * math.log10(abs(parameters.macro.a1))
     rows = [{"source": "model", "pin_dbm": f"{level:.1f}",
              "gain_db": f"{compression_db(parameters, level):.3f}",
-             "compression_db": f"{small - compression_db(parameters, level):.3f}"}
+             "compression_db": f"{small - compression_db(parameters, level):.3f}",
+             "note": beyond(level)}
             for level in RECORD_LEVELS_DBM]
 
     point = input_p1db(parameters, RECORD_LEVELS_DBM)
@@ -1047,19 +1064,18 @@ def record_blocker(setup, parameters, header, output):
             gain = desensitised_db(parameters, frequency, level)
             rows.append({"source": "model", "blocker_ghz": f"{frequency / 1e9:.2f}",
                          "blocker_dbm": f"{level:.1f}", "wanted_gain_db": f"{gain:.3f}",
-                         "desense_db": f"{small - gain:.3f}"})
+                         "desense_db": f"{small - gain:.3f}", "note": beyond(level)})
     try:
         run_deck(setup, "blocker", blocker_deck(setup))
         gains = blocker_gains(record_of(setup, "blocker.dat"))
     except ModelError as error:
-        rows.append({"source": "transistor", "blocker_dbm": f"{BLOCKER_POINT_DBM:.1f}",
-                     "note": f"failed: {error}"})
+        rows.append({"source": "transistor", "note": f"failed: {error}"})
     else:
-        for frequency, gain in zip(BLOCKERS_HZ, gains[1:]):
-            model_drop = small - desensitised_db(parameters, frequency, BLOCKER_POINT_DBM)
+        for (frequency, level), gain in zip(blocker_points(), gains[1:]):
+            model_drop = small - desensitised_db(parameters, frequency, level)
             difference = model_drop - (gains[0] - gain)
             rows.append({"source": "transistor", "blocker_ghz": f"{frequency / 1e9:.2f}",
-                         "blocker_dbm": f"{BLOCKER_POINT_DBM:.1f}", "wanted_gain_db": f"{gain:.3f}",
+                         "blocker_dbm": f"{level:.1f}", "wanted_gain_db": f"{gain:.3f}",
                          "desense_db": f"{gains[0] - gain:.3f}",
                          "note": f"wanted alone {gains[0]:.3f} dB; model less transistor "
                                  f"{difference:+.3f} dB, "
@@ -1077,7 +1093,7 @@ def record_two_tone(setup, parameters, header, output):
         try:
             if not (setup.folder / f"{name}.dat").is_file():
                 run_deck(setup, name, two_tone_deck(setup, level, f"{name}.dat"))
-            transistor = product_powers(record_of(setup, f"{name}.dat"), level)
+            transistor, floor = product_powers(record_of(setup, f"{name}.dat"), level)
         except (ModelError, MeasurementError) as error:
             transistor = None
             rows.append({"source": "transistor", "pin_dbm": f"{level:g}", "note": f"failed: {error}"})
@@ -1095,7 +1111,9 @@ def record_two_tone(setup, parameters, header, output):
                              "side": side, "power_dbm": f"{transistor[order][index]:.3f}",
                              "dbc": f"{transistor[order][index] - transistor[1][index]:.3f}",
                              "note": f"model less transistor {difference:+.3f} dB, "
-                                     f"{verdict(difference, tolerance)} within {tolerance} dB"})
+                                     f"{verdict(difference, tolerance)} within {tolerance} dB, "
+                                     f"{transistor[order][index] - floor:.1f} dB above the "
+                                     "spectral floor"})
     write_csv(output, header, ["source", "pin_dbm", "product", "side", "power_dbm", "dbc",
                                "note"], rows)
 
@@ -1112,8 +1130,12 @@ def records(folder, corner, results, init=None, report=print):
         if not path.is_file():
             raise ModelError(f"{path}: missing from the bench run folder")
 
-    header = [f"source: model, lna/model.py fitted at {corner} from its own block runs on the "
-              f"extracted lna_rf ({folder / PARAMETERS})",
+    named = folder / PARAMETERS
+    if named.is_relative_to(ROOT):
+        named = named.relative_to(ROOT)
+    header = ["made by: make model-records (python3 -m lna.model --records)",
+              f"source: model, lna/model.py fitted at {corner} from its own block runs on the "
+              f"extracted lna_rf ({named})",
               f"model: gain {20 * math.log10(abs(parameters.macro.a1)):.3f} dB, IIP3 "
               f"{iip3_dbm(parameters.macro):.3f} dBm, NF {parameters.nf_db:.3f} dB",
               "transistor rows: the same netlist, header and corner as the bench run, "
@@ -1168,8 +1190,20 @@ RECORD_CORNERS = "tt,ss"
 RECORD_OUT     = "build/model-records"
 
 
-def record_corner(corner, root, results, out):
+def record_corner(corner, root, results, out, simulate=True):
     """Bench run through signoff at one corner, then the records from its folder."""
+    folder = out / corner / "spec" / "model" / corner
+    if simulate:
+        bench_run(corner, root, out, folder)
+
+    # The records run ngspice outside signoff, so they take its settings along
+    init = out / corner / "spice"
+    if not (init / ".spiceinit").is_file():
+        raise ModelError(f"{init}: signoff left no .spiceinit")
+    records(folder, corner, results, init)
+
+
+def bench_run(corner, root, out, folder):
     command = ["signoff", "sim", "signoff/lna.toml", "model", "--corner", corner, "-j", "1",
                "--samples", "0", "--out", str(out / corner)]
     print("running: " + " ".join(command), flush=True)
@@ -1180,15 +1214,8 @@ def record_corner(corner, root, results, out):
         raise ModelError(f"signoff sim could not start: {error}") from None
     print(completed.stdout, end="", flush=True)
     print(f"bench model at {corner}: {time.monotonic() - started:.0f} s", flush=True)
-    folder = out / corner / "spec" / "model" / corner
     if completed.returncode or not (folder / PARAMETERS).is_file():
         raise ModelError(f"bench model at {corner} left no parameter set in {folder}")
-
-    # The records run ngspice outside signoff, so they take its settings along
-    init = out / corner / "spice"
-    if not (init / ".spiceinit").is_file():
-        raise ModelError(f"{init}: signoff left no .spiceinit")
-    records(folder, corner, results, init)
 
 
 def parse_arguments(argv):
@@ -1202,6 +1229,8 @@ def parse_arguments(argv):
                              "points, into results/")
     parser.add_argument("--corners", default=RECORD_CORNERS, help="corners of the records")
     parser.add_argument("--jobs", type=int, default=1, help="corners recorded at once")
+    parser.add_argument("--no-sim", action="store_true",
+                        help="take the bench runs already in build/model-records")
     parser.add_argument("--root", type=Path, default=ROOT, help="project root")
     arguments = parser.parse_args(argv)
     if arguments.bench == arguments.records:
@@ -1226,7 +1255,8 @@ def main(argv=None):
     out = root / RECORD_OUT
     failed = []
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        jobs = {corner: pool.submit(record_corner, corner, root, root / "results", out)
+        jobs = {corner: pool.submit(record_corner, corner, root, root / "results", out,
+                                    not arguments.no_sim)
                 for corner in corners}
         for corner, job in jobs.items():
             try:
