@@ -177,7 +177,9 @@ def two_tone(stages, amplitude, points=256):
 # ---- Detector law --------------------------------------------------------------
 # dV = -k*a^2/(1 + a^2/asat^2), a being the tap node's amplitude times the tap
 # ratio. The fit carries s = 1/asat^2, which is negative for a detector that
-# expands rather than compresses.
+# expands rather than compresses, and asat then carries the sign of s: a negative
+# asat stands for dV = -k*a^2/(1 - a^2/asat^2). The detector expands slightly at
+# every locked corner.
 
 @dataclass(frozen=True)
 class Detector:
@@ -598,6 +600,9 @@ def read_noise(log):
 # ---- Detector block run --------------------------------------------------------
 # Test mode with one tap made from the operating point on, so no tap change has
 # to settle. The meter's 10 pF is left off because it only slows the reading.
+# VDET still settles with 30 to 45 ns inside the detector, so each level's end
+# value is extrapolated from an exponential fitted to its last 80 ns. At tt this
+# reads k 0.3 percent below readings held for 400 ns.
 
 DETECTOR_LEVELS_DBM = (-30.0, -25.0, -20.0, -15.0)
 DETECTOR_OFF        = 20e-9

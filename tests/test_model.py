@@ -65,6 +65,22 @@ def test_two_tone_cascade_equals_its_stage():
     assert split[3][1] == pytest.approx(whole[3][1], rel=1e-2)
 
 
+def test_blocker_desensitises_by_three_halves_of_the_cubic():
+    stage = Stage(5.0, -100.0, 2000.0)
+    assert stage.desensitised(0.02) == pytest.approx(5.0 - 1.5 * 100 * 4e-4 + 1.875 * 2000 * 1.6e-7,
+                                                     rel=1e-12)
+
+
+def test_p1db_of_a_compressive_cubic():
+    # (3/4)*|a3/a1|*A^2 = 1 - 10^(-1/20) at the 1 dB point
+    core = Stage(5.0, -400.0)
+    parameters_set = Parameters(corner="tt", core=core, buffer=Stage(1.0, 0.0), taps={},
+                                blockers={}, nf_db=0, nf_core_db=0, nf_band_db=0, detectors={})
+    expected = model.amplitude_to_dbm(math.sqrt((1 - 10 ** (-1 / 20)) / (0.75 * 400 / 5.0)))
+    levels = np.arange(-40.0, 0.01, 0.01)
+    assert model.input_p1db(parameters_set, levels) == pytest.approx(expected, abs=0.01)
+
+
 # ---- Fit -----------------------------------------------------------------------
 
 LEVELS = np.array([dbm_to_amplitude(level) for level in TONE_LEVELS_DBM])
