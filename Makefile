@@ -15,10 +15,11 @@ CROSSINGS ?= xslow_cold,xfast_hot,xfast_cold_rc,xfast_cold_rc_lv,xfs,xsf
 CROSSJOBS ?= 3
 JOBS      ?= 4
 RECORDS   ?=
+MODELCORNERS ?= tt,ss
 
 export FLOW_HOME
 
-.PHONY: all cosim layout extracted flow gmid typ iip3 crossings mismatch cases seq_tb check test signoff pending tools clean
+.PHONY: all cosim layout extracted flow gmid typ iip3 model model-records crossings mismatch cases seq_tb check test signoff pending tools clean
 
 all: cosim layout extracted flow
 
@@ -69,7 +70,16 @@ iip3: JOBS = 2
 iip3: cosim extracted
 	$(PYTHON) -m lna.sweep --corner $(CORNER) --jobs $(JOBS)
 
+# Behavioural model against its own transistor two-tone at one corner
+model: cosim extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) -j 1
+
 # ---- Records outside CI --------------------------------------------------------
+# Model compression, blocker and two-tone records against transistor points,
+# one ngspice run for each corner at a time
+model-records: cosim extracted
+	$(PYTHON) -m lna.model --records --corners $(MODELCORNERS) --jobs $(JOBS)
+
 # Shortest benches at the crossings on the extracted core, three corners side
 # by side with one ngspice run each
 crossings: cosim extracted
