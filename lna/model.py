@@ -108,6 +108,77 @@ def im3_phase_deg(stage):
     return math.degrees(np.angle(stage.a3 / stage.a1))
 
 
+# ---- Stage table ---------------------------------------------------------------
+# Above -15 dBm the fifth-order fit runs away, so the records take each stage's
+# describing function from a wider one-tone run as a table instead. Its complex
+# gain is interpolated in log gain against log amplitude, and a table passes its
+# own levels exactly, so the cascade of the two tables passes them too.
+
+@dataclass(frozen=True)
+class StageTable:
+    """Describing function of a stage held as complex gains at rising input amplitudes."""
+    amplitudes: tuple
+    gains:      tuple
+
+    def __post_init__(self):
+        amplitudes = np.asarray(self.amplitudes, dtype=float)
+        gains = np.asarray(self.gains, dtype=complex)
+        if amplitudes.ndim != 1 or amplitudes.shape != gains.shape:
+            raise ModelError("table amplitudes and gains differ in shape")
+        if amplitudes.size < 3:
+            raise ModelError(f"a stage table needs at least three levels, not {amplitudes.size}")
+        if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
+            raise ModelError("non-finite level or gain in a stage table")
+        if np.any(amplitudes <= 0) or np.any(np.diff(amplitudes) <= 0):
+            raise ModelError("stage table amplitudes must be positive and rise strictly")
+        if np.any(gains == 0):
+            raise ModelError("zero gain in a stage table")
+
+    def _curve(self):
+        position = np.log(np.asarray(self.amplitudes, dtype=float))
+        gains = np.asarray(self.gains, dtype=complex)
+        value = np.log(np.abs(gains)) + 1j * np.unwrap(np.angle(gains))
+        slope = np.gradient(value, position, edge_order=2)
+        return position, value, slope
+
+    def gain(self, amplitude):
+        amplitude = np.abs(np.asarray(amplitude, dtype=float))
+        top = self.amplitudes[-1]
+
+        # The run's incident wave reads 0.03 percent below its nominal level, so a
+        # nominal top level is taken as the table's top within 0.1 percent
+        if np.any(amplitude > top * 1.001):
+            raise ModelError(f"amplitude {float(np.max(amplitude)):.4g} V is above the table's "
+                             f"top level of {top:.4g} V")
+        position, value, slope = self._curve()
+
+        # Below the lowest level the stage is taken as linear
+        where = np.log(np.clip(amplitude, self.amplitudes[0], top))
+        index = np.clip(np.searchsorted(position, where, side="right") - 1, 0, position.size - 2)
+        width = position[index + 1] - position[index]
+        t = (where - position[index]) / width
+        h00, h10 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t
+        h01, h11 = -2 * t**3 + 3 * t**2, t**3 - t**2
+        curve = (h00 * value[index] + h10 * width * slope[index]
+                 + h01 * value[index + 1] + h11 * width * slope[index + 1])
+        return np.exp(curve)
+
+    def respond(self, phasor):
+        return phasor * self.gain(np.abs(phasor))
+
+
+def table_stages(rows):
+    """Core (incident wave to DRN) and buffer (DRN to RFOUT) tables from one-tone levels."""
+    wave = np.array([row[1] for row in rows])
+    drain = np.array([row[3] for row in rows])
+    output = np.array([row[4] for row in rows])
+    if np.any(np.diff(np.abs(drain)) <= 0):
+        raise ModelError("DRN amplitude does not rise with the tone, so the buffer has no table")
+    table = lambda levels, gains: StageTable(tuple(float(value) for value in levels),
+                                             tuple(complex(value) for value in gains))
+    return table(np.abs(wave), drain / wave), table(np.abs(drain), output / drain)
+
+
 # ---- Fit -----------------------------------------------------------------------
 
 def fit_stage(amplitudes, gains, order=5):
@@ -461,7 +532,7 @@ TONE_STEPS       = 100          # time steps a period
 TONE_RECORD      = "onetone.dat"
 
 
-def tone_deck(setup, levels_dbm=TONE_LEVELS_DBM):
+def tone_deck(setup, levels_dbm=TONE_LEVELS_DBM, record=TONE_RECORD):
     period = 1.0 / FC_HZ
     segment = TONE_SEGMENT * period
     stop = TONE_START + len(levels_dbm) * segment
@@ -478,7 +549,7 @@ def tone_deck(setup, levels_dbm=TONE_LEVELS_DBM):
             + f".save {vectors}\n\n"
             + ".control\n"
             + f"tran {period / TONE_STEPS:.10e} {stop:.10e} 0 {period / TONE_STEPS:.10e}\n"
-            + closing(vectors, TONE_RECORD)
+            + closing(vectors, record)
             + ".endc\n\n.end\n")
 
 
@@ -871,19 +942,27 @@ def model_gain_read(parameters, pin_dbm):
 
 # ---- Model curves --------------------------------------------------------------
 
-def compression_db(parameters, pin_dbm):
-    """Gain of one tone through both stages, in dB."""
+def compression_db(parameters, pin_dbm, stages=None):
+    """Gain of one tone through both stages, in dB, through the fitted polynomials or the
+    given (core, buffer) pair."""
+    core, buffer = stages or (parameters.core, parameters.buffer)
     wave = complex(dbm_to_amplitude(pin_dbm))
-    return 20.0 * math.log10(abs(parameters.buffer.respond(parameters.core.respond(wave)))
-                             / abs(wave))
+    return 20.0 * math.log10(abs(buffer.respond(core.respond(wave))) / abs(wave))
 
 
-def input_p1db(parameters, levels_dbm):
+def small_signal_db(parameters, stages=None):
+    if stages is None:
+        return 20.0 * math.log10(abs(parameters.macro.a1))
+    core, buffer = stages
+    return 20.0 * math.log10(abs(core.gain(0.0) * buffer.gain(0.0)))
+
+
+def input_p1db(parameters, levels_dbm, stages=None):
     """First level where the gain has fallen 1 dB, interpolated, or None."""
-    small = 20.0 * math.log10(abs(parameters.macro.a1))
+    small = small_signal_db(parameters, stages)
     previous = None
     for level in levels_dbm:
-        gain = compression_db(parameters, level)
+        gain = compression_db(parameters, level, stages)
         if gain <= small - 1.0 and previous is not None:
             level_before, gain_before = previous
             return level_before + (level - level_before) * (gain_before - small + 1.0) / (
@@ -918,8 +997,17 @@ RECORD_LEVELS_DBM  = tuple(-40.0 + 0.5 * step for step in range(81))
 BLOCKER_LEVELS_DBM = tuple(-40.0 + step for step in range(41))
 WANTED_DBM         = -40.0
 BLOCKER_POINTS_DBM = (-20.0, -15.0)
+DETECTOR_GRID_DBM  = tuple(-35.0 + 0.5 * step for step in range(41))
 TWO_TONE_LEVELS    = (-35.0, -25.0)
 TOLERANCE_DB       = {"compression": 0.5, "blocker": 0.5, "im3": 2.0, "im5": 3.0}
+
+# The compression record's stage tables span the record's own levels. Its
+# transistor check sits at the model's P1dB and at -6.25 dBm, midway between two
+# table levels where the interpolation is weakest.
+WIDE_LEVELS_DBM       = tuple(-40.0 + 2.5 * step for step in range(17))
+WIDE_RECORD           = "onetone_wide.dat"
+COMPARE_REFERENCE_DBM = -40.0
+COMPARE_DBM           = -6.25
 
 
 def blocker_points():
@@ -1028,36 +1116,60 @@ def write_csv(path, header, fields, rows):
     print(f"written: {path}")
 
 
-def record_compression(setup, parameters, header, output):
-    small = 20.0 * math.log10(abs(parameters.macro.a1))
+def wide_stages(setup, report=print):
+    """Core and buffer tables from their own one-tone run over the record's levels."""
+    _, seconds = run_deck(setup, "onetone_wide", tone_deck(setup, WIDE_LEVELS_DBM, WIDE_RECORD))
+    report(f"run onetone_wide: {seconds:.1f} s")
+    rows = tone_levels(record_of(setup, WIDE_RECORD), WIDE_LEVELS_DBM)
+    return table_stages(rows)
+
+
+def record_compression(setup, parameters, header, output, report=print):
+    try:
+        stages = wide_stages(setup, report)
+    except ModelError as error:
+        write_csv(output, header, ["source", "pin_dbm", "gain_db", "compression_db", "note"],
+                  [{"source": "model", "note": f"failed: no stage tables ({error})"}])
+        raise
+    small = small_signal_db(parameters, stages)
     rows = [{"source": "model", "pin_dbm": f"{level:.1f}",
-             "gain_db": f"{compression_db(parameters, level):.3f}",
-             "compression_db": f"{small - compression_db(parameters, level):.3f}",
-             "note": beyond(level)}
+             "gain_db": f"{compression_db(parameters, level, stages):.3f}",
+             "compression_db": f"{small - compression_db(parameters, level, stages):.3f}"}
             for level in RECORD_LEVELS_DBM]
 
-    point = input_p1db(parameters, RECORD_LEVELS_DBM)
+    point = input_p1db(parameters, RECORD_LEVELS_DBM, stages)
     if point is None:
         rows.append({"source": "model", "note": "no 1 dB compression up to 0 dBm"})
         point = -15.0
     point = round(point, 2)
-    levels = (-40.0, point)
+    header = header + [
+        f"model rows: core and buffer tables from one-tone block run onetone_wide "
+        f"({min(WIDE_LEVELS_DBM):g} to {max(WIDE_LEVELS_DBM):g} dBm in "
+        f"{WIDE_LEVELS_DBM[1] - WIDE_LEVELS_DBM[0]:g} dB steps), cascaded stage by stage; "
+        f"small-signal gain {small:.3f} dB, input P1dB {point:.2f} dBm",
+        f"transistor rows: one-tone run compression at {COMPARE_REFERENCE_DBM:g} dBm, "
+        f"the model's input P1dB and {COMPARE_DBM:g} dBm, compression against its own "
+        f"{COMPARE_REFERENCE_DBM:g} dBm gain"]
+
+    levels = (COMPARE_REFERENCE_DBM, point, COMPARE_DBM)
     try:
-        run_deck(setup, "compression", tone_deck(setup, levels))
-        tone = tone_levels(record_of(setup, TONE_RECORD), levels)
+        run_deck(setup, "compression", tone_deck(setup, levels, "compression.dat"))
+        tone = tone_levels(record_of(setup, "compression.dat"), levels)
     except ModelError as error:
         rows.append({"source": "transistor", "pin_dbm": f"{point:.2f}", "note": f"failed: {error}"})
     else:
         gains = [20.0 * math.log10(abs(row[4] / row[1])) for row in tone]
-        model_drop = small - compression_db(parameters, point)
-        transistor_drop = gains[0] - gains[1]
-        rows.append({"source": "transistor", "pin_dbm": f"{point:.2f}", "gain_db": f"{gains[1]:.3f}",
-                     "compression_db": f"{transistor_drop:.3f}",
-                     "note": f"one tone at the model's input P1dB, small-signal gain "
-                             f"{gains[0]:.3f} dB at -40 dBm; model less transistor "
-                             f"{model_drop - transistor_drop:+.3f} dB, "
-                             f"{verdict(model_drop - transistor_drop, TOLERANCE_DB['compression'])}"
-                             f" within {TOLERANCE_DB['compression']} dB"})
+        for level, gain, name in ((point, gains[1], "the model's input P1dB"),
+                                  (COMPARE_DBM, gains[2], "a level between two table levels")):
+            model_drop = small - compression_db(parameters, level, stages)
+            difference = model_drop - (gains[0] - gain)
+            rows.append({"source": "transistor", "pin_dbm": f"{level:.2f}",
+                         "gain_db": f"{gain:.3f}", "compression_db": f"{gains[0] - gain:.3f}",
+                         "note": f"one tone at {name}, small-signal gain {gains[0]:.3f} dB at "
+                                 f"{COMPARE_REFERENCE_DBM:g} dBm; model less transistor "
+                                 f"{difference:+.3f} dB, "
+                                 f"{verdict(difference, TOLERANCE_DB['compression'])} within "
+                                 f"{TOLERANCE_DB['compression']} dB"})
     write_csv(output, header, ["source", "pin_dbm", "gain_db", "compression_db", "note"], rows)
 
 
@@ -1123,6 +1235,67 @@ def record_two_tone(setup, parameters, header, output):
                                "note"], rows)
 
 
+def detector_rows(parameters, readings):
+    """Detector-law record rows of both taps from the block run's own readings.
+
+    readings maps each tap to its (level, tap amplitude, reading, tap ratio) rows, as
+    detector_levels gives them. The law is fitted again from them and must be the
+    parameter set's own.
+    """
+    rows = []
+    for tap, ratio in TAP_RATIO.items():
+        if tap not in readings or tap not in parameters.detectors:
+            raise ModelError(f"no detector readings or law at the {tap} tap")
+        law = parameters.detectors[tap]
+        amplitudes = [row[1] for row in readings[tap]]
+        values = [row[2] for row in readings[tap]]
+        again = fit_detector(amplitudes, values)
+        if not (math.isclose(again.k, law.k, rel_tol=1e-6)
+                and math.isclose(again.asat, law.asat, rel_tol=1e-6)):
+            raise ModelError(f"{tap} tap readings give k {again.k:.5g} and asat "
+                             f"{again.asat:.5g}, not the parameter set's {law.k:.5g} and "
+                             f"{law.asat:.5g}")
+
+        power = lambda amplitude: amplitude_to_dbm(amplitude / ratio)
+        for amplitude, value in zip(amplitudes, values):
+            rows.append({"source": "transistor", "tap": tap,
+                         "power_dbm": f"{power(amplitude):.3f}", "reading_mv": f"{value * 1e3:.4f}"})
+
+        # The output tap's block levels reach higher, so its grid runs on to the top one
+        top = max(DETECTOR_GRID_DBM[-1], math.ceil(2.0 * power(max(amplitudes))) / 2.0)
+        levels = np.arange(DETECTOR_GRID_DBM[0], top + 0.25, 0.5)
+        grid = [dbm_to_amplitude(level) * ratio for level in levels]
+        points = sorted(set(amplitudes) | set(grid))
+        if np.any(1.0 + law.bend * np.square(points) <= 0):
+            raise ModelError(f"{tap} tap law has a pole inside the recorded levels")
+        for amplitude in points:
+            rows.append({"source": "model", "tap": tap, "power_dbm": f"{power(amplitude):.3f}",
+                         "reading_mv": f"{float(law.reading(amplitude)) * 1e3:.4f}"})
+    return rows
+
+
+def record_detector(setup, parameters, header, output, report=print):
+    readings = {tap: detector_levels(record_of(setup, DETECTOR_RECORD.format(tap=tap)), tap)
+                for tap in TAP_RATIO}
+    rows = detector_rows(parameters, readings)
+    laws = [f"{tap} tap: k {parameters.detectors[tap].k:.5g} /V, asat "
+            f"{parameters.detectors[tap].asat:.5g} V, tap ratio {ratio:.4f}"
+            for tap, ratio in TAP_RATIO.items()]
+    header = header + [
+        "model rows: reading = -k*a^2/(1 + a^2/asat^2) with a the tap node's amplitude times "
+        "the tap ratio; asat is signed and a negative asat stands for "
+        "-k*a^2/(1 - a^2/asat^2), a law that expands",
+        *laws,
+        "transistor rows: the bench run's own detector block run in test mode "
+        "(detector_input.dat, detector_output.dat), VDET tone-on less tone-off, "
+        f"settled at each of {', '.join(f'{level:g}' for level in DETECTOR_LEVELS_DBM)} dBm "
+        "from the source",
+        "power_dbm: tone at PAD (input tap) or RFOUT (output tap) as A^2/(2*50 ohm); the "
+        f"law's grid runs from {DETECTOR_GRID_DBM[0]:g} dBm in 0.5 dB steps to "
+        f"{DETECTOR_GRID_DBM[-1]:g} dBm or to the tap's top block level"]
+    write_csv(output, header, ["source", "tap", "power_dbm", "reading_mv"], rows)
+
+
 def records(folder, corner, results, init=None, report=print):
     """Model records from a finished model bench run folder."""
     folder = Path(folder)
@@ -1146,12 +1319,21 @@ def records(folder, corner, results, init=None, report=print):
               "transistor rows: the same netlist, header and corner as the bench run, "
               "simulated here"]
     results = Path(results)
-    for name, action in (("compression", record_compression), ("blocker", record_blocker),
-                         ("twotone", record_two_tone)):
+    failed = []
+    for name, action in (("detector", record_detector), ("compression", record_compression),
+                         ("blocker", record_blocker), ("twotone", record_two_tone)):
         started = time.monotonic()
-        action(setup, parameters, header + [f"record: {name}"],
-               results / f"model-{name}-{corner}.csv")
+        lines = header[:3] if name == "detector" else header
+        try:
+            action(setup, parameters, lines + [f"record: {name}"],
+                   results / f"model-{name}-{corner}.csv")
+        except ModelError as error:
+            report(f"record {name} at {corner} failed: {error}")
+            failed.append(name)
+            continue
         report(f"record {name} at {corner}: {time.monotonic() - started:.0f} s")
+    if failed:
+        raise ModelError(f"records {', '.join(failed)} failed at {corner}")
 
 
 # ---- Bench ---------------------------------------------------------------------

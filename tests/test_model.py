@@ -10,7 +10,7 @@ import pytest
 
 from lna import model
 from lna.model import (KTAP_DB, TONE_LEVELS_DBM, Detector, ModelError, Parameters, Stage,
-                       cascade, dbm_to_amplitude, fit_detector, fit_stage, gain_read_db,
+                       StageTable, cascade, dbm_to_amplitude, fit_detector, fit_stage, gain_read_db,
                        iip3_dbm, read_parameters, tap_amplitude, two_tone)
 
 CORE   = Stage(4 - 3j, -200 + 50j)
@@ -79,6 +79,86 @@ def test_p1db_of_a_compressive_cubic():
     expected = model.amplitude_to_dbm(math.sqrt((1 - 10 ** (-1 / 20)) / (0.75 * 400 / 5.0)))
     levels = np.arange(-40.0, 0.01, 0.01)
     assert model.input_p1db(parameters_set, levels) == pytest.approx(expected, abs=0.01)
+
+
+# ---- Stage tables --------------------------------------------------------------
+
+WIDE = np.array([dbm_to_amplitude(level) for level in model.WIDE_LEVELS_DBM])
+
+
+def test_table_follows_a_power_law_between_its_levels():
+    # A gain of 3j*(A/A0)^-0.5 is a straight line in log gain, so any level reads exactly
+    gains = 3j * (WIDE / WIDE[0]) ** -0.5
+    table = StageTable(tuple(WIDE), tuple(gains))
+    level = dbm_to_amplitude(-6.25)
+    assert complex(table.gain(level)) == pytest.approx(3j * (level / WIDE[0]) ** -0.5, rel=1e-9)
+    assert complex(table.gain(WIDE[0] / 10)) == pytest.approx(3j, rel=1e-12)
+
+
+def test_table_tracks_a_compressive_stage():
+    # 0.7 dB of compression at -11.25 dBm, read to 0.01 dB midway between levels
+    stage = Stage(7.6 + 6.4j, -300 + 80j, 5e3)
+    levels = WIDE[WIDE <= dbm_to_amplitude(-10.0)]
+    table = StageTable(tuple(levels), tuple(stage.gain(levels)))
+    for level in (-38.75, -26.25, -16.25, -11.25):
+        amplitude = dbm_to_amplitude(level)
+        assert complex(table.gain(amplitude)) == pytest.approx(complex(stage.gain(amplitude)),
+                                                               rel=1.2e-3)
+
+
+def test_table_refuses_a_level_above_its_top():
+    table = StageTable(tuple(WIDE), tuple(np.full(WIDE.size, 2.0 + 0j)))
+    with pytest.raises(ModelError):
+        table.gain(WIDE[-1] * 1.01)
+
+
+@pytest.mark.parametrize("amplitudes, gains", [
+    ((0.01, 0.02), (1, 1)),
+    ((0.01, 0.02, float("nan")), (1, 1, 1)),
+    ((0.01, 0.03, 0.02), (1, 1, 1)),
+    ((0.01, 0.02, 0.03), (1, 0, 1)),
+    ((0.01, 0.02, 0.03), (1, 1)),
+])
+def test_table_refuses_bad_levels(amplitudes, gains):
+    with pytest.raises(ModelError):
+        StageTable(amplitudes, gains)
+
+
+def tone_rows(core, buffer, levels_dbm):
+    rows = []
+    for level in levels_dbm:
+        wave = complex(dbm_to_amplitude(level)) * np.exp(0.3j)
+        drain = core.respond(wave)
+        rows.append((level, wave, 0j, drain, buffer.respond(drain)))
+    return rows
+
+
+def test_table_cascade_passes_its_own_levels():
+    core, buffer = Stage(7.6 + 6.4j, -300 + 80j), Stage(0.66 - 0.03j, -2.0 + 0.3j, 5 - 1j)
+    levels = [-40.0, -30.0, -20.0, -17.5, -15.0]
+    stages = model.table_stages(tone_rows(core, buffer, levels))
+    composed = {level: 20 * math.log10(abs(buffer.respond(core.respond(dbm_to_amplitude(level))))
+                                       / dbm_to_amplitude(level))
+                for level in levels}
+    for level in levels:
+        assert model.compression_db(None, level, stages) == pytest.approx(composed[level],
+                                                                          abs=1e-9)
+    assert model.small_signal_db(None, stages) == pytest.approx(composed[-40.0], abs=1e-9)
+
+
+def test_table_p1db_matches_the_polynomial():
+    core, buffer = Stage(5.0 + 0j, -400.0 + 0j), Stage(1.0 + 0j, 0j)
+    stages = model.table_stages(tone_rows(core, buffer, model.WIDE_LEVELS_DBM[:11]))
+    expected = model.amplitude_to_dbm(math.sqrt((1 - 10 ** (-1 / 20)) / (0.75 * 400 / 5.0)))
+    levels = np.arange(-40.0, -15.0, 0.01)
+    assert model.input_p1db(None, levels, stages) == pytest.approx(expected, abs=0.02)
+
+
+def test_table_needs_a_rising_drain():
+    # A core that folds over gives DRN amplitudes that fall again
+    rows = tone_rows(Stage(5.0 + 0j, -4e3 + 0j), Stage(1.0 + 0j, 0j), [-40, -30, -20, -17.5])
+    with pytest.raises(ModelError):
+        model.table_stages(rows)
 
 
 # ---- Fit -----------------------------------------------------------------------
@@ -166,6 +246,83 @@ def test_detector_fit_refuses_a_rising_reading():
         fit_detector([0.01, 0.02, 0.03], [-0.002, 0.001, -0.02])
     with pytest.raises(ModelError):
         fit_detector([0.01, 0.02], [-0.002, -0.008])
+
+
+# ---- Detector record -----------------------------------------------------------
+
+def detector_readings(laws):
+    readings = {}
+    for tap, law in laws.items():
+        amplitudes = [dbm_to_amplitude(level) * abs(0.9 if tap == "input" else 5.0)
+                      * model.TAP_RATIO[tap] for level in model.DETECTOR_LEVELS_DBM]
+        readings[tap] = [(level, amplitude, float(law.reading(amplitude)), 1.0)
+                         for level, amplitude in zip(model.DETECTOR_LEVELS_DBM, amplitudes)]
+    return readings
+
+
+def detector_set(laws):
+    return Parameters(corner="tt", core=CORE, buffer=BUFFER, taps={}, blockers={}, nf_db=0,
+                      nf_core_db=0, nf_band_db=0, detectors=laws)
+
+
+def test_detector_record_rows():
+    laws = {"input": Detector(20.0, -0.5), "output": Detector(25.0, 0.2)}
+    rows = model.detector_rows(detector_set(laws), detector_readings(laws))
+    table = {(row["source"], row["tap"], row["power_dbm"]): float(row["reading_mv"])
+             for row in rows}
+
+    # -35 dBm is 5.6234 mV, so k*a^2 is 0.6325 mV, bent by 1 + (a/asat)^2
+    assert table[("model", "input", "-35.000")] == pytest.approx(-0.63244 / (1 - 1.265e-4),
+                                                                 abs=1e-4)
+    amplitude = dbm_to_amplitude(-20.0) * model.TAP_RATIO["output"]
+    assert table[("model", "output", "-20.000")] == pytest.approx(
+        -25e3 * amplitude**2 / (1 + (amplitude / 0.2) ** 2), rel=1e-4)
+
+    # Block levels are read at the tap node, so PAD sits 0.92 dB below the source
+    assert ("transistor", "input", f"{-30 + 20 * math.log10(0.9):.3f}") in table
+    assert ("transistor", "output", f"{-30 + 20 * math.log10(5.0):.3f}") in table
+    transistor = [key for key in table if key[0] == "transistor"]
+    assert len(transistor) == 2 * len(model.DETECTOR_LEVELS_DBM)
+    for key in transistor:
+        assert table[key] == pytest.approx(table[("model",) + key[1:]], abs=1e-4)
+
+
+def test_detector_record_grid():
+    laws = {"input": Detector(20.0, -0.5), "output": Detector(25.0, 0.2)}
+    rows = model.detector_rows(detector_set(laws), detector_readings(laws))
+    grid = [float(row["power_dbm"]) for row in rows
+            if row["source"] == "model" and row["tap"] == "input"]
+    assert grid[0] == -35.0 and -15.0 in grid and grid == sorted(grid)
+    assert len(grid) == 41 + len(model.DETECTOR_LEVELS_DBM)
+
+    # The output tap's top block level is -1.02 dBm at RFOUT, so its grid runs on to -1.0
+    output = [float(row["power_dbm"]) for row in rows
+              if row["source"] == "model" and row["tap"] == "output"]
+    assert max(output) == -1.0
+    assert round(-15.0 + 20 * math.log10(5.0), 3) in output
+
+
+@pytest.mark.parametrize("wrong", ["doubled_k", "flipped_asat", "missing_tap"])
+def test_detector_record_refuses_another_law(wrong):
+    laws = {"input": Detector(20.0, -0.5), "output": Detector(25.0, 0.2)}
+    readings = detector_readings(laws)
+    if wrong == "doubled_k":
+        laws = dict(laws, input=Detector(40.0, -0.5))
+    elif wrong == "flipped_asat":
+        laws = dict(laws, output=Detector(25.0, -0.2))
+    else:
+        del readings["output"]
+    with pytest.raises(ModelError):
+        model.detector_rows(detector_set(laws), readings)
+
+
+def test_detector_record_needs_its_block_run(tmp_path):
+    laws = {"input": Detector(20.0, -0.5), "output": Detector(25.0, 0.2)}
+    run = setup(tmp_path)
+    run.folder.mkdir()
+    (run.folder / "detector_input.dat").write_text("0 0 0 0 0 0 0 0\n")
+    with pytest.raises(model.SimulationError):
+        model.record_detector(run, detector_set(laws), [], tmp_path / "detector.csv")
 
 
 # ---- Parameter set -------------------------------------------------------------
