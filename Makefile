@@ -19,7 +19,7 @@ MODELCORNERS ?= tt,ss
 
 export FLOW_HOME
 
-.PHONY: all cosim layout extracted flow gmid typ iip3 model model-records crossings mismatch cases seq_tb check test signoff pending tools clean
+.PHONY: all cosim layout extracted flow gmid typ iip3 model model-records crossings mismatch cases seq_tb curves plots datasheet-table check test signoff pending tools clean
 
 all: cosim layout extracted flow
 
@@ -75,7 +75,7 @@ model: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) -j 1
 
 # ---- Records outside CI --------------------------------------------------------
-# Model compression, blocker and two-tone records against transistor points,
+# Model detector, compression, blocker and two-tone records against transistor points,
 # one ngspice run for each corner at a time
 model-records: cosim extracted
 	$(PYTHON) -m lna.model --records --corners $(MODELCORNERS) --jobs $(JOBS)
@@ -95,6 +95,19 @@ cases: cosim extracted
 # Builds and runs in the run folder, build/signoff/lna.sim.seq_tb
 seq_tb:
 	$(SIGNOFF) sim $(CONFIG) seq_tb --corner tt -j 1
+
+# ---- Datasheet curves ----------------------------------------------------------
+curves: cosim extracted
+	$(SIGNOFF) sim $(CONFIG) curves --corner tt,ss,ss_cold,ff -j 1
+	$(PYTHON) doc/plots.py record build/signoff/lna.sim.curves/spec/curves
+
+plots:
+	$(PYTHON) doc/plots.py draw
+
+# The datasheet's results table, from the last signoff run of signoff/lna.toml
+datasheet-table:
+	$(PYTHON) doc/datasheet_table.py build/signoff/lna/spec/values.csv > build/results_table.rst
+	mv build/results_table.rst doc/results_table.rst
 
 # ---- Checks --------------------------------------------------------------------
 tools:

@@ -342,3 +342,69 @@ a private kind-analog configuration that holds the blocks as cells.
    device with nf would move the operating point (VDET rests 28 mV higher at tt), while m keeps
    it. The det bench at tt and ss gave the same readings to 1 uV on both netlists, in 2 min 21 s
    against 11 min 42 s.
+
+5.18 Fault 2 at 0.1 um would not draw
+   RB written 100 times too small was first planted as res_high_po_0p35 at 0.1 um in the
+   schematic and the layout script. The kit's generator draws at least 0.5 um, so the extraction
+   no longer matched the schematic and no row could run on the fault. The planted slip now takes
+   the 5.73 um bar of the drain load at 0.6 um (107 ohm against 10.9 kohm at tt), which draws,
+   matches LVS and fails row nf (6.60 dB at tt, 7.13 dB at ss on the extracted core).
+
+6. Model
+========
+
+6.1 Detector reading still settling
+   Detector readings held for 80 to 120 ns came out 1 to 3 % short, because VDET settles with a
+   30 to 45 ns time constant inside the detector itself, not only against the meter. The model's
+   detector run now makes each tap at the operating point, leaves the meter's 10 pF off, and
+   takes each level's end value from an exponential fitted to its last 80 ns. k then reads 0.3 %
+   below a run that holds each level for 400 ns.
+
+6.2 Pad amplitude in test mode
+   The model's gain read first took the PAD amplitude from the normal-mode AC ratio (1.03 of
+   the incident wave), but with the input tap made the ratio is 0.99. Both tap ratios now come
+   from the detector run itself.
+
+6.3 Detector expands
+   The detector law was planned as dV = -k*a^2/(1 + a^2/asat^2), a compression. The fitted
+   1/asat^2 is negative at every corner (k rises about 1 % from -30 to -15 dBm), so the model
+   carries the signed bend s = 1/asat^2, and the sequencer bench takes the same signed values.
+
+6.4 Single-point noise run
+   A .noise run at one frequency stopped the model bench with "indexing a scalar", because a
+   one-point sweep gives scalars. The DRN noise run now has three points.
+
+6.5 Stage phases differ from the earlier split
+   The model finds the core's and the follower's cubic terms 55.6 degrees apart at the output at
+   tt, not the 170 to 176 degrees of note 1.10, which described the circuit before the triode
+   fix. The core alone refers to +0.55 dBm and the follower to -3.38 dBm at the input, so the
+   follower sets the macro's IIP3.
+
+6.6 Compression record ran away above -15 dBm
+   The first compression record cascaded the fifth-order polynomials fitted from -40 to -15 dBm
+   up to 0 dBm, and read a gain of 134 dB at 0 dBm, because the a5 term grows without bound past
+   its fitted levels. The record now takes each stage's describing function from a one-tone block
+   run of its own (onetone_wide, -40 to 0 dBm in 2.5 dB steps), held as a table of complex gain
+   against input amplitude, interpolated in log gain against log amplitude, and cascades the two
+   tables. Its transistor points at the model's P1dB and at -6.25 dBm, midway between two table
+   levels, agree within 0.04 dB at all four corners (results/model-compression-CORNER.csv). The
+   IIP3 and the bench still take the fitted polynomials from -40 to -15 dBm.
+
+7. Sequencer Bench and Flow
+===========================
+
+7.1 Unknown outputs during reset
+   The first reset test read the outputs in the same time step as RST_N and TEST and counted x
+   on DET_EN, whose TEST input was still unknown, and on DONE and PASS for the delta cycles that
+   the asynchronous reset takes to reach the flops. The bench now counts from the first moment
+   that RST_N and TEST are both known with one of them low, and reads the outputs 1 ps after
+   each change. The RTL needed no change.
+
+7.2 Two Icarus versions
+   /usr/local/bin holds Icarus 13.0 and /usr/bin holds 12.0, which refused an array assignment
+   pattern in the bench. The bench is written so that both compile it.
+
+7.3 Hold at the fast corner after final extraction
+   With the flow's default hold margin of zero, hold slack after global route was +0.016 ns but
+   -0.013 ns at the fast corner on the final extracted parasitics. HOLD_SLACK_MARGIN is now
+   0.1 ns, which leaves 0.098 ns at the end.

@@ -40,30 +40,30 @@ that covers it in this tree. Where nothing covers it yet, the entry says so.
        bias and their outputs were unknown.
      - high
      - VBC is a port of lna_rf. Comparator outputs are held low while DET_EN is low.
-     - screen row (macro bench). LVS of lna_rf is not run yet because the layout is not drawn.
+     - screen row (macro bench), and LVS of lna_rf in ``signoff run signoff/lna_rf.toml``.
    * - R3
      - With a fixed tap constant the gain read drifted with corner, because Re(Zin) tracks wT
        and the tap ratio moved with the MIM corner against the detector node.
      - high
      - Both taps present N unit MIM cells to the detector, the output tap as a Cs/Cp divider,
        so K_tap is a unit count. Re(Zin) is held to 50 +/- 7 ohm.
-     - det bench prints the pad term, the tap term and gain_err_db. Only tt has been run so
-       far. The crossings are not run yet.
+     - det bench prints the pad term, the tap term and gain_err_db, at every locked corner
+       in ``signoff run signoff/lna.toml`` and at the six crossings in results/crossings.csv.
    * - R4
      - An unselected tap rested at 0 V, so making it stepped the detector gate and VDET far
        beyond the settle time, and a grounded tap added NF at the pad.
      - medium
      - An unselected tap is open at both series switches with its middle node held at VBD.
-     - Not covered yet. The tap-change transient at ss_cold and ff and the NF comparison with
-       and without the taps are still to be run.
+     - tap-change cases at ss_cold and ff, and NF with and without the tap network (2.678 and
+       2.671 dB at tt on the schematic), in results/screen-cases.csv (``make cases``).
    * - R5
      - The screen assumed a 50 ohm load at RFOUT without saying so, and the output tap could
        not be read by the tester.
      - medium
      - RFOUT is terminated in 50 ohm on the load board, and the sequencer parks at the output
        tap after DONE while TEST is high.
-     - macro bench terminates RFOUT and reads the parked output tap. The seq_tb case is not
-       built yet.
+     - macro bench terminates RFOUT and reads the parked output tap. The parked-tap case of
+       seq_tb (rows seq_bench and seq_reset).
    * - R6
      - At -30 dBm the window margin of a good part at the worst corner was 1.5 sigma of the
        comparator offset, so about 7 percent of good parts failed.
@@ -80,7 +80,8 @@ that covers it in this tree. Where nothing covers it yet, the entry says so.
      - Maximum step 2 ps with tight tolerances. The record closes with stop time and row
        count. The floor rule applies to the reported side only.
      - tests/test_iip3.py and tests/test_waveform.py (linear RLC deck, truncated records cut
-       on a line boundary and mid-line). The step-halving record is not run yet.
+       on a line boundary and mid-line). results/iip3-step.csv, where halving the step at
+       -30 dBm moves IIP3 by 0.003 dB.
    * - R8
      - Taps and DET_EN changed only on clock edges, so with the clock stopped a dropped TEST
        left the detector on, power-up without a clock left DET_EN unknown, and the only break
@@ -88,15 +89,18 @@ that covers it in this tree. Where nothing covers it yet, the entry says so.
      - medium
      - TEST gates DET_EN, SEL_IN and SEL_OUT after the flops, RST_N is asynchronous, and
        SEL_IN and SEL_OUT are separate with a powered break state.
-     - rtl/lna_seq.sv carries the fix and the macro bench runs it. The seq_tb cases are not
-       built yet.
+     - rtl/lna_seq.sv carries the fix and the macro bench runs it. seq_tb cases for the
+       stopped clock, power-up with no clock edge and SEL_IN against SEL_OUT (rows seq_bench
+       and seq_reset).
    * - R9
      - Fault 1 with Ls at half value left S11 inside its limit, and fault 2 as a missing bias
        bypass moved IIP3 by hundredths of a dB.
      - medium
      - Fault 1 is Lg at half value. Fault 2 is RB written 100 times too small.
      - Fault 1 is a [[fault]] entry on row s11. Planted once on the schematic, it moved S11 at
-       tt from -25.05 to -8.40 dB (sp bench). Fault 2 comes with the model.
+       tt from -25.05 to -8.40 dB (sp bench). Fault 2 (tests/faults/rb_small.patch) is a
+       [[fault]] entry on row nf. Planted once on the extracted core, it moved NF from 2.71 to
+       6.60 dB at tt and to 7.13 dB at ss (noise bench), and the model's NF with it.
    * - R10
      - Mirrors at L = 0.15 um with unequal drain voltages copied about 20 percent high, which
        took normal-mode power to about 21.2 mW.
@@ -110,14 +114,17 @@ that covers it in this tree. Where nothing covers it yet, the entry says so.
        crossings show (12 dB at the slow crossing, 17.6 dB at the fast one).
      - high
      - A drain load that tracks gm holds S21 within +/- 1.5 dB over corners and crossings.
-     - Not covered yet. The crossings are run after the corners close.
+     - sp at the six crossings on the extracted core in results/crossings.csv, S21 from
+       12.90 dB (xfast_hot) up, within the 11 to 19 dB window.
    * - R12
      - IIP3 was not split between core and follower, and the follower alone refers to about
        0 dBm at the input.
      - medium
      - The budget carries core and follower terms. The follower may sit in a deep n-well with
        its body tied to its source.
-     - iip3 bench records DRN beside RFOUT. The fast-crossing run is not done yet.
+     - iip3 bench records DRN beside RFOUT, and the model bench fits the core and the
+       follower apart at every corner. IIP3 at the crossings in results/crossings.csv, worst
+       -5.33 dBm (xfast_cold_rc_lv).
    * - R13
      - Behind the MIM DC blocks abs(S11) and abs(S22) approach 1 at 10 MHz, so abs(Delta) is
        about 0.98 there and the plan's target of 0.8 was impossible.
@@ -155,8 +162,8 @@ this tree, and the table gives its status.
      - The input window comes from the characterised input reading at -25 dBm. The sequencer
        holds at the input tap after its samples until START is pulsed again, so the tester can
        then set the output window.
-     - macro bench sets the input window from the characterised reading. A leaky-pad part is
-       not simulated yet.
+     - macro bench sets the input window from the characterised reading. The leaky-pad case
+       of results/screen-cases.csv is rejected at tt, and so is the pad-leak case of seq_tb.
    * - 2.2
      - The macro bench screened only a good part, so comparators stuck in their window would
        still give pass = 1 on every row.
@@ -171,16 +178,16 @@ this tree, and the table gives its status.
      - high
      - The sequencer holds the output tap until START is pulsed again, so the tester samples
        only after its own meter has settled. The datasheet states the allowed VDET load.
-     - macro bench pulses START after the output reading has settled. A 150 pF meter run is
-       not done yet.
+     - macro bench pulses START after the output reading has settled. The slow-meter case of
+       results/screen-cases.csv passes with 150 pF and the longer waits, and seq_tb holds a
+       slow-meter case.
    * - 2.4
      - With CLK stopped, TEST low did not clear DONE, PASS or the parked output tap, so a later
        screen started from the old result.
      - medium
      - TEST low resets the state, DONE and PASS flops asynchronously, as RST_N does, with a
        synchronised release.
-     - rtl/lna_seq.sv carries the fix. The stopped-clock sequence belongs to seq_tb, which is
-       not built yet.
+     - rtl/lna_seq.sv carries the fix, and the stopped-clock case of seq_tb shows it.
 
 4. Review of the First Cut
 ==========================
@@ -209,7 +216,8 @@ or run that covers it.
      - ``make iip3`` on the extracted core accepted at tt (IM3 slope 3.10 dB/dB, spread
        0.85 dB), ss (3.09, 0.82 dB) and ff (3.11, 0.94 dB), results/iip3-tt.csv, iip3-ss.csv
        and iip3-ff.csv. The ss_cold sweep is rejected by a spread of 1.32 dB (design note
-       1.12). Row iip3 at every corner. Row model_iip3 arrives with the model.
+       1.12) and stands in signoff/pending. Row iip3 at every corner, and row model_iip3,
+       where the cubic model agrees with a two-tone run at every corner.
    * - C2
      - The input reading at -25 dBm was 20.9 mV at tt and 3.2 to 3.7 mV at ss_cold, and VDET
        rested on the difference of two mirrored currents, so the rest point moved with supply,
@@ -310,3 +318,126 @@ The reviewer found holding the conversion gain over process (within 0.05 dB), it
 drift (+1.07 and -0.83 dB), the gate-to-pad ratio (0.78 to 0.80 across corners), the offset of
 the input pairs (0.28 mV sigma from the kit's matching coefficients), zero current in normal mode,
 and the start-up of the ratio pair, which is forced by its reference current.
+
+6. Review of the Drawn Core
+===========================
+
+The drawn and extracted core was read as netlists, layout script, GDS, benches and records by
+three reviewers side by side (circuit, layout and extraction, verification), and its benches
+were run on a scratch copy. Figures marked as estimates are hand calculations from the drawn
+widths and the kit's sheet values. Every finding below was accepted. None is fixed in this tree
+yet, so the last column gives the test or run that will cover each one and what stands for it
+now. The findings that leave a figure unmet are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - At ss the input reading lies 1.20 to 2.33 mV inside the shallow edge of its window in
+       the 30-sample record, while .noise gives 1.37 mV rms at VDET, and the sequencer fails
+       the part on any one sample out of window. One decision would then fail 10 to 20 % of
+       good parts (estimate). The rows pass only because a transient is noiseless.
+     - high
+     - Narrow the noise bandwidth ahead of the decision and decide each tap by majority over
+       several samples, to at least 4 sigma at every corner.
+     - Open (pending row window_noise). A bench that runs the reading and .noise at the
+       comparator input, a row of the project and the 30-sample record are to come.
+   * - E2
+     - The gain read at ss is 1.15 to 1.86 dB above the RFOUT gain of the same run, because
+       the output change is taken against the input tap's tone-off level 150 ns after the
+       tone starts. A part of 10 dB S21 passes at ss.
+     - high
+     - Read each tap against its own tone-off level, wait for the tone to settle, and guard
+       the output window's lower edge by the worst read error left.
+     - Open (pending row read_error). A screen case with S21 near 10 dB, rejected at tt and
+       ss, is to come.
+   * - E3
+     - The bias replica of M1 and the buffer's reference are islands apart from the rows that
+       they copy, so diffusion-length stress can move their thresholds by tens of mV
+       (estimate), which the extraction does not see.
+     - high
+     - Draw each replica inside the row it copies, between dummies.
+     - Open (pending row layout_v2). LVS and a neighbour listing from the layout script are to
+       come.
+   * - E4
+     - M1's gate is fed through single cuts, narrow metal 1 and one-ended poly contacts, about
+       20 ohm at the gate (estimate), roughly 0.4 dB of NF. The source strap of M1 exceeds the
+       kit's metal 2 current density.
+     - high
+     - Wide gate straps fed from both ends, via arrays and a wide SRC strap, below 2 ohm and
+       0.2 ohm by hand calculation.
+     - Open (pending row layout_v2). A design note with the computed figures is to come.
+   * - E5
+     - The follower's 5.5 mA passes one via4 cut (2.2 times the kit's limit) and undersized
+       via2 and via3 arrays, and its VSS return drops about 24 mV (estimate).
+     - high
+     - Via arrays sized to the kit's limits at 90 C, and a wide VSS strap with one star point.
+     - Open (pending row layout_v2).
+   * - E6
+     - layout/fingers.py joins fingers with m, but the kit scales mismatch by
+       1/sqrt(l*w*mult) and m does not set mult, so M1's mismatch is 9.5 times too large and
+       both mismatch rows and records measure neither circuit.
+     - medium
+     - Join fingers with nf into one device of the summed width, or set mult beside m, and
+       refuse a parameter that the joiner would drop.
+     - Open (pending row finger_mismatch). A test of n fingers against the joined line over
+       fixed-seed samples is to come.
+   * - E7
+     - The comparator's inner loop rang at -40 C and was damped with 3.6 pF, but no bench
+       shows its stability, and at ss the tail of the input pair has about 0.1 V of headroom
+       (estimate).
+     - medium
+     - A comparator bench at the starved operating point, printing the ringing after a step
+       and the tail's headroom at every corner.
+     - Open (pending row comparator_loop).
+   * - E8
+     - The IIP3 sweep at ss_cold is rejected (spread 1.32 dB) and at -25 dBm the follower
+       swings 69 % of its class-A current, while 2.9 mW of the power limit is unused.
+     - medium
+     - More sink current within 21 mW at tt, then the sweep again.
+     - Open (pending row iip3_sweep_ss_cold). results/iip3-ss_cold.csv holds the rejected
+       sweep.
+   * - E9
+     - The sweep's rules are not pinned by tests: a spread limit of 2 dB, or a slope rule
+       with only its lower bound, passes every test.
+     - medium
+     - Edge cases on both sides of each bound.
+     - Open (pending row sweep_tests).
+   * - E10
+     - lna/records.py judges each sample against the limits itself and ignores signoff's exit
+       status, so a voided run can be recorded as met.
+     - medium
+     - Take verdicts from signoff's own report and mark a record failed when signoff fails.
+     - Open (pending row record_verdicts).
+   * - E11
+     - K fell from 19.5 to 3.1 at tt after extraction. The tap array's top row alternates PAD
+       and RFOUT cells, with their metal 4 bars 0.8 um apart, and no bench has a ground bond
+       wire.
+     - medium
+     - Separate and shield PAD from RFOUT in the array, record least K with its frequency in
+       both modes, and run sp and sp_test with a VSS bond coil as a case.
+     - Open (pending row layout_v2). Rows k_normal and k_test hold at every corner (least
+       2.07 at ff).
+   * - E12
+     - The coil and supply ports sit 45 to 160 um inside the 331 x 346 um macro and 44 % of
+       its area is empty, so the coils need leads of up to 0.12 nH that no bench holds.
+     - medium
+     - A floorplan with the RF ports on the edges and the detector and bypass in the free
+       space.
+     - Open (pending row layout_v2).
+   * - E13
+     - The input window is absolute (-7.3 mV +/- 3 dB), but the extracted input reading moves
+       from -4.3 to -12.5 mV within the specification's ranges, and its level rests on the
+       switch node's parasitics (-16.7 mV on the schematic at tt), so the good part fails
+       the screen on the schematic at tt.
+     - high
+     - Narrow the input reading's spread over PVT, or widen the input window only as far as
+       the 25 ohm pad-leak case is still rejected, with 4 sigma left.
+     - Open (pending row window_noise), with the window-distance row of E1 at every corner and
+       crossing.

@@ -161,6 +161,46 @@ def plot_iip3(plt):
     save(fig, "iip3_sweep.png")
 
 
+def plot_compression(plt):
+    fig, axis = figure(plt, "Compression, model against transistors")
+    for corner in ("tt", "ss"):
+        path = RESULTS / f"model-compression-{corner}.csv"
+        rows = read_csv(path)
+        model = [row for row in rows if row["source"] == "model"]
+        points = [row for row in rows if row["source"] == "transistor"]
+        if not model or not points:
+            raise PlotError(f"{path}: needs model rows and a transistor point")
+        axis.plot(column(model, "pin_dbm", path), column(model, "gain_db", path),
+                  color=COLOURS[corner], label=f"model, {corner}")
+        axis.plot(column(points, "pin_dbm", path), column(points, "gain_db", path),
+                  color=COLOURS[corner], marker="o", ls="none", label=f"transistors, {corner}")
+    axis.set_xlabel("input power (dBm)")
+    axis.set_ylabel("gain (dB)")
+    axis.legend(fontsize=8)
+    save(fig, "compression.png")
+
+
+def plot_detector(plt):
+    path = RESULTS / "model-detector-tt.csv"
+    rows = read_csv(path)
+    fig, axis = figure(plt, "Detector law at tt, model against transistors")
+    styles = {"input": "#1f77b4", "output": "#d62728"}
+    for tap, colour in styles.items():
+        model = [row for row in rows if row["tap"] == tap and row["source"] == "model"]
+        points = [row for row in rows if row["tap"] == tap and row["source"] == "transistor"]
+        if not model or not points:
+            raise PlotError(f"{path}: needs model rows and transistor points at the {tap} tap")
+        axis.plot(column(model, "power_dbm", path), -column(model, "reading_mv", path),
+                  color=colour, label=f"model, {tap} tap")
+        axis.plot(column(points, "power_dbm", path), -column(points, "reading_mv", path),
+                  color=colour, marker="o", ls="none", label=f"transistors, {tap} tap")
+    axis.set_yscale("log")
+    axis.set_xlabel("power at the tap's node (dBm)")
+    axis.set_ylabel("-dV at VDET (mV)")
+    axis.legend(fontsize=8)
+    save(fig, "detector.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -179,7 +219,7 @@ def main(argv=None):
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
         PLOTS.mkdir(parents=True, exist_ok=True)
-        for draw in (plot_sparameters, plot_noise, plot_iip3):
+        for draw in (plot_sparameters, plot_noise, plot_iip3, plot_compression, plot_detector):
             draw(plt)
             plt.close("all")
     except PlotError as error:

@@ -1412,8 +1412,8 @@ def parse_arguments(argv):
                         help="fit at signoff's corner in $SIGNOFF_DIR and compare with a "
                              "transistor two-tone")
     parser.add_argument("--records", action="store_true",
-                        help="compression, blocker and two-tone records against transistor "
-                             "points, into results/")
+                        help="detector, compression, blocker and two-tone records against "
+                             "transistor points, into results/")
     parser.add_argument("--corners", default=RECORD_CORNERS, help="corners of the records")
     parser.add_argument("--jobs", type=int, default=1, help="corners recorded at once")
     parser.add_argument("--no-sim", action="store_true",

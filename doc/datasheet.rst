@@ -1,0 +1,335 @@
+=====================================================
+cadet-lark 2.4 GHz Low-Noise Amplifier on SKY130
+=====================================================
+
+1. Design
+=========
+
+cadet-lark is a low-noise amplifier hard macro for the receive front end of a 2.4 GHz radio on
+SKY130. The signal path is an inductively degenerated cascode followed by a source follower into
+50 ohm. Ls sets the real part of the input impedance to 50 ohm, and Lg with Ls resonates the
+gate capacitance of M1. A drain load of a poly resistor in series with a triode nfet, whose gate
+follows the cascode bias, holds the gain over process and temperature. A bias mirror fed from a
+100 uA bench current sets every branch.
+
+A test mode lets a production tester screen the gain with one CW source and DC instruments. A
+square-law MOS detector is switched between an input tap at the pad and an output tap at RFOUT.
+Both taps present the same 11 unit MIM cells to the detector, the output tap as a divider of 2
+cells from RFOUT and 9 to VSS, so the tap constant K_tap = 20*log10(11/2) = 14.81 dB is a ratio
+of unit counts. A window comparator judges the detector output VDET against two thresholds set
+on pins, and the sequencer rtl/lna_seq.sv latches PASS when both tap readings lie in their
+windows.
+
+.. code-block:: text
+
+    port 50R  bond wire       lna_rf (drawn core)                                   port 50R
+    RFIN ==Lbw== PAD --Cin-- LGA ==Lg== GATE --M1--M2-- DRN ==Ld== VDD
+                  |                       |    |         |  Rd + triode    DRN --follower-- RFOUT
+                  |                      RB   SRC==Ls== VSS                              |
+            input tap (11 cells)          |                           output tap (2 + 9 cells)
+                  +--------> detector <---+-- VB1 (bias, from IBIAS)                     |
+                                 |  Cf     <--------------------------------------------+
+                               VDET pin (meter) ---> window comparator <--- VTH_LO, VTH_HI
+                                                        |  ABOVE_LO, BELOW_HI
+              TEST, START, CLK, RST_N ---> lna_seq ---> DET_EN, SEL_IN, SEL_OUT, DONE, PASS
+    == lumped coil, Q = 10 at 2.44 GHz, outside the drawn core
+
+The drawn core lna_rf holds the core, the bias, the buffer, the detector, Cin and the supply
+bypass. The coils and the bond wires are lumped models outside it. The window comparator is a
+schematic block of the macro and the sequencer is synthesised from its RTL.
+
+2. Pins
+=======
+
+The drawn core lna_rf has the pins below. The coils connect LGA to GATE (Lg), SRC to VSS (Ls)
+and DRN to VDD (Ld).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Function
+   * - PAD
+     - RF in
+     - input pad, through the bond wire from the 50 ohm source
+   * - LGA, GATE
+     - coil
+     - ends of Lg, Cin on the LGA side
+   * - SRC
+     - coil
+     - source of M1, Ls to VSS
+   * - DRN
+     - coil
+     - cascode drain, Ld to VDD
+   * - RFOUT
+     - RF out
+     - follower output behind its DC block, into a 50 ohm load
+   * - VDET
+     - analog out
+     - detector output, read by the tester's meter and the window comparator
+   * - VBC
+     - bias out
+     - comparator bias, live while DET_EN is high
+   * - IBIAS
+     - bias in
+     - 100 uA from the bench into the reference diode
+   * - SEL_IN, SEL_OUT
+     - digital in
+     - tap selects from the sequencer
+   * - DET_EN
+     - digital in
+     - detector and comparator enable from the sequencer
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, and the single ground
+
+The test-mode pins of the macro are listed below. ABOVE_LO and BELOW_HI run from the window
+comparator to the sequencer inside the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Function
+   * - VTH_LO, VTH_HI
+     - analog in
+     - lower and upper window thresholds, set by the tester
+   * - CLK
+     - digital in
+     - sequencer clock, 50 MHz
+   * - RST_N
+     - digital in
+     - asynchronous reset of every flop, active low
+   * - TEST
+     - digital in
+     - test mode, high; low returns the sequencer to idle and clears DONE and PASS
+   * - START
+     - digital in
+     - starts the screen and steps it from each hold to the next tap
+   * - DONE, PASS
+     - digital out
+     - end of the screen and its verdict, held while TEST stays high
+
+3. Operating Conditions
+=======================
+
+Every figure of section 4 holds over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     - through a 1 nH bond wire
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Bias current into IBIAS
+     - 100 uA
+     - from the bench
+   * - Source and load
+     - 50 ohm
+     - RFOUT terminated on the load board in test mode too
+   * - Coils, Q = 10 at 2.44 GHz
+     - Lbw 1 nH, Lg 5.1 nH, Ls 1.1 nH, Ld 10 nH
+     - lumped, outside the drawn core
+   * - CLK
+     - 50 MHz
+     - test mode only
+   * - Load on VDET
+     - at least 10 Mohm, at most 10 pF
+     - 150 pF with the longer waits of section 5
+
+The locked corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, high resistance and capacitance),
+ss_cold (as ss at -40 C) and ff (1.98 V, -40 C, low resistance and capacitance).
+
+4. Results
+==========
+
+Every locked row of the specification is given below with its worst value over the four
+corners, the corner where it falls, its value at tt and its source. The RF figures come from the
+extracted lna_rf (Magic's extraction, capacitance only, with each transistor's fingers joined by
+layout/fingers.py), with the comparators from their schematic and the sequencer's RTL in
+ngspice's d_cosim where the macro bench runs. The figures are those of one ``signoff run
+signoff/lna.toml`` on this tree (SIGNOFF PASS, 24 minutes on 8 cores), and the table was typed
+out from its spec/values.csv by doc/datasheet_table.py. Every row is met.
+
+.. include:: results_table.rst
+
+4.1 Records
+-----------
+
+The records below were run outside CI and are kept in results/ with the command that made each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Record
+     - Result
+     - Source
+   * - two-tone sweeps, -40 to -25 dBm (``make iip3``)
+     - accepted at tt, ss and ff (IM3 slope 3.09 to 3.11, spread 0.82 to 0.94 dB), rejected at
+       ss_cold (spread 1.32 dB)
+     - extracted layout
+   * - crossings of supply, temperature and passives (``make crossings``)
+     - every row met at six crossings, S21 from 12.90 dB, IIP3 from -5.33 dBm, PASS at each
+     - extracted layout
+   * - mismatch, 30 samples (``make mismatch``)
+     - det at tt worst 0.74 dB, macro screen at ss 30 of 30 pass
+     - extracted layout
+   * - screen cases (``make cases``)
+     - 25 ohm pad leak rejected, 150 pF meter passes with the longer waits
+     - extracted layout
+   * - detector law, compression, blocker and two-tone spectra (``make model-records``)
+     - at tt, ss, ss_cold and ff: the detector law against the bench's readings at both taps;
+       compression within 0.04 dB of its transistor points at P1dB and -6.25 dBm; the blocker at
+       2.2 GHz and -15 dBm 0.54, 1.07 and 1.22 dB above the transistors at tt, ss and ss_cold
+       (0.5 dB allowed, a listed miss); IM3 within 0.3 dB; IM5 at -35 dBm 5.2 to 6.1 dB below the
+       transistors at tt and ff (3 dB allowed, a listed miss)
+     - model, with transistor points on the extracted layout
+
+4.2 Plots
+---------
+
+The plots are drawn by doc/plots.py (``make plots``) from the records in results/. S21, S11 and
+NF against frequency come from the curves bench on the extracted layout (``make curves``), the
+two-tone sweep from ``make iip3``, and the compression curve and the detector law from
+``make model-records``.
+
+.. image:: plots/s21_s11.png
+   :width: 48%
+.. image:: plots/nf.png
+   :width: 48%
+.. image:: plots/iip3_sweep.png
+   :width: 48%
+.. image:: plots/compression.png
+   :width: 48%
+.. image:: plots/detector.png
+   :width: 48%
+
+5. Test Mode
+============
+
+In normal mode TEST is low. DET_EN, SEL_IN and SEL_OUT are then low without any clock, both
+taps are open, and the detector and comparators draw no current. In test mode the sequencer
+switches the detector between the taps and samples the comparators, and the tester sets the
+windows from its own readings of VDET.
+
+5.1 Procedure
+-------------
+
+The screen runs at 2.44 GHz and -25 dBm available from the 50 ohm source, with RFOUT terminated
+in 50 ohm and the meter on VDET throughout. The steps and the waits that the macro bench
+(benches/macro.sp) uses are listed below. CLK runs at 50 MHz and RST_N is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - Step
+     - Action
+     - Wait before the next step
+   * - 1
+     - Set TEST high with the tone off. The sequencer idles at the input tap.
+     - 1000 ns (detector power-up)
+   * - 2
+     - Read VDET_off. Apply the tone.
+     - 150 ns
+   * - 3
+     - Read VDET_in, and set VTH_LO and VTH_HI to the input window.
+     - 300 ns (comparator turn-over)
+   * - 4
+     - Pulse START. The sequencer settles for 2 clocks, samples both comparators for 4 clocks
+       and holds at the input tap.
+     - 200 ns
+   * - 5
+     - Set the output window and pulse START. Both taps open for 2 clocks with the detector
+       powered, then the output tap is made and held.
+     - 500 ns (400 ns after the tap make)
+   * - 6
+     - Pulse START. The sequencer settles, samples and latches DONE and PASS.
+     - 200 ns
+   * - 7
+     - Read DONE and PASS. The output tap stays parked while TEST is high, so VDET can be read
+       there too. TEST low returns the sequencer to idle and clears DONE and PASS.
+     -
+
+The sequencer ignores START while it runs, and holds at each tap until the next START, so the
+tester's own waits set the settling. RST_N resets every flop asynchronously, and TEST low does
+the same without a clock.
+
+5.2 Thresholds
+--------------
+
+VDET falls as the tone rises, so every reading dV (tone-on minus tone-off) is negative, and each
+window runs from the lower to the higher of its two edges given below. Ktap is 14.81 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Window
+     - Edges
+     - Meaning
+   * - input
+     - VDET_off + dVchar*10^(-0.3) and VDET_off + dVchar*10^(+0.3), dVchar = -7.3 mV
+     - the characterised input reading +/- 3 dB
+   * - output
+     - VDET_off + dVin*10^((11 - Ktap)/10) and VDET_off + dVin*10^((19 - Ktap)/10)
+     - a gain read of 11 to 19 dB
+
+The gain read is 10*log10(dVout/dVin) + Ktap. The input window rests on the characterised
+reading of the extracted core at tt, so that a part with a damaged pad, whose two taps fall
+alike, is rejected. The output window follows the part's own input reading, so the detector's
+conversion gain cancels there.
+
+5.3 Load on VDET
+----------------
+
+VDET is driven through RL (1.45 kohm at tt) with 0.46 pF of filter on the core. The waits of
+section 5.1 hold for a meter of at least 10 Mohm and at most 10 pF. A meter with its cable of up
+to 150 pF needs waits of 2.5 us after TEST and 1.5 us after the tone and after each tap make,
+and then the good part still passes (slow-meter case of results/screen-cases.csv, extracted
+core at tt).
+
+5.4 Limits of the screen
+------------------------
+
+The screen's decisions come from noiseless transients. .noise gives 1.14 to 1.37 mV rms at VDET
+(det_noise bench, extracted core), and at ss the input reading of a good part lies only about one
+sigma of that noise inside its window, so a single decision can fail good parts. The output
+reading is taken against the input tap's tone-off level, which reads the gain 1.2 to 1.9 dB high
+at ss. Neither is fixed yet. Both stand in signoff/pending (window_noise, read_error), and the
+screen must not be released for production before they are closed.
+
+6. Layout
+=========
+
+lna_rf is drawn by the Magic script layout/lna_rf.tcl from the kit's device generators and
+hand-placed wires, with every port labelled on metal and a single VSS. It measures 331 x 346 um.
+M1 sits in a guard ring, and every tap capacitor comes from one 6 um unit cell in one array,
+whose bottom row holds the VDET filter. ``signoff run signoff/lna_rf.toml`` finds zero DRC
+errors in the kit's KLayout deck and in Magic's rules, matches LVS, and holds S21 on Magic's own
+flat extraction at every corner.
+
+.. image:: plots/lna_rf.png
+   :width: 60%
+
+The extraction carries capacitance alone, with no wire or via resistance and no diffusion
+stress. The layout's known weaknesses (the replicas outside their rows, M1's gate feed, the
+follower's vias and VSS return, the tap array's shielding and the port floorplan) are listed
+in the design review and in signoff/pending (layout_v2).
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``,
+flow/), on a 70 x 70 um die, with no routing or KLayout DRC violation and positive setup and
+hold slack at the slow and fast corners with a 5 % derate (section 4). The flow's own LVS step
+does not run on this installation, so the routed sequencer has no LVS.

@@ -31,8 +31,9 @@ Magic's extraction through `signoff extract` and joins each transistor's fingers
 (layout/fingers.py, design note 5.17), and signoff/lna.toml simulates that netlist. The
 comparators and the top level stay schematic. The table below gives each locked row's worst
 value over the four locked corners (tt, ss, ss_cold and ff) and its value at tt. The figures
-come from `signoff sim signoff/lna.toml sp sp_test noise power det macro iip3 p1db --corner
-tt,ss,ss_cold,ff --samples 0` on this tree, extracted lna_rf.
+come from one `signoff run signoff/lna.toml` on this tree, extracted lna_rf, which ended SIGNOFF
+PASS in 24 minutes on 8 cores (170 CPU minutes, faults included); doc/datasheet.rst carries the
+same figures, typed out from that run's spec/values.csv.
 
 | Row | Figure | Limit | Worst value | Corner | At tt | Source |
 |---|---|---|---|---|---|---|
@@ -50,9 +51,9 @@ tt,ss,ss_cold,ff --samples 0` on this tree, extracted lna_rf.
 | screen | macro.pass | 1 | 1 | every corner | 1 | same |
 | iip3_typ (stretch, tt) | iip3.iip3_dbm | >= -5 dBm | | | -4.54 dBm | extracted |
 | p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -16.46 dBm | ss | -15.24 dBm | extracted |
-| model_iip3 | model.iip3_err_db | <= 1 dB | not built | | | |
-| seq_bench, seq_reset | seq_tb | 0 | not built | | | |
-| flow_setup, flow_hold, flow_drc | seq_flow | >= 0 ns, 0 | not built | | | |
+| model_iip3 | model.iip3_err_db | <= 1 dB | 0.196 dB | ff | 0.108 dB | model against extracted |
+| seq_bench, seq_reset (no corner) | seq_tb.failures, seq_tb.unknown_outputs | 0, 0 | | | 0, 0 | RTL in Icarus, behavioural detector and comparators |
+| flow_setup, flow_hold, flow_drc (no corner) | seq_flow | >= 0 ns, >= 0 ns, 0 | | | 9.82 ns, 0.098 ns, 0 | routed sequencer, slow and fast Liberty, 5 % derate |
 
 The mismatch rows det_gain_mm (six samples at tt) and screen_mm (four samples at ss) are judged
 by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`) holds 30
@@ -60,7 +61,8 @@ samples of the det bench at tt on the extracted core, all met, the worst (sample
 results/mismatch-macro-ss.csv holds 30 samples of the macro screen at ss on the extracted core.
 All 30 latch PASS with a gain of at least 13.36 dB, and the worst (sample 25) reads 1.20 mV inside
 its input window. The record took 45 minutes with eight runs at a time.
-The unbuilt rows and the records still to be made stand in signoff/pending.
+The open findings of the design review and the rejected ss_cold sweep stand in
+signoff/pending.
 
 `make crossings` ran every bench at the six crossings on the extracted core
 (results/crossings.csv) and every row is met there. The worst values are S21 12.90 dB (xfast_hot),
@@ -88,9 +90,39 @@ from `signoff sim signoff/lna.toml sp noise iip3 --corner tt,ss --schematic` on 
 | Rollett K, least | 19.5 to 3.1 | 29.4 to 3.8 |
 
 `signoff run signoff/lna_rf.toml` judges the drawn core alone: DRC with zero errors, LVS
-matched, the s21 row on Magic's own flat extraction at every corner, and fault 3 (one via of
-the DRN strap left out, tests/faults/drn_via.patch) caught by LVS. Fault 1 (Lg at half value,
-tests/faults/lg_half.patch) is caught by row s11 in signoff/lna.toml.
+matched, the s21 row on Magic's own flat extraction at every corner, and fault 3 (one via of the
+DRN strap left out, tests/faults/drn_via.patch) caught by LVS. Fault 1 (Lg at half value,
+tests/faults/lg_half.patch) is caught by row s11 in signoff/lna.toml. Fault 2 (RB written 100
+times too small, tests/faults/rb_small.patch) is caught by row nf: on a planted copy, the noise
+bench read 6.60 dB at tt and 7.13 dB at ss on the extracted core, and the model bench at tt read
+NF 6.527 dB (2.662 dB without the fault) and gain 9.625 dB (14.038 dB). Fault 4 (PASS latched on
+in_ok or out_ok, tests/faults/pass_or.patch) is caught by row seq_bench, where the low-gain,
+leaky-pad and dead-output-tap parts pass.
+
+The behavioural model lna/model.py cascades the core (source to DRN) and the follower (DRN to
+RFOUT), each as complex gain, cubic and fifth-order terms of the fundamental, fitted from
+one-tone block runs at the corner being judged. It holds the noise figure from .noise and the
+detector law of each tap. The model bench runs the blocks and its own two-tone at -35 dBm per
+tone on the extracted core; `make model-records` (MODELCORNERS=tt,ss,ss_cold,ff, four runs at a
+time, 7.5 minutes) gave, model IIP3 against the transistor two-tone:
+
+| Corner | Model IIP3 | Transistors | Error | Model gain | Model NF | Bench time |
+|---|---|---|---|---|---|---|
+| tt | -4.430 dBm | -4.539 dBm | 0.108 dB | 14.038 dB | 2.662 dB | 227 s |
+| ss | -6.069 dBm | -6.060 dBm | 0.009 dB | 14.726 dB | 3.301 dB | 226 s |
+| ss_cold | -5.142 dBm | -5.254 dBm | 0.112 dB | 14.818 dB | 2.182 dB | 229 s |
+| ff | -3.461 dBm | -3.656 dBm | 0.196 dB | 13.684 dB | 1.901 dB | 214 s |
+
+The same target writes results/model-{detector,compression,blocker,twotone}-CORNER.csv, each
+with transistor points of its own beside it. The detector record holds each tap's law against
+the bench's own detector readings. The compression record cascades each stage's describing
+function from a one-tone run of -40 to 0 dBm (design note 6.6) and agrees with its transistor
+points at P1dB and at -6.25 dBm within 0.04 dB at every corner. Two comparisons miss and stand
+in signoff/pending (model_records): the gain of the wanted tone against a -15 dBm blocker at
+2.2 GHz reads 0.54, 1.07 and 1.22 dB high at tt, ss and ss_cold against 0.5 dB, and IM5 at
+-35 dBm per tone reads 5.2 to 6.1 dB low at tt and ff against 3 dB, 13 to 15 dB above the
+spectral floor. The datasheet, doc/datasheet.rst, gives every figure with its source and the
+tester's procedure.
 
 The two-tone sweeps of `make iip3` (-40 to -25 dBm per tone) on the extracted core are recorded
 in results/iip3-CORNER.csv. They are accepted at tt, ss and ff and rejected at ss_cold, where
@@ -112,6 +144,9 @@ The run time of each bench at tt on the extracted core, one ngspice thread, is g
 | p1db | 127 s |
 | det | 276 s |
 | macro | 535 s without the 300 ns comparator wait; 791 s with it, while about 12 runs shared 8 cores |
+| model | 187 to 197 s a corner in `signoff run`, one thread (detector 101 s, two-tone 62 to 66 s) |
+| seq_tb | about 1 s, Icarus |
+| seq_flow | 1.5 min, the stock OpenROAD flow on 2 cores |
 
 A whole `make check` from a clean clone of the tree before the comparator wait took 3074 s, of
 which `signoff run signoff/lna.toml` took 2913 s, while five to six other simulations shared
@@ -137,11 +172,19 @@ Other targets:
 | `make crossings` | runs the benches at the six crossings into results/crossings.csv |
 | `make mismatch` | records 30 mismatch samples of the macro screen at ss and the det bench at tt |
 | `make cases` | runs the screen cases of lna/records.py into results/screen-cases.csv |
+| `make model CORNER=tt` | fits the behavioural model at one corner and compares it with its own two-tone |
+| `make model-records` | records the model's detector law, compression, blocker and two-tone curves against transistor points (MODELCORNERS) |
+| `make seq_tb` | runs the sequencer testbench tb/seq_tb.sv in Icarus |
+| `make flow` | runs the stock OpenROAD flow of lna_seq into build/flow and prints its slacks and violations |
+| `make curves` | records S21, S11 and NF against frequency at the four corners into results/curves.csv |
+| `make plots` | draws the datasheet's plots into doc/plots from results/ |
+| `make datasheet-table` | types out doc/results_table.rst from the last `signoff run signoff/lna.toml` |
 
 ## Tools
 
 The project needs the SKY130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic,
-Yosys, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command installed
+Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow), KLayout, Python 3
+with numpy, pytest and matplotlib, and `signoff`, the sign-off command installed
 on the machine. `signoff run` judges every locked row at every corner. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 is on the pending list, signoff/pending.
@@ -156,8 +199,10 @@ is on the pending list, signoff/pending.
 | layout/ | the Magic script of lna_rf, its plot script and the finger joiner |
 | lna/ | the IIP3 measurement (waveform.py, iip3.py, sweep.py), the records and the gm/ID script |
 | crossings/ | the crossing corners and the script that tabulates them |
+| tb/ | the sequencer testbench and its run script |
+| flow/ | the configuration, constraints and run script of the sequencer's OpenROAD flow |
 | tests/ | pytest tests, self-made inputs in tests/cases/, planted faults in tests/faults/ |
 | tables/ | gm/ID tables, generated by lna/gmid.py |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet with its results table and the script that types it out, design review, design notes, plots and the plot script |
 | results/ | recorded sweeps, crossings, mismatch samples and screen cases |
