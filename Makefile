@@ -3,6 +3,8 @@
 # ============================================================================
 
 PYTHON    ?= python3
+# The layout plot needs the klayout module: $PYTHON_EXE where the machine has it, else
+# $(PYTHON), into whose venv .ci/run installs klayout
 PLOTPY    ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF   ?= signoff
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

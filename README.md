@@ -184,8 +184,10 @@ Other targets:
 
 The project needs the SKY130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic,
 Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow), KLayout, Python 3
-with numpy, pytest and matplotlib, and `signoff`, the sign-off command installed
-on the machine. `signoff run` judges every locked row at every corner. Its last line is the
+with numpy, pytest, matplotlib and the klayout module, and `signoff`, the sign-off command
+installed on the machine. .ci/run installs the Python packages from PyPI into build/venv. The
+layout plot runs under `$PYTHON_EXE` where it is set and under `$(PYTHON)` otherwise, so
+`make layout` outside CI wants `PYTHON=build/venv/bin/python` on a machine without it. `signoff run` judges every locked row at every corner. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 is on the pending list, signoff/pending.
 
