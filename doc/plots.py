@@ -107,15 +107,20 @@ def shade_band(axis):
     axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="#cccccc", alpha=0.5, lw=0)
 
 
+def corner_rows(rows, corner, path, what):
+    part = [row for row in rows if row["corner"] == corner]
+    if not part:
+        raise PlotError(f"{path}: no {what} at {corner}")
+    return part
+
+
 def plot_sparameters(plt):
     path = RESULTS / "curves.csv"
     rows = [row for row in read_csv(path) if row["analysis"] == "sp"]
     fig, axis = figure(plt, "S21 and S11, extracted lna_rf")
     shade_band(axis)
     for corner in CORNERS:
-        part = [row for row in rows if row["corner"] == corner]
-        if not part:
-            raise PlotError(f"{path}: no S-parameters at {corner}")
+        part = corner_rows(rows, corner, path, "S-parameters")
         freq = column(part, "freq_hz", path) / 1e9
         axis.plot(freq, column(part, "s21_db", path), color=COLOURS[corner], label=corner)
         axis.plot(freq, column(part, "s11_db", path), color=COLOURS[corner], ls="--")
@@ -133,9 +138,7 @@ def plot_noise(plt):
     fig, axis = figure(plt, "Noise figure, extracted lna_rf")
     shade_band(axis)
     for corner in CORNERS:
-        part = [row for row in rows if row["corner"] == corner]
-        if not part:
-            raise PlotError(f"{path}: no noise figure at {corner}")
+        part = corner_rows(rows, corner, path, "noise figure")
         axis.plot(column(part, "freq_hz", path) / 1e9, column(part, "nf_db", path),
                   color=COLOURS[corner], label=corner)
     axis.axhline(4.5, color="k", lw=0.8, ls=":")

@@ -519,6 +519,25 @@ def closing(vectors, name, extra=""):
             f"echo \"# end tstop=$&t1 rows=$&n{extra}\" >> {name}\n")
 
 
+def driven_deck(setup, title, heading, sources, vectors, record, stop):
+    """Normal-mode macro between a 50 ohm source and load, driven by the given sources
+    into node SRCP, in one transient of TONE_STEPS steps a carrier period."""
+    step = 1.0 / FC_HZ / TONE_STEPS
+    return (setup.preamble(title)
+            + SUPPLY + "\n" + NORMAL_MODE + "\n"
+            + f"* ---- {heading} " + "-" * max(0, 80 - len(f"* ---- {heading} ")) + "\n"
+            + sources
+            + "RSRC   SRCP    RFIN    50\n"
+            + "RLOAD  RFOUT   0       50\n\n"
+            + MACRO + "\n"
+            + ".options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-17\n"
+            + f".save {vectors}\n\n"
+            + ".control\n"
+            + f"tran {step:.10e} {stop:.10e} 0 {step:.10e}\n"
+            + closing(vectors, record)
+            + ".endc\n\n.end\n")
+
+
 # ---- One tone ------------------------------------------------------------------
 # The cubic term comes from the describing function at a few levels in one
 # stepped transient. -40 dBm pins the linear gain, and -15 dBm, near the input
@@ -537,20 +556,10 @@ def tone_deck(setup, levels_dbm=TONE_LEVELS_DBM, record=TONE_RECORD):
     segment = TONE_SEGMENT * period
     stop = TONE_START + len(levels_dbm) * segment
     vectors = "v(srcp) v(xdut.pad) v(xdut.drn) v(rfout)"
-    return (setup.preamble("One-tone describing function of the LNA macro at 2.44 GHz")
-            + SUPPLY + "\n" + NORMAL_MODE + "\n"
-            + "* ---- Stepped tone from a 50 ohm source --------------------------------------\n"
-            + envelope_source(levels_dbm, segment, TONE_START)
-            + f"BRF    SRCP    0       v = v(ENV)*sin(2*3.141592653589793*{FC_HZ:.6e}*time)\n"
-            + "RSRC   SRCP    RFIN    50\n"
-            + "RLOAD  RFOUT   0       50\n\n"
-            + MACRO + "\n"
-            + ".options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-17\n"
-            + f".save {vectors}\n\n"
-            + ".control\n"
-            + f"tran {period / TONE_STEPS:.10e} {stop:.10e} 0 {period / TONE_STEPS:.10e}\n"
-            + closing(vectors, record)
-            + ".endc\n\n.end\n")
+    sources = (envelope_source(levels_dbm, segment, TONE_START)
+               + f"BRF    SRCP    0       v = v(ENV)*sin(2*3.141592653589793*{FC_HZ:.6e}*time)\n")
+    return driven_deck(setup, "One-tone describing function of the LNA macro at 2.44 GHz",
+                       "Stepped tone from a 50 ohm source", sources, vectors, record, stop)
 
 
 def tone_levels(record, levels_dbm=TONE_LEVELS_DBM):
@@ -1037,19 +1046,9 @@ def blocker_deck(setup):
                        f"2*3.141592653589793*{frequency:.6e}*time)\n")
         node = following
     vectors = "v(srcw) v(rfout)"
-    return (setup.preamble("Wanted tone of the LNA macro beside a blocker")
-            + SUPPLY + "\n" + NORMAL_MODE + "\n"
-            + "* ---- Wanted tone and blockers from a 50 ohm source ---------------------------\n"
-            + "".join(sources)
-            + "RSRC   SRCP    RFIN    50\n"
-            + "RLOAD  RFOUT   0       50\n\n"
-            + MACRO + "\n"
-            + ".options reltol=1e-5 abstol=1e-13 vntol=1e-8 chgtol=1e-17\n"
-            + f".save {vectors}\n\n"
-            + ".control\n"
-            + f"tran {period / TONE_STEPS:.10e} {stop:.10e} 0 {period / TONE_STEPS:.10e}\n"
-            + closing(vectors, "blocker.dat")
-            + ".endc\n\n.end\n")
+    return driven_deck(setup, "Wanted tone of the LNA macro beside a blocker",
+                       "Wanted tone and blockers from a 50 ohm source", "".join(sources),
+                       vectors, "blocker.dat", stop)
 
 
 def blocker_gains(record):

@@ -429,16 +429,20 @@ module seq_tb;
         else             check_outputs(1, 0, 1, 1, 0, "part rejected with DONE");
     endtask
 
+    // The three power-up copies: RST_N and TEST low, TEST low, and RST_N low with
+    // TEST high, where DET_EN follows TEST
+    task automatic check_powerup_copies(input string when);
+        check(outputs_of(0) === 5'b00000, {"RST_N and TEST low ", when, ": every output known and low"});
+        check(outputs_of(1) === 5'b00000, {"TEST low ", when, ": every output known and low"});
+        check(outputs_of(2) === 5'b10000,
+              {"RST_N low and TEST high ", when, ": DET_EN follows TEST, the rest known and low"});
+    endtask
+
     // ---- Cases ------------------------------------------------------------------
     task automatic case_power_up();
         case_begin("power_up");
         #(5.0 - $realtime);
-        check({powerup_det_en[0], powerup_sel_in[0], powerup_sel_out[0], powerup_done[0], powerup_pass[0]} === 5'b00000,
-              "RST_N and TEST low at power-up: every output known and low");
-        check({powerup_det_en[1], powerup_sel_in[1], powerup_sel_out[1], powerup_done[1], powerup_pass[1]} === 5'b00000,
-              "TEST low at power-up: every output known and low");
-        check({powerup_det_en[2], powerup_sel_in[2], powerup_sel_out[2], powerup_done[2], powerup_pass[2]} === 5'b10000,
-              "RST_N low and TEST high at power-up: DET_EN follows TEST, the rest known and low");
+        check_powerup_copies("at power-up");
         check_outputs(0, 0, 0, 0, 0, "bench copy before its first clock edge");
         case_end();
     endtask
@@ -558,12 +562,7 @@ module seq_tb;
         $display("  unknown output steps: %0d on the bench copy, %0d, %0d and %0d on the power-up copies",
                  unknown_steps[3], unknown_steps[0], unknown_steps[1], unknown_steps[2]);
         case_begin("power_up_held");
-        check({powerup_det_en[0], powerup_sel_in[0], powerup_sel_out[0], powerup_done[0], powerup_pass[0]} === 5'b00000,
-              "RST_N and TEST low since power-up: every output known and low");
-        check({powerup_det_en[1], powerup_sel_in[1], powerup_sel_out[1], powerup_done[1], powerup_pass[1]} === 5'b00000,
-              "TEST low since power-up: every output known and low");
-        check({powerup_det_en[2], powerup_sel_in[2], powerup_sel_out[2], powerup_done[2], powerup_pass[2]} === 5'b10000,
-              "RST_N low since power-up: DET_EN high, the rest known and low");
+        check_powerup_copies("since power-up");
         case_end();
     endtask
 
