@@ -408,3 +408,9 @@ a private kind-analog configuration that holds the blocks as cells.
    With the flow's default hold margin of zero, hold slack after global route was +0.016 ns but
    -0.013 ns at the fast corner on the final extracted parasitics. HOLD_SLACK_MARGIN is now
    0.1 ns, which leaves 0.098 ns at the end.
+
+7.4 CI on a machine without $PYTHON_EXE
+   A clean clone run with an empty environment stopped at layout/plot.py after 26 s: the
+   Makefile runs the layout plot under $PYTHON_EXE where it is set and under the CI venv's
+   Python otherwise, and the venv had no klayout module. .ci/run now installs klayout from PyPI
+   into its venv beside numpy, pytest and matplotlib, and the next clean-clone run was green.
