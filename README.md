@@ -149,11 +149,11 @@ The run time of each bench at tt on the extracted core, one ngspice thread, is g
 | seq_flow | 1.5 min, the stock OpenROAD flow on 2 cores |
 
 A whole `.ci/run` on a clean clone of this tree, with an empty HOME and no `$PYTHON_EXE`, took
-27.6 minutes on 8 cores (188 CPU minutes, Magic, OpenROAD and pytest included), of which
-`signoff run signoff/lna.toml` took 26 minutes. It ended SIGNOFF PASS for signoff/lna.toml, with
-faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml, with fault 3 caught. The
-items of signoff/pending are the project's own (the open findings of the design review, the
-rejected ss_cold sweep and the model records' misses); none is a locked row.
+24.3 minutes on 8 cores (168 CPU minutes, Magic, OpenROAD and pytest included), of which the
+spec rows of `signoff run signoff/lna.toml` took 23 minutes. It ended SIGNOFF PASS for
+signoff/lna.toml, with faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml, with
+fault 3 caught. The items of signoff/pending are the project's own (the open findings of the
+design review, the rejected ss_cold sweep and the model records' misses); none is a locked row.
 
 ## Use
 
