@@ -80,18 +80,34 @@ def test_slope_of_two_rejected(tmp_path):
     assert "IM3 slope" in verdict["note"]
 
 
-def test_slope_just_inside_accepted_and_just_outside_rejected(tmp_path):
+# Pins 0.5 dB apart keep the spread of a slope 0.32 off 3 near 0.24 dB, so only the
+# slope rule can refuse these sweeps
+@pytest.mark.parametrize("slope, accepted", [(2.68, False), (2.72, True),
+                                             (3.28, True), (3.32, False)])
+def test_slope_on_both_sides_of_each_bound(tmp_path, slope, accepted):
     a1, _ = cubic_for(gain_db=15.0, iip3_dbm=IIP3)
     pins = (-31.0, -30.5, -30.0, -29.5)
 
-    def power_law(slope):
-        return lambda pin: 1e-4 * a1 * 10.0 ** ((slope * (pin + 30.0) - 40.0) / 20.0)
+    def power_law(pin):
+        return 1e-4 * a1 * 10.0 ** ((slope * (pin + 30.0) - 40.0) / 20.0)
 
-    inside = sweep.analyse(sweep_records(tmp_path / "in", im3_power=power_law(2.75), pins=pins))
-    outside = sweep.analyse(sweep_records(tmp_path / "out", im3_power=power_law(2.65), pins=pins))
-    assert inside.accepted, inside.reasons
-    assert not outside.accepted
-    assert outside.reasons == [reason for reason in outside.reasons if "IM3 slope" in reason]
+    result = sweep.analyse(sweep_records(tmp_path, im3_power=power_law, pins=pins))
+    assert result.im3_slope == pytest.approx(slope, abs=0.005)
+    assert result.spread_db < 0.3
+    assert result.accepted == accepted, result.reasons
+    if not accepted:
+        assert len(result.reasons) == 1 and "IM3 slope" in result.reasons[0]
+
+
+# One step's IM3 raised by twice the spread lowers its IIP3 by the spread
+@pytest.mark.parametrize("spread, accepted", [(0.97, True), (1.03, False)])
+def test_spread_on_both_sides_of_one_db(tmp_path, spread, accepted):
+    result = sweep.analyse(sweep_records(tmp_path, boost={-35.0: 10 ** (spread / 10) - 1}))
+    assert result.spread_db == pytest.approx(spread, abs=0.005)
+    assert abs(result.im3_slope - 3.0) < 0.1
+    assert result.accepted == accepted, result.reasons
+    if not accepted:
+        assert len(result.reasons) == 1 and "spreads" in result.reasons[0]
 
 
 def test_spread_over_one_db_rejected(tmp_path):
