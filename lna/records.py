@@ -20,6 +20,12 @@ LIMITS    = "signoff/lna.limits.toml"
 FIGURE    = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 SEED      = re.compile(r"^\.option\b.*\bseed=(\d+)", re.IGNORECASE | re.MULTILINE)
 
+# Lines of signoff's own console and the file that keeps it beside each run
+CONSOLE   = "signoff.log"
+ROW_LINE  = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+BOUND     = re.compile(r"\((at (?:least|most) [^,()]+(?:, at (?:least|most) [^,()]+)?)\)")
+OUTSIDE   = re.compile(r"\b(\d+) outside\b")
+
 # Drawn core and its sources
 LAYOUT    = "build/layout/lna_rf.gds"
 EXTRACTED = "build/extracted"
@@ -100,15 +106,108 @@ def sim_command(bench, corner, jobs, out, samples=None, schematic=False):
     return command
 
 
+@dataclass
+class SignoffRun:
+    command: str
+    out:     Path
+    folder:  Path
+    code:    int
+    console: str
+
+
 def simulate(root, bench, corner, jobs, out, samples=None, schematic=False):
+    """Run signoff sim, echoing its console and keeping it in OUT/signoff.log."""
     command = sim_command(bench, corner, jobs, out, samples, schematic)
     print("running: " + " ".join(command) + f"   (in {root})", flush=True)
-    folder = out / "spec" / bench
+    lines = []
     try:
-        subprocess.run(command, cwd=root, check=False)
+        with subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace") as process:
+            for line in process.stdout:
+                print(line, end="", flush=True)
+                lines.append(line)
+        code = process.returncode
     except OSError as error:
-        raise RecordError(f"signoff sim could not start: {error}") from error
-    return " ".join(command), folder
+        lines.append(f"signoff sim could not start: {error}\n")
+        code = 127
+
+    # signoff empties OUT when it starts, so the console is written after it ends
+    out.mkdir(parents=True, exist_ok=True)
+    console = "".join(lines)
+    (out / CONSOLE).write_text(console)
+    return SignoffRun(" ".join(command), out, out / "spec" / bench, code, console)
+
+
+# ---- Signoff's own verdicts -----------------------------------------------------
+
+@dataclass
+class RowStatement:
+    status: str
+    detail: str
+
+
+def row_statements(console):
+    """Each "row NAME, STATUS: DETAIL" line of signoff's console, by row name."""
+    statements = {}
+    for line in console.splitlines():
+        match = ROW_LINE.match(line.strip())
+        if match:
+            statements[match.group(1)] = RowStatement(match.group(2).strip(), match.group(3))
+    return statements
+
+
+def measured(statement):
+    return statement.status.startswith(("met", "missed"))
+
+
+def stated_bound(statement):
+    """The bound that signoff printed beside a row's worst value."""
+    match = BOUND.search(statement.detail)
+    if not match:
+        raise RecordError(f"signoff printed no bound in {statement.detail!r}")
+    bound = {}
+    for part in match.group(1).split(", "):
+        sense, number = part.rsplit(" ", 1)
+        try:
+            bound["min" if sense == "at least" else "max"] = float(number)
+        except ValueError as error:
+            raise RecordError(f"unparsed bound {part!r} from signoff") from error
+    return bound
+
+
+def stated_outside(statement):
+    match = OUTSIDE.search(statement.detail)
+    return int(match.group(1)) if match else 0
+
+
+def read_values(out):
+    """signoff's spec/values.csv as {(row, where): value}, None where it is not a number."""
+    path = Path(out) / "spec" / "values.csv"
+    if not path.is_file():
+        raise RecordError(f"signoff left no {path}")
+    values = {}
+    with path.open(newline="") as stream:
+        for entry in csv.DictReader(stream):
+            try:
+                values[(entry["row"], entry["where"])] = float(entry["value"])
+            except (KeyError, TypeError, ValueError):
+                values[(entry.get("row"), entry.get("where"))] = None
+    return values
+
+
+def run_failure(run, bench, corner):
+    """Why signoff gave no usable run of a bench at one corner, or an empty string."""
+    if run.code not in (0, 1):
+        return f"signoff sim exited with {run.code}"
+    for line in run.console.splitlines():
+        if line.startswith(f"{bench} {corner}: ") and "ngspice" in line:
+            return line.strip()
+    statements = row_statements(run.console)
+    if not statements:
+        return "signoff printed no row verdict"
+    unmeasured = [f"row {name} {statement.status}: {statement.detail}"
+                  for name, statement in statements.items() if not measured(statement)]
+    return "; ".join(unmeasured)
 
 
 # ---- Extraction of the drawn core ------------------------------------------------
@@ -217,43 +316,96 @@ class Mismatch:
 
 MISMATCH = (
     Mismatch("det-tt",   "det",   "tt", rows=("det_gain_mm",)),
-    Mismatch("macro-ss", "macro", "ss", rows=("screen_mm", "main"),
-             report=("dv_in_mv", "dv_out_mv", "inside_in_mv", "inside_out_mv"),
+    # Row main has no samples, so signoff judges the gain of the nominal run alone and
+    # each sample's gain is reported beside its screen verdict
+    Mismatch("macro-ss", "macro", "ss", rows=("screen_mm",),
+             report=("gain_db", "dv_in_mv", "dv_out_mv", "inside_in_mv", "inside_out_mv"),
              ties=("inside_in_mv", "inside_out_mv")),
 )
 
 
-def judge_sample(folder, rows, names, report):
-    """Figures, least margin and verdict of one sample's run."""
-    log = folder / "run.log"
-    entry = {"seed": read_seed(folder / "run.sp")}
-    notes = []
+def sample_verdicts(run, corner, rows, count):
+    """Verdict, margin and notes of each sample, as signoff judged its rows.
+
+    A met row passes every sample it holds. For a missed row the samples outside the
+    bound that signoff printed fail, and their number must equal signoff's own count.
+    A sample of a row that signoff did not measure, or without a value in values.csv,
+    gets no verdict.
+    """
+    samples = {index: {"values": {}, "margin": math.inf, "verdict": "pass", "notes": []}
+               for index in range(1, count + 1)}
+    problems = []
+    statements = row_statements(run.console)
     try:
-        values = read_figures(log)
-        for row, name in zip(rows, names):
-            entry[name] = figure(values, name, log)
-        entry["margin"] = min(margin(row, entry[name]) for row, name in zip(rows, names))
-        entry["verdict"] = "pass" if entry["margin"] >= 0 else "fail"
-        for name in report:
-            if name in values:
-                entry[name] = values[name]
-        missing = [name for name in report if name not in values]
-        if missing:
-            notes.append(f"prints no {', '.join(missing)}")
+        values = read_values(run.out)
     except RecordError as error:
-        entry["margin"] = -math.inf
-        entry["verdict"] = "fail"
-        notes.append(str(error))
-    if notes:
-        entry["note"] = "; ".join(notes)
-    return entry
+        values = {}
+        problems.append(str(error))
+
+    for row in rows:
+        statement = statements.get(row)
+        try:
+            if statement is None:
+                raise RecordError(f"signoff printed no verdict for row {row}")
+            if not measured(statement):
+                raise RecordError(f"signoff: row {row} {statement.status}: {statement.detail}")
+            bound = stated_bound(statement)
+        except RecordError as error:
+            problems.append(str(error))
+            for sample in samples.values():
+                sample["verdict"] = "no verdict"
+                sample["margin"] = -math.inf
+                sample["notes"].append(f"no verdict from signoff for row {row}")
+            continue
+
+        outside = 0
+        for index, sample in samples.items():
+            value = values.get((row, f"{corner} sample {index}"))
+            if value is None:
+                sample["verdict"] = "no verdict"
+                sample["margin"] = -math.inf
+                sample["notes"].append(f"signoff gave no value for row {row}")
+                continue
+            sample["values"][row] = value
+            distance = margin(bound, value)
+            sample["margin"] = min(sample["margin"], distance)
+            if distance < 0:
+                outside += 1
+                if sample["verdict"] == "pass":
+                    sample["verdict"] = "fail"
+                sample["notes"].append(f"outside row {row}")
+        if statement.status.startswith("missed") and outside != stated_outside(statement):
+            problems.append(f"signoff counts {stated_outside(statement)} samples outside row "
+                            f"{row}, its values give {outside}")
+        if statement.status.startswith("met") and outside:
+            problems.append(f"signoff meets row {row}, but {outside} of its values lie outside "
+                            "the bound it printed")
+    return samples, problems
+
+
+def record_verdict(run, rows, samples, problems):
+    """met when signoff exited 0 and passed every sample, else failed with its reasons."""
+    reasons = []
+    if run.code:
+        reasons.append(f"signoff sim exited with {run.code}")
+    reasons += [f"signoff: row {name} {statement.status}"
+                for name, statement in row_statements(run.console).items()
+                if name not in rows and not statement.status.startswith("met")]
+    reasons += problems
+    failed = sum(sample["verdict"] == "fail" for sample in samples.values())
+    silent = sum(sample["verdict"] == "no verdict" for sample in samples.values())
+    if failed:
+        reasons.append(f"{failed} samples failed")
+    if silent:
+        reasons.append(f"{silent} samples without a verdict")
+    return ("failed" if reasons else "met"), reasons
 
 
 def worst_sample(lines, ties=()):
     """The sample of least margin, the least tie figure deciding between equals."""
     def spare(entry, name):
-        value = entry.get(name, -math.inf)
-        return value if not math.isnan(value) else -math.inf
+        value = entry.get(name)
+        return value if value is not None and not math.isnan(value) else -math.inf
 
     return min(lines, key=lambda entry: (entry["margin"],
                                          min((spare(entry, name) for name in ties), default=0.0)))
@@ -261,15 +413,32 @@ def worst_sample(lines, ties=()):
 
 def record_mismatch(job, root, jobs, output, invocation):
     out = root / "build" / "records" / job.name
-    command, folder = simulate(root, job.bench, job.corner, jobs, out, job.samples)
-    rows = [locked_row(name, root) for name in job.rows]
-    names = [row["figure"].split(".", 1)[1] for row in rows]
+    run = simulate(root, job.bench, job.corner, jobs, out, job.samples)
+    names = [locked_row(name, root)["figure"].split(".", 1)[1] for name in job.rows]
     report = [name for name in job.report if name not in names]
+    samples, problems = sample_verdicts(run, job.corner, job.rows, job.samples)
+    verdict, reasons = record_verdict(run, job.rows, samples, problems)
 
     lines = []
-    for index in range(1, job.samples + 1):
-        entry = judge_sample(folder / f"{job.corner}_sample_{index}", rows, names, report)
-        lines.append({"sample": index, **entry})
+    for index, sample in samples.items():
+        folder = run.folder / f"{job.corner}_sample_{index}"
+        entry = {"sample": index, "seed": read_seed(folder / "run.sp")}
+        for row, name in zip(job.rows, names):
+            entry[name] = sample["values"].get(row)
+        notes = list(sample["notes"])
+        # Reported figures come from the run log and are not judged
+        try:
+            values = read_figures(folder / "run.log")
+        except RecordError as error:
+            values = {}
+            notes.append(str(error))
+        for name in report:
+            entry[name] = values.get(name)
+        missing = [name for name in report if name not in values]
+        if missing and values:
+            notes.append(f"prints no {', '.join(missing)}")
+        entry.update(margin=sample["margin"], verdict=sample["verdict"], note="; ".join(notes))
+        lines.append(entry)
 
     passed = sum(entry["verdict"] == "pass" for entry in lines)
     worst = worst_sample(lines, job.ties)
@@ -278,12 +447,14 @@ def record_mismatch(job, root, jobs, output, invocation):
     if job.ties:
         ranking += f", and among equal margins the least of {', '.join(job.ties)}"
     with output.open("w", newline="") as stream:
-        stream.write(f"# Made by {invocation}, which ran {command}\n")
+        stream.write(f"# Made by {invocation}, which ran {run.command}\n")
         stream.write(f"# {EXTRACTED_SOURCE}\n")
-        stream.write(f"# {job.samples} samples at {job.corner} with signoff's fixed seeds, "
-                     f"judged by rows {', '.join(job.rows)} of {LIMITS}\n")
-        stream.write(f"# Margin is the least distance inside a row's bound. The worst sample has "
-                     f"{ranking}.\n")
+        stream.write(f"# {job.samples} samples at {job.corner} with signoff's fixed seeds. Each "
+                     f"verdict is signoff's own on rows {', '.join(job.rows)} (its console in "
+                     f"{CONSOLE} and spec/values.csv of the run), and the record fails unless "
+                     "signoff exits 0 and passes every sample.\n")
+        stream.write(f"# Margin is the least distance inside the bound that signoff printed. The "
+                     f"worst sample has {ranking}.\n")
         writer = csv.DictWriter(stream, fieldnames=fields, restval="")
         writer.writeheader()
         for entry in lines:
@@ -295,9 +466,11 @@ def record_mismatch(job, root, jobs, output, invocation):
                                                   worst.get("note", ""))))
         summary["sample"] = "worst"
         writer.writerow(summary)
+        writer.writerow({"sample": "record", "verdict": verdict,
+                         "note": "; ".join(reasons) or "signoff exited 0 and passed every sample"})
     print(f"{job.name}: {passed} of {job.samples} samples pass, worst sample "
-          f"{worst['sample']}; written {output}", flush=True)
-    return passed == job.samples
+          f"{worst['sample']}, record {verdict}; written {output}", flush=True)
+    return verdict == "met"
 
 
 # ---- Screen cases ---------------------------------------------------------------
@@ -342,6 +515,24 @@ CASES = (
                "lna_rf because the cut core has no layout to extract"),
 )
 
+# ---- Stability with and without a ground bond wire
+CORNERS = ("tt", "ss", "ss_cold", "ff")
+STABLE  = (("k_min", "min", 1), ("delta_max", "max", 1))
+MODES   = {"sp": "normal mode", "sp_test": "test mode at the worse tap"}
+SHOWN   = {"sp": ("k_min_ghz", "s21_db", "s11_db"), "sp_test": ("k_min_ghz",)}
+
+CASES += tuple(
+    Case(f"stability_{bench}_{corner}", bench, corner, expect=STABLE, report=SHOWN[bench],
+         about=f"least K, its frequency and greatest |Delta| in {MODES[bench]}, VSS on the "
+               "board ground as in the locked rows")
+    for bench in MODES for corner in CORNERS)
+CASES += tuple(
+    Case(f"vss_coil_{bench}_{corner}", bench, corner, patch="tests/cases/vss_coil.patch",
+         expect=STABLE, report=SHOWN[bench],
+         about=f"least K, its frequency and greatest |Delta| in {MODES[bench]} with a 1 nH "
+               "ground bond wire (coil, Q of 10) in series with VSS")
+    for bench in MODES for corner in CORNERS)
+
 
 def source_of(case):
     return "schematic" if case.schematic else "extracted"
@@ -360,12 +551,17 @@ def run_case(case, root, jobs):
     except RecordError as error:
         return command, [("error", math.nan, "", str(error))], "failed to run"
 
-    command, folder = simulate(where, case.bench, case.corner, jobs, out,
-                               schematic=case.schematic)
-    log = folder / case.corner / "run.log"
+    run = simulate(where, case.bench, case.corner, jobs, out, schematic=case.schematic)
+    command = run.command
+    log = run.folder / case.corner / "run.log"
     rows = []
     verdict = "recorded"
     try:
+        # A missed locked row is an outcome of the case (the leaky pad misses main),
+        # but a voided or unmeasured run is not
+        failure = run_failure(run, case.bench, case.corner)
+        if failure:
+            raise RecordError(failure)
         values = read_figures(log)
         for name in case.report:
             rows.append((name, figure(values, name, log), "", ""))
@@ -381,29 +577,55 @@ def run_case(case, root, jobs):
     return command, rows, verdict
 
 
+def earlier_rows(output):
+    """Rows of an existing case record by case name, in their order."""
+    kept = {}
+    if not output.is_file():
+        return kept
+    lines = [line for line in output.read_text().splitlines() if not line.startswith("#")]
+    for row in list(csv.reader(lines))[1:]:
+        if row:
+            kept.setdefault(row[0], []).append(row)
+    return kept
+
+
 def record_cases(names, root, jobs, output, invocation):
     chosen = [case for case in CASES if not names or case.name in names]
-    with output.open("w", newline="") as stream:
-        stream.write(f"# Made by {invocation}. Each case ran the signoff sim command in its "
-                     "rows.\n")
+    kept = earlier_rows(output) if names else {}
+
+    # Each case is one ngspice run in its own folder, so the cases run side by side
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = dict(zip((case.name for case in chosen),
+                            pool.map(lambda case: run_case(case, root, 1), chosen)))
+
+    held = True
+    table = []
+    for case in CASES:
+        if case.name not in outcomes:
+            table += kept.get(case.name, [])
+            continue
+        command, rows, verdict = outcomes[case.name]
+        held &= verdict in ("met", "recorded")
+        for name, value, bound, state in rows:
+            table.append([case.name, case.corner, source_of(case), name, format_value(value),
+                          bound, state, case.about, command])
+        table.append([case.name, case.corner, source_of(case), "verdict", "", "", verdict,
+                      case.about, command])
+        print(f"{case.name}: {verdict}", flush=True)
+
+    made = f"# Made by {invocation}."
+    if names:
+        made += " Cases it did not run keep their rows from the record before."
+    temporary = output.with_suffix(".tmp")
+    with temporary.open("w", newline="") as stream:
+        stream.write(made + " Each case ran the signoff sim command in its rows.\n")
         stream.write(f"# Source extracted: {EXTRACTED_SOURCE}. Source schematic: "
                      f"{SCHEMATIC_SOURCE}.\n")
         writer = csv.writer(stream)
         writer.writerow(["case", "corner", "source", "figure", "value", "bound", "verdict",
                          "about", "command"])
-        held = True
-        # Each case is one ngspice run in its own folder, so the cases run side by side
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            outcomes = list(pool.map(lambda case: run_case(case, root, 1), chosen))
-        for case, (command, rows, verdict) in zip(chosen, outcomes):
-            held &= verdict in ("met", "recorded")
-            for name, value, bound, state in rows:
-                writer.writerow([case.name, case.corner, source_of(case), name,
-                                 format_value(value), bound, state, case.about, command])
-            writer.writerow([case.name, case.corner, source_of(case), "verdict", "", "", verdict,
-                             case.about, command])
-            stream.flush()
-            print(f"{case.name}: {verdict}", flush=True)
+        writer.writerows(table)
+    temporary.replace(output)
     print(f"written {output}", flush=True)
     return held
 

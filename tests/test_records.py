@@ -7,6 +7,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -168,29 +169,147 @@ def test_slow_meter_patch_applies_and_waits_for_the_meter(tmp_path):
     assert benches["macro"]["minutes"] > 30
 
 
-# ---- Mismatch records -----------------------------------------------------------
+# ---- Signoff's verdicts ---------------------------------------------------------
 
-def fake_samples(folder, corner, figures):
-    for index, text in enumerate(figures, 1):
+def made_up_run(out, bench, corner, logs, values, console, code):
+    """A run folder as signoff sim leaves it, with its console and exit status."""
+    folder = out / "spec" / bench
+    for index, text in enumerate(logs, 1):
         run = folder / f"{corner}_sample_{index}"
         run.mkdir(parents=True)
         (run / "run.sp").write_text(f"* sample\n.option seed={index} reltol=1e-4\n")
         if text is not None:
             (run / "run.log").write_text(text)
+    if values is not None:
+        lines = ["row,where,value,unit,netlist"]
+        lines += [f"{row},{where},{value},,configured" for row, where, value in values]
+        (out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return records.SignoffRun("signoff sim signoff/lna.toml " + bench, out, folder, code, console)
 
 
-def test_sample_verdicts_and_notes(tmp_path):
-    rows = [{"min": 1}, {"min": 11}]
-    names = ["pass", "gain_db"]
-    fake_samples(tmp_path, "ss", ["pass = 1\ngain_db = 15\ninside_in_mv = 2\n",
-                                  "pass = 0\ngain_db = 15\n", None])
-    good = records.judge_sample(tmp_path / "ss_sample_1", rows, names, ["inside_in_mv"])
-    assert good["verdict"] == "pass" and good["seed"] == 1 and good["inside_in_mv"] == 2
-    bad = records.judge_sample(tmp_path / "ss_sample_2", rows, names, ["inside_in_mv"])
-    assert bad["verdict"] == "fail" and "inside_in_mv" in bad["note"]
-    lost = records.judge_sample(tmp_path / "ss_sample_3", rows, names, [])
-    assert lost["verdict"] == "fail" and lost["margin"] == -math.inf and "no run log" in lost["note"]
+def sampled(row, corner, numbers):
+    return [(row, f"{corner} sample {index}", number) for index, number in enumerate(numbers, 1)]
 
+
+def test_row_lines_and_bounds_are_read_from_the_console():
+    console = ("det tt mismatch: gain_err_db=0.41..0.74\n"
+               "row det_gain_mm, missed: 1.7 dB (at most 1.5) at tt sample 2; 3 values from "
+               "0.4 to 1.7, 1 outside\n"
+               "row pr_two, met: 0.8 (at least 0.5, at most 0.9) at tt sample 5; 5 values\n"
+               "row screen_mm, not measured: 2 of 4 runs gave no value: at ss sample 1\n")
+    rows = records.row_statements(console)
+    assert rows["det_gain_mm"].status == "missed"
+    assert records.stated_bound(rows["det_gain_mm"]) == {"max": 1.5}
+    assert records.stated_outside(rows["det_gain_mm"]) == 1
+    assert records.stated_bound(rows["pr_two"]) == {"min": 0.5, "max": 0.9}
+    assert not records.measured(rows["screen_mm"])
+    with pytest.raises(records.RecordError):
+        records.stated_bound(rows["screen_mm"])
+
+
+def test_samples_take_signoff_verdicts(tmp_path):
+    console = ("row det_gain_mm, missed: 1.7 dB (at most 1.5) at tt sample 2; 3 values from "
+               "0.4 to 1.7, 1 outside\n")
+    run = made_up_run(tmp_path, "det", "tt", ["gain_err_db = 0.4\n"] * 3,
+                      sampled("det_gain_mm", "tt", [0.4, 1.7])[:2], console, 1)
+    samples, problems = records.sample_verdicts(run, "tt", ["det_gain_mm"], 3)
+    assert [samples[index]["verdict"] for index in (1, 2, 3)] == ["pass", "fail", "no verdict"]
+    assert samples[1]["margin"] == pytest.approx(1.1)
+    assert "no value" in samples[3]["notes"][0]
+    assert problems == []
+    verdict, reasons = records.record_verdict(run, ["det_gain_mm"], samples, problems)
+    assert verdict == "failed"
+    assert reasons == ["signoff sim exited with 1", "1 samples failed",
+                       "1 samples without a verdict"]
+
+
+def test_voided_samples_give_no_verdict_whatever_their_logs_print(tmp_path):
+    # A voided run still prints its figures, and the row is then left out of values.csv
+    console = ("det tt mismatch: 1 of 2 runs failed: ngspice: Error: RHS invalid; see "
+               "spec/det/tt_sample_1/run.log\n"
+               "row det_gain_mm, not measured: 1 of 2 runs gave no value: at tt sample 1\n")
+    run = made_up_run(tmp_path, "det", "tt", ["gain_err_db = 0.4\n"] * 2, [], console, 1)
+    samples, problems = records.sample_verdicts(run, "tt", ["det_gain_mm"], 2)
+    assert all(sample["verdict"] == "no verdict" for sample in samples.values())
+    assert problems and "not measured" in problems[0]
+    assert records.record_verdict(run, ["det_gain_mm"], samples, problems)[0] == "failed"
+
+
+def test_nominal_row_missed_in_a_sampled_run_is_named(tmp_path):
+    console = ("row screen_mm, met: 1 (at least 1) at ss sample 1; 2 values from 1 to 1\n"
+               "row main, missed: 10.2 dB (at least 11) at ss\n")
+    run = made_up_run(tmp_path, "macro", "ss", [None, None],
+                      sampled("screen_mm", "ss", [1, 1]), console, 1)
+    samples, problems = records.sample_verdicts(run, "ss", ["screen_mm"], 2)
+    assert all(sample["verdict"] == "pass" for sample in samples.values())
+    verdict, reasons = records.record_verdict(run, ["screen_mm"], samples, problems)
+    assert verdict == "failed"
+    assert reasons == ["signoff sim exited with 1", "signoff: row main missed"]
+
+
+def test_count_outside_must_agree_with_signoff(tmp_path):
+    console = ("row det_gain_mm, missed: 1.7 dB (at most 1.5) at tt sample 2; 2 values from "
+               "0.4 to 1.7, 2 outside\n")
+    run = made_up_run(tmp_path, "det", "tt", [None, None],
+                      sampled("det_gain_mm", "tt", [0.4, 1.7]), console, 1)
+    samples, problems = records.sample_verdicts(run, "tt", ["det_gain_mm"], 2)
+    assert problems == ["signoff counts 2 samples outside row det_gain_mm, its values give 1"]
+
+
+def stub_signoff(tmp_path, monkeypatch, code, write):
+    """Point records at a stub command in place of signoff sim."""
+    script = tmp_path / "stub.py"
+    script.write_text(
+        "import sys\nfrom pathlib import Path\n"
+        "out = Path(sys.argv[1])\n"
+        "for index in (1, 2, 3):\n"
+        "    run = out / 'spec' / 'det' / f'tt_sample_{index}'\n"
+        "    run.mkdir(parents=True, exist_ok=True)\n"
+        "    (run / 'run.log').write_text('gain_err_db = 0.4\\n')\n"
+        f"if {write}:\n"
+        "    rows = [f'det_gain_mm,tt sample {index},0.4,dB,configured' for index in (1, 2, 3)]\n"
+        "    (out / 'spec' / 'values.csv').write_text('\\n'.join(['row,where,value,unit,netlist']"
+        " + rows) + '\\n')\n"
+        "    print('row det_gain_mm, met: 0.4 dB (at most 1.5) at tt sample 1; 3 values')\n"
+        "else:\n"
+        "    print('SIGNOFF ERROR: configuration unreadable')\n"
+        f"sys.exit({code})\n")
+
+    def command(bench, corner, jobs, out, samples=None, schematic=False):
+        return [sys.executable, str(script), str(out)]
+
+    monkeypatch.setattr(records, "sim_command", command)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(PROJECT / records.LIMITS, tmp_path / records.LIMITS)
+
+
+@pytest.mark.parametrize("code, write", [(1, True), (2, False)])
+def test_failed_signoff_marks_the_record_failed(tmp_path, monkeypatch, code, write):
+    stub_signoff(tmp_path, monkeypatch, code, write)
+    job = records.Mismatch("det-tt", "det", "tt", rows=("det_gain_mm",), samples=3)
+    output = tmp_path / "mismatch.csv"
+    assert not records.record_mismatch(job, tmp_path, 1, output, "python3 -m lna.records mismatch")
+
+    out = tmp_path / "build" / "records" / "det-tt"
+    assert (out / records.CONSOLE).read_text().strip()
+    table = list(csv.DictReader(line for line in output.read_text().splitlines()
+                                if not line.startswith("#")))
+    record = table[-1]
+    assert record["sample"] == "record" and record["verdict"] == "failed"
+    assert f"signoff sim exited with {code}" in record["note"]
+    samples = [row["verdict"] for row in table[:3]]
+    assert samples == (["pass"] * 3 if write else ["no verdict"] * 3)
+
+
+def test_clean_signoff_run_makes_a_met_record(tmp_path, monkeypatch):
+    stub_signoff(tmp_path, monkeypatch, 0, True)
+    job = records.Mismatch("det-tt", "det", "tt", rows=("det_gain_mm",), samples=3)
+    output = tmp_path / "mismatch.csv"
+    assert records.record_mismatch(job, tmp_path, 1, output, "python3 -m lna.records mismatch")
+    assert output.read_text().splitlines()[-1].startswith("record,")
+
+
+# ---- Mismatch records -----------------------------------------------------------
 
 def test_worst_sample_breaks_ties_on_window_distance():
     lines = [{"sample": 1, "margin": 0.0, "inside_in_mv": 4.0, "inside_out_mv": 6.0},
@@ -198,25 +317,29 @@ def test_worst_sample_breaks_ties_on_window_distance():
              {"sample": 3, "margin": 2.0, "inside_in_mv": 0.1, "inside_out_mv": 0.1}]
     assert records.worst_sample(lines, ("inside_in_mv", "inside_out_mv"))["sample"] == 2
     assert records.worst_sample(lines)["sample"] == 1
-    lines.append({"sample": 4, "margin": -math.inf, "verdict": "fail"})
+    lines.append({"sample": 4, "margin": -math.inf, "verdict": "fail", "inside_in_mv": None})
     assert records.worst_sample(lines, ("inside_in_mv",))["sample"] == 4
 
 
 def test_mismatch_record_keeps_every_sample(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()
     shutil.copy(PROJECT / records.LIMITS, tmp_path / records.LIMITS)
-    folder = tmp_path / "spec" / "macro"
-    fake_samples(folder, "ss", ["pass = 1\ngain_db = 15.2\ninside_in_mv = 3\ninside_out_mv = 4\n",
-                                "pass = 0\ngain_db = 15.1\ninside_in_mv = -1\ninside_out_mv = 4\n",
-                                None])
+    console = ("row screen_mm, missed: 0 (at least 1) at ss sample 2; 2 values from 0 to 1, "
+               "1 outside\nrow main, met: 15.2 dB (at least 11) at ss\n")
+    logs = ["pass = 1\ngain_db = 15.2\ninside_in_mv = 3\ninside_out_mv = 4\n",
+            "pass = 0\ngain_db = 15.1\ninside_in_mv = -1\ninside_out_mv = 4\n",
+            None]
 
     def simulate(root, bench, corner, jobs, out, samples=None, schematic=False):
         assert not schematic
-        return " ".join(records.sim_command(bench, corner, jobs, out, samples)), folder
+        run = made_up_run(out, bench, corner, logs, sampled("screen_mm", "ss", [1, 0]),
+                          console, 1)
+        run.command = " ".join(records.sim_command(bench, corner, jobs, out, samples))
+        return run
 
     monkeypatch.setattr(records, "simulate", simulate)
-    job = records.Mismatch("macro-ss", "macro", "ss", rows=("screen_mm", "main"),
-                           report=("inside_in_mv", "inside_out_mv"),
+    job = records.Mismatch("macro-ss", "macro", "ss", rows=("screen_mm",),
+                           report=("gain_db", "inside_in_mv", "inside_out_mv"),
                            ties=("inside_in_mv", "inside_out_mv"), samples=3)
     output = tmp_path / "mismatch.csv"
     assert not records.record_mismatch(job, tmp_path, 3, output, "python3 -m lna.records mismatch")
@@ -225,22 +348,32 @@ def test_mismatch_record_keeps_every_sample(tmp_path, monkeypatch):
     header = [line for line in text.splitlines() if line.startswith("#")]
     assert "python3 -m lna.records mismatch" in header[0] and "signoff sim" in header[0]
     assert "--schematic" not in header[0] and "extraction" in header[1]
+    assert "signoff's own" in header[2]
     table = list(csv.DictReader(line for line in text.splitlines() if not line.startswith("#")))
-    assert [row["sample"] for row in table] == ["1", "2", "3", "yield", "worst"]
-    assert [row["verdict"] for row in table[:3]] == ["pass", "fail", "fail"]
+    assert [row["sample"] for row in table] == ["1", "2", "3", "yield", "worst", "record"]
+    assert [row["verdict"] for row in table[:3]] == ["pass", "fail", "no verdict"]
+    assert table[0]["pass"] == "1" and table[0]["gain_db"] == "15.2"
+    assert "no run log" in table[2]["note"] and "no value" in table[2]["note"]
     assert table[3]["verdict"] == "1/3"
     assert table[4]["margin"] == "-inf" and table[4]["note"].startswith("sample 3")
+    assert table[5]["verdict"] == "failed"
 
 
 # ---- Screen case record ---------------------------------------------------------
 
-def test_case_record_names_its_source(tmp_path, monkeypatch):
-    folder = tmp_path / "spec" / "noise"
-    (folder / "tt").mkdir(parents=True)
-    (folder / "tt" / "run.log").write_text("nf_db = 2.7\n")
+def case_run(out, bench, corner, log, console, code=1):
+    (out / "spec" / bench / corner).mkdir(parents=True, exist_ok=True)
+    (out / "spec" / bench / corner / "run.log").write_text(log)
+    return records.SignoffRun(" ".join(records.sim_command(bench, corner, 1, out)), out,
+                              out / "spec" / bench, code, console)
 
+
+def test_case_record_names_its_source(tmp_path, monkeypatch):
     def simulate(root, bench, corner, jobs, out, samples=None, schematic=False):
-        return " ".join(records.sim_command(bench, corner, jobs, out, samples, schematic)), folder
+        run = case_run(out, bench, corner, "nf_db = 2.7\n",
+                       "row nf, met: 2.7 dB (at most 4.5) at tt\n", 0)
+        run.command = " ".join(records.sim_command(bench, corner, jobs, out, samples, schematic))
+        return run
 
     monkeypatch.setattr(records, "simulate", simulate)
     monkeypatch.setattr(records, "check_extraction", lambda root: None)
@@ -260,6 +393,78 @@ def test_case_record_names_its_source(tmp_path, monkeypatch):
     assert verdicts["nf_extracted"]["source"] == "extracted"
     assert "--schematic" not in verdicts["nf_extracted"]["command"]
     assert verdicts["nf_bound"]["verdict"] == "missed"
+
+
+@pytest.mark.parametrize("console, code, verdict", [
+    ("row k_normal, missed: 0.5 (at least 1) at tt\n", 1, "missed"),
+    ("sp tt: ngspice: Error: no such vector; see spec/sp/tt/run.log\n"
+     "row k_normal, not measured: 1 of 1 runs gave no value\n", 1, "failed to run"),
+    ("SIGNOFF ERROR: deck of bench sp: there is no file\n", 2, "failed to run"),
+    ("", 0, "failed to run"),
+])
+def test_case_fails_to_run_when_signoff_fails(tmp_path, monkeypatch, console, code, verdict):
+    # The log prints a stable part in every variant, so only signoff's output can tell
+    def simulate(root, bench, corner, jobs, out, samples=None, schematic=False):
+        return case_run(out, bench, corner, "k_min = 0.5\nk_min_ghz = 0.67\n", console, code)
+
+    monkeypatch.setattr(records, "simulate", simulate)
+    monkeypatch.setattr(records, "check_extraction", lambda root: None)
+    case = records.Case("ground", "sp", "tt", expect=(("k_min", "min", 1),),
+                        report=("k_min_ghz",))
+    command, rows, outcome = records.run_case(case, tmp_path, 1)
+    assert outcome == verdict
+    if verdict == "missed":
+        assert rows == [("k_min_ghz", 0.67, "", ""), ("k_min", 0.5, "min 1", "missed")]
+    else:
+        assert rows[-1][0] == "error"
+
+
+def test_case_run_keeps_the_rows_of_cases_not_run(tmp_path, monkeypatch):
+    def simulate(root, bench, corner, jobs, out, samples=None, schematic=False):
+        return case_run(out, bench, corner, "nf_db = 2.6\n",
+                        "row nf, met: 2.6 dB (at most 4.5) at tt\n", 0)
+
+    monkeypatch.setattr(records, "simulate", simulate)
+    monkeypatch.setattr(records, "check_extraction", lambda root: None)
+    monkeypatch.setattr(records, "CASES", (
+        records.Case("first", "noise", "tt", report=("nf_db",)),
+        records.Case("second", "noise", "tt", report=("nf_db",)),
+        records.Case("third", "noise", "tt", report=("nf_db",))))
+    output = tmp_path / "cases.csv"
+    output.write_text("# earlier\ncase,corner,source,figure,value,bound,verdict,about,command\n"
+                      "third,tt,extracted,nf_db,2.9,,,,old\n"
+                      "first,tt,extracted,nf_db,2.8,,,,old\n"
+                      "gone,tt,extracted,nf_db,9,,,,old\n")
+    assert records.record_cases(["second"], tmp_path, 1, output, "python3 -m lna.records cases")
+
+    table = list(csv.DictReader(line for line in output.read_text().splitlines()
+                                if not line.startswith("#")))
+    assert [(row["case"], row["figure"], row["value"]) for row in table] == [
+        ("first", "nf_db", "2.8"), ("second", "nf_db", "2.6"), ("second", "verdict", ""),
+        ("third", "nf_db", "2.9")]
+    assert "keep their rows" in output.read_text().splitlines()[0]
+
+
+def test_stability_cases_pair_each_corner_and_mode():
+    cases = {case.name: case for case in records.CASES}
+    for bench in ("sp", "sp_test"):
+        for corner in ("tt", "ss", "ss_cold", "ff"):
+            plain, coil = cases[f"stability_{bench}_{corner}"], cases[f"vss_coil_{bench}_{corner}"]
+            assert not plain.patch and coil.patch == "tests/cases/vss_coil.patch"
+            assert plain.expect == coil.expect == (("k_min", "min", 1), ("delta_max", "max", 1))
+            assert (plain.bench, plain.corner) == (coil.bench, coil.corner) == (bench, corner)
+            assert "k_min_ghz" in coil.report and not coil.schematic
+
+
+def test_bond_wire_patch_applies_to_both_benches(tmp_path):
+    patch = "tests/cases/vss_coil.patch"
+    assert "deliberate test case" in (PROJECT / patch).read_text().splitlines()[0]
+    copy = applied(tmp_path, patch)
+    for bench in ("benches/sp.sp", "benches/sp_test.sp"):
+        deck = (copy / bench).read_text()
+        assert re.search(r"^XLGND\s+VSSB\s+0\s+coil\s+l=1n\s*$", deck, re.MULTILINE)
+        assert re.search(r"^XDUT\s.*\sVDD\s+VSSB\s+lna\s*$", deck, re.MULTILINE)
+        assert 'echo "k_min_ghz = ' in deck
 
 
 def test_unknown_record_names_are_refused(tmp_path):
