@@ -86,6 +86,8 @@ while index < length(fr)
   end
   let index = index + 1
 end
+let kghz = kpeak/1e9
+echo "k_min_ghz = $&kghz"
 echo "from 0.5 to 10 GHz: greatest |Delta| $&dhigh, least K $&khigh"
 let s11lo = mag(S_1_1[0])
 let s22lo = mag(S_2_2[0])

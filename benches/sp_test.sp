@@ -43,9 +43,19 @@ let kfactor = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_
 let kin = vecmin(kfactor)
 let din = vecmax(mag(delta))
 let s21in = db(S_2_1[180])
-echo "input tap: least K $&kin, greatest |Delta| $&din"
+let fr = real(frequency)
+let fin = 0
+let index = 0
+while index < length(fr)
+  if kfactor[index] <= kin
+    let fin = fr[index]/1e9
+  end
+  let index = index + 1
+end
+echo "input tap: least K $&kin at $&fin GHz, greatest |Delta| $&din"
 set kin_value = "$&kin"
 set din_value = "$&din"
+set fin_value = "$&fin"
 
 * ---- Output tap -----------------------------------------------------------------
 alter VSI dc = 0
@@ -55,21 +65,34 @@ let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let kfactor = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
 let kout = vecmin(kfactor)
 let dout = vecmax(mag(delta))
-echo "output tap: least K $&kout, greatest |Delta| $&dout"
+let fr = real(frequency)
+let fout = 0
+let index = 0
+while index < length(fr)
+  if kfactor[index] <= kout
+    let fout = fr[index]/1e9
+  end
+  let index = index + 1
+end
+echo "output tap: least K $&kout at $&fout GHz, greatest |Delta| $&dout"
 
 * ---- Worst of both taps -----------------------------------------------------------
 * Vectors of the first run stay in its own plot, so its figures travel as variables
 let kin = $kin_value
 let din = $din_value
+let fin = $fin_value
 let kmin = kin
+let kghz = fin
 if kout < kin
   let kmin = kout
+  let kghz = fout
 end
 let dmax = din
 if dout > din
   let dmax = dout
 end
 echo "k_min = $&kmin"
+echo "k_min_ghz = $&kghz"
 echo "delta_max = $&dmax"
 .endc
 

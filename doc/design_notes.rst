@@ -93,6 +93,21 @@ figures come from schematic runs at tt unless an entry says otherwise.
    share one run folder, so the results of two corners were lost. Sweeps run one call at a time
    with ``-j`` set.
 
+1.15 Unstable with a ground bond wire
+   The sp and sp_test benches tie the macro's VSS to the board ground. With a 1 nH bond wire
+   (the lumped coil, Q of 10) in series with VSS (case vss_coil of ``make cases``), the
+   extracted macro misses both stability rows at every locked corner in both modes: K falls to
+   -0.42 to -0.50 between 0.63 and 0.69 GHz and abs(Delta) reaches 3.1 to 10.7. At tt in
+   normal mode abs(S22) peaks at 5.3 and abs(S11) at 3.3 near 3.1 GHz, where S21 peaks at
+   23 dB, and in band S21 drops to 10.7 dB and S11 rises to -5.3 dB. Every return of the chip,
+   Ls, the follower's sink, the supply bypass and the pad capacitance, shares the one wire, so
+   the output stage sees an inductive ground. Scratch runs of the same case at tt (not
+   recorded) show that returning Ls on its own to the board ground still leaves abs(S22) at
+   2.0, and that the common inductance must stay near 0.2 nH or less (K 1.21 at 0.2 nH, 2.25
+   at 0.1 nH). The fix belongs to the floorplan of the next layout revision (several VSS
+   bonds or a down-bond, with Ls and the sink on separate returns), so the case stands as a
+   miss in results/screen-cases.csv and in signoff/pending (vss_bond_stability).
+
 2. Detector and Comparator
 ==========================
 
@@ -222,6 +237,17 @@ figures come from schematic runs at tt unless an entry says otherwise.
    ``make mismatch RECORDS=macro-ss`` stopped at once with an argument error, because the
    Makefile passes the names after ``--jobs`` and the parser took them only before it. The
    records script now reads names on either side of its options, and a test covers it.
+
+3.5 Voided runs recorded as met
+   lna/records.py read each sample's figures from its run.log and compared them with the
+   limits. ngspice goes on after an error and still prints the figure lines, while signoff
+   voids the run and leaves the whole row out of spec/values.csv, so such a sample was
+   recorded as a pass. Each sample's verdict now comes from signoff's console and
+   values.csv, and a record is failed unless signoff exits 0 and passes every sample.
+
+3.6 Running some cases wiped the others
+   ``make cases RECORDS=...`` rewrote results/screen-cases.csv with the chosen cases alone. The
+   rows of the cases that were not run are now kept from the record before.
 
 4. Macro Bench
 ==============
