@@ -7,6 +7,7 @@ PYTHON    ?= python3
 # $(PYTHON), into whose venv .ci/run installs klayout
 PLOTPY    ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF   ?= signoff
+PDK_ROOT  ?= /opt/pdk
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 FLOW_HOME ?= /opt/orfs/flow
 CONFIG    := signoff/lna.toml
@@ -19,7 +20,7 @@ JOBS      ?= 4
 RECORDS   ?=
 MODELCORNERS ?= tt,ss
 
-export FLOW_HOME
+export FLOW_HOME PDK_ROOT
 
 .PHONY: all cosim layout extracted flow gmid typ iip3 model model-records crossings mismatch cases seq_tb curves plots datasheet-table check test signoff pending tools clean
 

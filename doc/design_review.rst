@@ -325,9 +325,10 @@ and the start-up of the ratio pair, which is forced by its reference current.
 The drawn and extracted core was read as netlists, layout script, GDS, benches and records by
 three reviewers side by side (circuit, layout and extraction, verification), and its benches
 were run on a scratch copy. Figures marked as estimates are hand calculations from the drawn
-widths and the kit's sheet values. Every finding below was accepted. None is fixed in this tree
-yet, so the last column gives the test or run that will cover each one and what stands for it
-now. The findings that leave a figure unmet are listed in signoff/pending.
+widths and the kit's sheet values. Every finding below was accepted. E3, E4, E5, E12 and the
+layout half of E11 are answered by the next layout revision of lna_rf, not by this tree, and
+they stay in signoff/pending as layout_v2. The table gives each finding with its failing case,
+severity, fix and the test or run that answers it.
 
 .. list-table::
    :header-rows: 1
@@ -339,105 +340,140 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
      - Fix
      - Test or run
    * - E1
-     - At ss the input reading lies 1.20 to 2.33 mV inside the shallow edge of its window in
-       the 30-sample record, while .noise gives 1.37 mV rms at VDET, and the sequencer fails
-       the part on any one sample out of window. One decision would then fail 10 to 20 % of
-       good parts (estimate). The rows pass only because a transient is noiseless.
+     - Over the 30-sample record at ss the input reading lies 1.20 to 2.33 mV inside the near
+       edge of its window, while .noise gives 1.37 mV rms at VDET (1 kHz to 3 GHz), and the
+       sequencer rejects a part on one sample out of window. A single decision then rejects
+       10 to 20 % of good parts (estimate). The rows hold only because ngspice transients
+       carry no noise.
      - high
-     - Narrow the noise bandwidth ahead of the decision and decide each tap by majority over
-       several samples, to at least 4 sigma at every corner.
-     - Open (pending row window_noise). A bench that runs the reading and .noise at the
-       comparator input, a row of the project and the 30-sample record are to come.
+     - The noise bandwidth ahead of the decision is narrowed and the sequencer decides each tap
+       by majority over several samples, so that the window distance is at least 4 sigma of
+       the noise at the decision point at every corner.
+     - The window bench runs the reading and .noise at the comparator input and prints the
+       window distance over the rms noise, judged by the project row window_sigma at every
+       corner and crossing. The majority vote is part of the sequencer.
    * - E2
      - The gain read at ss is 1.15 to 1.86 dB above the RFOUT gain of the same run, because
        the output change is taken against the input tap's tone-off level 150 ns after the
-       tone starts. A part of 10 dB S21 passes at ss.
+       tone starts. With the output window's lower edge at exactly 11 dB, a part with 10 dB
+       of S21 passes at ss.
      - high
-     - Read each tap against its own tone-off level, wait for the tone to settle, and guard
-       the output window's lower edge by the worst read error left.
-     - Open (pending row read_error). A screen case with S21 near 10 dB, rejected at tt and
-       ss, is to come.
+     - Each tap is read against its own tone-off level once the tone has settled, and the
+       lower edge is guarded by the largest read error left.
+     - The macro bench reads each tap against its own tone-off level. Screen case s21_10db of
+       ``make cases`` rejects a copy with S21 near 10 dB at tt and ss.
    * - E3
-     - The bias replica of M1 and the buffer's reference are islands apart from the rows that
-       they copy, so diffusion-length stress can move their thresholds by tens of mV
-       (estimate), which the extraction does not see.
+     - M1's bias replica XM1R is a one-finger island at the end of the bias row in its own
+       ring, not a finger of M1's row, and the buffer's reference XMR stands apart from the
+       55-finger sink. Diffusion-length stress alone can move a replica's threshold by tens
+       of mV against its original (estimate), and the extraction carries no sa or sb, so no
+       simulation sees it.
      - high
-     - Draw each replica inside the row it copies, between dummies.
-     - Open (pending row layout_v2). LVS and a neighbour listing from the layout script are to
-       come.
+     - XM1R is drawn inside M1's diffusion between dummy fingers, and XMR inside the sink row.
+     - Answered by the next layout revision, with LVS and a listing of each replica's
+       neighbours from the layout script. Pending as layout_v2.
    * - E4
-     - M1's gate is fed through single cuts, narrow metal 1 and one-ended poly contacts, about
-       20 ohm at the gate (estimate), roughly 0.4 dB of NF. The source strap of M1 exceeds the
-       kit's metal 2 current density.
+     - M1's gate is fed through single via cuts, 0.23 um metal 1 bars and poly contacted at
+       one end, about 20 ohm at the gate (estimate) against a 50 ohm source. That adds
+       roughly 0.4 dB of NF, which the capacitance-only extraction cannot show. M1's source
+       strap carries more than the kit's metal 2 current density.
      - high
-     - Wide gate straps fed from both ends, via arrays and a wide SRC strap, below 2 ohm and
-       0.2 ohm by hand calculation.
-     - Open (pending row layout_v2). A design note with the computed figures is to come.
+     - Wide gate straps fed from both ends, poly contacted at both ends, via arrays and a wide
+       SRC strap. The gate and source resistances are computed in a design note and kept
+       below 2 ohm and 0.2 ohm.
+     - Answered by the next layout revision, with the design note, DRC and LVS. Pending as
+       layout_v2.
    * - E5
-     - The follower's 5.5 mA passes one via4 cut (2.2 times the kit's limit) and undersized
-       via2 and via3 arrays, and its VSS return drops about 24 mV (estimate).
+     - The follower's 5.5 mA passes a single via4 cut (2.2 times the kit's limit) and
+       undersized via2 and via3 arrays, and its VSS return drops about 24 mV from the sink's
+       sources to the VSS pin (estimate). The extraction shows neither.
      - high
-     - Via arrays sized to the kit's limits at 90 C, and a wide VSS strap with one star point.
-     - Open (pending row layout_v2).
+     - Via arrays sized to the kit's current limits at 90 C, and a wide VSS strap with the
+       sink and its reference on one star point.
+     - Answered by the next layout revision, with a design note giving the current per via
+       and per um at each drop. Pending as layout_v2.
    * - E6
      - layout/fingers.py joins fingers with m, but the kit scales mismatch by
-       1/sqrt(l*w*mult) and m does not set mult, so M1's mismatch is 9.5 times too large and
-       both mismatch rows and records measure neither circuit.
+       1/sqrt(l*w*mult) and m does not set mult. Each joined device then draws one finger's
+       mismatch, M1's 9.5 times too large, and neither mismatch row nor either 30-sample
+       record measures the real circuit.
      - medium
-     - Join fingers with nf into one device of the summed width, or set mult beside m, and
-       refuse a parameter that the joiner would drop.
-     - Open (pending row finger_mismatch). A test of n fingers against the joined line over
-       fixed-seed samples is to come.
+     - Fingers are joined as one device of the summed width with nf, as the schematic writes
+       them, and the joiner refuses an instance parameter that it would drop.
+     - The joiner's test in tests/test_fingers.py sets n fingers against the joined line over
+       fixed-seed samples.
    * - E7
-     - The comparator's inner loop rang at -40 C and was damped with 3.6 pF, but no bench
-       shows its stability, and at ss the tail of the input pair has about 0.1 V of headroom
-       (estimate).
+     - The comparator's inner loop (MF1 through M3) rang at -40 C and was damped with 3.6 pF,
+       but no bench shows its stability, and with VDET resting near 0.67 V at ss (estimate)
+       the tail of the input pair keeps about 0.1 V.
      - medium
-     - A comparator bench at the starved operating point, printing the ringing after a step
-       and the tail's headroom at every corner.
-     - Open (pending row comparator_loop).
+     - A comparator bench at the starved operating point prints the ringing after an input
+       step and the tail's headroom at every corner.
+     - The comparator bench (benches/cmp.sp), judged by its own project rows at every corner.
    * - E8
-     - The IIP3 sweep at ss_cold is rejected (spread 1.32 dB) and at -25 dBm the follower
-       swings 69 % of its class-A current, while 2.9 mW of the power limit is unused.
+     - The IIP3 sweep at ss_cold is rejected with a spread of 1.32 dB, and the open record was
+       missing from signoff/pending. At -25 dBm per tone the follower swings 69 % of its
+       class-A current, while 2.9 mW of the power limit is unused.
      - medium
-     - More sink current within 21 mW at tt, then the sweep again.
-     - Open (pending row iip3_sweep_ss_cold). results/iip3-ss_cold.csv holds the rejected
-       sweep.
+     - More sink current within 21 mW at tt, then the sweep again. The sweep stays pending
+       until it is accepted.
+     - ``make iip3 CORNER=ss_cold`` accepted, recorded in results/iip3-ss_cold.csv.
    * - E9
-     - The sweep's rules are not pinned by tests: a spread limit of 2 dB, or a slope rule
-       with only its lower bound, passes every test.
+     - No test pins the sweep's rules, so a spread limit of 2 dB, or a slope rule with only
+       its lower bound, passes every test.
      - medium
-     - Edge cases on both sides of each bound.
-     - Open (pending row sweep_tests).
+     - Cases on both sides of each bound.
+     - tests/test_sweep.py. IM3 slopes of 2.68 and 3.32 dB/dB are refused by the slope rule
+       alone and 2.72 and 3.28 dB/dB accepted, and a spread of 1.03 dB is refused and one of
+       0.97 dB accepted. A spread limit of 2 dB, or a slope rule with either bound alone,
+       fails these tests.
    * - E10
-     - lna/records.py judges each sample against the limits itself and ignores signoff's exit
-       status, so a voided run can be recorded as met.
+     - lna/records.py judged each sample against the locked limits itself and ignored
+       signoff's exit status. A voided run still prints its figures, so it could be recorded
+       as met.
      - medium
-     - Take verdicts from signoff's own report and mark a record failed when signoff fails.
-     - Open (pending row record_verdicts).
+     - Each sample takes signoff's own verdict from its console and spec/values.csv, and a
+       record is failed unless signoff exits 0 and passes every sample (design note 3.5).
+     - tests/test_records.py. A stub signoff that exits 1 or 2, a voided sample and an
+       outside count that disagrees with signoff's each give a failed record, and a voided or
+       unmeasured case run is recorded as failed to run.
    * - E11
-     - K fell from 19.5 to 3.1 at tt after extraction. The tap array's top row alternates PAD
-       and RFOUT cells, with their metal 4 bars 0.8 um apart, and no bench has a ground bond
-       wire.
+     - K fell from 19.5 to 3.1 at tt after extraction. The top row of the tap array alternates
+       PAD and RFOUT cells, whose metal 4 bars lie 0.8 um apart, a reverse path around the
+       cascode. No bench has a ground bond wire.
      - medium
-     - Separate and shield PAD from RFOUT in the array, record least K with its frequency in
-       both modes, and run sp and sp_test with a VSS bond coil as a case.
-     - Open (pending row layout_v2). Rows k_normal and k_test hold at every corner (least
-       2.07 at ff).
+     - PAD is separated and shielded from RFOUT in the array. The least K is recorded with its
+       frequency in both modes, and sp and sp_test run with a bond coil in series with VSS as
+       a screen case.
+     - Bench half: sp and sp_test print k_min_ghz beside k_min, and cases stability and
+       vss_coil of ``make cases`` record both modes at tt, ss, ss_cold and ff in
+       results/screen-cases.csv. Without the coil K is least (2.07 to 3.78) between 15 and
+       41 MHz. With a 1 nH coil K falls to -0.42 to -0.50 near 0.65 GHz and abs(Delta)
+       reaches 3.1 to 10.7 at every corner, a miss that stands in signoff/pending as
+       vss_bond_stability (design note 1.15). Layout half: answered by the next layout
+       revision, pending as layout_v2.
    * - E12
      - The coil and supply ports sit 45 to 160 um inside the 331 x 346 um macro and 44 % of
-       its area is empty, so the coils need leads of up to 0.12 nH that no bench holds.
+       its area is empty, so Lg, Ls and the drain coil need leads of up to 0.12 nH that no
+       bench holds.
      - medium
-     - A floorplan with the RF ports on the edges and the detector and bypass in the free
+     - A floorplan with the RF ports on the edges (PAD and LGA, GATE and SRC beside a VSS
+       pin, DRN and VDD together, RFOUT opposite) and the detector and bypass in the free
        space.
-     - Open (pending row layout_v2).
+     - Answered by the next layout revision, with DRC, LVS, the extracted rows and the port
+       distances printed by the layout script. Pending as layout_v2.
    * - E13
-     - The input window is absolute (-7.3 mV +/- 3 dB), but the extracted input reading moves
-       from -4.3 to -12.5 mV within the specification's ranges, and its level rests on the
-       switch node's parasitics (-16.7 mV on the schematic at tt), so the good part fails
-       the screen on the schematic at tt.
+     - The input window is absolute (the characterised tt reading of -7.3 mV, +/- 3 dB), but
+       the extracted input reading moves from -4.3 to -12.5 mV between two points inside the
+       specification's ranges, 4.6 dB of the 6 dB window. At the fast, hot, low-supply end
+       (xfast_hot) the macro bench's inside_in_mv is 0.78 mV, about half a sigma of the VDET
+       noise of E1. The level rests on parasitic capacitance at the tap's switch node
+       (-16.7 mV on the schematic at tt), so on the schematic the good part fails the screen
+       at tt.
      - high
-     - Narrow the input reading's spread over PVT, or widen the input window only as far as
-       the 25 ohm pad-leak case is still rejected, with 4 sigma left.
-     - Open (pending row window_noise), with the window-distance row of E1 at every corner and
-       crossing.
+     - The input reading's spread over PVT is narrowed (a tap ratio set by drawn capacitance
+       well above the switch node's parasitics, or a conversion gain that tracks), or the
+       input window is widened only as far as the 25 ohm pad-leak case is still rejected, so
+       that the window's budget of PVT spread, mismatch and noise closes with 4 sigma.
+     - The window bench and row window_sigma of E1 at every corner and crossing, and the
+       pad-leak case of results/screen-cases.csv.

@@ -60,18 +60,40 @@ by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`)
 samples of the det bench at tt on the extracted core, all met, the worst (sample 6) at 0.74 dB.
 results/mismatch-macro-ss.csv holds 30 samples of the macro screen at ss on the extracted core.
 All 30 latch PASS with a gain of at least 13.36 dB, and the worst (sample 25) reads 1.20 mV inside
-its input window. The record took 45 minutes with eight runs at a time.
-The open findings of the design review and the rejected ss_cold sweep stand in
-signoff/pending.
+its input window. The record took 45 minutes with eight runs at a time. Both records were made
+before lna/records.py took each sample's verdict from signoff's own output (design note 3.5),
+and were judged by the script against the limits. They have not been made again since, and
+`make mismatch` remakes them with signoff's verdicts.
+The open findings of the design review, the rejected ss_cold sweep and the instability with a
+ground bond wire stand in signoff/pending.
 
 `make crossings` ran every bench at the six crossings on the extracted core
 (results/crossings.csv) and every row is met there. The worst values are S21 12.90 dB (xfast_hot),
-NF 3.31 dB (xfs), S11 -16.47 dB (xslow_cold), IIP3 -5.33 dBm (xfast_cold_rc_lv), K 1.87
-(xfast_cold_rc), det_gain 0.81 dB (xfast_hot) and macro gain 12.58 dB (xfast_hot), with PASS at
-every crossing. `make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
+NF 3.31 dB (xfs), S11 -16.47 dB (xslow_cold), IIP3 -5.33 dBm (xfast_cold_rc_lv), K 1.87 in
+normal mode and 1.84 in test mode (both xfast_cold_rc), det_gain 0.81 dB (xfast_hot) and macro
+gain 12.58 dB (xfast_hot), with PASS at every crossing. `make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
 passes the good part with a 150 pF meter when the tester waits for it, keeps VDET inside the
 windows after each tap make at ss_cold and ff, and gives an NF of 2.678 dB with the tap network
 and 2.671 dB without it (both on the schematic).
+
+The same target runs sp and sp_test at the four locked corners on the extracted core, once as
+the locked rows run them and once with a 1 nH ground bond wire (the lumped coil, Q of 10) in
+series with the macro's VSS (tests/cases/vss_coil.patch). Both benches print the frequency at
+which K is least (k_min_ghz), and sp_test gives the worse of its two taps. The table below gives
+the least K, its frequency and the greatest abs(Delta) from results/screen-cases.csv.
+
+| Corner | Normal mode | Test mode | Normal mode, VSS coil | Test mode, VSS coil |
+|---|---|---|---|---|
+| tt | 3.12 at 18 MHz, 0.9922 | 3.13 at 34 MHz, 0.9922 | -0.50 at 668 MHz, 5.62 | -0.49 at 668 MHz, 3.56 |
+| ss | 3.78 at 15 MHz, 0.9925 | 3.75 at 29 MHz, 0.9925 | -0.49 at 638 MHz, 10.68 | -0.49 at 646 MHz, 6.16 |
+| ss_cold | 2.83 at 16 MHz, 0.9923 | 2.80 at 32 MHz, 0.9922 | -0.43 at 631 MHz, 10.57 | -0.42 at 631 MHz, 6.56 |
+| ff | 2.07 at 22 MHz, 0.9917 | 2.12 at 41 MHz, 0.9917 | -0.46 at 692 MHz, 3.39 | -0.46 at 692 MHz, 3.10 |
+
+With the bond wire both stability rows are missed at every corner in both modes. In band S21
+reads 10.41 to 11.30 dB (below 11 dB at tt and ff) and S11 rises to -5.65 to -4.09 dB. The macro does not hold K
+above 1 with a 1 nH common ground. The case stands in results/screen-cases.csv as a miss and in
+signoff/pending (vss_bond_stability), and design note 1.15 gives what scratch runs showed of its
+cause.
 
 The tester programme of the macro bench, and so of the test mode, waits 1000 ns after TEST for
 the detector to power up, 150 ns after the tone is applied, 400 ns after each tap is made, and
@@ -117,7 +139,7 @@ The same target writes results/model-{detector,compression,blocker,twotone}-CORN
 with transistor points of its own beside it. The detector record holds each tap's law against
 the bench's own detector readings. The compression record cascades each stage's describing
 function from a one-tone run of -40 to 0 dBm (design note 6.6) and agrees with its transistor
-points at P1dB and at -6.25 dBm within 0.04 dB at every corner. Two comparisons miss and stand
+points at P1dB and at -6.25 dBm within 0.042 dB at every corner. Two comparisons miss and stand
 in signoff/pending (model_records): the gain of the wanted tone against a -15 dBm blocker at
 2.2 GHz reads 0.54, 1.07 and 1.22 dB high at tt, ss and ss_cold against 0.5 dB, and IM5 at
 -35 dBm per tone reads 5.2 to 6.1 dB low at tt and ff against 3 dB, 13 to 15 dB above the
@@ -153,7 +175,8 @@ A whole `.ci/run` on a clean clone of this tree, with an empty HOME and no `$PYT
 spec rows of `signoff run signoff/lna.toml` took 23 minutes. It ended SIGNOFF PASS for
 signoff/lna.toml, with faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml, with
 fault 3 caught. The items of signoff/pending are the project's own (the open findings of the
-design review, the rejected ss_cold sweep and the model records' misses); none is a locked row.
+design review, the rejected ss_cold sweep, the model records' misses and the instability with a
+ground bond wire); none is a locked row.
 
 ## Use
 
@@ -172,7 +195,7 @@ Other targets:
 | `make iip3 CORNER=ss` | sweeps equal tones from -40 to -25 dBm and records results/iip3-ss.csv |
 | `make crossings` | runs the benches at the six crossings into results/crossings.csv |
 | `make mismatch` | records 30 mismatch samples of the macro screen at ss and the det bench at tt |
-| `make cases` | runs the screen cases of lna/records.py into results/screen-cases.csv |
+| `make cases` | runs the screen cases of lna/records.py into results/screen-cases.csv; RECORDS names some, and the others keep their rows |
 | `make model CORNER=tt` | fits the behavioural model at one corner and compares it with its own two-tone |
 | `make model-records` | records the model's detector law, compression, blocker and two-tone curves against transistor points (MODELCORNERS) |
 | `make seq_tb` | runs the sequencer testbench tb/seq_tb.sv in Icarus |
@@ -183,7 +206,7 @@ Other targets:
 
 ## Tools
 
-The project needs the SKY130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Magic,
+The project needs the SKY130A kit under `$PDK_ROOT` (/opt/pdk where it is not set, as in .ci/run), ngspice 45 with d_cosim, Icarus Verilog, Magic,
 Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow), KLayout, Python 3
 with numpy, pytest, matplotlib and the klayout module, and `signoff`, the sign-off command
 installed on the machine. .ci/run installs the Python packages from PyPI into build/venv. The
