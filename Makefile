@@ -44,8 +44,8 @@ build/layout/lna_rf.gds: layout/lna_rf.tcl
 doc/plots/lna_rf.png: build/layout/lna_rf.gds layout/plot.py
 	$(PLOTPY) layout/plot.py $< lna_rf $@
 
-# Magic's extraction of lna_rf with each transistor's fingers joined by m, the
-# netlist that signoff/lna.toml simulates (layout/fingers.py says why)
+# Magic's extraction of lna_rf with each transistor's fingers joined with m and
+# mult, the netlist that signoff/lna.toml simulates (layout/fingers.py says why)
 extracted: build/extracted/lna_rf_nf.spice
 
 build/extracted/lna_rf_nf.spice: build/layout/lna_rf.gds layout/fingers.py $(wildcard spice/lna_*.spice)

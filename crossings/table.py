@@ -232,8 +232,8 @@ def main(argv=None):
     # Header
     sources = sources_of(base, corners, benches)
     if sources == {"extracted layout"}:
-        source = (f"source: lna_rf extracted by Magic with each transistor's fingers joined by m "
-                  f"({EXTRACTED}), lna_cmp from spice/lna_cmp.spice")
+        source = (f"source: lna_rf extracted by Magic with each transistor's fingers joined with m "
+                  f"and mult ({EXTRACTED}), lna_cmp from spice/lna_cmp.spice")
     else:
         source = "source: lna_rf from " + (" and ".join(sorted(sources)) or "no run")
     example = simulate_command(arguments.config, benches, "CORNER",

@@ -350,6 +350,32 @@ a private kind-analog configuration that holds the blocks as cells.
    the 5.73 um bar of the drain load at 0.6 um (107 ohm against 10.9 kohm at tt), which draws,
    matches LVS and fails row nf (6.60 dB at tt, 7.13 dB at ss on the extracted core).
 
+5.19 Joined fingers drew one finger's mismatch
+   The kit draws each transistor's threshold mismatch with a sigma of 1/sqrt(l*w*mult), and m
+   does not set mult, so the lines that note 5.17 joined with m alone drew the sigma of one
+   finger. M1's 90 fingers carried 9.5 times their own mismatch, and det_gain_mm and the
+   30-sample records ran on that netlist. layout/fingers.py now writes mult beside m and refuses
+   any instance parameter, or any model outside the 1.8 V family, that the joined line would not
+   carry. One device of the summed width with nf was not taken, because the kit's corner and
+   mismatch terms of the threshold then take the summed width. In a scratch deck with signoff's
+   ngspice setting at ss, eight 5 um fingers at L 0.15 and VGS 0.6 V drew 10.71 uA flat and with
+   mult, and 11.26 uA as one 40 um device with nf 8.
+
+   The test in tests/test_fingers.py runs the joiner's own line against its flat fingers in
+   ngspice, 100 samples at seed 7, model corner tt. The drain-current sigma is given below.
+
+   ========================================  ======  ===========  ========
+   Group                                     Flat    Joined       m alone
+   ========================================  ======  ===========  ========
+   8 nfet fingers, 5 um, L 0.15, VGS 0.7 V   2.96 %  3.10 %       11.24 %
+   6 pfet fingers, 5 um, L 1, VSG 1.2 V      0.99 %  1.02 %       2.58 %
+   ========================================  ======  ===========  ========
+
+   The joined drain current equals the flat one within 0.1 % at tt and ss. On the corrected
+   extraction, ``signoff sim signoff/lna.toml det --corner tt --samples 6 -j 2`` gave
+   det_gain_mm from 0.206 to 0.521 dB (0.295 dB without mismatch), where the first six samples
+   of the m-joined record of results/mismatch-det-tt.csv spread from 0.104 to 0.736 dB.
+
 6. Model
 ========
 

@@ -386,8 +386,9 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
      - medium
      - Join fingers with nf into one device of the summed width, or set mult beside m, and
        refuse a parameter that the joiner would drop.
-     - Open (pending row finger_mismatch). A test of n fingers against the joined line over
-       fixed-seed samples is to come.
+     - Closed. layout/fingers.py writes mult beside m and refuses parameters that it would
+       drop, and tests/test_fingers.py compares the flat fingers with the joined line over
+       100 fixed-seed samples (design note 5.19).
    * - E7
      - The comparator's inner loop rang at -40 C and was damped with 3.6 pF, but no bench
        shows its stability, and at ss the tail of the input pair has about 0.1 V of headroom

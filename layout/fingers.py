@@ -1,14 +1,19 @@
 # ==============================================================================
-# fingers.py   Join the parallel fingers of an extraction with m
+# fingers.py   Join the parallel fingers of an extraction
 # ==============================================================================
 # Magic writes every finger of a transistor as its own device, and ngspice
 # evaluates the model once per device, so the flat extraction of lna_rf runs
 # about five times slower than the schematic. The fingers that share drain and
 # source, gate, bulk, model, L and W are written here as one finger with m, and
-# the mean of their drain and source areas and perimeters. The kit's models take
-# the narrow-width threshold shift from w, so m keeps each finger's operating
-# point where one wide device with nf would not. Capacitors, resistors and every
-# parasitic capacitor are copied unchanged.
+# the mean of their drain and source areas and perimeters. Capacitors, resistors
+# and every parasitic capacitor are copied unchanged.
+#
+# The joined line also carries mult equal to m. The kit draws each device's
+# threshold mismatch with a sigma of 1/sqrt(l*w*mult), and m alone leaves mult
+# at 1, so the joined device would draw one finger's sigma instead of that of n
+# fingers in parallel. One device of the summed width with nf is not used,
+# because the kit's corner and mismatch terms of the threshold would then take
+# the summed width and move both (design note 5.19).
 #
 #     python3 layout/fingers.py build/extracted/lna_rf.spice build/extracted/lna_rf_nf.spice
 
@@ -17,6 +22,14 @@ import sys
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+
+# Models whose mismatch scales with 1/sqrt(l*w*mult) in the kit's subcircuit
+JOINABLE = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
+            "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+            "sky130_fd_pr__pfet_01v8_hvt"}
+
+# Instance parameters that the joined line carries; any other one is refused
+KEPT = {"w", "l", "ad", "as", "pd", "ps", "nf"}
 
 
 class FormatError(Exception):
@@ -47,29 +60,42 @@ def number(text, line):
 
 
 def join_lines(text):
-    """SPICE lines with their + continuations joined."""
+    """SPICE lines with their + continuations joined, each with its first line number."""
     out = []
-    for raw in text.splitlines():
+    for number_, raw in enumerate(text.splitlines(), start=1):
         if raw.startswith("+"):
             if not out:
-                raise FormatError("continuation line before any element")
-            out[-1] += " " + raw[1:].strip()
+                raise FormatError(f"line {number_}: continuation line before any element")
+            out[-1][1] += " " + raw[1:].strip()
         else:
-            out.append(raw.rstrip())
+            out.append([number_, raw.rstrip()])
     return out
 
 
+def check_device(model, params, line):
+    if model not in JOINABLE:
+        raise FormatError(f"model {model} has no known mismatch scaling with mult: {line}")
+    dropped = sorted(set(params) - KEPT)
+    if dropped:
+        raise FormatError(f"parameter {', '.join(dropped)} would be dropped: {line}")
+    for key in ("w", "l"):
+        if key not in params:
+            raise FormatError(f"no {key} in: {line}")
+    if number(params.get("nf", "1"), line) != 1.0:
+        raise FormatError(f"device already has nf: {line}")
+
+
 def merge(text):
-    lines = join_lines(text)
     out = []
     groups = {}
     order = []
     inside = False
-    for line in lines:
+    for number_, line in join_lines(text):
+        where = f"line {number_}: {line}"
         low = line.lower()
         if low.startswith(".subckt"):
             if inside:
-                raise FormatError("nested .subckt")
+                raise FormatError(f"nested .subckt at {where}")
             inside = True
             out.append(line)
             continue
@@ -84,14 +110,8 @@ def merge(text):
         words = line.split()
         if inside and words and words[0][0] in "xX" and len(words) > 5 and MOS.match(words[5]):
             name, drain, gate, source, bulk, model = words[:6]
-            params = parse_params(words[6:], line)
-            for key in ("w", "l"):
-                if key not in params:
-                    raise FormatError(f"no {key} in: {line}")
-            if params.get("nf", "1") not in ("1", "1.0"):
-                raise FormatError(f"device already has nf: {line}")
-            if "m" in params or "mult" in params:
-                raise FormatError(f"device has a multiplier: {line}")
+            params = parse_params(words[6:], where)
+            check_device(model, params, where)
             flipped = source < drain
             ends = (source, drain) if flipped else (drain, source)
             key = (model, ends, gate, bulk, params["l"], params["w"])
@@ -100,13 +120,14 @@ def merge(text):
                 order.append(key)
             group = groups[key]
             group["n"] += 1
+
             # Areas and perimeters follow the drain and source of the group
             near, far = ("as", "ad") if flipped else ("ad", "as")
-            group["ad"] += number(params.get(near, "0"), line)
-            group["as"] += number(params.get(far, "0"), line)
+            group["ad"] += number(params.get(near, "0"), where)
+            group["as"] += number(params.get(far, "0"), where)
             near, far = ("ps", "pd") if flipped else ("pd", "ps")
-            group["pd"] += number(params.get(near, "0"), line)
-            group["ps"] += number(params.get(far, "0"), line)
+            group["pd"] += number(params.get(near, "0"), where)
+            group["ps"] += number(params.get(far, "0"), where)
             continue
         out.append(line)
     if inside:
@@ -121,7 +142,7 @@ def write_device(key, group):
     text = (f"{group['name']} {drain} {gate} {source} {bulk} {model} "
             f"ad={mean['ad']:.6g} pd={mean['pd']:.6g} as={mean['as']:.6g} ps={mean['ps']:.6g} "
             f"w={width} l={length}")
-    return text + (f" m={n}" if n > 1 else "")
+    return text + (f" m={n} mult={n}" if n > 1 else "")
 
 
 def main(argv):
@@ -138,10 +159,10 @@ def main(argv):
     except FormatError as error:
         print(f"{source}: {error}", file=sys.stderr)
         return 1
-    before = sum(1 for line in join_lines(text) if MOS.search(line))
+    before = sum(1 for _, line in join_lines(text) if MOS.search(line))
     after = sum(1 for line in merged.splitlines() if MOS.search(line))
     header = (f"* {Path(argv[2]).name}: generated by layout/fingers.py from {source.name}; "
-              f"{before} transistor fingers joined into {after} devices\n")
+              f"{before} transistor fingers joined into {after} devices with m and mult\n")
     Path(argv[2]).write_text(header + merged)
     print(f"{argv[2]}: {before} fingers into {after} devices")
     return 0

@@ -27,9 +27,9 @@ windows.
 
 The RF core lna_rf (core, bias, buffer, detector, Cin and the supply bypass) is drawn by
 layout/lna_rf.tcl (`make layout`) and simulated from its extraction. `make extracted` runs
-Magic's extraction through `signoff extract` and joins each transistor's fingers with m
-(layout/fingers.py, design note 5.17), and signoff/lna.toml simulates that netlist. The
-comparators and the top level stay schematic. The table below gives each locked row's worst
+Magic's extraction through `signoff extract` and joins each transistor's fingers with m and mult
+(layout/fingers.py, design notes 5.17 and 5.19), and signoff/lna.toml simulates that netlist.
+The comparators and the top level stay schematic. The table below gives each locked row's worst
 value over the four locked corners (tt, ss, ss_cold and ff) and its value at tt. The figures
 come from one `signoff run signoff/lna.toml` on this tree, extracted lna_rf, which ended SIGNOFF
 PASS in 24 minutes on 8 cores (170 CPU minutes, faults included); doc/datasheet.rst carries the
