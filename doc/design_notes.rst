@@ -82,7 +82,8 @@ figures come from schematic runs at tt unless an entry says otherwise.
    term rather than noise, and without the -25 dBm step the spread would be 0.47 dB. Both the
    core at DRN and the follower's own term fall there, and the follower sets the level. The
    sink keeps 0.47 V above its saturation voltage, and a follower of W 150 did not reduce the
-   spread on the schematic. This record is open. The sweeps at tt, ss and ff are accepted.
+   spread on the schematic. At that point the follower swung 69 % of its 5.5 mA at -25 dBm per
+   tone. Note 1.15 gives the sweep after the sink current was raised.
 
 1.13 Scratch decks and signoff's ngspice setting
    A scratch deck of the same netlist run without ``ngbehavior=hsa`` gave 10.97 mA of supply
@@ -92,6 +93,42 @@ figures come from schematic runs at tt unless an entry says otherwise.
    ``signoff sim`` takes every core of its CPU affinity by default, and two calls of the same bench
    share one run folder, so the results of two corners were lost. Sweeps run one call at a time
    with ``-j`` set.
+
+1.15 Sweep at ss_cold still rejected with more sink current
+   The sink now holds 68 copies of the 100 uA reference (6.8 mA) in place of 55, in
+   spice/lna_buf.spice and layout/lna_rf.tcl alike, and at -25 dBm per tone the follower swings
+   about 57 % of its current (estimate from the output tones). On the extracted core the power bench gives 20.44 mW at tt, 0.56 mW
+   inside the limit, and 69 copies would leave less than 0.5 mW. ``make iip3 CORNER=ss_cold``
+   gives a spread of 1.06 dB (IIP3 -3.63 to -4.70 dBm, IM3 slope 3.13 dB/dB), against 1.32 dB
+   before, so the sweep is still rejected. The core sets most of what is left: in the records of
+   a first layout with 67 copies the IIP3 at DRN fell by 0.71 dB from -40 to -25 dBm, and the
+   output by 1.08 dB. Two-step sweeps (-40 and -25 dBm) on edited copies of the extraction with 67 copies
+   gave 1.07 dB with a follower of W 150 and 1.08 dB with W 250, and 1.8 or 3.6 pF more on VBS
+   moved the spread by less than 0.05 dB. The record stays open in signoff/pending. Note that
+   the follower's 6.8 mA still passes the single via4 cut of review finding E5, 2.7 times the
+   kit's limit, until the follower's vias are redrawn (pending row layout_v2).
+
+   The locked rows on the new extraction, from ``signoff sim signoff/lna.toml sp sp_test noise
+   iip3 p1db power det --corner tt,ss -j 2``, are given below. Every row is met.
+
+   ==============================  =================  ======================
+   Row                             tt                 ss
+   ==============================  =================  ======================
+   s21                             14.14 dB           14.87 dB
+   s11                             -21.22 dB          -25.61 dB
+   nf                              2.70 dB            3.35 dB
+   iip3, -35 dBm per tone          -3.04 dBm          -4.64 dBm
+   k_normal, k_test                2.73, 2.74         3.34, 3.31
+   delta_normal, delta_test        0.9923, 0.9923     0.9926, 0.9926
+   det_gain                        0.31 dB            0.51 dB
+   det_gain_mm, six samples        0.23 to 0.50 dB    0.45 to 0.67 dB
+   power                           20.44 mW           18.03 mW, not judged
+   p1db (stretch)                  -14.08 dBm         -14.99 dBm
+   ==============================  =================  ======================
+
+   K falls as the follower's current rises. sp and sp_test at ff give 1.80 and 1.85, against
+   2.07 and 2.12 with 55 copies, and ``make iip3 CORNER=tt``, ``ss`` and ``ff`` are accepted
+   with spreads of 0.69, 0.72 and 0.78 dB.
 
 2. Detector and Comparator
 ==========================

@@ -378,7 +378,8 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
        via2 and via3 arrays, and its VSS return drops about 24 mV (estimate).
      - high
      - Via arrays sized to the kit's limits at 90 C, and a wide VSS strap with one star point.
-     - Open (pending row layout_v2).
+     - Open (pending row layout_v2). With the sink at 68 copies the follower carries 6.8 mA,
+       2.7 times the limit of its one via4 cut.
    * - E6
      - layout/fingers.py joins fingers with m, but the kit scales mismatch by
        1/sqrt(l*w*mult) and m does not set mult, so M1's mismatch is 9.5 times too large and
@@ -402,8 +403,9 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
        swings 69 % of its class-A current, while 2.9 mW of the power limit is unused.
      - medium
      - More sink current within 21 mW at tt, then the sweep again.
-     - Open (pending row iip3_sweep_ss_cold). results/iip3-ss_cold.csv holds the rejected
-       sweep.
+     - Open (pending row iip3_sweep_ss_cold). The sink now holds 68 copies (6.8 mA, 20.44 mW
+       at tt), and results/iip3-ss_cold.csv holds the sweep, rejected at a spread of 1.06 dB
+       (design note 1.15).
    * - E9
      - The sweep's rules are not pinned by tests: a spread limit of 2 dB, or a slope rule
        with only its lower bound, passes every test.

@@ -18,7 +18,7 @@ array set size {
     XM2   {nfet 225  0.15 45}
     XMT   {nfet 265  1    53}
     XMF   {nfet 200  0.15 40}
-    XMS   {nfet 275  0.5  55}
+    XMS   {nfet 340  0.5  68}
     XMR   {nfet 5    0.5  1}
     XMN   {nfet 2.8  0.5  1}
     XM1R  {nfet 5    0.15 1}

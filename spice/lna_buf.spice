@@ -6,15 +6,17 @@
 .subckt lna_buf DRN RFOUT VBS VDD VSS
 
 * ---- Follower -----------------------------------------------------------------
-* gm/ID 10 at L 0.15, 27.5 uA/um: 5.5 mA, gm about 55 mS. The body is tied to
+* gm/ID 9.2 at L 0.15, 34 uA/um: 6.8 mA, gm about 63 mS. The body is tied to
 * the source, so the device is placed in a deep n-well.
 XMF   VDD  DRN  OUT  OUT  sky130_fd_pr__nfet_01v8  L=0.15  W=200  nf=40
 +     ad=29     as=30.45  pd=211.6  ps=222.2
 
 * ---- Sink ---------------------------------------------------------------------
-* 55 copies of the 100 uA reference at 20 uA/um, L 0.5
-XMS   OUT  VBS  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=275  nf=55
-+     ad=40.6   as=40.6   pd=296.2  ps=296.2
+* 68 copies of the 100 uA reference at 20 uA/um, L 0.5. This is as much
+* current as the power limit allows with 0.5 mW to spare at tt, for the IIP3
+* sweep at ss_cold (design note 1.15).
+XMS   OUT  VBS  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.5   W=340  nf=68
++     ad=49.3   as=50.75  pd=359.72 ps=370.3
 
 * ---- DC block -----------------------------------------------------------------
 * 9 units of 23.3 um, the area of one 70 um plate

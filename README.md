@@ -125,15 +125,16 @@ spectral floor. The datasheet, doc/datasheet.rst, gives every figure with its so
 tester's procedure.
 
 The two-tone sweeps of `make iip3` (-40 to -25 dBm per tone) on the extracted core are recorded
-in results/iip3-CORNER.csv. They are accepted at tt, ss and ff and rejected at ss_cold, where
-the -25 dBm step widens the spread to 1.32 dB (design note 1.12).
+in results/iip3-CORNER.csv, with the buffer's sink at 68 copies (6.8 mA). They are accepted at
+tt, ss and ff and rejected at ss_cold, where the -25 dBm step widens the spread to 1.06 dB
+(design notes 1.12 and 1.15).
 
 | Corner | IM3 slope | Spread | IIP3 at -40, -35, -30, -25 dBm | Verdict |
 |---|---|---|---|---|
-| tt | 3.10 dB/dB | 0.85 dB | -4.50, -4.54, -4.74, -5.35 dBm | accepted |
-| ss | 3.09 dB/dB | 0.82 dB | -6.04, -6.06, -6.25, -6.86 dBm | accepted |
-| ss_cold | 3.15 dB/dB | 1.32 dB | -5.07, -5.25, -5.54, -6.39 dBm | rejected |
-| ff | 3.11 dB/dB | 0.94 dB | -3.53, -3.66, -3.89, -4.47 dBm | accepted |
+| tt | 3.08 dB/dB | 0.69 dB | -3.03, -3.04, -3.21, -3.72 dBm | accepted |
+| ss | 3.08 dB/dB | 0.72 dB | -4.60, -4.63, -4.80, -5.32 dBm | accepted |
+| ss_cold | 3.13 dB/dB | 1.06 dB | -3.63, -3.78, -4.04, -4.70 dBm | rejected |
+| ff | 3.09 dB/dB | 0.78 dB | -2.13, -2.30, -2.52, -2.92 dBm | accepted |
 
 The run time of each bench at tt on the extracted core, one ngspice thread, is given below.
 
