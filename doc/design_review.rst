@@ -391,17 +391,19 @@ severity, fix and the test or run that answers it.
      - Via arrays sized to the kit's current limits at 90 C, and a wide VSS strap with the
        sink and its reference on one star point.
      - Answered by the next layout revision, with a design note giving the current per via
-       and per um at each drop. Pending as layout_v2.
+       and per um at each drop. Pending as layout_v2. With the sink at 68 copies the follower
+       carries 6.8 mA, 2.7 times the limit of its one via4 cut.
    * - E6
      - layout/fingers.py joins fingers with m, but the kit scales mismatch by
        1/sqrt(l*w*mult) and m does not set mult. Each joined device then draws one finger's
        mismatch, M1's 9.5 times too large, and neither mismatch row nor either 30-sample
        record measures the real circuit.
      - medium
-     - Fingers are joined as one device of the summed width with nf, as the schematic writes
-       them, and the joiner refuses an instance parameter that it would drop.
-     - The joiner's test in tests/test_fingers.py sets n fingers against the joined line over
-       fixed-seed samples.
+     - Join fingers with nf into one device of the summed width, or set mult beside m, and
+       refuse a parameter that the joiner would drop.
+     - Closed. layout/fingers.py writes mult beside m and refuses parameters that it would
+       drop, and tests/test_fingers.py compares the flat fingers with the joined line over
+       100 fixed-seed samples (design note 5.19).
    * - E7
      - The comparator's inner loop (MF1 through M3) rang at -40 C and was damped with 3.6 pF,
        but no bench shows its stability, and with VDET resting near 0.67 V at ss (estimate)
@@ -415,9 +417,10 @@ severity, fix and the test or run that answers it.
        missing from signoff/pending. At -25 dBm per tone the follower swings 69 % of its
        class-A current, while 2.9 mW of the power limit is unused.
      - medium
-     - More sink current within 21 mW at tt, then the sweep again. The sweep stays pending
-       until it is accepted.
-     - ``make iip3 CORNER=ss_cold`` accepted, recorded in results/iip3-ss_cold.csv.
+     - More sink current within 21 mW at tt, then the sweep again.
+     - Open (pending row iip3_sweep_ss_cold). The sink now holds 68 copies (6.8 mA, 20.44 mW
+       at tt), and results/iip3-ss_cold.csv holds the sweep, rejected at a spread of 1.06 dB
+       (design note 1.15).
    * - E9
      - No test pins the sweep's rules, so a spread limit of 2 dB, or a slope rule with only
        its lower bound, passes every test.
@@ -450,7 +453,7 @@ severity, fix and the test or run that answers it.
        results/screen-cases.csv. Without the coil K is least (2.07 to 3.78) between 15 and
        41 MHz. With a 1 nH coil K falls to -0.42 to -0.50 near 0.65 GHz and abs(Delta)
        reaches 3.1 to 10.7 at every corner, a miss that stands in signoff/pending as
-       vss_bond_stability (design note 1.15). Layout half: answered by the next layout
+       vss_bond_stability (design note 1.16). Layout half: answered by the next layout
        revision, pending as layout_v2.
    * - E12
      - The coil and supply ports sit 45 to 160 um inside the 331 x 346 um macro and 44 % of

@@ -27,9 +27,9 @@ windows.
 
 The RF core lna_rf (core, bias, buffer, detector, Cin and the supply bypass) is drawn by
 layout/lna_rf.tcl (`make layout`) and simulated from its extraction. `make extracted` runs
-Magic's extraction through `signoff extract` and joins each transistor's fingers with m
-(layout/fingers.py, design note 5.17), and signoff/lna.toml simulates that netlist. The
-comparators and the top level stay schematic. The table below gives each locked row's worst
+Magic's extraction through `signoff extract` and joins each transistor's fingers with m and mult
+(layout/fingers.py, design notes 5.17 and 5.19), and signoff/lna.toml simulates that netlist.
+The comparators and the top level stay schematic. The table below gives each locked row's worst
 value over the four locked corners (tt, ss, ss_cold and ff) and its value at tt. The figures
 come from one `signoff run signoff/lna.toml` on this tree, extracted lna_rf, which ended SIGNOFF
 PASS in 24 minutes on 8 cores (170 CPU minutes, faults included); doc/datasheet.rst carries the
@@ -92,7 +92,7 @@ the least K, its frequency and the greatest abs(Delta) from results/screen-cases
 With the bond wire both stability rows are missed at every corner in both modes. In band S21
 reads 10.41 to 11.30 dB (below 11 dB at tt and ff) and S11 rises to -5.65 to -4.09 dB. The macro does not hold K
 above 1 with a 1 nH common ground. The case stands in results/screen-cases.csv as a miss and in
-signoff/pending (vss_bond_stability), and design note 1.15 gives what scratch runs showed of its
+signoff/pending (vss_bond_stability), and design note 1.16 gives what scratch runs showed of its
 cause.
 
 The tester programme of the macro bench, and so of the test mode, waits 1000 ns after TEST for
@@ -147,15 +147,16 @@ spectral floor. The datasheet, doc/datasheet.rst, gives every figure with its so
 tester's procedure.
 
 The two-tone sweeps of `make iip3` (-40 to -25 dBm per tone) on the extracted core are recorded
-in results/iip3-CORNER.csv. They are accepted at tt, ss and ff and rejected at ss_cold, where
-the -25 dBm step widens the spread to 1.32 dB (design note 1.12).
+in results/iip3-CORNER.csv, with the buffer's sink at 68 copies (6.8 mA). They are accepted at
+tt, ss and ff and rejected at ss_cold, where the -25 dBm step widens the spread to 1.06 dB
+(design notes 1.12 and 1.15).
 
 | Corner | IM3 slope | Spread | IIP3 at -40, -35, -30, -25 dBm | Verdict |
 |---|---|---|---|---|
-| tt | 3.10 dB/dB | 0.85 dB | -4.50, -4.54, -4.74, -5.35 dBm | accepted |
-| ss | 3.09 dB/dB | 0.82 dB | -6.04, -6.06, -6.25, -6.86 dBm | accepted |
-| ss_cold | 3.15 dB/dB | 1.32 dB | -5.07, -5.25, -5.54, -6.39 dBm | rejected |
-| ff | 3.11 dB/dB | 0.94 dB | -3.53, -3.66, -3.89, -4.47 dBm | accepted |
+| tt | 3.08 dB/dB | 0.69 dB | -3.03, -3.04, -3.21, -3.72 dBm | accepted |
+| ss | 3.08 dB/dB | 0.72 dB | -4.60, -4.63, -4.80, -5.32 dBm | accepted |
+| ss_cold | 3.13 dB/dB | 1.06 dB | -3.63, -3.78, -4.04, -4.70 dBm | rejected |
+| ff | 3.09 dB/dB | 0.78 dB | -2.13, -2.30, -2.52, -2.92 dBm | accepted |
 
 The run time of each bench at tt on the extracted core, one ngspice thread, is given below.
 
