@@ -133,17 +133,20 @@ figures come from schematic runs at tt unless an entry says otherwise.
 1.16 Unstable with a ground bond wire
    The sp and sp_test benches tie the macro's VSS to the board ground. With a 1 nH bond wire
    (the lumped coil, Q of 10) in series with VSS (case vss_coil of ``make cases``), the
-   extracted macro misses both stability rows at every locked corner in both modes: K falls to
-   -0.42 to -0.50 between 0.63 and 0.69 GHz and abs(Delta) reaches 3.1 to 10.7. At tt in
-   normal mode abs(S22) peaks at 5.3 and abs(S11) at 3.3 near 3.1 GHz, where S21 peaks at
-   23 dB, and in band S21 drops to 10.7 dB and S11 rises to -5.3 dB. Every return of the chip,
-   Ls, the follower's sink, the supply bypass and the pad capacitance, shares the one wire, so
-   the output stage sees an inductive ground. Scratch runs of the same case at tt (not
-   recorded) show that returning Ls on its own to the board ground still leaves abs(S22) at
-   2.0, and that the common inductance must stay near 0.2 nH or less (K 1.21 at 0.2 nH, 2.25
-   at 0.1 nH). The fix belongs to the floorplan of the next layout revision (several VSS
-   bonds or a down-bond, with Ls and the sink on separate returns), so the case stands as a
-   miss in results/screen-cases.csv and in signoff/pending (vss_bond_stability).
+   extracted macro misses both stability rows at every locked corner in both modes. With the
+   follower at 6.8 mA, K falls to -0.37 to -0.44 between 0.63 and 0.68 GHz and abs(Delta)
+   reaches 3.2 to 14.3. At tt in normal mode abs(S22) peaks at 5.3 and abs(S11) at 3.3 near
+   3.1 GHz, where S21 peaks at 23 dB, and in band S21 drops to 10.8 dB and S11 rises to
+   -5.2 dB. Every return of the chip, Ls, the follower's sink, the supply bypass and the pad
+   capacitance, shares the one wire, so the output stage sees an inductive ground. Scratch
+   runs of the same case at tt (not recorded) show that returning Ls on its own to the board
+   ground still leaves abs(S22) at 2.0, and that the common inductance must stay near 0.2 nH
+   or less (K 1.21 at 0.2 nH, 2.25 at 0.1 nH). The 0.66 GHz mode is the supply and ground
+   coils resonating with the on-chip bypass (2 nH against about 25 pF): a scratch run with
+   3 ohm and 100 pF in series from VDD to the macro's VSS moved the least K to 3.09 GHz, where
+   it still reads -0.11. The fix belongs to the floorplan of the next layout revision (several
+   VSS bonds or a down-bond, Ls and the sink on separate returns, a damped bypass), so the case
+   stands as a miss in results/screen-cases.csv and in signoff/pending (vss_bond_stability).
 
 2. Detector and Comparator
 ==========================

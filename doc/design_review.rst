@@ -450,9 +450,9 @@ severity, fix and the test or run that answers it.
        a screen case.
      - Bench half: sp and sp_test print k_min_ghz beside k_min, and cases stability and
        vss_coil of ``make cases`` record both modes at tt, ss, ss_cold and ff in
-       results/screen-cases.csv. Without the coil K is least (2.07 to 3.78) between 15 and
-       41 MHz. With a 1 nH coil K falls to -0.42 to -0.50 near 0.65 GHz and abs(Delta)
-       reaches 3.1 to 10.7 at every corner, a miss that stands in signoff/pending as
+       results/screen-cases.csv. Without the coil K is least (1.80 to 3.34) between 15 and
+       41 MHz. With a 1 nH coil K falls to -0.37 to -0.44 near 0.65 GHz and abs(Delta)
+       reaches 3.2 to 14.3 at every corner, a miss that stands in signoff/pending as
        vss_bond_stability (design note 1.16). Layout half: answered by the next layout
        revision, pending as layout_v2.
    * - E12

@@ -84,13 +84,13 @@ the least K, its frequency and the greatest abs(Delta) from results/screen-cases
 
 | Corner | Normal mode | Test mode | Normal mode, VSS coil | Test mode, VSS coil |
 |---|---|---|---|---|
-| tt | 3.12 at 18 MHz, 0.9922 | 3.13 at 34 MHz, 0.9922 | -0.50 at 668 MHz, 5.62 | -0.49 at 668 MHz, 3.56 |
-| ss | 3.78 at 15 MHz, 0.9925 | 3.75 at 29 MHz, 0.9925 | -0.49 at 638 MHz, 10.68 | -0.49 at 646 MHz, 6.16 |
-| ss_cold | 2.83 at 16 MHz, 0.9923 | 2.80 at 32 MHz, 0.9922 | -0.43 at 631 MHz, 10.57 | -0.42 at 631 MHz, 6.56 |
-| ff | 2.07 at 22 MHz, 0.9917 | 2.12 at 41 MHz, 0.9917 | -0.46 at 692 MHz, 3.39 | -0.46 at 692 MHz, 3.10 |
+| tt | 2.73 at 18 MHz, 0.9923 | 2.74 at 35 MHz, 0.9923 | -0.44 at 661 MHz, 6.28 | -0.44 at 668 MHz, 3.89 |
+| ss | 3.34 at 15 MHz, 0.9926 | 3.31 at 30 MHz, 0.9926 | -0.43 at 638 MHz, 14.31 | -0.43 at 638 MHz, 7.12 |
+| ss_cold | 2.50 at 17 MHz, 0.9923 | 2.48 at 32 MHz, 0.9923 | -0.38 at 631 MHz, 12.31 | -0.37 at 631 MHz, 7.39 |
+| ff | 1.80 at 22 MHz, 0.9918 | 1.85 at 41 MHz, 0.9918 | -0.41 at 684 MHz, 3.50 | -0.41 at 684 MHz, 3.20 |
 
 With the bond wire both stability rows are missed at every corner in both modes. In band S21
-reads 10.41 to 11.30 dB (below 11 dB at tt and ff) and S11 rises to -5.65 to -4.09 dB. The macro does not hold K
+reads 10.43 to 11.35 dB (below 11 dB at tt and ff) and S11 rises to -5.58 to -3.98 dB. The macro does not hold K
 above 1 with a 1 nH common ground. The case stands in results/screen-cases.csv as a miss and in
 signoff/pending (vss_bond_stability), and design note 1.16 gives what scratch runs showed of its
 cause.
