@@ -21,7 +21,7 @@ MODELCORNERS ?= tt,ss
 
 export FLOW_HOME
 
-.PHONY: all cosim layout extracted flow gmid typ iip3 model model-records crossings mismatch cases seq_tb curves plots datasheet-table check test signoff pending tools clean
+.PHONY: all cosim layout extracted flow gmid typ iip3 model model-records crossings mismatch cases window seq_tb curves plots datasheet-table check test signoff pending tools clean
 
 all: cosim layout extracted flow
 
@@ -92,6 +92,11 @@ mismatch: cosim extracted
 
 cases: cosim extracted
 	$(PYTHON) -m lna.records cases --jobs $(JOBS) $(RECORDS)
+
+# Window distance over decision noise and the settling of the tester's waits,
+# about 4 minutes a corner, three corners at a time
+window: cosim extracted
+	$(SIGNOFF) sim $(CONFIG) window --corner tt,ss,ss_cold,ff -j 3 --samples 0
 
 # ---- Sequencer bench -----------------------------------------------------------
 # Builds and runs in the run folder, build/signoff/lna.sim.seq_tb

@@ -19,8 +19,9 @@ from lna.sweep import cell_line  # noqa: E402
 
 CONFIG    = "crossings/lna_crossings.toml"
 LIMITS    = "signoff/lna.limits.toml"
+PROJECT   = "signoff/lna.toml"
 EXTRACTED = "build/extracted/lna_rf_nf.spice"
-BENCHES   = ("sp", "noise", "power", "sp_test", "iip3", "det", "macro")
+BENCHES   = ("sp", "noise", "power", "sp_test", "iip3", "det", "window", "cmp", "macro")
 CORNERS   = ("xslow_cold", "xfast_hot", "xfast_cold_rc", "xfast_cold_rc_lv", "xfs", "xsf")
 OUTPUT    = "results/crossings.csv"
 FIELDS    = ["figure", "corner", "value", "limit", "verdict", "row"]
@@ -212,7 +213,7 @@ def main(argv=None):
     arguments = parse_arguments(argv)
     corners = arguments.corners.split(",")
     benches = arguments.benches.split(",")
-    rows = load_rows(ROOT / LIMITS)
+    rows = {**load_rows(ROOT / LIMITS), **load_rows(ROOT / PROJECT)}
     base = ROOT / arguments.out
     base.mkdir(parents=True, exist_ok=True)
     commit = commit_of()

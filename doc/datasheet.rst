@@ -228,8 +228,9 @@ windows from its own readings of VDET.
 -------------
 
 The screen runs at 2.44 GHz and -25 dBm available from the 50 ohm source, with RFOUT terminated
-in 50 ohm and the meter on VDET throughout. The steps and the waits that the macro bench
-(benches/macro.sp) uses are listed below. CLK runs at 50 MHz and RST_N is high.
+in 50 ohm and the meter on VDET throughout. Each tap is read against its own tone-off level. The
+steps and the waits that the macro bench (benches/macro.sp, waits in benches/tester.inc) uses are
+listed below. CLK runs at 50 MHz and RST_N is high.
 
 .. list-table::
    :header-rows: 1
@@ -239,39 +240,43 @@ in 50 ohm and the meter on VDET throughout. The steps and the waits that the mac
      - Action
      - Wait before the next step
    * - 1
-     - Set TEST high with the tone off. The sequencer idles at the input tap.
-     - 1000 ns (detector power-up)
+     - Set TEST high with the tone off. The sequencer idles at the input tap. After 600 ns read
+       VDET and set VTH_LO and VTH_HI to the input window from it, while the comparator input
+       filters are still bypassed.
+     - 1350 ns from TEST (detector power-up)
    * - 2
-     - Read VDET_off. Apply the tone.
-     - 150 ns
+     - Read VDET_off,in and set VTH_LO and VTH_HI to the input window again. Apply the tone.
+     - 700 ns, then read VDET_in; 750 ns in all
    * - 3
-     - Read VDET_in, and set VTH_LO and VTH_HI to the input window.
-     - 300 ns (comparator turn-over)
+     - Pulse START. The sequencer settles for 2 clocks and takes 3 samples of both comparators
+       15 clocks apart, then holds at the input tap.
+     - 760 ns
    * - 4
-     - Pulse START. The sequencer settles for 2 clocks, samples both comparators for 4 clocks
-       and holds at the input tap.
-     - 200 ns
+     - Remove the tone and pulse START. Both taps open for 2 clocks with the detector powered,
+       then the output tap is made and held.
+     - 650 ns (550 ns after the tap make)
    * - 5
-     - Set the output window and pulse START. Both taps open for 2 clocks with the detector
-       powered, then the output tap is made and held.
-     - 500 ns (400 ns after the tap make)
+     - Read VDET_off,out and set the output window. Apply the tone.
+     - 700 ns, then read VDET_out; 750 ns in all
    * - 6
      - Pulse START. The sequencer settles, samples and latches DONE and PASS.
-     - 200 ns
+     - 760 ns
    * - 7
      - Read DONE and PASS. The output tap stays parked while TEST is high, so VDET can be read
        there too. TEST low returns the sequencer to idle and clears DONE and PASS.
      -
 
-The sequencer ignores START while it runs, and holds at each tap until the next START, so the
-tester's own waits set the settling. RST_N resets every flop asynchronously, and TEST low does
-the same without a clock.
+Each tap is decided by the majority of its three samples, and PASS is latched when both taps
+are. The sequencer ignores START while it runs, and holds at each tap until the next START, so
+the tester's own waits set the settling. RST_N resets every flop asynchronously, and TEST low
+does the same without a clock.
 
 5.2 Thresholds
 --------------
 
-VDET falls as the tone rises, so every reading dV (tone-on minus tone-off) is negative, and each
-window runs from the lower to the higher of its two edges given below. Ktap is 14.81 dB.
+VDET falls as the tone rises, so every reading dV (tone-on minus tone-off at the same tap) is
+negative, and each window runs from the lower to the higher of its two edges given below. Ktap
+is 14.81 dB.
 
 .. list-table::
    :header-rows: 1
@@ -281,35 +286,36 @@ window runs from the lower to the higher of its two edges given below. Ktap is 1
      - Edges
      - Meaning
    * - input
-     - VDET_off + dVchar*10^(-0.3) and VDET_off + dVchar*10^(+0.3), dVchar = -7.3 mV
-     - the characterised input reading +/- 3 dB
+     - VDET_off,in + dVchar*10^(-0.42) and VDET_off,in + dVchar*10^(+0.42), dVchar = -7.3 mV
+     - the characterised input reading +/- 4.2 dB
    * - output
-     - VDET_off + dVin*10^((11 - Ktap)/10) and VDET_off + dVin*10^((19 - Ktap)/10)
-     - a gain read of 11 to 19 dB
+     - VDET_off,out + dVin*10^((12.3 - Ktap)/10) and VDET_off,out + dVin*10^((19 - Ktap)/10)
+     - a gain read of 12.3 to 19 dB
 
 The gain read is 10*log10(dVout/dVin) + Ktap. The input window rests on the characterised
 reading of the extracted core at tt, so that a part with a damaged pad, whose two taps fall
 alike, is rejected. The output window follows the part's own input reading, so the detector's
-conversion gain cancels there.
+conversion gain cancels there. Its lower edge is 11 dB raised by a guard band of 1.3 dB, the
+worst read error left over the corners and mismatch (design note 4.6).
 
 5.3 Load on VDET
 ----------------
 
 VDET is driven through RL (1.45 kohm at tt) with 0.46 pF of filter on the core. The waits of
 section 5.1 hold for a meter of at least 10 Mohm and at most 10 pF. A meter with its cable of up
-to 150 pF needs waits of 2.5 us after TEST and 1.5 us after the tone and after each tap make,
-and then the good part still passes (slow-meter case of results/screen-cases.csv, extracted
-core at tt).
+to 150 pF needs waits of 2.5 us after TEST, 1.5 us after the tone and after each tap make, and
+2 us between setting a window and START (tests/cases/slow_meter.patch). The slow-meter case of
+results/screen-cases.csv passed on the extracted core at tt with the earlier programme of three
+screens and single samples, and has not been run on the present programme.
 
 5.4 Limits of the screen
 ------------------------
 
-The screen's decisions come from noiseless transients. .noise gives 1.14 to 1.37 mV rms at VDET
-(det_noise bench, extracted core), and at ss the input reading of a good part lies only about one
-sigma of that noise inside its window, so a single decision can fail good parts. The output
-reading is taken against the input tap's tone-off level, which reads the gain 1.2 to 1.9 dB high
-at ss. Neither is fixed yet. Both stand in signoff/pending (window_noise, read_error), and the
-screen must not be released for production before they are closed.
+The screen's decisions come from noiseless transients, so the noise at each decision is an
+estimate from .noise. The window bench (benches/window.sp) gives the rms noise across the
+comparator pair in the decision band and the distance of each settled reading to its window
+edges, and the row window_sigma holds that distance at 4 sigma or more. The README gives the
+figures at each corner, and signoff/pending lists the corners where the row is still open.
 
 6. Layout
 =========

@@ -202,6 +202,54 @@ figures come from schematic runs at tt unless an entry says otherwise.
    300 ns (tcmp) between setting the input window and START. With it the leaky part is rejected
    at tt and the good part passes at every locked corner on the extracted core.
 
+2.19 Single decisions inside the noise
+   .noise gave 1.31 mV rms at VDET from 1 kHz to 3 GHz at tt (det_noise bench, extracted core),
+   mostly flicker noise of the square-law device XMD (about half the power from 100 kHz to
+   10 MHz) and of its replica XMR, while the sequencer failed a part on any one of four samples
+   taken within 80 ns. Each comparator input now sits behind its own 30 kohm and 3.7 pF (about
+   0.15 us with the pair's gate), the thresholds alike, and the sequencer decides each tap by
+   the majority of three samples 0.3 us apart. The window bench gives the noise across the pair
+   in the decision band and the distance of each reading to its window edges (README, tester
+   procedure).
+
+2.20 Filter charge held VDET up at power-up
+   With the input filters in place, VDET came within 1 % of dV of its tone-off level only
+   1.86 us after DET_EN rose (window bench at tt), against about 0.7 us before, because the
+   filter capacitors rest at VDD while the detector is off and discharge into VDET through RL.
+   A pfet across each filter resistor now stays on for about 0.8 us after DET_EN rises (FAST,
+   DET_EN through 300 kohm and 3.8 pF), and VDET is within 14 uV of its level 1 us after DET_EN
+   at tt (a transient of the window bench's deck without the tone). At ss_cold the pfet alone
+   was too weak and left the filtered input 26 mV above VDET when it opened, so each switch is
+   now a transmission gate (pfet W 8, nfet W 4).
+
+2.21 Comparator tail below saturation at ss
+   The cmp bench put the tail XMT 57 mV below its saturation voltage at ss, where VDET rests at
+   0.738 V and the thresholds sit 20 mV lower. In an operating-point run at ss with a 0.72 V
+   common mode, a low-threshold pair on VSS left 30 mV and a regular pair with its body on the
+   tail 36 mV. The pairs are now nfet_01v8_lvt with their body on the tail, in an isolated
+   p-well, and the cmp bench gives 78 mV at ss.
+
+2.22 Input window against the spread of the reading
+   The input reading of the extracted core runs from -4.3 to -12.5 mV over the crossings, 4.6 dB
+   of the 6 dB input window, and the shallow edge lay 0.78 mV from the reading at xfast_hot. The
+   window is now the characterised reading +/- 4.2 dB (-2.77 to -19.2 mV), which puts its
+   shallow edge halfway in dB between the smallest good reading and the 25 ohm pad-leak case
+   (-1.78 mV at tt). The spread itself, set by the parasitics of the tap switch node, is not
+   narrowed. A 25 ohm leak reads about -3.0 mV at the fast cold crossing, scaled from tt, which
+   lies inside the wider window, so the leak case is rejected only where the good part reads
+   about -9 mV or less.
+
+2.23 Threshold step lifted the filtered VDET at ss_cold
+   The good part failed at ss_cold (macro bench, PASS 0 with both filtered readings 5 mV
+   inside their windows). The tester's thresholds start at VDD - 0.78 V, 0.13 V below VDET
+   there, and setting the input window stepped them past VDET. The step turned the upper
+   comparator's pair over and lifted its filtered VDET (VDH) by about 12 mV through the pair,
+   and VDH then relaxed with about 0.45 us instead of 0.15 us, because the first stage's gain
+   multiplies the gate-drain capacitance of the pair. VDH was still 13 mV above VDET at START,
+   BELOW_HI rose only for the last sample, and the majority failed. The tester now sets the
+   input window a first time 600 ns after TEST, while the filters are still bypassed, so the
+   final window moves the thresholds by a few mV.
+
 3. Measurement
 ==============
 
@@ -248,6 +296,39 @@ figures come from schematic runs at tt unless an entry says otherwise.
    0.71 V, so the input window sat far below the reading and the good part failed. The tester
    now waits 400 ns after TEST before its first reading, and its thresholds start near VDET so
    that the first window step kicks VDET little through the comparator pairs.
+
+4.5 Readings taken before VDET settled
+   The earlier programme read the input tap 150 ns after the tone and took the output change
+   against the input tap's tone-off level, and its gain read at ss came out 1.15 to 1.86 dB
+   above the RFOUT gain of the same run (30-sample record). The window bench now prints, for
+   each step, the time after which VDET stays within 1 % of dV of its final level (extracted
+   core, 20 ps step). Its figures are given in the README (tester procedure). The waits follow
+   the slowest corner: 1350 ns after TEST (1312 ns at ss_cold, where the fast-settle delay is
+   longest), 700 ns after each tone for the tester's tone-on reading, and 550 ns after a tap
+   make (545 ns at ss), and each tap is read against its own tone-off level. At ss the output tap's tone settles in 724 ns, so its tone-on reading at 700 ns,
+   which enters only the reported gain read, is about 1.1 % of dV short.
+
+4.6 Read error left and the guard band
+   With those waits the macro bench reads the gain 0.54, 0.78, 0.23 and 0.27 dB above its own
+   RFOUT gain at tt, ss, ss_cold and ff. The window bench, with every level settled, reads
+   0.71 dB above it at tt and 0.99 dB at ss, so the error is the detector's own (tap term and
+   square law) rather than settling. Mismatch adds up to 0.44 dB (results/mismatch-det-tt.csv,
+   0.74 dB worst against 0.30 dB nominal). The lower edge of the output window is 11 dB raised
+   by 0.78 + 0.44 dB, rounded up to 12.3 dB.
+
+4.7 Step limit of the screen transients
+   The window bench at tt with a step limit of 20 ps read dV of -7.670 and -6.531 mV at the two
+   taps, against -7.676 and -6.577 mV with 10 ps, a gain read 0.03 dB lower, in 3.3 min
+   against 5.5 min. The window and macro benches take 20 ps.
+
+4.8 Macro run time with majority decisions
+   The first programme with majority decisions (five samples 0.4 us apart, 0.2 us filters,
+   1 us filter wait) ran to 7.3 us and took 19.3 min a corner, three runs side by side, against
+   about 12 min for the earlier programme of three single-sample screens. The bench now runs
+   one screen of 4.8 us with three samples 0.3 us apart, 0.15 us filters and a 0.75 us filter
+   wait, and takes 7 min a corner. The two screens with the output window moved above and below
+   the reading are left out of the bench. Rejection is shown by the cases of seq_tb on the RTL
+   and by the leaky-pad and s21_10db screen cases on the extracted core outside CI.
 
 5. Layout
 =========

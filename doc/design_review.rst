@@ -346,8 +346,10 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
      - high
      - Narrow the noise bandwidth ahead of the decision and decide each tap by majority over
        several samples, to at least 4 sigma at every corner.
-     - Open (pending row window_noise). A bench that runs the reading and .noise at the
-       comparator input, a row of the project and the 30-sample record are to come.
+     - RC of 0.15 us on each comparator input, the thresholds alike, and a majority of three
+       samples 0.3 us apart (design note 2.19). Row window_sigma on the window bench at every
+       corner. The crossings and the 30-sample record are still to run (pending row
+       window_crossings).
    * - E2
      - The gain read at ss is 1.15 to 1.86 dB above the RFOUT gain of the same run, because
        the output change is taken against the input tap's tone-off level 150 ns after the
@@ -355,8 +357,9 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
      - high
      - Read each tap against its own tone-off level, wait for the tone to settle, and guard
        the output window's lower edge by the worst read error left.
-     - Open (pending row read_error). A screen case with S21 near 10 dB, rejected at tt and
-       ss, is to come.
+     - Each tap read against its own tone-off level, waits from the window bench's settling,
+       and the output window's lower edge at 12.3 dB (design notes 4.5 and 4.6). Screen cases
+       s21_10db_tt and s21_10db_ss in results/screen-cases.csv.
    * - E3
      - The bias replica of M1 and the buffer's reference are islands apart from the rows that
        they copy, so diffusion-length stress can move their thresholds by tens of mV
@@ -395,7 +398,9 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
      - medium
      - A comparator bench at the starved operating point, printing the ringing after a step
        and the tail's headroom at every corner.
-     - Open (pending row comparator_loop).
+     - cmp bench at every corner with rows comparator_loop (overshoot) and
+       comparator_headroom. The pairs are now low-threshold devices with their body on the
+       tail (design note 2.21).
    * - E8
      - The IIP3 sweep at ss_cold is rejected (spread 1.32 dB) and at -25 dBm the follower
        swings 69 % of its class-A current, while 2.9 mW of the power limit is unused.
@@ -439,5 +444,6 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
      - high
      - Narrow the input reading's spread over PVT, or widen the input window only as far as
        the 25 ohm pad-leak case is still rejected, with 4 sigma left.
-     - Open (pending row window_noise), with the window-distance row of E1 at every corner and
-       crossing.
+     - Input window widened to +/- 4.2 dB, the 25 ohm pad leak still rejected at tt (design note
+       2.22). Row window_sigma at every corner. The spread is not narrowed and the crossings
+       are still to run (pending row window_crossings).

@@ -325,6 +325,16 @@ CASES = (
          expect=(("screen_good", "max", 0),),
          report=("gain_db", "dv_in_mv", "dv_out_mv"),
          about="25 ohm from PAD to VSS must be rejected by the good-part windows"),
+    Case("s21_10db_tt", "macro", "tt", patch="tests/cases/s21_10db.patch",
+         expect=(("screen_good", "max", 0),),
+         report=("gain_db", "read_db", "dv_in_mv", "dv_out_mv", "inside_out_mv"),
+         about="220 ohm across the drain coil, S21 near 10 dB, must be rejected by the output "
+               "window"),
+    Case("s21_10db_ss", "macro", "ss", patch="tests/cases/s21_10db.patch",
+         expect=(("screen_good", "max", 0),),
+         report=("gain_db", "read_db", "dv_in_mv", "dv_out_mv", "inside_out_mv"),
+         about="220 ohm across the drain coil, S21 near 10 dB, must be rejected by the output "
+               "window"),
     Case("tap_change_ss_cold", "macro", "ss_cold",
          expect=(("inside_in_mv", "min", 0), ("inside_out_mv", "min", 0)),
          report=("residue_in_mv", "residue_out_mv", "pass"),
@@ -381,20 +391,60 @@ def run_case(case, root, jobs):
     return command, rows, verdict
 
 
+def named_cases(line):
+    """The cases that a provenance line's invocation names, empty for all of them."""
+    words = line.split("lna.records cases", 1)[-1].split(".", 1)[0].split()
+    names = []
+    for word in words:
+        if word.startswith("-"):
+            break
+        names.append(word)
+    return set(names)
+
+
+def earlier_cases(output, names):
+    """Provenance lines and rows of an earlier record whose cases are not run again."""
+    if not output.is_file():
+        return [], []
+    lines = output.read_text().splitlines(keepends=True)
+    made = []
+    for line in lines:
+        if not line.startswith(("# Made by", "# Other cases made by")):
+            continue
+        # A run whose named cases all run again leaves no rows behind
+        named = named_cases(line)
+        line = line.replace("# Made by", "# Other cases made by", 1)
+        if named and named <= names or line in made:
+            continue
+        made.append(line)
+    table = list(csv.reader(line for line in lines if not line.startswith("#")))
+    if not table or table[0][:2] != ["case", "corner"]:
+        raise RecordError(f"{output} is not a screen-case record")
+    return made, [row for row in table[1:] if row and row[0] not in names]
+
+
 def record_cases(names, root, jobs, output, invocation):
     chosen = [case for case in CASES if not names or case.name in names]
+
+    # A run of some cases keeps the other cases' rows of the record as they were
+    made, kept = earlier_cases(output, {case.name for case in chosen}) if names else ([], [])
+
+    # Each case is one ngspice run in its own folder, so the cases run side by side
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = list(pool.map(lambda case: run_case(case, root, 1), chosen))
+
     with output.open("w", newline="") as stream:
         stream.write(f"# Made by {invocation}. Each case ran the signoff sim command in its "
                      "rows.\n")
+        if kept:
+            stream.writelines(made)
         stream.write(f"# Source extracted: {EXTRACTED_SOURCE}. Source schematic: "
                      f"{SCHEMATIC_SOURCE}.\n")
         writer = csv.writer(stream)
         writer.writerow(["case", "corner", "source", "figure", "value", "bound", "verdict",
                          "about", "command"])
+        writer.writerows(kept)
         held = True
-        # Each case is one ngspice run in its own folder, so the cases run side by side
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            outcomes = list(pool.map(lambda case: run_case(case, root, 1), chosen))
         for case, (command, rows, verdict) in zip(chosen, outcomes):
             held &= verdict in ("met", "recorded")
             for name, value, bound, state in rows:
@@ -402,7 +452,6 @@ def record_cases(names, root, jobs, output, invocation):
                                  format_value(value), bound, state, case.about, command])
             writer.writerow([case.name, case.corner, source_of(case), "verdict", "", "", verdict,
                              case.about, command])
-            stream.flush()
             print(f"{case.name}: {verdict}", flush=True)
     print(f"written {output}", flush=True)
     return held

@@ -4,9 +4,14 @@
 
 `timescale 1ns / 1ps
 
+// Each tap is decided by a majority of SAMPLES comparator samples taken
+// SPACING cycles apart. At 50 MHz that is 0.3 us, twice the 0.15 us time
+// constant of the comparator input filters, so the filtered white noise is
+// about 14 % correlated from one sample to the next (exp(-2)).
 module lna_seq #(
     parameter int SETTLE_CYCLES = 2,   // comparator settling after START
-    parameter int SAMPLES       = 4,
+    parameter int SAMPLES       = 3,   // odd
+    parameter int SPACING       = 15,
     parameter int BREAK_CYCLES  = 2
 ) (
     input  logic CLK,
@@ -73,19 +78,34 @@ module lna_seq #(
         SAMPLE_OUT = 3'd7
     } state_t;
 
+    localparam int COUNT_BITS = $clog2(SPACING + 1);
+    localparam int VOTE_BITS  = $clog2(SAMPLES + 1);
+
     state_t state;
-    logic [3:0] count;
+    logic [COUNT_BITS-1:0] count;
+    logic [VOTE_BITS-1:0]  taken;
+    logic [VOTE_BITS-1:0]  votes;
+    logic [VOTE_BITS-1:0]  vote_total;
+    logic sample_now;
+    logic last_sample;
+    logic majority;
     logic in_ok;
-    logic out_ok;
     logic done_q;
     logic pass_q;
+
+    // ---- Majority vote ----------------------------------------------------------
+    assign sample_now  = count == '0;
+    assign last_sample = sample_now && taken == VOTE_BITS'(SAMPLES - 1);
+    assign vote_total  = votes + VOTE_BITS'(in_window);
+    assign majority    = vote_total > VOTE_BITS'(SAMPLES / 2);
 
     always_ff @(posedge CLK or negedge rst_n) begin
         if (!rst_n) begin
             state  <= IDLE;
             count  <= '0;
+            taken  <= '0;
+            votes  <= '0;
             in_ok  <= 1'b0;
-            out_ok <= 1'b0;
             done_q <= 1'b0;
             pass_q <= 1'b0;
         end else begin
@@ -97,18 +117,23 @@ module lna_seq #(
 
                 SETTLE_IN: begin
                     count <= count + 1'b1;
-                    if (count == SETTLE_CYCLES - 1) begin
+                    if (count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin
                         count <= '0;
-                        in_ok <= 1'b1;
+                        taken <= '0;
+                        votes <= '0;
                         state <= SAMPLE_IN;
                     end
                 end
 
                 SAMPLE_IN: begin
-                    count <= count + 1'b1;
-                    if (!in_window) in_ok <= 1'b0;
-                    if (count == SAMPLES - 1) begin
+                    count <= count == COUNT_BITS'(SPACING - 1) ? '0 : count + 1'b1;
+                    if (sample_now) begin
+                        taken <= taken + 1'b1;
+                        votes <= vote_total;
+                    end
+                    if (last_sample) begin
                         count <= '0;
+                        in_ok <= majority;
                         state <= HOLD_IN;
                     end
                 end
@@ -119,7 +144,7 @@ module lna_seq #(
 
                 BREAK: begin
                     count <= count + 1'b1;
-                    if (count == BREAK_CYCLES - 1) begin
+                    if (count == COUNT_BITS'(BREAK_CYCLES - 1)) begin
                         count <= '0;
                         state <= HOLD_OUT;
                     end
@@ -131,20 +156,24 @@ module lna_seq #(
 
                 SETTLE_OUT: begin
                     count <= count + 1'b1;
-                    if (count == SETTLE_CYCLES - 1) begin
-                        count  <= '0;
-                        out_ok <= 1'b1;
-                        state  <= SAMPLE_OUT;
+                    if (count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin
+                        count <= '0;
+                        taken <= '0;
+                        votes <= '0;
+                        state <= SAMPLE_OUT;
                     end
                 end
 
                 SAMPLE_OUT: begin
-                    count <= count + 1'b1;
-                    if (!in_window) out_ok <= 1'b0;
-                    if (count == SAMPLES - 1) begin
+                    count <= count == COUNT_BITS'(SPACING - 1) ? '0 : count + 1'b1;
+                    if (sample_now) begin
+                        taken <= taken + 1'b1;
+                        votes <= vote_total;
+                    end
+                    if (last_sample) begin
                         count  <= '0;
                         done_q <= 1'b1;
-                        pass_q <= in_ok & out_ok & in_window;
+                        pass_q <= in_ok & majority;
                         state  <= IDLE;
                     end
                 end

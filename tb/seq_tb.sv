@@ -30,14 +30,24 @@ module seq_tb;
     // ---- Tester programme of the macro bench ------------------------------------
     localparam real KTAP_DB    = 20.0 * $log10(11.0 / 2.0);
     localparam real DV_CHAR    = -7.3e-3;
-    localparam real T_POWER    = 1000.0;
-    localparam real T_TONE     = 150.0;
-    localparam real T_SET      = 400.0;
-    localparam real T_CMP      = 300.0;
+    localparam real IN_SPAN    = 0.42;
+    localparam real GAIN_LOW   = 12.3;
+    localparam real GAIN_HIGH  = 19.0;
+    localparam real T_PRESET   = 600.0;
+    localparam real T_POWER    = 1350.0;
+    localparam real T_TONE     = 700.0;
+    localparam real T_SET      = 550.0;
+    localparam real T_FILT     = 750.0;
     localparam real T_AVG      = 30.0;
-    localparam real T_PHASE    = 200.0;
+    localparam real T_PHASE    = 800.0;
     localparam real T_BREAK    = 100.0;
     localparam real T_WIDTH    = 40.0;
+
+    // Sample k of a phase reads the comparators about SAMPLE_LEAD + k*SAMPLE_GAP
+    // after START rises, through the synchronisers
+    localparam real SAMPLE_LEAD = 70.0;
+    localparam real SAMPLE_GAP  = 300.0;
+    localparam real UPSET_HALF  = 100.0;
 
     // A 150 pF meter settles fifteen times slower than the 10 pF one, and the
     // tester then waits 5 us before every reading and every START
@@ -46,6 +56,7 @@ module seq_tb;
     localparam real T_SLOW     = 5000.0;
 
     // ---- Comparators ------------------------------------------------------------
+    localparam real TAU_FILTER  = 150.0;
     localparam real CMP_SLOW_NS = 200.0;
     localparam real CMP_SLOW_V  = 0.2e-3;
     localparam real CMP_FAST_NS = 140.0;
@@ -68,6 +79,7 @@ module seq_tb;
     logic start_drive;
     logic above_q;
     logic below_q;
+    bit   upset;
     bit   clk_run;
 
     wire CLK, RST_N, TEST, START, ABOVE_LO, BELOW_HI;
@@ -77,7 +89,7 @@ module seq_tb;
     assign #(RST_DELAY)   RST_N    = rst_drive;
     assign #(TEST_DELAY)  TEST     = test_drive;
     assign #(START_DELAY) START    = start_drive;
-    assign #(CMP_DELAY)   ABOVE_LO = above_q;
+    assign #(CMP_DELAY)   ABOVE_LO = above_q & ~upset;
     assign #(CMP_DELAY)   BELOW_HI = below_q;
 
     lna_seq dut (
@@ -146,6 +158,9 @@ module seq_tb;
     real vdet   = 0.0;
     real vth_lo = VDD - 0.75;
     real vth_hi = VDD - 0.75;
+    real vdet_filtered   = 0.0;
+    real vth_lo_filtered = VDD - 0.75;
+    real vth_hi_filtered = VDD - 0.75;
     real above_since = -1.0;
     real below_since = -1.0;
 
@@ -203,15 +218,23 @@ module seq_tb;
         end
     endtask
 
+    // Each comparator input has its own RC of TAU_FILTER
     initial begin
+        real filter;
+        filter  = 1.0 - $exp(-STEP / TAU_FILTER);
         above_q = 1'b0;
         below_q = 1'b0;
         forever begin
             #(STEP);
             vdet = vdet + ((DET_EN === 1'b1 ? VREST + det_law(tap_amplitude()) : 0.0) - vdet)
                           * (1.0 - $exp(-STEP / meter_tau));
-            comparator(vdet > vth_lo, magnitude(vdet - vth_lo), above_q, above_since);
-            comparator(vdet < vth_hi, magnitude(vdet - vth_hi), below_q, below_since);
+            vdet_filtered   += (vdet - vdet_filtered) * filter;
+            vth_lo_filtered += (vth_lo - vth_lo_filtered) * filter;
+            vth_hi_filtered += (vth_hi - vth_hi_filtered) * filter;
+            comparator(vdet_filtered > vth_lo_filtered, magnitude(vdet_filtered - vth_lo_filtered),
+                       above_q, above_since);
+            comparator(vdet_filtered < vth_hi_filtered, magnitude(vdet_filtered - vth_hi_filtered),
+                       below_q, below_since);
         end
     end
 
@@ -320,9 +343,14 @@ module seq_tb;
     real t_power = T_POWER;
     real t_tone  = T_TONE;
     real t_set   = T_SET;
-    real reading_off, reading_in, reading_out;
+    real t_filt  = T_FILT;
+    real reading_off_in, reading_in, reading_off_out, reading_out;
     real dv_in, dv_out;
     real in_lo, in_hi, out_lo, out_hi;
+    int  upset_in_first  = -1;
+    int  upset_in_last   = -1;
+    int  upset_out_first = -1;
+    int  upset_out_last  = -1;
 
     function automatic real lower(input real a, input real b);
         return a < b ? a : b;
@@ -353,6 +381,24 @@ module seq_tb;
         start_drive = 1'b0;
     endtask
 
+    // Holds ABOVE_LO low over samples first to last of the phase that the START
+    // just raised begins, as a noise burst at the comparator would
+    task automatic upset_samples(input int first, input int last);
+        if (first >= 0) begin
+            #(SAMPLE_LEAD + first * SAMPLE_GAP - UPSET_HALF);
+            upset = 1'b1;
+            #((last - first) * SAMPLE_GAP + 2.0 * UPSET_HALF);
+            upset = 1'b0;
+        end
+    endtask
+
+    task automatic start_phase(input int first, input int last);
+        fork
+            upset_samples(first, last);
+        join_none
+        pulse_start();
+    endtask
+
     task automatic set_part(input real s21_db, input real leak_ohm, input bit dead_out,
                             input bit slow_meter);
         part_s21_db   = s21_db;
@@ -362,10 +408,25 @@ module seq_tb;
         t_power       = slow_meter ? T_SLOW : T_POWER;
         t_tone        = slow_meter ? T_SLOW : T_TONE;
         t_set         = slow_meter ? T_SLOW : T_SET;
+        t_filt        = slow_meter ? T_SLOW : T_FILT;
+        upset_in_first  = -1;
+        upset_in_last   = -1;
+        upset_out_first = -1;
+        upset_out_last  = -1;
     endtask
 
-    // TEST low while the part is changed, a reset, TEST high, then the readings
-    // with the tone off and on at the input tap and the two windows
+    task automatic set_input_window();
+        in_lo  = lower(reading_off_in + DV_CHAR * 10.0 ** (-IN_SPAN),
+                       reading_off_in + DV_CHAR * 10.0 ** IN_SPAN);
+        in_hi  = upper(reading_off_in + DV_CHAR * 10.0 ** (-IN_SPAN),
+                       reading_off_in + DV_CHAR * 10.0 ** IN_SPAN);
+        vth_lo = in_lo;
+        vth_hi = in_hi;
+    endtask
+
+    // TEST low while the part is changed, a reset, TEST high, the tone-off
+    // reading of the input tap with its window set from it, then the tone and
+    // the tone-on reading
     task automatic screen_readings();
         tone_on    = 1'b0;
         test_drive = 1'b0;
@@ -374,50 +435,53 @@ module seq_tb;
         rst_drive = 1'b1;
         #20;
         test_drive = 1'b1;
-        meter(t_power, reading_off);
+        meter(T_PRESET, reading_off_in);
+        set_input_window();
+        meter(t_power - T_PRESET, reading_off_in);
         check_outputs(1, 1, 0, 0, 0, "idle at the input tap with the old result cleared");
 
+        set_input_window();
         tone_on = 1'b1;
         meter(t_tone, reading_in);
-        dv_in  = reading_in - reading_off;
-        in_lo  = lower(reading_off + DV_CHAR * 10.0 ** (-0.3), reading_off + DV_CHAR * 10.0 ** 0.3);
-        in_hi  = upper(reading_off + DV_CHAR * 10.0 ** (-0.3), reading_off + DV_CHAR * 10.0 ** 0.3);
-        out_lo = lower(reading_off + dv_in * 10.0 ** ((11.0 - KTAP_DB) / 10.0),
-                       reading_off + dv_in * 10.0 ** ((19.0 - KTAP_DB) / 10.0));
-        out_hi = upper(reading_off + dv_in * 10.0 ** ((11.0 - KTAP_DB) / 10.0),
-                       reading_off + dv_in * 10.0 ** ((19.0 - KTAP_DB) / 10.0));
+        dv_in = reading_in - reading_off_in;
     endtask
 
-    // Input window, the comparator wait and START, up to the input hold
+    // The rest of the filter wait and START, up to the input hold
     task automatic screen_input();
-        vth_lo = in_lo;
-        vth_hi = in_hi;
-        #(T_CMP);
-        pulse_start();
+        #(t_filt - t_tone);
+        start_phase(upset_in_first, upset_in_last);
         #(T_PHASE - T_WIDTH);
         check_outputs(1, 1, 0, 0, 0, "held at the input tap");
     endtask
 
-    // Output window, START into the break, the output reading, START, and the
-    // end of the phase less 1 ns, where the result is read
+    // Tone off and START into the break, the output tap's tone-off reading and
+    // its window, the tone and its reading, START, and the end of the phase
+    // less 1 ns, where the result is read
     task automatic screen_output();
-        vth_lo = out_lo;
-        vth_hi = out_hi;
-        #10;
+        tone_on = 1'b0;
         pulse_start();
-        meter(T_BREAK + t_set - T_WIDTH, reading_out);
-        dv_out = reading_out - reading_off;
+        meter(T_BREAK + t_set - T_WIDTH, reading_off_out);
         check_outputs(1, 0, 1, 0, 0, "held at the output tap");
-        #10;
-        pulse_start();
+
+        out_lo = lower(reading_off_out + dv_in * 10.0 ** ((GAIN_LOW - KTAP_DB) / 10.0),
+                       reading_off_out + dv_in * 10.0 ** ((GAIN_HIGH - KTAP_DB) / 10.0));
+        out_hi = upper(reading_off_out + dv_in * 10.0 ** ((GAIN_LOW - KTAP_DB) / 10.0),
+                       reading_off_out + dv_in * 10.0 ** ((GAIN_HIGH - KTAP_DB) / 10.0));
+        vth_lo  = out_lo;
+        vth_hi  = out_hi;
+        tone_on = 1'b1;
+        meter(t_tone, reading_out);
+        dv_out = reading_out - reading_off_out;
+        #(t_filt - t_tone);
+        start_phase(upset_out_first, upset_out_last);
         #(T_PHASE - T_WIDTH - 1.0);
     endtask
 
     task automatic show_readings();
         $display("  %s: dV in %0.3f mV, dV out %0.3f mV, input window %0.3f to %0.3f mV, output window %0.3f to %0.3f mV",
                  case_name, 1e3 * dv_in, 1e3 * dv_out,
-                 1e3 * (in_lo - reading_off), 1e3 * (in_hi - reading_off),
-                 1e3 * (out_lo - reading_off), 1e3 * (out_hi - reading_off));
+                 1e3 * (in_lo - reading_off_in), 1e3 * (in_hi - reading_off_in),
+                 1e3 * (out_lo - reading_off_out), 1e3 * (out_hi - reading_off_out));
     endtask
 
     task automatic screen(input bit expect_pass);
@@ -531,10 +595,11 @@ module seq_tb;
         rst_drive = 1'b1;
         #(60.0 + T_SET);
 
+        // The tone stays applied through the restarts, and the input window is set again
+        vth_lo = in_lo;
+        vth_hi = in_hi;
         screen_input();
-        vth_lo = out_lo;
-        vth_hi = out_hi;
-        #10;
+        tone_on = 1'b0;
         pulse_start();
         #300;
         check_outputs(1, 0, 1, 0, 0, "second screen at the output tap");
@@ -546,10 +611,37 @@ module seq_tb;
         #(60.0 + T_SET);
         check_outputs(1, 1, 0, 0, 0, "back at the input tap after RST_N");
 
+        vth_lo  = in_lo;
+        vth_hi  = in_hi;
+        tone_on = 1'b1;
         screen_input();
         screen_output();
         check_outputs(1, 0, 1, 1, 1, "new screen after RST_N latches PASS");
         case_end();
+    endtask
+
+    // One sample of each phase out of its window: the majority keeps PASS
+    task automatic case_one_sample_out();
+        case_begin("one_sample_out");
+        set_part(S21_GOOD, 0.0, 1'b0, 1'b0);
+        upset_in_first  = 1;
+        upset_in_last   = 1;
+        upset_out_first = 1;
+        upset_out_last  = 1;
+        screen(1'b1);
+        case_end();
+        set_part(S21_GOOD, 0.0, 1'b0, 1'b0);
+    endtask
+
+    // Two of the three output samples out of their window: rejected
+    task automatic case_majority_out();
+        case_begin("majority_out");
+        set_part(S21_GOOD, 0.0, 1'b0, 1'b0);
+        upset_out_first = 1;
+        upset_out_last  = 2;
+        screen(1'b0);
+        case_end();
+        set_part(S21_GOOD, 0.0, 1'b0, 1'b0);
     endtask
 
     task automatic case_no_overlap();
@@ -585,6 +677,8 @@ module seq_tb;
         case_rejected("dead_output_tap", S21_GOOD, 1'b1);
         case_slow_meter();
         case_reset_mid_screen();
+        case_one_sample_out();
+        case_majority_out();
         #100;
         case_no_overlap();
         case_unknown_outputs();

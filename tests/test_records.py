@@ -87,7 +87,7 @@ def test_seed_is_read_from_the_deck(tmp_path):
 def test_patched_files_and_cells_of_lna_rf():
     assert records.patched_files(PROJECT / "tests/cases/no_taps.patch") == ["spice/lna_rf.spice"]
     assert records.patched_files(PROJECT / "tests/cases/slow_meter.patch") == [
-        "benches/macro.sp", "signoff/lna.toml"]
+        "benches/tester.inc", "benches/macro.sp", "signoff/lna.toml"]
     assert records.rf_files(["spice/lna.spice", "benches/macro.sp"]) == []
     assert records.rf_files(["spice/lna_det.spice", "layout/lna_rf.tcl", "spice/lna_cmp.spice"]) \
         == ["spice/lna_det.spice", "layout/lna_rf.tcl"]
@@ -155,13 +155,14 @@ def test_slow_meter_patch_applies_and_waits_for_the_meter(tmp_path):
     assert (PROJECT / patch).read_text().startswith("Screen case, not a product change")
     copy = applied(tmp_path, patch)
     deck = (copy / "benches/macro.sp").read_text()
+    programme = (copy / "benches/tester.inc").read_text()
     meter = deck_value(deck, r"^CMET\s+VDET\s+0\s+([\d.]+)([pnu])")
     assert meter == pytest.approx(150e-12)
 
-    # RL of lna_det at tt (1.45 kohm), Cf and the comparator gates at their most
+    # RL of lna_det at tt (1.45 kohm), Cf and the comparator filters at their most
     tau = 1.45e3 * (meter + 0.46e-12 + 12e-12)
-    for name in ("tpower", "ttone", "tset"):
-        assert deck_value(deck, rf"^\.param {name}\s*=\s*([\d.]+)([pnu])") >= 5 * tau
+    for name in ("tpower", "ttone", "tset", "tfilt"):
+        assert deck_value(programme, rf"^\.param {name}\s*=\s*([\d.]+)([pnu])") >= 5 * tau
 
     with (copy / "signoff/lna.toml").open("rb") as stream:
         benches = {bench["name"]: bench for bench in tomllib.load(stream)["bench"]}
@@ -273,3 +274,41 @@ def test_record_names_are_read_after_options(tmp_path, monkeypatch):
                         lambda job, root, jobs, output, invocation: chosen.append((job.name, jobs)) or True)
     assert records.main(["mismatch", "--jobs", "2", "macro-ss", "--root", str(tmp_path)]) == 0
     assert chosen == [("macro-ss", 2)]
+
+
+# ---- Screen-case record ----------------------------------------------------------
+
+def test_a_partial_run_keeps_the_other_cases(tmp_path):
+    record = tmp_path / "screen-cases.csv"
+    record.write_text("# Made by python3 -m lna.records cases. Each case ran ...\n"
+                      "# Other cases made by an earlier run.\n"
+                      "# Source extracted: x\n"
+                      "case,corner,source,figure,value,bound,verdict,about,command\n"
+                      "leaky_pad,tt,extracted,screen_good,0,max 0,met,leak,cmd\n"
+                      "s21_10db_tt,tt,extracted,screen_good,1,max 0,missed,low,cmd\n")
+    made, kept = records.earlier_cases(record, {"s21_10db_tt"})
+    assert made == ["# Other cases made by python3 -m lna.records cases. Each case ran ...\n",
+                    "# Other cases made by an earlier run.\n"]
+    assert [row[0] for row in kept] == ["leaky_pad"]
+
+
+def test_a_garbled_case_record_fails(tmp_path):
+    record = tmp_path / "screen-cases.csv"
+    record.write_text("# Made by nothing\nnot,a,record\n")
+    with pytest.raises(records.RecordError):
+        records.earlier_cases(record, {"leaky_pad"})
+
+
+def test_provenance_of_cases_run_again_is_dropped(tmp_path):
+    record = tmp_path / "screen-cases.csv"
+    record.write_text("# Made by python3 -m lna.records cases leaky_pad --jobs 1. Each ...\n"
+                      "# Other cases made by python3 -m lna.records cases --jobs 4. Each ...\n"
+                      "case,corner,source,figure,value,bound,verdict,about,command\n"
+                      "leaky_pad,tt,extracted,screen_good,0,max 0,met,leak,cmd\n"
+                      "slow_meter,tt,extracted,pass,1,min 1,met,meter,cmd\n")
+    made, kept = records.earlier_cases(record, {"leaky_pad"})
+    assert made == ["# Other cases made by python3 -m lna.records cases --jobs 4. Each ...\n"]
+    assert [row[0] for row in kept] == ["slow_meter"]
+    assert records.named_cases("# Made by python3 -m lna.records cases a b --jobs 2. x") == {"a", "b"}
+    assert records.named_cases("# Other cases made by python3 -m lna.records cases a --jobs 1. x") \
+        == {"a"}

@@ -60,7 +60,8 @@ by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`)
 samples of the det bench at tt on the extracted core, all met, the worst (sample 6) at 0.74 dB.
 results/mismatch-macro-ss.csv holds 30 samples of the macro screen at ss on the extracted core.
 All 30 latch PASS with a gain of at least 13.36 dB, and the worst (sample 25) reads 1.20 mV inside
-its input window. The record took 45 minutes with eight runs at a time.
+its input window. The record took 45 minutes with eight runs at a time. Both records were
+made with the earlier tester programme and comparator, and have not been recorded again.
 The open findings of the design review and the rejected ss_cold sweep stand in
 signoff/pending.
 
@@ -68,15 +69,15 @@ signoff/pending.
 (results/crossings.csv) and every row is met there. The worst values are S21 12.90 dB (xfast_hot),
 NF 3.31 dB (xfs), S11 -16.47 dB (xslow_cold), IIP3 -5.33 dBm (xfast_cold_rc_lv), K 1.87
 (xfast_cold_rc), det_gain 0.81 dB (xfast_hot) and macro gain 12.58 dB (xfast_hot), with PASS at
-every crossing. `make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
-passes the good part with a 150 pF meter when the tester waits for it, keeps VDET inside the
-windows after each tap make at ss_cold and ff, and gives an NF of 2.678 dB with the tap network
-and 2.671 dB without it (both on the schematic).
+every crossing. That record predates the present tester programme, the comparator input
+filters and the window and cmp benches, which `make crossings` now also runs, and it has not
+been recorded again. `make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad
+leak and a part whose S21 is near 10 dB with the present programme (tester procedure below).
+Its older cases pass the good part with a 150 pF meter when the tester waits for it, keep VDET
+inside the windows after each tap make at ss_cold and ff, and give an NF of 2.678 dB with the
+tap network and 2.671 dB without it (both on the schematic).
 
-The tester programme of the macro bench, and so of the test mode, waits 1000 ns after TEST for
-the detector to power up, 150 ns after the tone is applied, 400 ns after each tap is made, and
-300 ns between setting the input window and START (design notes 2.16 and 2.18). The input
-window is the characterised reading of the extracted core at tt (-7.3 mV at -25 dBm) +/- 3 dB.
+The tester's procedure is given below (Tester procedure), and the macro bench runs it.
 
 Extraction moved the RF figures as below, each the extracted value less the schematic value
 from `signoff sim signoff/lna.toml sp noise iip3 --corner tt,ss --schematic` on the same tree.
@@ -143,7 +144,9 @@ The run time of each bench at tt on the extracted core, one ngspice thread, is g
 | iip3 | 55 s |
 | p1db | 127 s |
 | det | 276 s |
-| macro | 535 s without the 300 ns comparator wait; 791 s with it, while about 12 runs shared 8 cores |
+| macro | 7.6 to 7.9 min a corner with three runs side by side (tester procedure) |
+| window | 2.9 min a corner |
+| cmp | under 1 min a corner |
 | model | 187 to 197 s a corner in `signoff run`, one thread (detector 101 s, two-tone 62 to 66 s) |
 | seq_tb | about 1 s, Icarus |
 | seq_flow | 1.5 min, the stock OpenROAD flow on 2 cores |
@@ -154,6 +157,123 @@ spec rows of `signoff run signoff/lna.toml` took 23 minutes. It ended SIGNOFF PA
 signoff/lna.toml, with faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml, with
 fault 3 caught. The items of signoff/pending are the project's own (the open findings of the
 design review, the rejected ss_cold sweep and the model records' misses); none is a locked row.
+
+## Tester procedure
+
+The screen runs at 2.44 GHz and -25 dBm available from a 50 ohm source, with RFOUT terminated
+in 50 ohm, a meter of at least 10 Mohm and at most 10 pF on VDET, and CLK at 50 MHz. Each tap is
+read against its own tone-off level. benches/tester.inc holds the waits and windows, and the
+macro bench runs them on the whole macro with the sequencer in the loop.
+
+1. Set TEST high with the tone off. After 600 ns read VDET and set the input window from that
+   reading, while the comparator input filters are still bypassed.
+2. At 1350 ns read VDET_off,in and set the input window again from it. Apply the tone, read
+   VDET_in 700 ns later, and pulse START 750 ns after the tone.
+3. 760 ns after START, remove the tone and pulse START. The taps open for 2 clocks and the
+   output tap is made. Wait 550 ns after the tap make.
+4. Read VDET_off,out and set the output window. Apply the tone, read VDET_out 700 ns later, and
+   pulse START 750 ns after the tone.
+5. 760 ns after START, read DONE and PASS.
+
+The sequencer decides each tap by the majority of 3 samples 15 clocks (0.3 us) apart and
+latches PASS when both taps are in their windows. dV is the tone-on minus the tone-off reading
+of the same tap, and is negative, so each window runs from the lower to the higher of the
+edges below. Ktap is 14.81 dB.
+
+| Window | Edges | Meaning |
+|---|---|---|
+| input | VDET_off,in + dVchar*10^(-0.42) and VDET_off,in + dVchar*10^(+0.42), dVchar = -7.3 mV | characterised reading +/- 4.2 dB |
+| output | VDET_off,out + dVin*10^((12.3 - Ktap)/10) and VDET_off,out + dVin*10^((19 - Ktap)/10) | gain read of 12.3 to 19 dB |
+
+**Guard band.** The lower edge of the output window is 11 dB raised by a guard band of
+1.3 dB, the worst read error left over the corners and mismatch. The macro bench reads the gain
+0.54, 0.78, 0.23 and 0.27 dB above its own RFOUT gain at tt, ss, ss_cold and ff. Mismatch adds
+up to 0.44 dB: the 30-sample det record at tt (results/mismatch-det-tt.csv) reads at worst
+0.74 dB from S21 where the nominal part reads 0.30 dB. The guard is 0.78 + 0.44 dB, rounded
+up to 0.1 dB, so a part whose S21 is 11 dB reads at most 12.3 dB and is rejected.
+
+The waits come from the window bench (benches/window.sp, `make window`), which steps the
+extracted core through power-up, the tone and the tap make with long segments and prints the
+time after which VDET stays within 1 % of dV of each segment's final level. Its figures are
+given below. The tester's waits are 1350 ns after TEST, 700 ns after the tone for its tone-on
+reading and 550 ns after a tap make (design note 4.5).
+
+| Corner | Power-up | Tone, input tap | Tap make | Tone, output tap |
+|---|---|---|---|---|
+| tt | 759 ns | 512 ns | 461 ns | 551 ns |
+| ss | 1022 ns | 606 ns | 545 ns | 724 ns |
+| ss_cold | 1312 ns | 563 ns | 516 ns | 579 ns |
+| ff | 612 ns | 472 ns | 428 ns | 509 ns |
+
+**Window budget.** The window bench reads each tap at -25 dBm with every level settled and
+runs .noise across the lower comparator's pair, filtered VDET against the filtered threshold,
+from 690 kHz to 1 GHz. The low end is the inverse of the 1.45 us from a tap's tone-off reading
+to its last sample (tdecide), below which the noise is held in the tester's own reading. The
+high end lies far past the corner of the comparator input filters, near 1 MHz (0.15 us).
+Row window_sigma holds the least distance over the rms noise at 4 or more. The table gives the
+figures of `signoff sim signoff/lna.toml window --corner CORNER -j 1` on the extracted core
+(distance to the nearer edge of each window).
+
+| Corner | dV in | Distance, input | dV out | Distance, output | Noise (rms) | Sigma, input | Sigma, output | window_sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | -7.37 mV | 4.60 mV | -6.55 mV | 2.42 mV | 240 uV | 19.2 | 10.1 | 10.1 |
+| ss | -5.46 mV | 2.68 mV | -5.96 mV | 2.90 mV | 313 uV | 8.6 | 9.3 | 8.6 |
+| ss_cold | -9.50 mV | 6.73 mV | -9.80 mV | 4.47 mV | 305 uV | 22.1 | 14.7 | 14.7 |
+| ff | -9.32 mV | 6.54 mV | -7.17 mV | 1.94 mV | 382 uV | 17.1 | 5.1 | 5.1 |
+
+The noise at the two taps agrees within 0.1 uV. The distances are those of the nominal part.
+Mismatch moved the input reading by 0.22 mV rms at ss in the 30-sample record
+(results/mismatch-macro-ss.csv, earlier programme), which the input distance at ss holds
+about 12 times over, and the output distance follows the part's own input reading. The window
+bench has not been run at the crossings, where the smallest input reading (-4.3 mV at
+xfast_hot) lies 1.5 mV from the shallow edge (signoff/pending, window_crossings).
+
+**Macro bench.** `signoff sim signoff/lna.toml macro --corner CORNER -j 1` runs the procedure
+above once on the whole macro (extracted lna_rf, comparators and top level as schematics, the
+sequencer in Icarus). The good part latches PASS at every corner. Inside is the least distance
+of the lower comparator's filtered input from the window edges over the samples of each tap.
+The runs took 7.6 to 7.9 min each, three side by side on the shared machine, where the earlier
+programme of three single-sample screens took 12.1 min at tt under a similar load. The
+programme runs 4.8 us against 5.8 us before.
+
+| Corner | PASS | RFOUT gain | Gain read | Read error | dV in | dV out | Inside, input | Inside, output | Run time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 13.59 dB | 14.13 dB | +0.54 dB | -7.73 mV | -6.61 mV | 4.81 mV | 2.15 mV | 7.7 min |
+| ss | 1 | 14.20 dB | 14.97 dB | +0.78 dB | -5.71 mV | -5.93 mV | 2.81 mV | 2.47 mV | 7.9 min |
+| ss_cold | 1 | 14.32 dB | 14.56 dB | +0.23 dB | -10.71 mV | -10.10 mV | 7.63 mV | 3.94 mV | 7.9 min |
+| ff | 1 | 13.28 dB | 13.55 dB | +0.27 dB | -9.74 mV | -7.29 mV | 6.88 mV | 1.74 mV | 7.6 min |
+
+The bench no longer runs the two screens with the output window moved wholly above and below
+the reading (design note 4.8). Rejection on the transistors is shown by the screen cases below,
+and on the RTL by seq_tb, which also holds one sample out of three (passes) and two out of
+three (rejected).
+
+**Low-gain and leaky parts.** tests/cases/s21_10db.patch puts 220 ohm across the drain coil in
+spice/lna.spice, which S21 sees alike on the schematic and the extraction (sp bench: 10.25 dB at
+tt and 10.44 dB at ss, worst over the band). The screen rejects it at both corners
+(results/screen-cases.csv): at tt the macro bench's RFOUT gain is 9.91 dB, the gain read
+10.56 dB and the output reading 1.52 mV outside its window. At ss they are 10.04 dB, 10.98 dB
+and 0.99 mV. The 25 ohm pad-leak case reads -1.81 mV at the input tap at tt, 0.96 mV outside
+the input window, and is rejected. These three cases ran on the present programme. The other
+cases of that record (slow meter, tap changes, NF with and without the taps) come from the
+earlier programme and were not run again.
+
+**Comparator.** The cmp bench (benches/cmp.sp) drives one half comparator directly at its
+pair, biased from lna_rf's own VBC, with VDET's rest point as common mode and one side starved
+by 60 mV, steps the pair 10 mV further in and prints the overshoot of D1 and G3 (the inner loop
+MF1, M3). It also prints the tail's VDS less VDSAT with both thresholds 20 mV below VDET's rest
+point. The rows comparator_loop (at most 20 %) and comparator_headroom (at least 50 mV) hold
+at every corner (`signoff sim signoff/lna.toml cmp --corner tt,ss,ss_cold,ff -j 1`).
+
+| Corner | VDET rest | Overshoot | Tail headroom |
+|---|---|---|---|
+| tt | 1.010 V | 2.4 % | 360 mV |
+| ss | 0.738 V | 0 % | 78 mV |
+| ss_cold | 0.973 V | 0 % | 295 mV |
+| ff | 1.284 V | 6.3 % | 646 mV |
+
+With the starved side on INP the clamps hold D1 and the step moves it by less than 0.1 mV, so
+that side is printed but left out of the figure.
 
 ## Use
 
@@ -173,6 +293,7 @@ Other targets:
 | `make crossings` | runs the benches at the six crossings into results/crossings.csv |
 | `make mismatch` | records 30 mismatch samples of the macro screen at ss and the det bench at tt |
 | `make cases` | runs the screen cases of lna/records.py into results/screen-cases.csv |
+| `make window` | runs the window bench (window distance over decision noise, settling) at the four corners |
 | `make model CORNER=tt` | fits the behavioural model at one corner and compares it with its own two-tone |
 | `make model-records` | records the model's detector law, compression, blocker and two-tone curves against transistor points (MODELCORNERS) |
 | `make seq_tb` | runs the sequencer testbench tb/seq_tb.sv in Icarus |
