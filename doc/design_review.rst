@@ -349,9 +349,10 @@ severity, fix and the test or run that answers it.
      - The noise bandwidth ahead of the decision is narrowed and the sequencer decides each tap
        by majority over several samples, so that the window distance is at least 4 sigma of
        the noise at the decision point at every corner.
-     - The window bench runs the reading and .noise at the comparator input and prints the
-       window distance over the rms noise, judged by the project row window_sigma at every
-       corner and crossing. The majority vote is part of the sequencer.
+     - RC of 0.15 us on each comparator input, the thresholds alike, and a majority of three
+       samples 0.3 us apart (design note 2.19). Row window_sigma on the window bench at every
+       corner. The crossings and the 30-sample record are still to run (pending row
+       window_crossings).
    * - E2
      - The gain read at ss is 1.15 to 1.86 dB above the RFOUT gain of the same run, because
        the output change is taken against the input tap's tone-off level 150 ns after the
@@ -360,8 +361,9 @@ severity, fix and the test or run that answers it.
      - high
      - Each tap is read against its own tone-off level once the tone has settled, and the
        lower edge is guarded by the largest read error left.
-     - The macro bench reads each tap against its own tone-off level. Screen case s21_10db of
-       ``make cases`` rejects a copy with S21 near 10 dB at tt and ss.
+     - Each tap read against its own tone-off level, waits from the window bench's settling,
+       and the output window's lower edge at 12.3 dB (design notes 4.5 and 4.6). Screen cases
+       s21_10db_tt and s21_10db_ss in results/screen-cases.csv.
    * - E3
      - M1's bias replica XM1R is a one-finger island at the end of the bias row in its own
        ring, not a finger of M1's row, and the buffer's reference XMR stands apart from the
@@ -411,7 +413,9 @@ severity, fix and the test or run that answers it.
      - medium
      - A comparator bench at the starved operating point prints the ringing after an input
        step and the tail's headroom at every corner.
-     - The comparator bench (benches/cmp.sp), judged by its own project rows at every corner.
+     - cmp bench at every corner with rows comparator_loop (overshoot) and
+       comparator_headroom. The pairs are now low-threshold devices with their body on the
+       tail (design note 2.21).
    * - E8
      - The IIP3 sweep at ss_cold is rejected with a spread of 1.32 dB, and the open record was
        missing from signoff/pending. At -25 dBm per tone the follower swings 69 % of its
@@ -478,5 +482,6 @@ severity, fix and the test or run that answers it.
        well above the switch node's parasitics, or a conversion gain that tracks), or the
        input window is widened only as far as the 25 ohm pad-leak case is still rejected, so
        that the window's budget of PVT spread, mismatch and noise closes with 4 sigma.
-     - The window bench and row window_sigma of E1 at every corner and crossing, and the
-       pad-leak case of results/screen-cases.csv.
+     - Input window widened to +/- 4.2 dB, the 25 ohm pad leak still rejected at tt (design note
+       2.22). Row window_sigma at every corner. The spread is not narrowed and the crossings
+       are still to run (pending row window_crossings).

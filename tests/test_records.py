@@ -88,7 +88,7 @@ def test_seed_is_read_from_the_deck(tmp_path):
 def test_patched_files_and_cells_of_lna_rf():
     assert records.patched_files(PROJECT / "tests/cases/no_taps.patch") == ["spice/lna_rf.spice"]
     assert records.patched_files(PROJECT / "tests/cases/slow_meter.patch") == [
-        "benches/macro.sp", "signoff/lna.toml"]
+        "benches/tester.inc", "benches/macro.sp", "signoff/lna.toml"]
     assert records.rf_files(["spice/lna.spice", "benches/macro.sp"]) == []
     assert records.rf_files(["spice/lna_det.spice", "layout/lna_rf.tcl", "spice/lna_cmp.spice"]) \
         == ["spice/lna_det.spice", "layout/lna_rf.tcl"]
@@ -156,13 +156,14 @@ def test_slow_meter_patch_applies_and_waits_for_the_meter(tmp_path):
     assert (PROJECT / patch).read_text().startswith("Screen case, not a product change")
     copy = applied(tmp_path, patch)
     deck = (copy / "benches/macro.sp").read_text()
+    programme = (copy / "benches/tester.inc").read_text()
     meter = deck_value(deck, r"^CMET\s+VDET\s+0\s+([\d.]+)([pnu])")
     assert meter == pytest.approx(150e-12)
 
-    # RL of lna_det at tt (1.45 kohm), Cf and the comparator gates at their most
+    # RL of lna_det at tt (1.45 kohm), Cf and the comparator filters at their most
     tau = 1.45e3 * (meter + 0.46e-12 + 12e-12)
-    for name in ("tpower", "ttone", "tset"):
-        assert deck_value(deck, rf"^\.param {name}\s*=\s*([\d.]+)([pnu])") >= 5 * tau
+    for name in ("tpower", "ttone", "tset", "tfilt"):
+        assert deck_value(programme, rf"^\.param {name}\s*=\s*([\d.]+)([pnu])") >= 5 * tau
 
     with (copy / "signoff/lna.toml").open("rb") as stream:
         benches = {bench["name"]: bench for bench in tomllib.load(stream)["bench"]}
