@@ -347,9 +347,9 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
      - Narrow the noise bandwidth ahead of the decision and decide each tap by majority over
        several samples, to at least 4 sigma at every corner.
      - RC of 0.15 us on each comparator input, the thresholds alike, and a majority of three
-       samples 0.3 us apart (design note 2.19). Row window_sigma on the window bench at every
-       corner. The crossings and the 30-sample record are still to run (pending row
-       window_crossings).
+       samples 0.3 us apart (design note 2.19). Row window_sigma on the window bench, met at
+       every corner and missed at two crossings (pending row window_crossings). The 30-sample
+       record is still to run.
    * - E2
      - The gain read at ss is 1.15 to 1.86 dB above the RFOUT gain of the same run, because
        the output change is taken against the input tap's tone-off level 150 ns after the
@@ -445,5 +445,5 @@ now. The findings that leave a figure unmet are listed in signoff/pending.
      - Narrow the input reading's spread over PVT, or widen the input window only as far as
        the 25 ohm pad-leak case is still rejected, with 4 sigma left.
      - Input window widened to +/- 4.2 dB, the 25 ohm pad leak still rejected at tt (design note
-       2.22). Row window_sigma at every corner. The spread is not narrowed and the crossings
-       are still to run (pending row window_crossings).
+       2.22). Row window_sigma at every corner. The spread is not narrowed (pending row
+       window_crossings).

@@ -224,9 +224,24 @@ figures of `signoff sim signoff/lna.toml window --corner CORNER -j 1` on the ext
 The noise at the two taps agrees within 0.1 uV. The distances are those of the nominal part.
 Mismatch moved the input reading by 0.22 mV rms at ss in the 30-sample record
 (results/mismatch-macro-ss.csv, earlier programme), which the input distance at ss holds
-about 12 times over, and the output distance follows the part's own input reading. The window
-bench has not been run at the crossings, where the smallest input reading (-4.3 mV at
-xfast_hot) lies 1.5 mV from the shallow edge (signoff/pending, window_crossings).
+about 12 times over, and the output distance follows the part's own input reading.
+
+At the crossings (`signoff sim crossings/lna_crossings.toml window --corner ... -j 3`, 5.6 min
+for the six) the row misses at two of them, both at the lower edge of the output window, where
+the gain read lies only 0.8 to 1.5 dB above 12.3 dB. The low-gain part and the guard band leave
+no room there. They stand in signoff/pending (window_crossings).
+
+| Crossing | dV in | Distance, input | Gain read | Distance, output | Noise (rms) | window_sigma |
+|---|---|---|---|---|---|---|
+| xslow_cold | -7.34 mV | 4.56 mV | 13.13 dB | 0.86 mV | 376 uV | 2.29 |
+| xfast_hot | -5.13 mV | 2.36 mV | 13.77 dB | 1.16 mV | 316 uV | 3.66 |
+| xfast_cold_rc | -12.21 mV | 6.99 mV | 15.50 dB | 7.46 mV | 303 uV | 23.1 |
+| xfast_cold_rc_lv | -10.14 mV | 7.37 mV | 15.22 dB | 5.46 mV | 292 uV | 18.7 |
+| xfs | -4.90 mV | 2.13 mV | 14.06 dB | 1.38 mV | 336 uV | 4.10 |
+| xsf | -5.43 mV | 2.65 mV | 14.48 dB | 1.98 mV | 322 uV | 6.16 |
+
+The tone at the output tap settles in 744 ns at xfs, past the 700 ns wait for the tester's
+tone-on reading, which enters only the reported gain read.
 
 **Macro bench.** `signoff sim signoff/lna.toml macro --corner CORNER -j 1` runs the procedure
 above once on the whole macro (extracted lna_rf, comparators and top level as schematics, the
