@@ -350,9 +350,9 @@ severity, fix and the test or run that answers it.
        by majority over several samples, so that the window distance is at least 4 sigma of
        the noise at the decision point at every corner.
      - RC of 0.15 us on each comparator input, the thresholds alike, and a majority of three
-       samples 0.3 us apart (design note 2.19). Row window_sigma on the window bench at every
-       corner. The crossings and the 30-sample record are still to run (pending row
-       window_crossings).
+       samples 0.3 us apart (design note 2.19). Row window_sigma on the window bench, met at
+       every corner and missed at two crossings (pending row window_crossings). The 30-sample
+       record is still to run.
    * - E2
      - The gain read at ss is 1.15 to 1.86 dB above the RFOUT gain of the same run, because
        the output change is taken against the input tap's tone-off level 150 ns after the
@@ -483,5 +483,5 @@ severity, fix and the test or run that answers it.
        input window is widened only as far as the 25 ohm pad-leak case is still rejected, so
        that the window's budget of PVT spread, mismatch and noise closes with 4 sigma.
      - Input window widened to +/- 4.2 dB, the 25 ohm pad leak still rejected at tt (design note
-       2.22). Row window_sigma at every corner. The spread is not narrowed and the crossings
-       are still to run (pending row window_crossings).
+       2.22). Row window_sigma at every corner. The spread is not narrowed (pending row
+       window_crossings).
