@@ -258,6 +258,11 @@ programme runs 4.8 us against 5.8 us before.
 | ss_cold | 1 | 14.32 dB | 14.56 dB | +0.23 dB | -10.71 mV | -10.10 mV | 7.63 mV | 3.94 mV | 7.9 min |
 | ff | 1 | 13.28 dB | 13.55 dB | +0.27 dB | -9.74 mV | -7.29 mV | 6.88 mV | 1.74 mV | 7.6 min |
 
+`signoff sim signoff/lna.toml macro --corner ss -j 3 --samples 4` (row screen_mm, 14.9 min)
+latched PASS in all four mismatch samples at ss, with the input reading 2.66 to 2.72 mV and
+the output reading 2.16 to 2.57 mV inside their windows and read errors of 0.63 to 0.95 dB,
+within the guard band's 0.78 + 0.44 dB.
+
 The bench no longer runs the two screens with the output window moved wholly above and below
 the reading (design note 4.8). Rejection on the transistors is shown by the screen cases below,
 and on the RTL by seq_tb, which also holds one sample out of three (passes) and two out of
