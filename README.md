@@ -123,24 +123,24 @@ RFOUT), each as complex gain, cubic and fifth-order terms of the fundamental, fi
 one-tone block runs at the corner being judged. It holds the noise figure from .noise and the
 detector law of each tap. The model bench runs the blocks and its own two-tone at -35 dBm per
 tone on the extracted core; `make model-records` (MODELCORNERS=tt,ss,ss_cold,ff, four runs at a
-time, 7.5 minutes) gave, model IIP3 against the transistor two-tone:
+time, 6.5 minutes, follower at 6.8 mA) gave, model IIP3 against the transistor two-tone:
 
 | Corner | Model IIP3 | Transistors | Error | Model gain | Model NF | Bench time |
 |---|---|---|---|---|---|---|
-| tt | -4.430 dBm | -4.539 dBm | 0.108 dB | 14.038 dB | 2.662 dB | 227 s |
-| ss | -6.069 dBm | -6.060 dBm | 0.009 dB | 14.726 dB | 3.301 dB | 226 s |
-| ss_cold | -5.142 dBm | -5.254 dBm | 0.112 dB | 14.818 dB | 2.182 dB | 229 s |
-| ff | -3.461 dBm | -3.656 dBm | 0.196 dB | 13.684 dB | 1.901 dB | 214 s |
+| tt | -2.912 dBm | -3.043 dBm | 0.131 dB | 14.228 dB | 2.649 dB | 186 s |
+| ss | -4.522 dBm | -4.635 dBm | 0.113 dB | 14.944 dB | 3.286 dB | 183 s |
+| ss_cold | -3.553 dBm | -3.785 dBm | 0.231 dB | 14.972 dB | 2.174 dB | 186 s |
+| ff | -2.166 dBm | -2.304 dBm | 0.138 dB | 13.792 dB | 1.894 dB | 180 s |
 
 The same target writes results/model-{detector,compression,blocker,twotone}-CORNER.csv, each
 with transistor points of its own beside it. The detector record holds each tap's law against
 the bench's own detector readings. The compression record cascades each stage's describing
 function from a one-tone run of -40 to 0 dBm (design note 6.6) and agrees with its transistor
-points at P1dB and at -6.25 dBm within 0.042 dB at every corner. Two comparisons miss and stand
-in signoff/pending (model_records): the gain of the wanted tone against a -15 dBm blocker at
-2.2 GHz reads 0.54, 1.07 and 1.22 dB high at tt, ss and ss_cold against 0.5 dB, and IM5 at
--35 dBm per tone reads 5.2 to 6.1 dB low at tt and ff against 3 dB, 13 to 15 dB above the
-spectral floor. The datasheet, doc/datasheet.rst, gives every figure with its source and the
+points at P1dB and at -6.25 dBm within 0.03 dB at every corner. The blocker record agrees
+within 0.5 dB at every corner. IM5 misses and stands in signoff/pending (model_records): at
+-35 dBm per tone the model reads 3.6 to 5.1 dB low at tt, 3.8 dB low at ss_cold (low side) and
+8.9 to 9.5 dB low at ff, where IM5 lies only 7.6 to 12 dB above the spectral floor, and at
+-25 dBm per tone it reads 3.5 to 3.6 dB high at ff, against 3 dB. The datasheet, doc/datasheet.rst, gives every figure with its source and the
 tester's procedure.
 
 The two-tone sweeps of `make iip3` (-40 to -25 dBm per tone) on the extracted core are recorded
