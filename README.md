@@ -57,13 +57,13 @@ same figures, typed out from that run's spec/values.csv.
 
 The mismatch rows det_gain_mm (six samples at tt) and screen_mm (four samples at ss) are judged
 by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`) holds 30
-samples of the det bench at tt on the extracted core, all met, the worst (sample 6) at 0.74 dB.
-results/mismatch-macro-ss.csv holds 30 samples of the macro screen at ss on the extracted core.
-All 30 latch PASS with a gain of at least 13.36 dB, and the worst (sample 25) reads 1.20 mV inside
-its input window. The record took 45 minutes with eight runs at a time. Both records were made
-before lna/records.py took each sample's verdict from signoff's own output (design note 3.5),
-and were judged by the script against the limits. They have not been made again since, and
-`make mismatch` remakes them with signoff's verdicts.
+samples of the det bench at tt on the extracted core with each transistor's fingers joined with
+mult (design note 5.19): all met by signoff's own verdicts, the worst (sample 6) at 0.42 dB.
+results/mismatch-macro-ss.csv still holds the 30 samples of the earlier screen (single
+decisions, the fingers joined with m alone), all PASS with the worst sample 1.20 mV inside its
+input window. It has not been recorded again with the present comparator filters, majority vote
+and tester programme, because the screen's window budget is still open at two crossings
+(signoff/pending, window_crossings), which will change that programme.
 The open findings of the design review, the rejected ss_cold sweep and the instability with a
 ground bond wire stand in signoff/pending.
 
