@@ -306,11 +306,13 @@ figures come from schematic runs at tt unless an entry says otherwise.
    final window moves the thresholds by a few mV.
 
 2.24 Output window edge at the low-gain crossings
-   The window bench at the crossings gives 2.29 at xslow_cold and 3.66 at xfast_hot, both at
-   the lower edge of the output window, where the gain read lies 0.83 and 1.47 dB above
-   12.3 dB (0.86 and 1.16 mV over 376 and 316 uV rms). The guard band of 1.3 dB takes the room,
-   and most of it is the detector's own read error, which reads the gain 0.7 dB (tt) to 1.0 dB
-   (ss) high in the settled window bench. The lever is a smaller read error or less noise at
+   The window bench at the crossings first gave 2.29 at xslow_cold and 3.66 at xfast_hot, with
+   the follower at 5.5 mA, both at the lower edge of the output window, where the gain read
+   lay 0.83 and 1.47 dB above 12.3 dB (0.86 and 1.16 mV over 376 and 316 uV rms). With the
+   follower at 6.8 mA, ``make crossings`` gives 2.80 at xslow_cold (gain read 13.30 dB, 1.05 mV
+   over 376 uV) and 4.31 at xfast_hot. The guard band of 1.3 dB takes the room, and most of it
+   is the detector's own read error, which reads the gain 0.7 dB (tt) to 1.0 dB (ss) high in
+   the settled window bench. The lever is a smaller spread of the read error or less noise at
    the decision. This case is open and stands in signoff/pending (window_crossings).
 
 3. Measurement

@@ -351,8 +351,8 @@ severity, fix and the test or run that answers it.
        the noise at the decision point at every corner.
      - RC of 0.15 us on each comparator input, the thresholds alike, and a majority of three
        samples 0.3 us apart (design note 2.19). Row window_sigma on the window bench, met at
-       every corner and missed at two crossings (pending row window_crossings). The 30-sample
-       record is still to run.
+       every corner and at five crossings, missed at xslow_cold with 2.80 (pending row
+       window_crossings). The 30-sample record has not been made with this screen.
    * - E2
      - The gain read at ss is 1.15 to 1.86 dB above the RFOUT gain of the same run, because
        the output change is taken against the input tap's tone-off level 150 ns after the

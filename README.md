@@ -67,11 +67,16 @@ and tester programme, because the screen's window budget is still open at two cr
 The open findings of the design review, the rejected ss_cold sweep and the instability with a
 ground bond wire stand in signoff/pending.
 
-`make crossings` ran every bench at the six crossings on the extracted core
-(results/crossings.csv) and every row is met there. The worst values are S21 12.90 dB (xfast_hot),
-NF 3.31 dB (xfs), S11 -16.47 dB (xslow_cold), IIP3 -5.33 dBm (xfast_cold_rc_lv), K 1.87 in
-normal mode and 1.84 in test mode (both xfast_cold_rc), det_gain 0.81 dB (xfast_hot) and macro
-gain 12.58 dB (xfast_hot), with PASS at every crossing. `make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
+`make crossings` ran every bench at the six crossings on the extracted core with the follower
+at 6.8 mA (results/crossings.csv, 61 minutes with two corners at a time). Every locked row is
+met there. The worst values are S21 13.10 dB (xfast_hot), NF 3.30 dB (xfs), S11 -16.48 dB
+(xslow_cold), IIP3 -4.00 dBm (xfast_cold_rc_lv), K 1.61 in normal mode and 1.59 in test mode
+(both xfast_cold_rc), det_gain 0.74 dB (xfast_hot) and macro gain 12.79 dB (xfast_hot), with
+PASS at every crossing. The comparator bench holds its rows at every crossing (overshoot at
+most 1.6 %, tail headroom at least 109 mV at xfs). Row window_sigma misses at xslow_cold (2.80)
+and holds 4.31 or more at the others. Power reads 23.34 mW at xfast_cold_rc (1.98 V, -40 C),
+where the locked row, set at 1.8 V and typical, does not apply.
+`make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
 passes the good part with a 150 pF meter when the tester waits for it, keeps VDET inside the
 windows after each tap make at ss_cold and ff, and gives an NF of 2.678 dB with the tap network
 and 2.671 dB without it (both on the schematic).
@@ -246,10 +251,10 @@ Mismatch moved the input reading by 0.22 mV rms at ss in the 30-sample record
 (results/mismatch-macro-ss.csv, earlier programme), which the input distance at ss holds
 about 12 times over, and the output distance follows the part's own input reading.
 
-At the crossings (`signoff sim crossings/lna_crossings.toml window --corner ... -j 3`, 5.6 min
-for the six) the row misses at two of them, both at the lower edge of the output window, where
-the gain read lies only 0.8 to 1.5 dB above 12.3 dB. The low-gain part and the guard band leave
-no room there. They stand in signoff/pending (window_crossings).
+At the crossings (`make crossings` on this tree) the row misses at xslow_cold, at the lower
+edge of the output window, where the gain read of 13.30 dB lies 1.05 mV (2.80 sigma) from
+12.3 dB. The low-gain part and the guard band leave no room there. It stands in signoff/pending
+(window_crossings).
 
 | Crossing | dV in | Distance, input | Gain read | Distance, output | Noise (rms) | window_sigma |
 |---|---|---|---|---|---|---|
