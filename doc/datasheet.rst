@@ -156,8 +156,8 @@ ss_cold (as ss at -40 C) and ff (1.98 V, -40 C, low resistance and capacitance).
 
 Every locked row of the specification is given below with its worst value over the four
 corners, the corner where it falls, its value at tt and its source. The RF figures come from the
-extracted lna_rf (Magic's extraction, capacitance only, with each transistor's fingers joined by
-layout/fingers.py), with the comparators from their schematic and the sequencer's RTL in
+extracted lna_rf (Magic's extraction, capacitance only, with each transistor's fingers joined with
+mult by layout/fingers.py), with the comparators from their schematic and the sequencer's RTL in
 ngspice's d_cosim where the macro bench runs. The figures are those of one ``signoff run
 signoff/lna.toml`` on this tree (SIGNOFF PASS, 24 minutes on 8 cores), and the table was typed
 out from its spec/values.csv by doc/datasheet_table.py. Every row is met.
@@ -176,25 +176,30 @@ The records below were run outside CI and are kept in results/ with the command 
    * - Record
      - Result
      - Source
-   * - two-tone sweeps, -40 to -25 dBm (``make iip3``)
-     - accepted at tt, ss and ff (IM3 slope 3.09 to 3.11, spread 0.82 to 0.94 dB), rejected at
-       ss_cold (spread 1.32 dB)
+   * - two-tone sweeps, -40 to -25 dBm (``make iip3``), follower at 6.8 mA
+     - accepted at tt, ss and ff (IM3 slope 3.08 to 3.09, spread 0.69 to 0.78 dB), rejected at
+       ss_cold (spread 1.06 dB, a listed miss)
      - extracted layout
    * - crossings of supply, temperature and passives (``make crossings``)
-     - every row met at six crossings, S21 from 12.90 dB, IIP3 from -5.33 dBm, PASS at each
+     - every locked row met at six crossings, S21 from 13.10 dB, IIP3 from -4.00 dBm, K from
+       1.59, PASS at each; window_sigma 2.80 at xslow_cold (a listed miss), 4.31 or more at the
+       others
      - extracted layout
    * - mismatch, 30 samples (``make mismatch``)
-     - det at tt worst 0.74 dB, macro screen at ss 30 of 30 pass
+     - det at tt worst 0.42 dB (fingers joined with mult); the macro screen at ss, 30 of 30
+       pass, was made with the earlier screen and has not been made again
      - extracted layout
    * - screen cases (``make cases``)
-     - 25 ohm pad leak rejected, 150 pF meter passes with the longer waits
+     - 25 ohm pad leak and a part of S21 near 10 dB rejected at tt and ss, 150 pF meter passes,
+       VDET inside the windows after each tap make at ss_cold and ff; K with a 1 nH ground bond
+       wire -0.37 to -0.44 near 0.65 GHz at every corner (a listed miss)
      - extracted layout
    * - detector law, compression, blocker and two-tone spectra (``make model-records``)
      - at tt, ss, ss_cold and ff: the detector law against the bench's readings at both taps;
-       compression within 0.04 dB of its transistor points at P1dB and -6.25 dBm; the blocker at
-       2.2 GHz and -15 dBm 0.54, 1.07 and 1.22 dB above the transistors at tt, ss and ss_cold
-       (0.5 dB allowed, a listed miss); IM3 within 0.3 dB; IM5 at -35 dBm 5.2 to 6.1 dB below the
-       transistors at tt and ff (3 dB allowed, a listed miss)
+       compression within 0.03 dB of its transistor points at P1dB and -6.25 dBm; the blocker at
+       2.2 and 2.7 GHz within 0.5 dB; IM3 within 0.2 dB; IM5 3.6 to 9.5 dB below the transistors
+       at -35 dBm per tone at tt, ss_cold and ff, and 3.6 dB above at -25 dBm at ff (3 dB
+       allowed, a listed miss)
      - model, with transistor points on the extracted layout
 
 4.2 Plots

@@ -78,8 +78,8 @@ and holds 4.31 or more at the others. Power reads 23.34 mW at xfast_cold_rc (1.9
 where the locked row, set at 1.8 V and typical, does not apply.
 `make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
 passes the good part with a 150 pF meter when the tester waits for it, keeps VDET inside the
-windows after each tap make at ss_cold and ff, and gives an NF of 2.678 dB with the tap network
-and 2.671 dB without it (both on the schematic).
+windows after each tap make at ss_cold and ff, and gives an NF of 2.665 dB with the tap network
+and 2.664 dB without it (both on the schematic).
 
 The same target runs sp and sp_test at the four locked corners on the extracted core, once as
 the locked rows run them and once with a 1 nH ground bond wire (the lumped coil, Q of 10) in
