@@ -158,11 +158,47 @@ Every locked row of the specification is given below with its worst value over t
 corners, the corner where it falls, its value at tt and its source. The RF figures come from the
 extracted lna_rf (Magic's extraction, capacitance only, with each transistor's fingers joined with
 mult by layout/fingers.py), with the comparators from their schematic and the sequencer's RTL in
-ngspice's d_cosim where the macro bench runs. The figures are those of one ``signoff run
-signoff/lna.toml`` on this tree (SIGNOFF PASS, 24 minutes on 8 cores), and the table was typed
-out from its spec/values.csv by doc/datasheet_table.py. Every row is met.
+ngspice's d_cosim where the macro bench runs. The figures are those of ``signoff run
+signoff/lna.toml`` in the clean-clone CI run of commit 34728ea (SIGNOFF PASS), and the table was
+typed out from its spec/values.csv by doc/datasheet_table.py. Every row is met.
 
 .. include:: results_table.rst
+
+The project's own rows on the screen's budget and the comparator, from the same run, are given
+below. window_sigma is the least distance from a good part's settled reading to a window edge
+over the rms noise at the comparator input in the decision band (window bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 12 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - window_sigma
+     - >= 4
+     - 10.9
+     - 8.5
+     - 16.1
+     - 5.6
+   * - comparator_loop (overshoot)
+     - <= 20 %
+     - 2.4 %
+     - 0 %
+     - 0 %
+     - 6.3 %
+   * - comparator_headroom
+     - >= 50 mV
+     - 359 mV
+     - 77 mV
+     - 294 mV
+     - 645 mV
+
+At the crossings (``make crossings``) window_sigma is 2.80 at xslow_cold, a listed miss, and
+4.31 or more at the others.
 
 4.1 Records
 -----------

@@ -14,86 +14,86 @@
    * - s21
      - sp.s21_db
      - >= 11 dB
-     - 13.60 dB
+     - 13.71 dB
      - ff
-     - 13.95
+     - 14.14
      - extracted layout
    * - nf
      - noise.nf_db
      - <= 4.5 dB
-     - 3.366 dB
+     - 3.351 dB
      - ss
-     - 2.710
+     - 2.696
      - extracted layout
    * - s11
      - sp.s11_db
      - <= -9 dB
      - -15.16 dB
      - ff
-     - -21.20
+     - -21.22
      - extracted layout
    * - iip3
      - iip3.iip3_dbm
      - >= -10 dBm
-     - -6.060 dBm
+     - -4.619 dBm
      - ss
-     - -4.539
+     - -3.045
      - extracted layout
    * - k_normal
      - sp.k_min
      - >= 1
-     - 2.068
+     - 1.796
      - ff
-     - 3.118
+     - 2.732
      - extracted layout
    * - delta_normal
      - sp.delta_max
      - <= 1
-     - 0.9925
+     - 0.9926
      - ss
-     - 0.9922
+     - 0.9923
      - extracted layout
    * - k_test
      - sp_test.k_min
      - >= 1
-     - 2.119
+     - 1.845
      - ff
-     - 3.127
+     - 2.742
      - extracted layout
    * - delta_test
      - sp_test.delta_max
      - <= 1
-     - 0.9925
+     - 0.9926
      - ss
-     - 0.9922
+     - 0.9923
      - extracted layout
    * - det_gain
      - det.gain_err_db
      - <= 1.5 dB
-     - 0.4789 dB
+     - 0.4268 dB
      - ss
-     - 0.2955
+     - 0.2312
      - extracted layout
    * - power
      - power.p_mw
      - <= 21 mW
-     - 18.13 mW
+     - 20.44 mW
      - tt
-     - 18.13
+     - 20.44
      - extracted layout
    * - main_typ
      - macro.gain_db
      - >= 11 dB
-     - 13.60 dB
+     - 13.80 dB
      - tt
-     - 13.60
+     - 13.80
      - extracted layout, schematic comparators, RTL in ngspice
    * - main
      - macro.gain_db
      - >= 11 dB
-     - 13.29 dB
+     - 13.40 dB
      - ff
-     - 13.60
+     - 13.80
      - extracted layout, schematic comparators, RTL in ngspice
    * - screen
      - macro.pass
@@ -105,7 +105,7 @@
    * - det_gain_mm
      - det.gain_err_db
      - <= 1.5 dB
-     - 0.7363 dB
+     - 0.4185 dB
      - tt sample 6
      - 6 samples
      - extracted layout, mismatch samples
@@ -119,9 +119,9 @@
    * - model_iip3
      - model.iip3_err_db
      - <= 1 dB
-     - 0.1960 dB
-     - ff
-     - 0.1080
+     - 0.2550 dB
+     - ss_cold
+     - 0.1460
      - model, against a transistor two-tone on the extracted layout
    * - seq_bench
      - seq_tb.failures
@@ -140,14 +140,14 @@
    * - flow_setup
      - seq_flow.setup_slack_ns
      - >= 0 ns
-     - 9.819 ns
+     - 9.835 ns
      - no corner
      - same
      - routed sequencer, stock OpenROAD flow
    * - flow_hold
      - seq_flow.hold_slack_ns
      - >= 0 ns
-     - 0.09760 ns
+     - 0.1096 ns
      - no corner
      - same
      - routed sequencer, stock OpenROAD flow
@@ -174,12 +174,12 @@ The stretch rows below are printed and gate nothing.
    * - iip3_typ
      - iip3.iip3_dbm
      - >= -5 dBm
-     - -4.539 dBm
+     - -3.045 dBm
      - tt
      - extracted layout
    * - p1db
      - p1db.ip1db_dbm
      - >= -18 dBm
-     - -16.46 dBm
+     - -14.99 dBm
      - ss
      - extracted layout

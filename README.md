@@ -31,29 +31,30 @@ Magic's extraction through `signoff extract` and joins each transistor's fingers
 (layout/fingers.py, design notes 5.17 and 5.19), and signoff/lna.toml simulates that netlist.
 The comparators and the top level stay schematic. The table below gives each locked row's worst
 value over the four locked corners (tt, ss, ss_cold and ff) and its value at tt. The figures
-come from one `signoff run signoff/lna.toml` on this tree, extracted lna_rf, which ended SIGNOFF
-PASS in 24 minutes on 8 cores (170 CPU minutes, faults included); doc/datasheet.rst carries the
-same figures, typed out from that run's spec/values.csv.
+come from `signoff run signoff/lna.toml` in the clean-clone CI run of this tree's design
+(commit 34728ea, extracted lna_rf), which ended SIGNOFF PASS with its spec rows in 26 minutes on
+8 cores while two crossing runs and four mismatch runs shared the machine. doc/datasheet.rst
+carries the same figures, typed out from that run's spec/values.csv.
 
 | Row | Figure | Limit | Worst value | Corner | At tt | Source |
 |---|---|---|---|---|---|---|
-| s21 | sp.s21_db | >= 11 dB | 13.60 dB | ff | 13.95 dB | extracted |
-| nf | noise.nf_db | <= 4.5 dB | 3.37 dB | ss | 2.71 dB | extracted |
-| s11 | sp.s11_db | <= -9 dB | -15.16 dB | ff | -21.20 dB | extracted |
-| iip3 | iip3.iip3_dbm | >= -10 dBm | -6.06 dBm | ss | -4.54 dBm | extracted |
-| k_normal | sp.k_min | >= 1 | 2.07 | ff | 3.12 | extracted |
-| delta_normal | sp.delta_max | <= 1 | 0.9925 | ss | 0.9922 | extracted |
-| k_test | sp_test.k_min | >= 1 | 2.12 | ff | 3.13 | extracted |
-| delta_test | sp_test.delta_max | <= 1 | 0.9925 | ss | 0.9922 | extracted |
-| det_gain | det.gain_err_db | <= 1.5 dB | 0.48 dB | ss | 0.30 dB | extracted |
-| power (tt only) | power.p_mw | <= 21 mW | | | 18.13 mW | extracted |
-| main_typ, main | macro.gain_db | >= 11 dB | 13.29 dB | ff | 13.60 dB | extracted, comparators schematic, RTL in Icarus |
+| s21 | sp.s21_db | >= 11 dB | 13.71 dB | ff | 14.14 dB | extracted |
+| nf | noise.nf_db | <= 4.5 dB | 3.35 dB | ss | 2.70 dB | extracted |
+| s11 | sp.s11_db | <= -9 dB | -15.16 dB | ff | -21.22 dB | extracted |
+| iip3 | iip3.iip3_dbm | >= -10 dBm | -4.62 dBm | ss | -3.05 dBm | extracted |
+| k_normal | sp.k_min | >= 1 | 1.80 | ff | 2.73 | extracted |
+| delta_normal | sp.delta_max | <= 1 | 0.9926 | ss | 0.9923 | extracted |
+| k_test | sp_test.k_min | >= 1 | 1.85 | ff | 2.74 | extracted |
+| delta_test | sp_test.delta_max | <= 1 | 0.9926 | ss | 0.9923 | extracted |
+| det_gain | det.gain_err_db | <= 1.5 dB | 0.43 dB | ss | 0.23 dB | extracted |
+| power (tt only) | power.p_mw | <= 21 mW | | | 20.44 mW | extracted |
+| main_typ, main | macro.gain_db | >= 11 dB | 13.40 dB | ff | 13.80 dB | extracted, comparators schematic, RTL in Icarus |
 | screen | macro.pass | 1 | 1 | every corner | 1 | same |
-| iip3_typ (stretch, tt) | iip3.iip3_dbm | >= -5 dBm | | | -4.54 dBm | extracted |
-| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -16.46 dBm | ss | -15.24 dBm | extracted |
-| model_iip3 | model.iip3_err_db | <= 1 dB | 0.196 dB | ff | 0.108 dB | model against extracted |
+| iip3_typ (stretch, tt) | iip3.iip3_dbm | >= -5 dBm | | | -3.05 dBm | extracted |
+| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -14.99 dBm | ss | -14.08 dBm | extracted |
+| model_iip3 | model.iip3_err_db | <= 1 dB | 0.255 dB | ss_cold | 0.146 dB | model against extracted |
 | seq_bench, seq_reset (no corner) | seq_tb.failures, seq_tb.unknown_outputs | 0, 0 | | | 0, 0 | RTL in Icarus, behavioural detector and comparators |
-| flow_setup, flow_hold, flow_drc (no corner) | seq_flow | >= 0 ns, >= 0 ns, 0 | | | 9.82 ns, 0.098 ns, 0 | routed sequencer, slow and fast Liberty, 5 % derate |
+| flow_setup, flow_hold, flow_drc (no corner) | seq_flow | >= 0 ns, >= 0 ns, 0 | | | 9.84 ns, 0.110 ns, 0 | routed sequencer, slow and fast Liberty, 5 % derate |
 
 The mismatch rows det_gain_mm (six samples at tt) and screen_mm (four samples at ss) are judged
 by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`) holds 30
@@ -165,7 +166,7 @@ The run time of each bench at tt on the extracted core, one ngspice thread, is g
 | Bench | Run time |
 |---|---|
 | sp, sp_test, noise, power, det_noise | 1 to 2 s each |
-| iip3 | 55 s |
+| iip3 | iip3.iip3_dbm | >= -10 dBm | -4.62 dBm | ss | -3.05 dBm | extracted |
 | p1db | 127 s |
 | det | 276 s |
 | macro | 7.6 to 7.9 min a corner with three runs side by side (tester procedure) |
@@ -175,13 +176,16 @@ The run time of each bench at tt on the extracted core, one ngspice thread, is g
 | seq_tb | about 1 s, Icarus |
 | seq_flow | 1.5 min, the stock OpenROAD flow on 2 cores |
 
-A whole `.ci/run` on a clean clone of this tree, with an empty HOME and no `$PYTHON_EXE`, took
-24.3 minutes on 8 cores (168 CPU minutes, Magic, OpenROAD and pytest included), of which the
-spec rows of `signoff run signoff/lna.toml` took 23 minutes. It ended SIGNOFF PASS for
-signoff/lna.toml, with faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml, with
-fault 3 caught. The items of signoff/pending are the project's own (the open findings of the
-design review, the rejected ss_cold sweep, the model records' misses and the instability with a
-ground bond wire); none is a locked row.
+A whole `.ci/run` on a clean clone of commit 34728ea, with an empty HOME and no `$PYTHON_EXE`,
+took 27.0 minutes on 8 cores (Magic, OpenROAD and pytest included) while two crossing runs and
+four mismatch runs shared the machine, of which the spec rows of `signoff run signoff/lna.toml`
+took 25.7 minutes. It ended SIGNOFF PASS for signoff/lna.toml, with faults 1, 2 and 4 caught,
+and SIGNOFF PASS for signoff/lna_rf.toml, with fault 3 caught. signoff noted that the iip3 and
+p1db benches at cold corners reached their operating point only through ngspice's transient
+fallback, which stands in signoff/pending (op_fallback). The items of
+signoff/pending are the project's own (the open findings of the design review, the rejected
+ss_cold sweep, the window budget at xslow_cold, the model records' misses, the instability with
+a ground bond wire and the operating-point fallback); none is a locked row.
 
 ## Tester procedure
 
