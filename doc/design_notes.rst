@@ -388,8 +388,9 @@ figures come from schematic runs at tt unless an entry says otherwise.
    With those waits the macro bench reads the gain 0.54, 0.78, 0.23 and 0.27 dB above its own
    RFOUT gain at tt, ss, ss_cold and ff. The window bench, with every level settled, reads
    0.71 dB above it at tt and 0.99 dB at ss, so the error is the detector's own (tap term and
-   square law) rather than settling. Mismatch adds up to 0.44 dB (results/mismatch-det-tt.csv,
-   0.74 dB worst against 0.30 dB nominal). The lower edge of the output window is 11 dB raised
+   square law) rather than settling. Mismatch adds up to 0.44 dB (the 30-sample det record with the fingers
+   joined with m alone, 0.74 dB worst against 0.30 dB nominal; made again with mult it reads
+   0.42 dB against 0.23 dB). The lower edge of the output window is 11 dB raised
    by 0.78 + 0.44 dB, rounded up to 12.3 dB.
 
 4.7 Step limit of the screen transients

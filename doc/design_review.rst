@@ -311,8 +311,8 @@ finding and what the circuit in this tree does about it.
      - The det bench runs at every locked corner, and the crossings and the 30-sample records
        run on the extracted lna_rf.
      - results/crossings.csv, with det_gain met at every crossing, and
-       results/mismatch-det-tt.csv, 30 of 30 samples within 0.74 dB, and
-       results/mismatch-macro-ss.csv, 30 of 30 screens passed at ss.
+       results/mismatch-det-tt.csv, 30 of 30 samples within 0.42 dB, and
+       results/mismatch-macro-ss.csv, 30 of 30 screens passed at ss with the earlier screen.
 
 The reviewer found holding the conversion gain over process (within 0.05 dB), its temperature
 drift (+1.07 and -0.83 dB), the gate-to-pad ratio (0.78 to 0.80 across corners), the offset of

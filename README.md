@@ -217,9 +217,11 @@ edges below. Ktap is 14.81 dB.
 **Guard band.** The lower edge of the output window is 11 dB raised by a guard band of
 1.3 dB, the worst read error left over the corners and mismatch. The macro bench reads the gain
 0.54, 0.78, 0.23 and 0.27 dB above its own RFOUT gain at tt, ss, ss_cold and ff. Mismatch adds
-up to 0.44 dB: the 30-sample det record at tt (results/mismatch-det-tt.csv) reads at worst
-0.74 dB from S21 where the nominal part reads 0.30 dB. The guard is 0.78 + 0.44 dB, rounded
-up to 0.1 dB, so a part whose S21 is 11 dB reads at most 12.3 dB and is rejected.
+up to 0.44 dB: the 30-sample det record at tt with the fingers joined with m alone read at
+worst 0.74 dB from S21 where the nominal part reads 0.30 dB. The guard is 0.78 + 0.44 dB,
+rounded up to 0.1 dB, so a part whose S21 is 11 dB reads at most 12.3 dB and is rejected. The
+det record made again with the fingers joined with mult (results/mismatch-det-tt.csv) reads at
+worst 0.42 dB against 0.23 dB nominal, so the 0.44 dB allowance is kept as a margin.
 
 The waits come from the window bench (benches/window.sp, `make window`), which steps the
 extracted core through power-up, the tone and the tap make with long segments and prints the
