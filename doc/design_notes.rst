@@ -315,6 +315,16 @@ figures come from schematic runs at tt unless an entry says otherwise.
    the settled window bench. The lever is a smaller spread of the read error or less noise at
    the decision. This case is open and stands in signoff/pending (window_crossings).
 
+2.25 Operating point of normal mode through the transient fallback
+   In the CI run of commit 34728ea signoff noted that the iip3 bench at ss_cold and ff and the
+   p1db bench at tt, ss_cold and ff found their operating point only after gmin stepping had
+   failed, through ngspice's transient fallback. The comparator pair's body sits on TAIL, which
+   floats while DET_EN is low, so normal mode left a well floating. With the body on VSS the
+   iip3 bench at ff converged by gmin stepping, which located it. XTD now holds TAIL at VSS
+   while DENB is high. The iip3 and p1db benches at tt, ss_cold and ff then converge without the
+   fallback (IIP3 -2.331 dBm at ff against -2.291 dBm through it), and the cmp and window benches
+   at ss and ss_cold give the same figures as before, because XTD is off in test mode.
+
 3. Measurement
 ==============
 

@@ -9,6 +9,12 @@
 XMT   TAIL  VBC    VSS   VSS  sky130_fd_pr__nfet_01v8  L=2     W=12    nf=2
 +     ad=1.74   as=3.48   pd=13.2   ps=26.3
 
+* The pair's body sits on TAIL, which floats while the comparator is off and
+* leaves the operating point of normal mode to ngspice's transient fallback, so
+* TAIL is held at VSS until DET_EN rises
+XTD   TAIL  DENB   VSS   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=0.5   nf=1
++     ad=0.145  as=0.145  pd=1.58   ps=1.58
+
 * Two devices of 288 um2 per side, so the whole comparator stays near 0.3 mV
 * sigma of offset. VDET rests as low as 0.74 V at ss, where a regular pair on
 * VSS left the tail 57 mV below its saturation voltage. Low-threshold devices

@@ -182,10 +182,10 @@ four mismatch runs shared the machine, of which the spec rows of `signoff run si
 took 25.7 minutes. It ended SIGNOFF PASS for signoff/lna.toml, with faults 1, 2 and 4 caught,
 and SIGNOFF PASS for signoff/lna_rf.toml, with fault 3 caught. signoff noted that the iip3 and
 p1db benches at cold corners reached their operating point only through ngspice's transient
-fallback, which stands in signoff/pending (op_fallback). The items of
+fallback, which the tail pull-down of design note 2.25 has since removed. The items of
 signoff/pending are the project's own (the open findings of the design review, the rejected
-ss_cold sweep, the window budget at xslow_cold, the model records' misses, the instability with
-a ground bond wire and the operating-point fallback); none is a locked row.
+ss_cold sweep, the window budget at xslow_cold, the model records' misses and the instability
+with a ground bond wire); none is a locked row.
 
 ## Tester procedure
 
