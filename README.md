@@ -176,13 +176,14 @@ The run time of each bench at tt on the extracted core, one ngspice thread, is g
 | seq_tb | about 1 s, Icarus |
 | seq_flow | 1.5 min, the stock OpenROAD flow on 2 cores |
 
-A whole `.ci/run` on a clean clone of commit 34728ea, with an empty HOME and no `$PYTHON_EXE`,
-took 27.0 minutes on 8 cores (Magic, OpenROAD and pytest included) while two crossing runs and
-four mismatch runs shared the machine, of which the spec rows of `signoff run signoff/lna.toml`
-took 25.7 minutes. It ended SIGNOFF PASS for signoff/lna.toml, with faults 1, 2 and 4 caught,
-and SIGNOFF PASS for signoff/lna_rf.toml, with fault 3 caught. signoff noted that the iip3 and
-p1db benches at cold corners reached their operating point only through ngspice's transient
-fallback, which the tail pull-down of design note 2.25 has since removed. The items of
+A whole `.ci/run` on a clean clone of commit d21a7bd, with an empty HOME and no `$PYTHON_EXE`,
+took 24.5 minutes on 8 cores with nothing else running (Magic, OpenROAD and pytest included), of
+which the spec rows of `signoff run signoff/lna.toml` took 22.7 minutes. It ended SIGNOFF PASS
+for signoff/lna.toml, with faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml,
+with fault 3 caught. An earlier run on commit 34728ea, whose figures fill the table above, noted
+that the iip3 and p1db benches at cold corners reached their operating point only through
+ngspice's transient fallback. The tail pull-down of design note 2.25 removed that, and the run on
+d21a7bd gave no such note. The items of
 signoff/pending are the project's own (the open findings of the design review, the rejected
 ss_cold sweep, the window budget at xslow_cold, the model records' misses and the instability
 with a ground bond wire); none is a locked row.
