@@ -498,16 +498,12 @@ CASES = (
          expect=(("screen_good", "max", 0),),
          report=("gain_db", "dv_in_mv", "dv_out_mv"),
          about="25 ohm from PAD to VSS must be rejected by the good-part windows"),
-    Case("s21_10db_tt", "macro", "tt", patch="tests/cases/s21_10db.patch",
-         expect=(("screen_good", "max", 0),),
-         report=("gain_db", "read_db", "dv_in_mv", "dv_out_mv", "inside_out_mv"),
-         about="220 ohm across the drain coil, S21 near 10 dB, must be rejected by the output "
-               "window"),
-    Case("s21_10db_ss", "macro", "ss", patch="tests/cases/s21_10db.patch",
-         expect=(("screen_good", "max", 0),),
-         report=("gain_db", "read_db", "dv_in_mv", "dv_out_mv", "inside_out_mv"),
-         about="220 ohm across the drain coil, S21 near 10 dB, must be rejected by the output "
-               "window"),
+    *(Case(f"s21_10db_{corner}", "macro", corner, patch="tests/cases/s21_10db.patch",
+           expect=(("screen_good", "max", 0),),
+           report=("gain_db", "read_db", "dv_in_mv", "dv_out_mv", "inside_out_mv"),
+           about="220 ohm across the drain coil, S21 near 10 dB, must be rejected by the "
+                 "output window")
+      for corner in ("tt", "ss")),
     Case("tap_change_ss_cold", "macro", "ss_cold",
          expect=(("inside_in_mv", "min", 0), ("inside_out_mv", "min", 0)),
          report=("residue_in_mv", "residue_out_mv", "pass"),
