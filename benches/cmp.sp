@@ -77,6 +77,10 @@ let deep = rest - 0.02
 alter vthl dc = $&deep
 alter vthh dc = $&deep
 op
+* The probes name XMT of lna_cmp's schematic, which signoff/lna.toml includes as
+* written. An extracted lna_cmp would name its devices otherwise: with a probe
+* misspelt on purpose ngspice stopped on the unknown device, and signoff left
+* both rows of this bench unmeasured and exited 1.
 let head_lo = @m.xcmp.xlo.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xcmp.xlo.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let head_hi = @m.xcmp.xhi.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xcmp.xhi.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_headroom_mv = 1e3*min(head_lo, head_hi)

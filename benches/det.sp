@@ -3,9 +3,7 @@ Gain read at the detector pin against S21
 * det.sp   Detector gain read at both taps against S21
 * ==========================================================================
 
-* Tap counts of lna_det.spice: N = 11 cells at each tap, Cs = 2 at the output
-.param ncells = 11
-.param ncs    = 2
+.include $ROOT/benches/taps.inc
 .param fc     = 2.44e9
 * Each segment waits 500 ns, because the first reading after a tap change is
 * 1 mV off after 200 ns on the extracted core (design note 2.16)
@@ -58,7 +56,7 @@ XDUT   RFIN RFOUT VDET VTH_LO VTH_HI ABOVE_LO BELOW_HI SEL_IN SEL_OUT DET_EN IBI
 .csparam tsegc  = {tseg}
 .csparam tavgc  = {tavg}
 .csparam tstopc = {8*tseg}
-.csparam ktap   = {20*log10(ncells/ncs)}
+.csparam c_ktap = {ktap}
 
 .control
 * ---- S21 in normal mode -------------------------------------------------------
@@ -101,7 +99,7 @@ let level = 1
 while level < 4
   let dvin = reading[level] - reading[0]
   let dvout = reading[level + 4] - reading[4]
-  let gread = 10*log10(dvout/dvin) + ktap
+  let gread = 10*log10(dvout/dvin) + c_ktap
   let error = gread - s21
   let tapterm = gread - vratio
   echo "level $&level: dV in $&dvin V, dV out $&dvout V, gain read $&gread dB, error $&error dB, tap term $&tapterm dB"

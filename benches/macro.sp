@@ -12,6 +12,7 @@ Whole LNA macro in test mode with the sequencer in the loop
 * the input tap's dV. The input window is absolute, because the part's own input
 * reading would let a damaged pad pass.
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/taps.inc
 .param tphase = {tsample + 60n}
 .param tbreak = 100n
 .param tgain  = 100n

@@ -8,8 +8,7 @@
 * its shallow edge halfway in dB between the smallest good reading over the
 * crossings (-4.3 mV) and a part with a 25 ohm pad leak (-1.78 mV at tt). The
 * output window runs from glow to ghigh in gain, where glow is 11 dB raised by
-* the worst read error (design note 4.6).
-.param ktap    = {20*log10(11/2)}
+* the worst read error (design note 4.6). The tap ratio ktap is in taps.inc.
 .param dvchar  = -7.3m
 .param inspan  = 0.42
 .param glow    = 12.3

@@ -4,6 +4,7 @@ Window distance of the screen over the noise at the comparator inputs
 * ==========================================================================
 
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/taps.inc
 
 * Each segment is long enough for VDET to settle well past the programme's
 * waits, so its end is taken as the final level of that segment. The first
@@ -112,20 +113,36 @@ let on_out = reading[3]
 echo "VDET readings: input tap off $&off_in V, on $&on_in V; output tap off $&off_out V, on $&on_out V"
 
 * ---- Settling -----------------------------------------------------------------
-* Time from each step until VDET stays within 1 % of dV of the segment's final
-* level (0.04 dB of gain read): power-up and the tap make against the tone-off
-* level, the tone against the tone-on level. The filter residue is the distance
-* of the lower comparator's filtered input from VDET's final level, tfilt after
-* the tone is applied.
-let tol = 0.01*abs(dvin)
+* Time from each step until the tester's reading, VDET averaged over tavg and
+* ending at that time, stays within 1 % of the tap's own dV of the segment's
+* final level (0.04 dB of gain read): power-up and the tap make against the
+* tone-off level, the tone against the tone-on level. VDET itself carries the
+* carrier's ripple (about 130 uV peak to peak at the output tap), more than the
+* 1 % band, which the meter and the comparator input filters average out. The filter residue is
+* the distance of the lower comparator's filtered input from VDET's final level,
+* tfilt after the tone is applied.
+let tol = vector(4)
+let tol[0] = 0.01*abs(dvin)
+let tol[1] = 0.01*abs(dvin)
+let tol[2] = 0.01*abs(dvout)
+let tol[3] = 0.01*abs(dvout)
+let npts = length(vdet)
+let nav = floor(c_tavg/step)
+let cum = integ(vdet)
+* meter[m] is the mean of VDET over the tavg that ends at sample m + nav
+let meter = (cum[nav, npts - 1] - cum[0, npts - 1 - nav])/(nav*step)
 let settle = vector(4)
 let index = 0
 while index < 4
-  let first = floor(bound[index]/step) + 1
+  let start = floor(bound[index]/step) + 1
+  let first = start
+  if first < nav
+    let first = nav
+  end
   let last = floor(bound[index + 1]/step) - 1
-  let part = vdet[first,last]
+  let part = meter[first - nav, last - nav]
   let count = vector(length(part))
-  let settle[index] = step*(vecmax(count*(abs(part - reading[index]) gt tol)) + 1)
+  let settle[index] = step*(first - start + vecmax(count*(abs(part - reading[index]) gt tol[index])) + 1)
   let index = index + 1
 end
 let settle_power_ns = 1e9*settle[0]

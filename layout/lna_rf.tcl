@@ -983,7 +983,7 @@ array set detres {
 # list from the array outwards.
 set detmap {
     {D A B A B A D}
-    {D A C A C A D}
+    {D A B A C A D}
     {D A C A C A D}
     {D A C E C A D}
     {D D C E C D D}

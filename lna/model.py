@@ -29,9 +29,9 @@ Z0            = 50.0
 CUBIC         = 3.0 / 4.0
 QUINTIC       = 5.0 / 8.0
 
-# Detector taps of lna_det.spice: N = 11 cells at each tap, Cs = 2 at RFOUT
+# Detector taps of lna_det.spice: N = 11 cells at each tap, Cs = 3 at RFOUT
 TAP_CELLS     = 11
-TAP_SERIES    = 2
+TAP_SERIES    = 3
 TAP_RATIO     = {"input": 1.0, "output": TAP_SERIES / TAP_CELLS}
 KTAP_DB       = 20.0 * math.log10(TAP_CELLS / TAP_SERIES)
 

@@ -56,10 +56,14 @@ XDI3  SW    SIB   SW   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=8     nf=2
 +     ad=1.16   as=2.32   pd=9.16   ps=18.3
 
 * ---- Output tap -------------------------------------------------------------
-* Cs = 2 cells from RFOUT and Cp = 9 cells to VSS, so the detector sees the
-* same 11 cells as at the input and K_tap = 20*log10(11/2) = 14.81 dB
+* Cs = 3 cells from RFOUT and Cp = 8 cells to VSS, so the detector sees the
+* same 11 cells as at the input and K_tap = 20*log10(11/3) = 11.29 dB. Three
+* cells, not two, put the output reading 2.25 times higher against the same
+* detector noise; with two the lower output edge lay 2.8 sigma from the
+* reading at the slow cold crossing (design note 2.26).
 XCS1  RFOUT TO    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCS2  RFOUT TO    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+XCS3  RFOUT TO    sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCP1  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCP2  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCP3  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
@@ -68,7 +72,6 @@ XCP5  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCP6  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCP7  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 XCP8  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
-XCP9  TO    VSS   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
 XSO1  TO    SEL_OUT MO   VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=16    nf=4
 +     ad=2.32   as=3.48   pd=18.3   ps=27.5

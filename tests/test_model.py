@@ -207,17 +207,17 @@ def test_phasor_of_a_sine():
 # ---- Detector law --------------------------------------------------------------
 
 def test_tap_ratio():
-    assert tap_amplitude(0.11, "output") == pytest.approx(0.02, abs=1e-12)
+    assert tap_amplitude(0.11, "output") == pytest.approx(0.03, abs=1e-12)
     assert tap_amplitude(0.11, "input") == pytest.approx(0.11, abs=1e-12)
     with pytest.raises(ModelError):
         tap_amplitude(0.11, "middle")
 
 
 def test_gain_read_in_both_tap_orders():
-    # 10*log10(2) + 20*log10(11/2) and 10*log10(1/2) + 20*log10(11/2)
-    assert KTAP_DB == pytest.approx(14.8073, abs=1e-4)
-    assert gain_read_db(-0.004, -0.008) == pytest.approx(17.8176, abs=1e-4)
-    assert gain_read_db(-0.008, -0.004) == pytest.approx(11.7970, abs=1e-4)
+    # 10*log10(2) + 20*log10(11/3) and 10*log10(1/2) + 20*log10(11/3)
+    assert KTAP_DB == pytest.approx(11.2854, abs=1e-4)
+    assert gain_read_db(-0.004, -0.008) == pytest.approx(14.2957, abs=1e-4)
+    assert gain_read_db(-0.008, -0.004) == pytest.approx(8.2751, abs=1e-4)
 
 
 @pytest.mark.parametrize("readings", [(0.004, -0.008), (-0.004, 0.0), (0.0, -0.008)])
