@@ -14,8 +14,8 @@ follows the cascode bias, holds the gain over process and temperature. A bias mi
 
 A test mode lets a production tester screen the gain with one CW source and DC instruments. A
 square-law MOS detector is switched between an input tap at the pad and an output tap at RFOUT.
-Both taps present the same 11 unit MIM cells to the detector, the output tap as a divider of 2
-cells from RFOUT and 9 to VSS, so the tap constant K_tap = 20*log10(11/2) = 14.81 dB is a ratio
+Both taps present the same 11 unit MIM cells to the detector, the output tap as a divider of 3
+cells from RFOUT and 8 to VSS, so the tap constant K_tap = 20*log10(11/3) = 11.29 dB is a ratio
 of unit counts. A window comparator judges the detector output VDET against two thresholds set
 on pins, and the sequencer rtl/lna_seq.sv latches PASS when both tap readings lie in their
 windows.
@@ -26,7 +26,7 @@ windows.
     RFIN ==Lbw== PAD --Cin-- LGA ==Lg== GATE --M1--M2-- DRN ==Ld== VDD
                   |                       |    |         |  Rd + triode    DRN --follower-- RFOUT
                   |                      RB   SRC==Ls== VSS                              |
-            input tap (11 cells)          |                           output tap (2 + 9 cells)
+            input tap (11 cells)          |                           output tap (3 + 8 cells)
                   +--------> detector <---+-- VB1 (bias, from IBIAS)                     |
                                  |  Cf     <--------------------------------------------+
                                VDET pin (meter) ---> window comparator <--- VTH_LO, VTH_HI
@@ -159,7 +159,7 @@ corners, the corner where it falls, its value at tt and its source. The RF figur
 extracted lna_rf (Magic's extraction, capacitance only, with each transistor's fingers joined with
 mult by layout/fingers.py), with the comparators from their schematic and the sequencer's RTL in
 ngspice's d_cosim where the macro bench runs. The figures are those of ``signoff run
-signoff/lna.toml`` in the clean-clone CI run of commit 34728ea (SIGNOFF PASS), and the table was
+signoff/lna.toml`` in the clean-clone CI run of commit 592fe1f (SIGNOFF PASS), and the table was
 typed out from its spec/values.csv by doc/datasheet_table.py. Every row is met.
 
 .. include:: results_table.rst
@@ -180,10 +180,10 @@ over the rms noise at the comparator input in the decision band (window bench).
      - ff
    * - window_sigma
      - >= 4
-     - 10.9
-     - 8.5
-     - 16.1
-     - 5.6
+     - 17.7
+     - 8.1
+     - 21.4
+     - 12.2
    * - comparator_loop (overshoot)
      - <= 20 %
      - 2.4 %
@@ -197,8 +197,7 @@ over the rms noise at the comparator input in the decision band (window bench).
      - 294 mV
      - 645 mV
 
-At the crossings (``make crossings``) window_sigma is 2.80 at xslow_cold, a listed miss, and
-4.31 or more at the others.
+At the crossings (``make crossings``) window_sigma is 5.92 or more, least at xslow_cold.
 
 4.1 Records
 -----------
@@ -213,29 +212,28 @@ The records below were run outside CI and are kept in results/ with the command 
      - Result
      - Source
    * - two-tone sweeps, -40 to -25 dBm (``make iip3``), follower at 6.8 mA
-     - accepted at tt, ss and ff (IM3 slope 3.08 to 3.09, spread 0.69 to 0.78 dB), rejected at
-       ss_cold (spread 1.06 dB, a listed miss)
+     - accepted at tt, ss and ff (IM3 slope 3.08 to 3.10, spread 0.74 to 0.80 dB), rejected at
+       ss_cold (spread 1.03 dB, a listed miss)
      - extracted layout
    * - crossings of supply, temperature and passives (``make crossings``)
-     - every locked row met at six crossings, S21 from 13.10 dB, IIP3 from -4.00 dBm, K from
-       1.59, PASS at each; window_sigma 2.80 at xslow_cold (a listed miss), 4.31 or more at the
-       others
+     - every locked row met at six crossings, S21 from 13.07 dB, IIP3 from -4.08 dBm, K from
+       1.31, PASS at each; window_sigma 5.92 or more (least at xslow_cold)
      - extracted layout
    * - mismatch, 30 samples (``make mismatch``)
-     - det at tt worst 0.42 dB (fingers joined with mult); the macro screen at ss, 30 of 30
-       pass, was made with the earlier screen and has not been made again
+     - det at tt worst 0.45 dB (fingers joined with mult); the macro screen at ss, 30 of 30
+       PASS, readings at least 2.28 mV inside their windows, read errors 0.51 to 0.99 dB
      - extracted layout
    * - screen cases (``make cases``)
      - 25 ohm pad leak and a part of S21 near 10 dB rejected at tt and ss, 150 pF meter passes,
        VDET inside the windows after each tap make at ss_cold and ff; K with a 1 nH ground bond
-       wire -0.37 to -0.44 near 0.65 GHz at every corner (a listed miss)
+       wire -0.33 to -0.42 near 0.66 GHz at every corner (a listed miss)
      - extracted layout
    * - detector law, compression, blocker and two-tone spectra (``make model-records``)
      - at tt, ss, ss_cold and ff: the detector law against the bench's readings at both taps;
        compression within 0.03 dB of its transistor points at P1dB and -6.25 dBm; the blocker at
-       2.2 and 2.7 GHz within 0.5 dB; IM3 within 0.2 dB; IM5 3.6 to 9.5 dB below the transistors
-       at -35 dBm per tone at tt, ss_cold and ff, and 3.6 dB above at -25 dBm at ff (3 dB
-       allowed, a listed miss)
+       2.2 and 2.7 GHz within 0.5 dB; IM3 within 0.2 dB; IM5 3.6 to 10.3 dB below the transistors
+       at -35 dBm per tone at every corner, and 3.4 dB above at -25 dBm at ff (3 dB allowed, a
+       listed miss)
      - model, with transistor points on the extracted layout
 
 4.2 Plots
@@ -317,7 +315,7 @@ does the same without a clock.
 
 VDET falls as the tone rises, so every reading dV (tone-on minus tone-off at the same tap) is
 negative, and each window runs from the lower to the higher of its two edges given below. Ktap
-is 14.81 dB.
+is 11.29 dB.
 
 .. list-table::
    :header-rows: 1
@@ -346,8 +344,7 @@ VDET is driven through RL (1.45 kohm at tt) with 0.46 pF of filter on the core. 
 section 5.1 hold for a meter of at least 10 Mohm and at most 10 pF. A meter with its cable of up
 to 150 pF needs waits of 2.5 us after TEST, 1.5 us after the tone and after each tap make, and
 2 us between setting a window and START (tests/cases/slow_meter.patch). The slow-meter case of
-results/screen-cases.csv passed on the extracted core at tt with the earlier programme of three
-screens and single samples, and has not been run on the present programme.
+results/screen-cases.csv passed on the extracted core at tt with the present programme.
 
 5.4 Limits of the screen
 ------------------------
@@ -356,7 +353,7 @@ The screen's decisions come from noiseless transients, so the noise at each deci
 estimate from .noise. The window bench (benches/window.sp) gives the rms noise across the
 comparator pair in the decision band and the distance of each settled reading to its window
 edges, and the row window_sigma holds that distance at 4 sigma or more. The README gives the
-figures at each corner, and signoff/pending lists the corners where the row is still open.
+figures at each corner and crossing, where the row holds at 5.92 or more.
 
 6. Layout
 =========

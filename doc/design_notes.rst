@@ -107,6 +107,12 @@ figures come from schematic runs at tt unless an entry says otherwise.
    moved the spread by less than 0.05 dB. The record stays open in signoff/pending. Note that
    the follower's 6.8 mA still passes the single via4 cut of review finding E5, 2.7 times the
    kit's limit, until the follower's vias are redrawn (pending row layout_v2).
+   With the output tap of 3 cells on RFOUT (note 2.26) ``make iip3 CORNER=ss_cold JOBS=1``
+   gives a spread of 1.03 dB (IIP3 -3.78 to -4.82 dBm, IM3 slope 3.12 dB/dB), still rejected.
+   The recorded attempts are 55 copies (1.32 dB), 67 copies (1.08 dB), follower widths of 150
+   and 250 on 67 copies (1.07 and 1.08 dB), 68 copies (1.06 dB) and 68 copies with the present
+   tap (1.03 dB). The spread fell about 0.02 dB a copy, so about 70 copies would be needed,
+   with 0.2 mW of the power limit left at tt and the core's own 0.7 dB unchanged.
 
    The locked rows on the new extraction, from ``signoff sim signoff/lna.toml sp sp_test noise
    iip3 p1db power det --corner tt,ss -j 2``, are given below. Every row is met.
@@ -147,6 +153,10 @@ figures come from schematic runs at tt unless an entry says otherwise.
    it still reads -0.11. The fix belongs to the floorplan of the next layout revision (several
    VSS bonds or a down-bond, Ls and the sink on separate returns, a damped bypass), so the case
    stands as a miss in results/screen-cases.csv and in signoff/pending (vss_bond_stability).
+   With the output tap of 3 cells on RFOUT (note 2.26) ``make cases`` gives K of -0.33 to
+   -0.42 between 0.64 and 0.69 GHz, abs(Delta) of 0.99 at tt and ss and up to 1.20 at ss_cold
+   and ff, in-band S21 of 11.56 to 12.70 dB and S11 of -9.31 to -8.58 dB. The S-parameter peaks
+   near 3.1 GHz above come from the record before and were not read again.
 
 2. Detector and Comparator
 ==========================
@@ -312,8 +322,8 @@ figures come from schematic runs at tt unless an entry says otherwise.
    follower at 6.8 mA, ``make crossings`` gives 2.80 at xslow_cold (gain read 13.30 dB, 1.05 mV
    over 376 uV) and 4.31 at xfast_hot. The guard band of 1.3 dB takes the room, and most of it
    is the detector's own read error, which reads the gain 0.7 dB (tt) to 1.0 dB (ss) high in
-   the settled window bench. The lever is a smaller spread of the read error or less noise at
-   the decision. This case is open and stands in signoff/pending (window_crossings).
+   the settled window bench. The lever is a smaller spread of the read error, less noise at
+   the decision or a larger reading; note 2.26 takes the last.
 
 2.25 Operating point of normal mode through the transient fallback
    In the CI run of commit 34728ea signoff noted that the iip3 bench at ss_cold and ff and the
@@ -324,6 +334,33 @@ figures come from schematic runs at tt unless an entry says otherwise.
    while DENB is high. The iip3 and p1db benches at tt, ss_cold and ff then converge without the
    fallback (IIP3 -2.331 dBm at ff against -2.291 dBm through it), and the cmp and window benches
    at ss and ss_cold give the same figures as before, because XTD is off in test mode.
+
+2.26 Output reading small against the detector noise
+   With 2 of the output tap's 11 cells from RFOUT the output reading at xslow_cold was
+   -5.15 mV against -7.29 mV at the input tap, and the output window's lower edge lay 1.05 mV
+   from it, 2.80 times the 376 uV rms at the comparator input (note 2.24). A .noise run at that
+   point, split by device, put half of the noise power in the square-law cell XMD (shot and
+   flicker noise in about equal parts), the rest mostly in the replica XMR, the output diode
+   XNO, the diode XMPD and the gate resistor RG. Flicker noise made 230 uV of it, and that part
+   does not fall when the comparator filter and the programme are slowed together: scratch
+   .noise runs with the filter's time constant 2 and 3 times longer, and the band's low end
+   moved with tdecide, gave 332 and 307 uV. A square-law cell 4 times wider at 4 times the
+   current gave 235 uV, but its gate loaded the coupling capacitor and the input reading fell
+   from 7.20 to 4.76 mV in a scratch transient, so the ratio did not improve.
+   The output tap now takes 3 of its 11 cells from RFOUT and 8 to VSS (K_tap 11.29 dB), so
+   the detector still sees 11 cells at either tap and the output reading is 2.25 times larger
+   against the same noise. A scratch window run at xslow_cold on the extraction with one cell
+   moved gave 4.57 at the 12.3 dB edge (gain read 13.06 dB, 1.71 mV over 375 uV). The output
+   tap now runs about 2 dB above the input tap at the nominal gain, where the detector expands
+   a little: the macro bench reads the gain 0.59, 0.80, 0.29 and 0.32 dB above its own RFOUT
+   gain at tt, ss, ss_cold and ff, against 0.54, 0.78, 0.23 and 0.27 dB before, so the guard
+   band stays at 1.3 dB (note 4.6). In normal mode RFOUT carries 2.18 cells through the tap
+   (168 fF) against 1.64 (126 fF) before.
+   ``make crossings`` on the new extraction gives window_sigma 5.92 at xslow_cold (gain read
+   13.25 dB, 2.22 mV over 376 uV), 5.99 at xfs, 7.11 at xfast_hot, 7.79 at xsf and 24 at the
+   two fast cold crossings, and the window bench 8.11 (ss) to 21.35 (ss_cold) at the corners.
+   The added load lowered the least K without a bond wire from 1.80 to 1.51 at ff
+   (results/screen-cases.csv) and to 1.33 at xfast_cold_rc.
 
 3. Measurement
 ==============
@@ -391,8 +428,10 @@ figures come from schematic runs at tt unless an entry says otherwise.
    core, 20 ps step). Its figures are given in the README (tester procedure). The waits follow
    the slowest corner: 1350 ns after TEST (1312 ns at ss_cold, where the fast-settle delay is
    longest), 700 ns after each tone for the tester's tone-on reading, and 550 ns after a tap
-   make (545 ns at ss), and each tap is read against its own tone-off level. At ss the output tap's tone settles in 724 ns, so its tone-on reading at 700 ns,
-   which enters only the reported gain read, is about 1.1 % of dV short.
+   make (545 ns at ss), and each tap is read against its own tone-off level. At ss the output
+   tap's tone settles in 724 ns, so its tone-on reading at 700 ns, which enters only the
+   reported gain read, is about 1.1 % of dV short. Note 4.9 changed how the bench judges
+   settling, and the README gives the present figures.
 
 4.6 Read error left and the guard band
    With those waits the macro bench reads the gain 0.54, 0.78, 0.23 and 0.27 dB above its own
@@ -402,6 +441,10 @@ figures come from schematic runs at tt unless an entry says otherwise.
    joined with m alone, 0.74 dB worst against 0.30 dB nominal; made again with mult it reads
    0.42 dB against 0.23 dB). The lower edge of the output window is 11 dB raised
    by 0.78 + 0.44 dB, rounded up to 12.3 dB.
+   With the output tap of 3 cells (note 2.26) the macro bench reads 0.59, 0.80, 0.29 and
+   0.32 dB above its RFOUT gain at the four corners, the 30-sample macro record at ss 0.51 to
+   0.99 dB (0.80 dB nominal), and the 30-sample det record at tt 0.45 dB at worst against
+   0.28 dB nominal. The guard of 1.3 dB holds them, and the edge stays at 12.3 dB.
 
 4.7 Step limit of the screen transients
    The window bench at tt with a step limit of 20 ps read dV of -7.670 and -6.531 mV at the two
@@ -416,6 +459,28 @@ figures come from schematic runs at tt unless an entry says otherwise.
    wait, and takes 7 min a corner. The two screens with the output window moved above and below
    the reading are left out of the bench. Rejection is shown by the cases of seq_tb on the RTL
    and by the leaky-pad and s21_10db screen cases on the extracted core outside CI.
+
+4.9 Settling judged on VDET's carrier ripple
+   With the output tap of 3 cells the window bench printed the tone at the output tap as
+   settling in 778 ns at tt and 800 ns, the end of its segment, at ss, xfs, xsf and xfast_hot,
+   past the 700 ns wait. A scratch copy of the xfs run printed the ripple of VDET over the
+   segment's last 30 ns as 128 uV peak to peak, against a band of 48 uV (1 % of dV at the input
+   tap), so raw VDET never stayed inside it, while VDET averaged over 10 ns settled in 516 ns
+   and lay 8.7 uV from its final level at 700 ns. The bench now judges the tester's reading,
+   VDET averaged over tavg (30 ns) before each instant, against 1 % of each tap's own dV, which
+   is 0.04 dB of gain read at either tap. A first run with the input tap's dV for both taps gave
+   563 ns for the tap make at ss, past the 550 ns wait, because the output tap's band was then
+   2.6 times narrower than 0.04 dB of its own reading. With each tap's own dV the figures are
+   those of the README (at most 1036 ns after TEST, 497 ns after a tone and 450 ns after a tap
+   make), inside the tester's waits of 1350, 700 and 550 ns.
+
+4.10 Tap ratio written in three benches and the model
+   The output tap's count of cells from RFOUT stood in spice/lna_det.spice, in det.sp (ncs), in
+   tester.inc (ktap) and in lna/model.py, besides the layout script, and nothing held them
+   together when one cell moved (note 2.26). The benches now take ncells, ncs and ktap from
+   benches/taps.inc, and tests/test_taps.py counts the unit cells of lna_det.spice at each tap
+   against taps.inc and the model's TAP_CELLS and TAP_SERIES, and refuses a bench that sets the
+   ratio itself.
 
 5. Layout
 =========

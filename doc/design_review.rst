@@ -311,8 +311,8 @@ finding and what the circuit in this tree does about it.
      - The det bench runs at every locked corner, and the crossings and the 30-sample records
        run on the extracted lna_rf.
      - results/crossings.csv, with det_gain met at every crossing, and
-       results/mismatch-det-tt.csv, 30 of 30 samples within 0.42 dB, and
-       results/mismatch-macro-ss.csv, 30 of 30 screens passed at ss with the earlier screen.
+       results/mismatch-det-tt.csv, 30 of 30 samples within 0.45 dB, and
+       results/mismatch-macro-ss.csv, 30 of 30 screens passed at ss with the present screen.
 
 The reviewer found holding the conversion gain over process (within 0.05 dB), its temperature
 drift (+1.07 and -0.83 dB), the gate-to-pad ratio (0.78 to 0.80 across corners), the offset of
@@ -350,9 +350,11 @@ severity, fix and the test or run that answers it.
        by majority over several samples, so that the window distance is at least 4 sigma of
        the noise at the decision point at every corner.
      - RC of 0.15 us on each comparator input, the thresholds alike, and a majority of three
-       samples 0.3 us apart (design note 2.19). Row window_sigma on the window bench, met at
-       every corner and at five crossings, missed at xslow_cold with 2.80 (pending row
-       window_crossings). The 30-sample record has not been made with this screen.
+       samples 0.3 us apart (design note 2.19), and the output tap of 3 cells (design note
+       2.26). Row window_sigma on the window bench, met at every corner (8.11 or more) and at
+       every crossing of ``make crossings`` (5.92 or more, least at xslow_cold).
+       results/mismatch-macro-ss.csv: 30 of 30 samples PASS at ss, the input reading at
+       least 2.28 mV inside its window.
    * - E2
      - The gain read at ss is 1.15 to 1.86 dB above the RFOUT gain of the same run, because
        the output change is taken against the input tap's tone-off level 150 ns after the
@@ -423,7 +425,7 @@ severity, fix and the test or run that answers it.
      - medium
      - More sink current within 21 mW at tt, then the sweep again.
      - Open (pending row iip3_sweep_ss_cold). The sink now holds 68 copies (6.8 mA, 20.44 mW
-       at tt), and results/iip3-ss_cold.csv holds the sweep, rejected at a spread of 1.06 dB
+       at tt), and results/iip3-ss_cold.csv holds the sweep, rejected at a spread of 1.03 dB
        (design note 1.15).
    * - E9
      - No test pins the sweep's rules, so a spread limit of 2 dB, or a slope rule with only
@@ -454,9 +456,9 @@ severity, fix and the test or run that answers it.
        a screen case.
      - Bench half: sp and sp_test print k_min_ghz beside k_min, and cases stability and
        vss_coil of ``make cases`` record both modes at tt, ss, ss_cold and ff in
-       results/screen-cases.csv. Without the coil K is least (1.80 to 3.34) between 15 and
-       41 MHz. With a 1 nH coil K falls to -0.37 to -0.44 near 0.65 GHz and abs(Delta)
-       reaches 3.2 to 14.3 at every corner, a miss that stands in signoff/pending as
+       results/screen-cases.csv. Without the coil K is least (1.51 to 2.87) between 18 and
+       49 MHz. With a 1 nH coil K falls to -0.33 to -0.42 near 0.66 GHz at every corner and
+       abs(Delta) reaches 1.20, a miss that stands in signoff/pending as
        vss_bond_stability (design note 1.16). Layout half: answered by the next layout
        revision, pending as layout_v2.
    * - E12
@@ -483,5 +485,6 @@ severity, fix and the test or run that answers it.
        input window is widened only as far as the 25 ohm pad-leak case is still rejected, so
        that the window's budget of PVT spread, mismatch and noise closes with 4 sigma.
      - Input window widened to +/- 4.2 dB, the 25 ohm pad leak still rejected at tt (design note
-       2.22). Row window_sigma at every corner. The spread is not narrowed (pending row
-       window_crossings).
+       2.22). Row window_sigma at every corner and crossing. The spread is not narrowed, so a
+       25 ohm pad leak is rejected only where the good part reads about -9 mV or less (case
+       leaky_pad at tt in results/screen-cases.csv).

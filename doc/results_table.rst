@@ -14,9 +14,9 @@
    * - s21
      - sp.s21_db
      - >= 11 dB
-     - 13.71 dB
+     - 13.67 dB
      - ff
-     - 14.14
+     - 14.11
      - extracted layout
    * - nf
      - noise.nf_db
@@ -28,23 +28,23 @@
    * - s11
      - sp.s11_db
      - <= -9 dB
-     - -15.16 dB
+     - -15.26 dB
      - ff
-     - -21.22
+     - -21.41
      - extracted layout
    * - iip3
      - iip3.iip3_dbm
      - >= -10 dBm
-     - -4.619 dBm
+     - -4.763 dBm
      - ss
-     - -3.045
+     - -3.145
      - extracted layout
    * - k_normal
      - sp.k_min
      - >= 1
-     - 1.796
+     - 1.507
      - ff
-     - 2.732
+     - 2.336
      - extracted layout
    * - delta_normal
      - sp.delta_max
@@ -56,23 +56,23 @@
    * - k_test
      - sp_test.k_min
      - >= 1
-     - 1.845
+     - 1.552
      - ff
-     - 2.742
+     - 2.331
      - extracted layout
    * - delta_test
      - sp_test.delta_max
      - <= 1
-     - 0.9926
+     - 0.9925
      - ss
-     - 0.9923
+     - 0.9922
      - extracted layout
    * - det_gain
      - det.gain_err_db
      - <= 1.5 dB
-     - 0.4268 dB
+     - 0.5118 dB
      - ss
-     - 0.2312
+     - 0.2769
      - extracted layout
    * - power
      - power.p_mw
@@ -84,16 +84,16 @@
    * - main_typ
      - macro.gain_db
      - >= 11 dB
-     - 13.80 dB
+     - 13.75 dB
      - tt
-     - 13.80
+     - 13.75
      - extracted layout, schematic comparators, RTL in ngspice
    * - main
      - macro.gain_db
      - >= 11 dB
-     - 13.40 dB
+     - 13.35 dB
      - ff
-     - 13.80
+     - 13.75
      - extracted layout, schematic comparators, RTL in ngspice
    * - screen
      - macro.pass
@@ -105,7 +105,7 @@
    * - det_gain_mm
      - det.gain_err_db
      - <= 1.5 dB
-     - 0.4185 dB
+     - 0.4500 dB
      - tt sample 6
      - 6 samples
      - extracted layout, mismatch samples
@@ -119,9 +119,9 @@
    * - model_iip3
      - model.iip3_err_db
      - <= 1 dB
-     - 0.2550 dB
+     - 0.2400 dB
      - ss_cold
-     - 0.1460
+     - 0.1450
      - model, against a transistor two-tone on the extracted layout
    * - seq_bench
      - seq_tb.failures
@@ -174,12 +174,12 @@ The stretch rows below are printed and gate nothing.
    * - iip3_typ
      - iip3.iip3_dbm
      - >= -5 dBm
-     - -3.045 dBm
+     - -3.145 dBm
      - tt
      - extracted layout
    * - p1db
      - p1db.ip1db_dbm
      - >= -18 dBm
-     - -14.99 dBm
+     - -15.09 dBm
      - ss
      - extracted layout

@@ -14,7 +14,7 @@ windows.
  RFIN ==Lbw== PAD --Cin-- LGA ==Lg== GATE --M1--M2-- DRN ==Ld== VDD
                |                       |    |         |  Rd + triode load     DRN --follower-- Cout -- RFOUT
                |                      RB   SRC==Ls== VSS                                 |
-         input tap (11 cells)          |                              output tap (2 + 9 cells)
+         input tap (11 cells)          |                              output tap (3 + 8 cells)
                +--------> detector <---+-- VB1 (lna_bias, from IBIAS)                    |
                               |  Cf     <-----------------------------------------------+
                             VDET pin (meter) ---> lna_cmp <--- VTH_LO, VTH_HI
@@ -32,55 +32,56 @@ Magic's extraction through `signoff extract` and joins each transistor's fingers
 The comparators and the top level stay schematic. The table below gives each locked row's worst
 value over the four locked corners (tt, ss, ss_cold and ff) and its value at tt. The figures
 come from `signoff run signoff/lna.toml` in the clean-clone CI run of this tree's design
-(commit 34728ea, extracted lna_rf), which ended SIGNOFF PASS with its spec rows in 26 minutes on
-8 cores while two crossing runs and four mismatch runs shared the machine. doc/datasheet.rst
+(commit 592fe1f, extracted lna_rf), which ended SIGNOFF PASS with its spec rows in 23.5 minutes
+on 8 cores with nothing else running. doc/datasheet.rst
 carries the same figures, typed out from that run's spec/values.csv.
 
 | Row | Figure | Limit | Worst value | Corner | At tt | Source |
 |---|---|---|---|---|---|---|
-| s21 | sp.s21_db | >= 11 dB | 13.71 dB | ff | 14.14 dB | extracted |
+| s21 | sp.s21_db | >= 11 dB | 13.67 dB | ff | 14.11 dB | extracted |
 | nf | noise.nf_db | <= 4.5 dB | 3.35 dB | ss | 2.70 dB | extracted |
-| s11 | sp.s11_db | <= -9 dB | -15.16 dB | ff | -21.22 dB | extracted |
-| iip3 | iip3.iip3_dbm | >= -10 dBm | -4.62 dBm | ss | -3.05 dBm | extracted |
-| k_normal | sp.k_min | >= 1 | 1.80 | ff | 2.73 | extracted |
+| s11 | sp.s11_db | <= -9 dB | -15.26 dB | ff | -21.41 dB | extracted |
+| iip3 | iip3.iip3_dbm | >= -10 dBm | -4.76 dBm | ss | -3.15 dBm | extracted |
+| k_normal | sp.k_min | >= 1 | 1.51 | ff | 2.34 | extracted |
 | delta_normal | sp.delta_max | <= 1 | 0.9926 | ss | 0.9923 | extracted |
-| k_test | sp_test.k_min | >= 1 | 1.85 | ff | 2.74 | extracted |
-| delta_test | sp_test.delta_max | <= 1 | 0.9926 | ss | 0.9923 | extracted |
-| det_gain | det.gain_err_db | <= 1.5 dB | 0.43 dB | ss | 0.23 dB | extracted |
+| k_test | sp_test.k_min | >= 1 | 1.55 | ff | 2.33 | extracted |
+| delta_test | sp_test.delta_max | <= 1 | 0.9925 | ss | 0.9922 | extracted |
+| det_gain | det.gain_err_db | <= 1.5 dB | 0.51 dB | ss | 0.28 dB | extracted |
 | power (tt only) | power.p_mw | <= 21 mW | | | 20.44 mW | extracted |
-| main_typ, main | macro.gain_db | >= 11 dB | 13.40 dB | ff | 13.80 dB | extracted, comparators schematic, RTL in Icarus |
+| main_typ, main | macro.gain_db | >= 11 dB | 13.35 dB | ff | 13.75 dB | extracted, comparators schematic, RTL in Icarus |
 | screen | macro.pass | 1 | 1 | every corner | 1 | same |
-| iip3_typ (stretch, tt) | iip3.iip3_dbm | >= -5 dBm | | | -3.05 dBm | extracted |
-| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -14.99 dBm | ss | -14.08 dBm | extracted |
-| model_iip3 | model.iip3_err_db | <= 1 dB | 0.255 dB | ss_cold | 0.146 dB | model against extracted |
+| iip3_typ (stretch, tt) | iip3.iip3_dbm | >= -5 dBm | | | -3.15 dBm | extracted |
+| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -15.09 dBm | ss | -14.13 dBm | extracted |
+| model_iip3 | model.iip3_err_db | <= 1 dB | 0.240 dB | ss_cold | 0.145 dB | model against extracted |
 | seq_bench, seq_reset (no corner) | seq_tb.failures, seq_tb.unknown_outputs | 0, 0 | | | 0, 0 | RTL in Icarus, behavioural detector and comparators |
 | flow_setup, flow_hold, flow_drc (no corner) | seq_flow | >= 0 ns, >= 0 ns, 0 | | | 9.84 ns, 0.110 ns, 0 | routed sequencer, slow and fast Liberty, 5 % derate |
 
 The mismatch rows det_gain_mm (six samples at tt) and screen_mm (four samples at ss) are judged
 by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`) holds 30
 samples of the det bench at tt on the extracted core with each transistor's fingers joined with
-mult (design note 5.19): all met by signoff's own verdicts, the worst (sample 6) at 0.42 dB.
-results/mismatch-macro-ss.csv still holds the 30 samples of the earlier screen (single
-decisions, the fingers joined with m alone), all PASS with the worst sample 1.20 mV inside its
-input window. It has not been recorded again with the present comparator filters, majority vote
-and tester programme, because the screen's window budget is still open at two crossings
-(signoff/pending, window_crossings), which will change that programme.
+mult (design note 5.19): all met by signoff's own verdicts, the worst (sample 6) at 0.45 dB
+against 0.28 dB nominal. results/mismatch-macro-ss.csv holds 30 samples of the macro bench at
+ss on the present screen (comparator filters, majority of three, each tap against its own
+tone-off level, output tap of 3 cells): all 30 latch PASS by signoff's own verdicts, with the
+input reading 2.28 to 3.05 mV and the output reading 5.56 to 7.96 mV inside their windows
+(7.3 and 17.8 times the 312 uV rms of the window bench at ss) and read errors of 0.51 to
+0.99 dB. The input reading moved by 0.19 mV rms over the samples.
 The open findings of the design review, the rejected ss_cold sweep and the instability with a
 ground bond wire stand in signoff/pending.
 
 `make crossings` ran every bench at the six crossings on the extracted core with the follower
-at 6.8 mA (results/crossings.csv, 61 minutes with two corners at a time). Every locked row is
-met there. The worst values are S21 13.10 dB (xfast_hot), NF 3.30 dB (xfs), S11 -16.48 dB
-(xslow_cold), IIP3 -4.00 dBm (xfast_cold_rc_lv), K 1.61 in normal mode and 1.59 in test mode
-(both xfast_cold_rc), det_gain 0.74 dB (xfast_hot) and macro gain 12.79 dB (xfast_hot), with
-PASS at every crossing. The comparator bench holds its rows at every crossing (overshoot at
-most 1.6 %, tail headroom at least 109 mV at xfs). Row window_sigma misses at xslow_cold (2.80)
-and holds 4.31 or more at the others. Power reads 23.34 mW at xfast_cold_rc (1.98 V, -40 C),
+at 6.8 mA and the output tap of 3 cells (results/crossings.csv, 55 minutes with two corners at a
+time). Every locked row is met there. The worst values are S21 13.07 dB (xfast_hot), NF 3.30 dB
+(xfs), S11 -16.61 dB (xslow_cold), IIP3 -4.08 dBm (xfast_cold_rc_lv), K 1.33 in normal mode and
+1.31 in test mode (both xfast_cold_rc), det_gain 0.78 dB (xfast_hot) and macro gain 12.74 dB
+(xfast_hot), with PASS at every crossing. The comparator bench holds its rows at every crossing
+(overshoot at most 1.6 %, tail headroom at least 109 mV at xfs). Row window_sigma holds 5.92 or
+more at every crossing (least at xslow_cold). Power reads 23.34 mW at xfast_cold_rc (1.98 V, -40 C),
 where the locked row, set at 1.8 V and typical, does not apply.
 `make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
 passes the good part with a 150 pF meter when the tester waits for it, keeps VDET inside the
 windows after each tap make at ss_cold and ff, and gives an NF of 2.665 dB with the tap network
-and 2.664 dB without it (both on the schematic).
+and 2.664 dB without it (both on the schematic). Every case of that record ran on this tree.
 
 The same target runs sp and sp_test at the four locked corners on the extracted core, once as
 the locked rows run them and once with a 1 nH ground bond wire (the lumped coil, Q of 10) in
@@ -90,29 +91,31 @@ the least K, its frequency and the greatest abs(Delta) from results/screen-cases
 
 | Corner | Normal mode | Test mode | Normal mode, VSS coil | Test mode, VSS coil |
 |---|---|---|---|---|
-| tt | 2.73 at 18 MHz, 0.9923 | 2.74 at 35 MHz, 0.9923 | -0.44 at 661 MHz, 6.28 | -0.44 at 668 MHz, 3.89 |
-| ss | 3.34 at 15 MHz, 0.9926 | 3.31 at 30 MHz, 0.9926 | -0.43 at 638 MHz, 14.31 | -0.43 at 638 MHz, 7.12 |
-| ss_cold | 2.50 at 17 MHz, 0.9923 | 2.48 at 32 MHz, 0.9923 | -0.38 at 631 MHz, 12.31 | -0.37 at 631 MHz, 7.39 |
-| ff | 1.80 at 22 MHz, 0.9918 | 1.85 at 41 MHz, 0.9918 | -0.41 at 684 MHz, 3.50 | -0.41 at 684 MHz, 3.20 |
+| tt | 2.34 at 22 MHz, 0.9923 | 2.33 at 41 MHz, 0.9922 | -0.37 at 676 MHz, 0.9926 | -0.42 at 676 MHz, 0.9926 |
+| ss | 2.87 at 18 MHz, 0.9926 | 2.82 at 35 MHz, 0.9925 | -0.37 at 646 MHz, 0.9929 | -0.41 at 646 MHz, 0.9928 |
+| ss_cold | 2.13 at 20 MHz, 0.9923 | 2.09 at 38 MHz, 0.9922 | -0.33 at 638 MHz, 1.0605 | -0.36 at 638 MHz, 1.1124 |
+| ff | 1.51 at 27 MHz, 0.9917 | 1.55 at 49 MHz, 0.9917 | -0.35 at 692 MHz, 1.1225 | -0.40 at 692 MHz, 1.1973 |
 
-With the bond wire both stability rows are missed at every corner in both modes. In band S21
-reads 10.43 to 11.35 dB (below 11 dB at tt and ff) and S11 rises to -5.58 to -3.98 dB. The macro does not hold K
-above 1 with a 1 nH common ground. The case stands in results/screen-cases.csv as a miss and in
+With the bond wire the K rows are missed at every corner in both modes, and abs(Delta) exceeds 1
+at ss_cold and ff. In band S21 reads 11.56 to 12.70 dB and S11 rises to -9.31 to -8.58 dB. The
+macro does not hold K above 1 with a 1 nH common ground. The output tap's third cell on RFOUT
+(design note 2.26) lowered the least K without the coil from 1.80 to 1.51 at ff. The case stands in results/screen-cases.csv as a miss and in
 signoff/pending (vss_bond_stability), and design note 1.16 gives what scratch runs showed of its
 cause.
 
 The tester's procedure is given below (Tester procedure), and the macro bench runs it.
 
-Extraction moved the RF figures as below, each the extracted value less the schematic value
-from `signoff sim signoff/lna.toml sp noise iip3 --corner tt,ss --schematic` on the same tree.
+Extraction moved the RF figures as below, each the extracted value (CI run of commit 592fe1f)
+less the schematic value from `signoff sim signoff/lna.toml sp noise iip3 --corner tt,ss
+--schematic` on the same tree.
 
 | Figure | Shift at tt | Shift at ss |
 |---|---|---|
-| S21 | +0.13 dB | +0.23 dB |
+| S21 | +0.12 dB | +0.23 dB |
 | NF | +0.03 dB | +0.08 dB |
-| S11 | -0.36 dB | -1.68 dB |
-| IIP3 at -35 dBm | -1.13 dB | -1.42 dB |
-| Rollett K, least | 19.5 to 3.1 | 29.4 to 3.8 |
+| S11 | -0.55 dB | -1.85 dB |
+| IIP3 at -35 dBm | -1.15 dB | -1.43 dB |
+| Rollett K, least | 17.5 to 2.3 | 27.2 to 2.9 |
 
 `signoff run signoff/lna_rf.toml` judges the drawn core alone: DRC with zero errors, LVS
 matched, the s21 row on Magic's own flat extraction at every corner, and fault 3 (one via of the
@@ -128,15 +131,16 @@ The behavioural model lna/model.py cascades the core (source to DRN) and the fol
 RFOUT), each as complex gain, cubic and fifth-order terms of the fundamental, fitted from
 one-tone block runs at the corner being judged. It holds the noise figure from .noise and the
 detector law of each tap. The model bench runs the blocks and its own two-tone at -35 dBm per
-tone on the extracted core; `make model-records` (MODELCORNERS=tt,ss,ss_cold,ff, four runs at a
-time, 6.5 minutes, follower at 6.8 mA) gave, model IIP3 against the transistor two-tone:
+tone on the extracted core; `make model-records` (MODELCORNERS=tt,ss then ss_cold,ff, one run
+at a time beside other runs, follower at 6.8 mA, output tap of 3 cells) gave, model IIP3
+against the transistor two-tone:
 
 | Corner | Model IIP3 | Transistors | Error | Model gain | Model NF | Bench time |
 |---|---|---|---|---|---|---|
-| tt | -2.912 dBm | -3.043 dBm | 0.131 dB | 14.228 dB | 2.649 dB | 186 s |
-| ss | -4.522 dBm | -4.635 dBm | 0.113 dB | 14.944 dB | 3.286 dB | 183 s |
-| ss_cold | -3.553 dBm | -3.785 dBm | 0.231 dB | 14.972 dB | 2.174 dB | 186 s |
-| ff | -2.166 dBm | -2.304 dBm | 0.138 dB | 13.792 dB | 1.894 dB | 180 s |
+| tt | -2.999 dBm | -3.145 dBm | 0.145 dB | 14.190 dB | 2.649 dB | 258 s |
+| ss | -4.638 dBm | -4.763 dBm | 0.124 dB | 14.909 dB | 3.286 dB | 262 s |
+| ss_cold | -3.657 dBm | -3.897 dBm | 0.240 dB | 14.934 dB | 2.174 dB | 244 s |
+| ff | -2.212 dBm | -2.332 dBm | 0.120 dB | 13.749 dB | 1.894 dB | 261 s |
 
 The same target writes results/model-{detector,compression,blocker,twotone}-CORNER.csv, each
 with transistor points of its own beside it. The detector record holds each tap's law against
@@ -144,49 +148,51 @@ the bench's own detector readings. The compression record cascades each stage's 
 function from a one-tone run of -40 to 0 dBm (design note 6.6) and agrees with its transistor
 points at P1dB and at -6.25 dBm within 0.03 dB at every corner. The blocker record agrees
 within 0.5 dB at every corner. IM5 misses and stands in signoff/pending (model_records): at
--35 dBm per tone the model reads 3.6 to 5.1 dB low at tt, 3.8 dB low at ss_cold (low side) and
-8.9 to 9.5 dB low at ff, where IM5 lies only 7.6 to 12 dB above the spectral floor, and at
--25 dBm per tone it reads 3.5 to 3.6 dB high at ff, against 3 dB. The datasheet, doc/datasheet.rst, gives every figure with its source and the
+-35 dBm per tone the model reads 8.7 dB low at tt (low side), 3.6 to 6.8 dB low at ss, 5.2 to
+7.2 dB low at ss_cold and 9.1 to 10.3 dB low at ff, where IM5 lies only 10.0 to 15.0 dB above
+the spectral floor, and at -25 dBm per tone it reads 3.35 to 3.40 dB high at ff, against 3 dB. The datasheet, doc/datasheet.rst, gives every figure with its source and the
 tester's procedure.
 
 The two-tone sweeps of `make iip3` (-40 to -25 dBm per tone) on the extracted core are recorded
-in results/iip3-CORNER.csv, with the buffer's sink at 68 copies (6.8 mA). They are accepted at
-tt, ss and ff and rejected at ss_cold, where the -25 dBm step widens the spread to 1.06 dB
-(design notes 1.12 and 1.15).
+in results/iip3-CORNER.csv, with the buffer's sink at 68 copies (6.8 mA) and the output tap of
+3 cells on RFOUT. They are accepted at tt, ss and ff and rejected at ss_cold, where the -25 dBm
+step widens the spread to 1.03 dB (design notes 1.12 and 1.15).
 
 | Corner | IM3 slope | Spread | IIP3 at -40, -35, -30, -25 dBm | Verdict |
 |---|---|---|---|---|
-| tt | 3.08 dB/dB | 0.69 dB | -3.03, -3.04, -3.21, -3.72 dBm | accepted |
-| ss | 3.08 dB/dB | 0.72 dB | -4.60, -4.63, -4.80, -5.32 dBm | accepted |
-| ss_cold | 3.13 dB/dB | 1.06 dB | -3.63, -3.78, -4.04, -4.70 dBm | rejected |
-| ff | 3.09 dB/dB | 0.78 dB | -2.13, -2.30, -2.52, -2.92 dBm | accepted |
+| tt | 3.08 dB/dB | 0.74 dB | -3.08, -3.15, -3.31, -3.82 dBm | accepted |
+| ss | 3.09 dB/dB | 0.80 dB | -4.65, -4.76, -4.92, -5.45 dBm | accepted |
+| ss_cold | 3.12 dB/dB | 1.03 dB | -3.78, -3.90, -4.13, -4.82 dBm | rejected |
+| ff | 3.10 dB/dB | 0.80 dB | -2.17, -2.33, -2.56, -2.97 dBm | accepted |
 
-The run time of each bench at tt on the extracted core, one ngspice thread, is given below.
+The run time of each bench at tt and ss on the extracted core, one ngspice thread each, in the
+CI run of commit 592fe1f with eight runs side by side (from the run folders' file times), is
+given below.
 
 | Bench | Run time |
 |---|---|
 | sp, sp_test, noise, power, det_noise | 1 to 2 s each |
-| iip3 | iip3.iip3_dbm | >= -10 dBm | -4.62 dBm | ss | -3.05 dBm | extracted |
-| p1db | 127 s |
-| det | 276 s |
-| macro | 7.6 to 7.9 min a corner with three runs side by side (tester procedure) |
-| window | 2.9 min a corner |
-| cmp | under 1 min a corner |
-| model | 187 to 197 s a corner in `signoff run`, one thread (detector 101 s, two-tone 62 to 66 s) |
+| iip3 | 60 to 63 s |
+| p1db | 135 to 139 s |
+| det | 349 to 352 s |
+| macro | 7.7 min at tt, 8.6 min at ss (tester procedure) |
+| window | 3.3 min |
+| cmp | 13 s |
+| model | 209 to 229 s a corner (detector 114 to 127 s, two-tone 68 to 76 s) |
 | seq_tb | about 1 s, Icarus |
 | seq_flow | 1.5 min, the stock OpenROAD flow on 2 cores |
 
-A whole `.ci/run` on a clean clone of commit d21a7bd, with an empty HOME and no `$PYTHON_EXE`,
-took 24.5 minutes on 8 cores with nothing else running (Magic, OpenROAD and pytest included), of
-which the spec rows of `signoff run signoff/lna.toml` took 22.7 minutes. It ended SIGNOFF PASS
+A whole `.ci/run` on a clean clone of commit 592fe1f, with an empty HOME and no `$PYTHON_EXE`,
+took 25.3 minutes on 8 cores with nothing else running (Magic, OpenROAD and pytest included), of
+which the spec rows of `signoff run signoff/lna.toml` took 23.5 minutes. It ended SIGNOFF PASS
 for signoff/lna.toml, with faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml,
-with fault 3 caught. An earlier run on commit 34728ea, whose figures fill the table above, noted
-that the iip3 and p1db benches at cold corners reached their operating point only through
-ngspice's transient fallback. The tail pull-down of design note 2.25 removed that, and the run on
-d21a7bd gave no such note. The items of
+with fault 3 caught, and gave no note of ngspice's transient fallback. The same run on commit
+7ace9b8, after the benches took their tap ratio from benches/taps.inc, gave every spec value
+alike (the datasheet's table typed from it is unchanged) and took 27.4 minutes with the clone,
+25.2 of them for the spec rows. The items of
 signoff/pending are the project's own (the open findings of the design review, the rejected
-ss_cold sweep, the window budget at xslow_cold, the model records' misses and the instability
-with a ground bond wire); none is a locked row.
+ss_cold sweep, the model records' misses and the instability with a ground bond wire); none is
+a locked row.
 
 ## Tester procedure
 
@@ -208,7 +214,7 @@ macro bench runs them on the whole macro with the sequencer in the loop.
 The sequencer decides each tap by the majority of 3 samples 15 clocks (0.3 us) apart and
 latches PASS when both taps are in their windows. dV is the tone-on minus the tone-off reading
 of the same tap, and is negative, so each window runs from the lower to the higher of the
-edges below. Ktap is 14.81 dB.
+edges below. Ktap is 11.29 dB, 20*log10(11/3), from benches/taps.inc.
 
 | Window | Edges | Meaning |
 |---|---|---|
@@ -217,25 +223,35 @@ edges below. Ktap is 14.81 dB.
 
 **Guard band.** The lower edge of the output window is 11 dB raised by a guard band of
 1.3 dB, the worst read error left over the corners and mismatch. The macro bench reads the gain
-0.54, 0.78, 0.23 and 0.27 dB above its own RFOUT gain at tt, ss, ss_cold and ff. Mismatch adds
-up to 0.44 dB: the 30-sample det record at tt with the fingers joined with m alone read at
-worst 0.74 dB from S21 where the nominal part reads 0.30 dB. The guard is 0.78 + 0.44 dB,
-rounded up to 0.1 dB, so a part whose S21 is 11 dB reads at most 12.3 dB and is rejected. The
-det record made again with the fingers joined with mult (results/mismatch-det-tt.csv) reads at
-worst 0.42 dB against 0.23 dB nominal, so the 0.44 dB allowance is kept as a margin.
+0.59, 0.80, 0.29 and 0.32 dB above its own RFOUT gain at tt, ss, ss_cold and ff. Mismatch was
+allowed up to 0.44 dB, from the 30-sample det record at tt with the fingers joined with m alone
+(worst 0.74 dB from S21 where the nominal part read 0.30 dB). The guard is 0.80 + 0.44 dB,
+rounded up to 0.1 dB, so a part whose S21 is 11 dB reads at most 12.3 dB and is rejected. With
+the fingers joined with mult the records on this tree stay inside it: the 30-sample macro record
+at ss (results/mismatch-macro-ss.csv) reads the gain 0.51 to 0.99 dB above its RFOUT gain
+(0.80 dB nominal, 0.11 dB rms), and the 30-sample det record at tt
+(results/mismatch-det-tt.csv) reads at worst 0.45 dB against 0.28 dB nominal. The window bench,
+with every level settled, reads 1.03 dB above the macro's RFOUT gain at ss.
 
 The waits come from the window bench (benches/window.sp, `make window`), which steps the
 extracted core through power-up, the tone and the tap make with long segments and prints the
-time after which VDET stays within 1 % of dV of each segment's final level. Its figures are
-given below. The tester's waits are 1350 ns after TEST, 700 ns after the tone for its tone-on
+time after which the tester's reading, VDET averaged over the 30 ns before it, stays within
+1 % of the tap's own dV of each segment's final level (0.04 dB of gain read). Its figures,
+from `signoff sim signoff/lna.toml window --corner tt,ss,ss_cold,ff -j 4 --samples 0` on the
+extracted core, are given below. The tester's waits are 1350 ns after TEST, 700 ns after the tone for its tone-on
 reading and 550 ns after a tap make (design note 4.5).
 
 | Corner | Power-up | Tone, input tap | Tap make | Tone, output tap |
 |---|---|---|---|---|
-| tt | 759 ns | 512 ns | 461 ns | 551 ns |
-| ss | 1022 ns | 606 ns | 545 ns | 724 ns |
-| ss_cold | 1312 ns | 563 ns | 516 ns | 579 ns |
-| ff | 612 ns | 472 ns | 428 ns | 509 ns |
+| tt | 776 ns | 407 ns | 395 ns | 424 ns |
+| ss | 1036 ns | 491 ns | 450 ns | 486 ns |
+| ss_cold | 899 ns | 497 ns | 414 ns | 482 ns |
+| ff | 656 ns | 401 ns | 366 ns | 400 ns |
+
+VDET itself carries the carrier's ripple, 128 uV peak to peak at the output tap at xfs in a
+scratch run, more than the 1 % band of about 48 uV there. Judged on VDET itself the tone at the
+output tap never settled within its 800 ns segment at ss and at three crossings, which the
+bench printed as 800 ns (design note 4.9). The waits are kept, and leave 100 to 314 ns of room.
 
 **Window budget.** The window bench reads each tap at -25 dBm with every level settled and
 runs .noise across the lower comparator's pair, filtered VDET against the filtered threshold,
@@ -248,47 +264,49 @@ figures of `signoff sim signoff/lna.toml window --corner CORNER -j 1` on the ext
 
 | Corner | dV in | Distance, input | dV out | Distance, output | Noise (rms) | Sigma, input | Sigma, output | window_sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt | -7.37 mV | 4.60 mV | -6.55 mV | 2.42 mV | 240 uV | 19.2 | 10.1 | 10.1 |
-| ss | -5.46 mV | 2.68 mV | -5.96 mV | 2.90 mV | 313 uV | 8.6 | 9.3 | 8.6 |
-| ss_cold | -9.50 mV | 6.73 mV | -9.80 mV | 4.47 mV | 305 uV | 22.1 | 14.7 | 14.7 |
-| ff | -9.32 mV | 6.54 mV | -7.17 mV | 1.94 mV | 382 uV | 17.1 | 5.1 | 5.1 |
+| tt | -7.22 mV | 4.44 mV | -15.08 mV | 5.97 mV | 251 uV | 17.7 | 23.8 | 17.7 |
+| ss | -5.31 mV | 2.53 mV | -13.81 mV | 7.10 mV | 312 uV | 8.1 | 22.7 | 8.1 |
+| ss_cold | -9.27 mV | 6.49 mV | -22.47 mV | 10.77 mV | 304 uV | 21.4 | 35.4 | 21.4 |
+| ff | -9.15 mV | 6.37 mV | -16.22 mV | 4.67 mV | 382 uV | 16.7 | 12.2 | 12.2 |
 
 The noise at the two taps agrees within 0.1 uV. The distances are those of the nominal part.
-Mismatch moved the input reading by 0.22 mV rms at ss in the 30-sample record
-(results/mismatch-macro-ss.csv, earlier programme), which the input distance at ss holds
-about 12 times over, and the output distance follows the part's own input reading.
+Mismatch moved the input reading by 0.19 mV rms at ss in the 30-sample record
+(results/mismatch-macro-ss.csv), which the input distance at ss holds about 13 times over, and
+the output distance follows the part's own input reading. The least input distance over those
+samples, 2.28 mV, is 7.3 times the rms noise at ss.
 
-At the crossings (`make crossings` on this tree) the row misses at xslow_cold, at the lower
-edge of the output window, where the gain read of 13.30 dB lies 1.05 mV (2.80 sigma) from
-12.3 dB. The low-gain part and the guard band leave no room there. It stands in signoff/pending
-(window_crossings).
+At the crossings (`make crossings` on this tree) the row holds at every crossing, least at
+xslow_cold, where the gain read of 13.25 dB lies 2.22 mV (5.92 sigma) from the output window's
+lower edge at 12.3 dB. The window bench's figures at each crossing are given below.
 
 | Crossing | dV in | Distance, input | Gain read | Distance, output | Noise (rms) | window_sigma |
 |---|---|---|---|---|---|---|
-| xslow_cold | -7.34 mV | 4.56 mV | 13.13 dB | 0.86 mV | 376 uV | 2.29 |
-| xfast_hot | -5.13 mV | 2.36 mV | 13.77 dB | 1.16 mV | 316 uV | 3.66 |
-| xfast_cold_rc | -12.21 mV | 6.99 mV | 15.50 dB | 7.46 mV | 303 uV | 23.1 |
-| xfast_cold_rc_lv | -10.14 mV | 7.37 mV | 15.22 dB | 5.46 mV | 292 uV | 18.7 |
-| xfs | -4.90 mV | 2.13 mV | 14.06 dB | 1.38 mV | 336 uV | 4.10 |
-| xsf | -5.43 mV | 2.65 mV | 14.48 dB | 1.98 mV | 322 uV | 6.16 |
+| xslow_cold | -7.19 mV | 4.41 mV | 13.25 dB | 2.22 mV | 376 uV | 5.92 |
+| xfast_hot | -5.02 mV | 2.25 mV | 13.95 dB | 2.93 mV | 316 uV | 7.11 |
+| xfast_cold_rc | -11.96 mV | 7.25 mV | 15.63 dB | 17.39 mV | 302 uV | 23.95 |
+| xfast_cold_rc_lv | -9.94 mV | 7.16 mV | 15.36 dB | 12.86 mV | 292 uV | 24.55 |
+| xfs | -4.79 mV | 2.01 mV | 14.27 dB | 3.48 mV | 336 uV | 5.99 |
+| xsf | -5.28 mV | 2.51 mV | 14.71 dB | 4.95 mV | 322 uV | 7.79 |
 
-The tone at the output tap settles in 744 ns at xfs, past the 700 ns wait for the tester's
-tone-on reading, which enters only the reported gain read.
+The macro bench at the crossings latched PASS at each, with gains read 0.26 (xslow_cold) to
+1.22 dB (xfast_hot) above its own RFOUT gain. The guard band of 1.3 dB is set from the four
+locked corners and mismatch (below); at xfast_hot the read error of 1.22 dB alone takes most of
+it, so a part of 11 dB S21 there would read about 12.2 dB, 0.1 dB under the edge before
+mismatch. The low-gain case was run at tt and ss only.
 
 **Macro bench.** `signoff sim signoff/lna.toml macro --corner CORNER -j 1` runs the procedure
 above once on the whole macro (extracted lna_rf, comparators and top level as schematics, the
 sequencer in Icarus). The good part latches PASS at every corner. Inside is the least distance
 of the lower comparator's filtered input from the window edges over the samples of each tap.
-The runs took 7.6 to 7.9 min each, three side by side on the shared machine, where the earlier
-programme of three single-sample screens took 12.1 min at tt under a similar load. The
-programme runs 4.8 us against 5.8 us before.
+The runs, on the tree with the output tap of 3 cells, took 8 to 10 min each, one ngspice run
+each beside six to eight other runs on the shared machine. The programme runs 4.8 us.
 
-| Corner | PASS | RFOUT gain | Gain read | Read error | dV in | dV out | Inside, input | Inside, output | Run time |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 13.59 dB | 14.13 dB | +0.54 dB | -7.73 mV | -6.61 mV | 4.81 mV | 2.15 mV | 7.7 min |
-| ss | 1 | 14.20 dB | 14.97 dB | +0.78 dB | -5.71 mV | -5.93 mV | 2.81 mV | 2.47 mV | 7.9 min |
-| ss_cold | 1 | 14.32 dB | 14.56 dB | +0.23 dB | -10.71 mV | -10.10 mV | 7.63 mV | 3.94 mV | 7.9 min |
-| ff | 1 | 13.28 dB | 13.55 dB | +0.27 dB | -9.74 mV | -7.29 mV | 6.88 mV | 1.74 mV | 7.6 min |
+| Corner | PASS | RFOUT gain | Gain read | Read error | dV in | dV out | Inside, input | Inside, output |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 13.75 dB | 14.35 dB | +0.59 dB | -7.58 mV | -15.33 mV | 4.65 mV | 5.71 mV |
+| ss | 1 | 14.41 dB | 15.21 dB | +0.80 dB | -5.64 mV | -13.92 mV | 2.74 mV | 6.58 mV |
+| ss_cold | 1 | 14.46 dB | 14.75 dB | +0.29 dB | -10.52 mV | -23.35 mV | 7.45 mV | 10.00 mV |
+| ff | 1 | 13.35 dB | 13.67 dB | +0.32 dB | -9.55 mV | -16.54 mV | 6.66 mV | 4.42 mV |
 
 `signoff sim signoff/lna.toml macro --corner ss -j 3 --samples 4` (row screen_mm, 14.9 min)
 latched PASS in all four mismatch samples at ss, with the input reading 2.66 to 2.72 mV and
@@ -301,14 +319,12 @@ and on the RTL by seq_tb, which also holds one sample out of three (passes) and 
 three (rejected).
 
 **Low-gain and leaky parts.** tests/cases/s21_10db.patch puts 220 ohm across the drain coil in
-spice/lna.spice, which S21 sees alike on the schematic and the extraction (sp bench: 10.25 dB at
-tt and 10.44 dB at ss, worst over the band). The screen rejects it at both corners
-(results/screen-cases.csv): at tt the macro bench's RFOUT gain is 9.91 dB, the gain read
-10.56 dB and the output reading 1.52 mV outside its window. At ss they are 10.04 dB, 10.98 dB
-and 0.99 mV. The 25 ohm pad-leak case reads -1.81 mV at the input tap at tt, 0.96 mV outside
-the input window, and is rejected. These three cases ran on the present programme. The other
-cases of that record (slow meter, tap changes, NF with and without the taps) come from the
-earlier programme and were not run again.
+spice/lna.spice, which S21 sees alike on the schematic and the extraction (sp bench on the
+patched extraction: 10.39 dB at tt and 10.61 dB at ss, worst over the band). The screen rejects
+it at both corners (results/screen-cases.csv): at tt the macro bench's RFOUT gain is 10.05 dB,
+the gain read 10.61 dB and the output reading 3.27 mV outside its window. At ss they are
+10.21 dB, 11.09 dB and 1.81 mV. The 25 ohm pad-leak case reads -1.85 mV at the input tap at tt,
+0.92 mV outside the input window, and is rejected. Every case of the record ran on this tree.
 
 **Comparator.** The cmp bench (benches/cmp.sp) drives one half comparator directly at its
 pair, biased from lna_rf's own VBC, with VDET's rest point as common mode and one side starved
