@@ -159,7 +159,7 @@ corners, the corner where it falls, its value at tt and its source. The RF figur
 extracted lna_rf (Magic's extraction, capacitance only, with each transistor's fingers joined with
 mult by layout/fingers.py), with the comparators from their schematic and the sequencer's RTL in
 ngspice's d_cosim where the macro bench runs. The figures are those of ``signoff run
-signoff/lna.toml`` in the clean-clone CI run of commit 592fe1f (SIGNOFF PASS), and the table was
+signoff/lna.toml`` in the clean-clone CI run of commit 35c06c8 (SIGNOFF PASS), and the table was
 typed out from its spec/values.csv by doc/datasheet_table.py. Every row is met.
 
 .. include:: results_table.rst

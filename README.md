@@ -32,8 +32,8 @@ Magic's extraction through `signoff extract` and joins each transistor's fingers
 The comparators and the top level stay schematic. The table below gives each locked row's worst
 value over the four locked corners (tt, ss, ss_cold and ff) and its value at tt. The figures
 come from `signoff run signoff/lna.toml` in the clean-clone CI run of this tree's design
-(commit 592fe1f, extracted lna_rf), which ended SIGNOFF PASS with its spec rows in 23.5 minutes
-on 8 cores with nothing else running. doc/datasheet.rst
+(commit 35c06c8, extracted lna_rf), which ended SIGNOFF PASS with its spec rows in 22.3 minutes
+on 8 cores. doc/datasheet.rst
 carries the same figures, typed out from that run's spec/values.csv.
 
 | Row | Figure | Limit | Worst value | Corner | At tt | Source |
@@ -105,7 +105,7 @@ cause.
 
 The tester's procedure is given below (Tester procedure), and the macro bench runs it.
 
-Extraction moved the RF figures as below, each the extracted value (CI run of commit 592fe1f)
+Extraction moved the RF figures as below, each the extracted value (CI run of commit 35c06c8)
 less the schematic value from `signoff sim signoff/lna.toml sp noise iip3 --corner tt,ss
 --schematic` on the same tree.
 
@@ -166,30 +166,28 @@ step widens the spread to 1.03 dB (design notes 1.12 and 1.15).
 | ff | 3.10 dB/dB | 0.80 dB | -2.17, -2.33, -2.56, -2.97 dBm | accepted |
 
 The run time of each bench at tt and ss on the extracted core, one ngspice thread each, in the
-CI run of commit 592fe1f with eight runs side by side (from the run folders' file times), is
+CI run of commit 35c06c8 with eight runs side by side (from the run folders' file times), is
 given below.
 
 | Bench | Run time |
 |---|---|
 | sp, sp_test, noise, power, det_noise | 1 to 2 s each |
-| iip3 | 60 to 63 s |
-| p1db | 135 to 139 s |
-| det | 349 to 352 s |
-| macro | 7.7 min at tt, 8.6 min at ss (tester procedure) |
-| window | 3.3 min |
-| cmp | 13 s |
-| model | 209 to 229 s a corner (detector 114 to 127 s, two-tone 68 to 76 s) |
+| iip3 | 59 to 62 s |
+| p1db | 120 to 123 s |
+| det | 354 to 365 s, 363 to 389 s for the mismatch samples |
+| macro | 8.0 to 8.4 min (tester procedure) |
+| window | 2.8 to 2.9 min |
+| cmp | 7 to 8 s |
+| model | 201 to 211 s a corner |
 | seq_tb | about 1 s, Icarus |
-| seq_flow | 1.5 min, the stock OpenROAD flow on 2 cores |
+| seq_flow | 1.3 min, the stock OpenROAD flow on 2 cores |
 
-A whole `.ci/run` on a clean clone of commit 592fe1f, with an empty HOME and no `$PYTHON_EXE`,
-took 25.3 minutes on 8 cores with nothing else running (Magic, OpenROAD and pytest included), of
-which the spec rows of `signoff run signoff/lna.toml` took 23.5 minutes. It ended SIGNOFF PASS
-for signoff/lna.toml, with faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml,
-with fault 3 caught, and gave no note of ngspice's transient fallback. The same run on commit
-7ace9b8, after the benches took their tap ratio from benches/taps.inc, gave every spec value
-alike (the datasheet's table typed from it is unchanged) and took 27.4 minutes with the clone,
-25.2 of them for the spec rows. The items of
+A whole `.ci/run` on a clean clone of commit 35c06c8, with an empty HOME and no `$PYTHON_EXE`,
+took 23.7 minutes with the clone on 8 cores (Magic, OpenROAD and pytest included), while three
+other jobs of up to three ngspice runs each shared the machine. The spec rows of `signoff run
+signoff/lna.toml` took 22.3 minutes of it. It ended SIGNOFF PASS for signoff/lna.toml, with
+faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml, with fault 3 caught, and
+gave no note of ngspice's transient fallback. The items of
 signoff/pending are the project's own (the open findings of the design review, the rejected
 ss_cold sweep, the model records' misses and the instability with a ground bond wire); none is
 a locked row.
