@@ -609,6 +609,223 @@ a private kind-analog configuration that holds the blocks as cells.
    det_gain_mm from 0.206 to 0.521 dB (0.295 dB without mismatch), where the first six samples
    of the m-joined record of results/mismatch-det-tt.csv spread from 0.104 to 0.736 dB.
 
+5.20 Resistance and current figures of the layout
+   The extraction of lna_rf carries capacitance only, so the resistance of its wiring and the
+   current density in its cuts and straps are worked out by hand from the shapes that
+   layout/lna_rf.tcl draws. Every figure of this note belongs to the drawing before its redraw
+   (pending row layout_v2). The redraw must bring M1's gate resistance below 2 ohm and its
+   source resistance below 0.2 ohm, and keep every cut and strap inside the kit's average
+   current limit at 90 C. layout/resistance.py holds the shapes, named as the layout script
+   draws them, and makes the sums, which ``python3 layout/resistance.py`` prints. With
+   ``--gds build/layout/lna_rf.gds`` it compares the cut count that Magic's rule gives for 18
+   drawn contact rectangles with the cuts in the GDS of ``make layout``, and every count agreed.
+
+   The kit values are listed below. Sheets, cuts and limits are those of the nom technology LEF
+   of sky130_fd_sc_hd, which gives no limit for licon. Poly and the contacts on poly and
+   diffusion come from the kit's Magic technology file (libs.tech/magic/sky130A.tech, section
+   extract, style ngspice: "resist (allpolynonres)/active 48200", "contact pc,xpc 152000" and
+   "contact ndc,nsc 185000", in milliohm). The ngspice model files give the same poly sheet
+   (rp1 = 48.2 in libs.tech/ngspice/r+c/res_typical__cap_typical.spice, 53.52 in
+   res_high__cap_high.spice).
+
+   =========  ============  =========  =================
+   Layer      ohm/sq        ohm a cut  Limit at 90 C
+   =========  ============  =========  =================
+   poly       48.2
+   licon                    152, 185   none given
+   li1        12.8
+   mcon                     9.3        0.36 mA a cut
+   met1       0.125                    2.8 mA/um
+   via1                     4.5        0.29 mA a cut
+   met2       0.125                    2.8 mA/um
+   via2                     3.41       0.48 mA a cut
+   met3       0.047                    6.8 mA/um
+   via3                     3.41       0.48 mA a cut
+   met4       0.047                    6.8 mA/um
+   via4                     0.38       2.49 mA a cut
+   met5       0.0285                   10.17 mA/um
+   =========  ============  =========  =================
+
+   The sums use the following rules.
+
+   * A contact rectangle of side d holds floor((d - 2*b + s)/(c + s)) cuts along that side,
+     with Magic's border b, cut c and space s (squares-grid in the cifoutput section).
+   * A finger of width W_f and length L has an effective poly resistance of
+     R_sh*W_f/(3*L) when it is contacted at one end and R_sh*W_f/(12*L) at both ends, and the
+     nf fingers are in parallel.
+   * A line of r ohm/um fed at one end, whose taps draw currents I_i, has an effective
+     resistance of sum(r*dx_j*(I_j/I)^2) over its segments, I_j being the current of segment
+     j, which is r*l/3 for many equal taps. Its drop to the furthest tap is sum(r*dx_j*I_j),
+     r*l*I/2 for many equal taps.
+   * The current per cut is I/n and per um of strap I/w, and the ratio is taken against the
+     limit. A via array is taken as one node over its own span, and a strap is measured to
+     the near edge of the array that it feeds.
+
+   The currents are those of tt on the extracted core. ``signoff sim signoff/lna.toml power
+   --corner tt --samples 0 --out build/sim-power-tt`` gave 11.31 mA of supply (20.44 mW). The
+   same deck and extracted cells, run by ngspice outside signoff with an operating point in
+   place of the transient and with ngbehavior=hsa as signoff sets it (note 1.13), gave 4.41 mA
+   in M1 and M2 and 6.77 mA in XMF and XMS.
+
+   M1's gate is fed from the GATE pin of lna_rf, at the foot of XRB, through the parts below.
+   The generator contacts the poly of fingers whose L is below 0.26 um at alternate ends, so
+   each of the 90 fingers has one licon and one mcon at one end, and each gate bar feeds 45 of
+   them.
+
+   ===================  ===========================================  ====  ======
+   Part                 Drawn shapes                                 ohm   Redraw
+   ===================  ===========================================  ====  ======
+   GATE route, metal 4  8.6 um of 0.6 um, 13.5 um of 2 um, 6.3 um    1.04
+                        of the core's 6 um block
+   Via stack            via 1 4 over 0.4 x 0.6 um: 2 via1, 1 via2,   9.07
+                        1 via3
+   Join, metal 1        0.3 um, 2.475 um from the stack to each bar  0.52
+   Gate bars, metal 1   0.23 um over 43.8 um, fed from the left      4.06
+                        end, two in parallel
+   Fingers              channel poly 535.6 ohm, 0.11 um stub         8.14
+                        35.3 ohm, licon 152 ohm and mcon 9.3 ohm
+                        each, 90 in parallel (channel poly alone
+                        5.95 ohm)
+   Total                                                             22.8
+   ===================  ===========================================  ====  ======
+
+   The total is 23.5 ohm at the high poly sheet. Note that the 90 fingers alone give 2.58 ohm
+   when each is contacted at both ends with one licon (1.49 ohm of channel poly, 0.90 ohm of
+   contacts), so a gate below 2 ohm also needs more than one licon at each finger end or
+   shorter fingers. At L 0.15 um the layout script must draw the second end itself, because
+   the generator alternates the contacts.
+
+   M1's source runs from the 46 even stripes to the SRC bar of metal 2, which one via2 array
+   drains at its left third, and on metal 3 through the plate of XCGS to the SRC pin.
+
+   ==================  =====================================  ====  ======
+   Part                Drawn shapes                           ohm   Redraw
+   ==================  =====================================  ====  ======
+   Diffusion contacts  14 licons of 185 ohm on each stripe    0.29
+   mcon and via1       14 mcons and 15 via1 on each stripe    0.02
+   Stripes             metal 1 and 2 of 0.26 um over 5 um,    0.02
+                       metal 2 alone over 0.6 um
+   SRC bar, metal 2    1 um over 43.46 um, drained from       0.61
+                       x = -12.285 to -8.285 um
+   via2                20 cuts over 4 x 1 um                  0.17
+   Metal 3             4 um strip over 4 um, XCGS plate as a  0.18
+                       4 um column over 11.4 um
+   Total above the li                                         1.00
+   Total                                                      1.29
+   ==================  =====================================  ====  ======
+
+   The diffusion contacts already fill the generator's stripes, so the straps and arrays can
+   change only the 1.00 ohm above the li.
+
+   The table below gives the current per cut and per um of strap on every path of the core and
+   of the follower. The stripe rows hold the stripe with two fingers, which carries the most,
+   and source and drain stripes are alike. The follower's rows run from the VDD pin of lna_rf
+   over the metal 5 trunk into lna_buf, and from the sink's sources through the VSS pin of
+   lna_buf and metal 3 of lna_rf to the VSS pin of lna_rf. In the XMS VSS sheet the ring's
+   metal 1 (0.23 um), tied along it by via1, carries the rest of the 6.77 mA at the same
+   density.
+
+   ==================================  =====  =============  ====  ================  =====  =====  ============
+   Path                                Layer  Cuts or width  mA    mA per cut or um  Limit  Ratio  Redraw ratio
+   ==================================  =====  =============  ====  ================  =====  =====  ============
+   M1 stripe, 2 fingers                licon  14             0.10  0.007             none
+   M1 stripe, 2 fingers                mcon   14             0.10  0.007             0.36   0.02
+   M1 stripe, 2 fingers                via1   15             0.10  0.007             0.29   0.02
+   M1 stripe, 2 fingers                m2     0.26 um        0.10  0.377             2.8    0.13
+   M1 SRC bar, right of its via2       m2     1 um           3.09  3.087             2.8    1.10
+   M1 SRC via2, 4 x 1 um               via2   20             4.41  0.221             0.48   0.46
+   SRC metal 3 to XCGS plate and pin   m3     4 um           4.41  1.103             6.8    0.16
+   M1 MID bar, outside M2's bar        m2     1 um           1.18  1.176             2.8    0.42
+   M2 stripe, 2 fingers                licon  14             0.20  0.014             none
+   M2 stripe, 2 fingers                mcon   14             0.20  0.014             0.36   0.04
+   M2 stripe, 2 fingers                via1   15             0.20  0.013             0.29   0.05
+   M2 stripe, 2 fingers                m2     0.26 um        0.20  0.754             2.8    0.27
+   M2 DRN bar via2, 21.38 x 1 um       via2   106            4.41  0.042             0.48   0.09
+   DRN metal 3, 21.38 um               m3     21.38 um       4.41  0.206             6.8    0.03
+   DRN via3, 21.38 x 1.2 um            via3   159            4.41  0.028             0.48   0.06
+   DRN metal 4 bar of XCD to the pin   m4     2.4 um         4.41  1.838             6.8    0.27
+   VDD pin to trunk, metal 5           m5     1.6 um         6.77  4.231             10.17  0.42
+   VDD trunk, metal 5                  m5     2 um           6.77  3.385             10.17  0.33
+   VDD stack at lna_buf, 1.4 x 1.4 um  via4   1              6.77  6.770             2.49   2.72
+   VDD stack at lna_buf, 1.4 x 1.4 um  via3   9              6.77  0.752             0.48   1.57
+   VDD stack at lna_buf, 1.4 x 1.4 um  via2   9              6.77  0.752             0.48   1.57
+   VDD pin of lna_buf                  m2     2 um           6.77  3.385             2.8    1.21
+   VDD sheet over XMF                  m2     2.8 um         6.77  2.418             2.8    0.86
+   XMF VDD bar, right of the sheet     m2     1 um           1.35  1.354             2.8    0.48
+   XMF stripe, 2 fingers               licon  14             0.34  0.024             none
+   XMF stripe, 2 fingers               mcon   14             0.34  0.024             0.36   0.07
+   XMF stripe, 2 fingers               via1   15             0.34  0.023             0.29   0.08
+   XMF stripe, 2 fingers               m2     0.26 um        0.34  1.302             2.8    0.46
+   OUT sheet                           m2     19.46 um       6.77  0.348             2.8    0.12
+   XMS OUT bar, outside the sheet      m2     1 um           2.19  2.190             2.8    0.78
+   XMS stripe, 2 fingers               licon  14             0.20  0.014             none
+   XMS stripe, 2 fingers               mcon   14             0.20  0.014             0.36   0.04
+   XMS stripe, 2 fingers               via1   15             0.20  0.013             0.29   0.05
+   XMS stripe, 2 fingers               m2     0.26 um        0.20  0.766             2.8    0.27
+   XMS VSS sheet at its left end       m2     1.2 um         5.68  4.734             2.8    1.69
+   VSS pin of lna_buf                  m2     2 um           6.77  3.385             2.8    1.21
+   VSS via2 at lna_buf, 1 x 2 um       via2   10             6.77  0.677             0.48   1.41
+   VSS strap to XCV, metal 3           m3     1 um           6.77  6.770             6.8    0.996
+   core VSS strap to the pin           m3     4 um           6.77  1.692             6.8    0.25
+   ==================================  =====  =============  ====  ================  =====  =====  ============
+
+   Seven paths of the follower stand above their limits: the one via4 cut of its VDD stack
+   (2.72 times), the via2 and via3 of that stack (1.57), the XMS VSS sheet (1.69), the via2
+   of its VSS stack (1.41), and the VDD and VSS pins of lna_buf (1.21). In the core the SRC
+   bar carries 1.10 times the metal 2 limit right of its via2 array. The 1 um metal 3 strap of
+   the follower's VSS sits at 0.996 of its limit.
+
+   The follower's VSS return drops as follows at 6.77 mA.
+
+   =================================  =========================================  ============
+   Step                               Drawn shapes                               mV
+   =================================  =========================================  ============
+   XMS VSS sheet                      metal 2 of 1.2 um and the ring's metal 1,  0 to 15.97
+                                      53.98 um, fed from its left end
+   VSS pin of lna_buf, metal 2        3.0 um of 2 um to its via2                 1.27
+   via2                               10 cuts over 1 x 2 um                      2.31
+   Strap, metal 3                     53.1 um of 1 um down to the XCV plate      16.90
+   XCV plate                          35.6 um along its top edge between the     0.86
+                                      1 um and 4 um straps
+   Core strap, metal 3                3.0 um of 4 um up to the VSS pin           0.24
+   Sink fingers, nearest to furthest                                             21.6 to 37.6
+   =================================  =========================================  ============
+
+   The plate is taken as a half-plane with two edge contacts, each a strip of width w taken as
+   a radius of w/4. Over the sink's fingers the drop averages 32.3 mV.
+
+   The cost in noise figure comes from screen cases that put a plain resistor between the gate
+   coil and the GATE pin of lna_rf (tests/cases/gate_2ohm.patch and gate_20ohm.patch), so that
+   XCGS and XRB stand behind it as well. ``python3 -m lna.records cases gate_r0_tt gate_r0_ss
+   gate_r2_tt gate_r2_ss gate_r20_tt gate_r20_ss`` ran the noise bench on the extracted core
+   and recorded the rows of results/screen-cases.csv given below.
+
+   =================  ===========  ===========
+   Gate resistance    NF at tt     NF at ss
+   =================  ===========  ===========
+   0 ohm              2.70 dB      3.35 dB
+   2 ohm              2.86 dB      3.53 dB
+   20 ohm             4.14 dB      4.94 dB
+   =================  ===========  ===========
+
+   The 2 ohm target costs 0.16 dB at tt and 0.18 dB at ss. At 20 ohm row nf (at most 4.5 dB) is
+   missed at ss, so the drawn gate of 22.8 ohm would fail it there.
+
+   The figures are checked against the estimates of review findings E4 and E5 as follows.
+
+   * The gate's 22.8 ohm agrees with the estimate of about 20 ohm within an estimate's
+     rounding, and three quarters of it sit in the single-cut via stack and the fingers.
+   * The 20 ohm case costs 1.45 dB at tt where the review expected about 0.4 dB, because 20
+     ohm in the input loop adds 0.4 to the noise factor (0.85 dB from 2.70 dB alone) and also
+     lowers S21 at tt from 14.1 to 12.7 dB (``signoff sim signoff/lna.toml sp --corner tt
+     --samples 0`` in the patched copy build/cases/gate_r20_tt, against the stability_sp_tt
+     case), so the later stages count more.
+   * The via4 cut carries 2.72 times its limit where the review gave 2.2, because the review
+     took the follower at 5.5 mA and the sink now holds 68 copies (note 1.15).
+   * The VSS return drops 21.6 to 37.6 mV where the review gave about 24 mV, because the
+     review took 5.5 mA, at which these shapes give 17.5 to 30.5 mV and 26.2 mV on average
+     over the sink's fingers.
+
 6. Model
 ========
 

@@ -539,6 +539,16 @@ CASES += tuple(
                "ground bond wire (coil, Q of 10) in series with VSS")
     for bench in MODES for corner in CORNERS)
 
+# ---- Gate resistance of M1 in series with GATE
+GATE_OHMS = (0, 2, 20)
+
+CASES += tuple(
+    Case(f"gate_r{ohms}_{corner}", "noise", corner, report=("nf_db",),
+         patch=f"tests/cases/gate_{ohms}ohm.patch" if ohms else "",
+         about=f"normal-mode NF with {ohms} ohm between the gate coil and GATE, on the "
+               "extracted core whose extraction holds no gate resistance")
+    for ohms in GATE_OHMS for corner in ("tt", "ss"))
+
 
 def source_of(case):
     return "schematic" if case.schematic else "extracted"
