@@ -158,6 +158,178 @@ figures come from schematic runs at tt unless an entry says otherwise.
    and ff, in-band S21 of 11.56 to 12.70 dB and S11 of -9.31 to -8.58 dB. The S-parameter peaks
    near 3.1 GHz above come from the record before and were not read again.
 
+1.17 Baseline of the ground-bond case
+   The stability figures of the extracted macro with VSS on the board ground (cases
+   stability_*) and with the 1 nH coil in series with VSS (cases vss_coil_*) come from
+   results/screen-cases.csv, made by ``make cases`` on commit 12bbdeb. This tree has the same
+   product files. ``signoff sim signoff/lna.toml sp`` and ``sp_test`` at the four corners
+   (``--samples 0``) gave the board-ground figures again, and the case gave its figures again
+   in sp at tt through signoff and at the other corners in the scratch copies of note 1.18, so
+   no case was recorded anew. The table gives the least K with its frequency and the greatest
+   abs(Delta), test mode at the worse tap.
+
+   =========  ======  =====================  ============  ======================  ============
+   Corner     Mode    K, board ground        abs(Delta)    K, 1 nH on VSS          abs(Delta)
+   =========  ======  =====================  ============  ======================  ============
+   tt         normal  2.336 at 0.022 GHz     0.9923        -0.375 at 0.676 GHz     0.9926
+   tt         test    2.331 at 0.041 GHz     0.9922        -0.418 at 0.676 GHz     0.9926
+   ss         normal  2.872 at 0.018 GHz     0.9926        -0.372 at 0.646 GHz     0.9929
+   ss         test    2.817 at 0.035 GHz     0.9925        -0.407 at 0.646 GHz     0.9928
+   ss_cold    normal  2.127 at 0.020 GHz     0.9923        -0.334 at 0.638 GHz     1.060
+   ss_cold    test    2.089 at 0.038 GHz     0.9922        -0.359 at 0.638 GHz     1.112
+   ff         normal  1.507 at 0.027 GHz     0.9917        -0.349 at 0.692 GHz     1.123
+   ff         test    1.552 at 0.049 GHz     0.9917        -0.398 at 0.692 GHz     1.197
+   =========  ======  =====================  ============  ======================  ============
+
+   On the board ground abs(Delta) peaks at 10 MHz, where abs(S11) and abs(S22) both approach 1
+   behind the DC blocks. With the coil in normal mode it peaks at 3.67 GHz at ss_cold and at
+   0.85 GHz at ff. In-band S21 with the coil is 11.56 to 12.70 dB and S11 -9.31 to -8.58 dB.
+
+1.18 Mechanism of the ground-bond modes
+   The scratch runs of notes 1.18 to 1.21 are ngspice on copies of the decks that
+   ``signoff sim`` wrote for the extracted core (build/base), with the case coil and each
+   change edited into the deck and into the flat extracted netlist. An unedited copy gives the
+   recorded figures to the last digit. Devices added by an edit carry no extracted wiring. The
+   table gives the least K in normal mode at tt for single changes to the case.
+
+   ===============================================  ======================  ===========
+   Change to the case (1 nH, Q 10, on VSS)          Least K                 abs(Delta)
+   ===============================================  ======================  ===========
+   none                                             -0.375 at 0.676 GHz     0.9926
+   case coil 2 nH                                   -1.154 at 0.556 GHz     1.324
+   case coil 0.5 nH                                 0.142 at 0.776 GHz      0.9924
+   case coil 0.3 nH                                 0.652 at 0.851 GHz      0.9924
+   case coil 0.2 nH                                 1.278 at 0.912 GHz      0.9923
+   case coil 0.1 nH                                 1.705 at 10 GHz         0.9923
+   bench supply coil 0 (VDD pin on the source)      -3.401 at 0.989 GHz     0.9927
+   bench supply coil 0.5 nH                         -0.869 at 0.776 GHz     1.045
+   bypass doubled to 32 units                       -0.083 at 0.495 GHz     0.9926
+   bypass removed                                   -0.135 at 1.95 GHz      8.04
+   Ls returned to the board ground                  -0.120 at 3.13 GHz      0.9923
+   sink source on the board ground                  -0.368 at 0.668 GHz     0.9927
+   CPI and CPO on the board ground                  -0.277 at 0.684 GHz     0.9926
+   Ls, M1 and M2 bodies on the board ground         0.451 at 3.20 GHz       0.9923
+   every return but bypass and detector on board    0.481 at 3.35 GHz       0.9923
+   ===============================================  ======================  ===========
+
+   The 0.64 to 0.69 GHz mode is a parallel resonance of the VSS node. The case coil sits in
+   parallel with the path through the on-chip bypass (about 25 pF of MIM and 1.4 pF of wiring)
+   and the bench's own 1 nH supply coil, which resonate near 0.69 GHz. The mode moves with the
+   bypass and with either coil as that sum predicts. It acts through M1. Ls returns to the
+   resonant node, which looks capacitive above resonance, and a capacitive source
+   degeneration gives M1 a negative input resistance. Returning Ls alone to the board ground
+   removes the mode, while moving the follower's sink changes nothing, because the sink is a
+   current source and the follower's signal current flows through its drain from VDD.
+   With the low mode gone a second one remains between 3 and 6 GHz. The follower's output
+   current is drawn from VDD, which the bypass ties to VSS, so it returns through the VSS coil,
+   and M1's and M2's bodies, CPI and the gate-bias capacitor XCB on the same node bring that
+   voltage into the input loop. Note that an ideal supply at the VDD pin makes the low mode
+   worse, not better.
+
+1.19 Attempt 1: damped supply bypass
+   Each of the 16 bypass units got one res_high_po bar of 5.73 um by 2.2 um (197 ohm at tt,
+   the bar of XRD1 in lna_core) in series on its VSS side, 12.3 ohm for the whole bypass.
+   The resonance of note 1.18 has a characteristic impedance near 8.7 ohm, and ideal-resistor
+   sweeps of 3 to 20 ohm over all 16 units gave least K of 0.24 to 0.32 at tt, so the bar was
+   taken for its known layout. With 6 ohm on 8 units the low mode stayed (K 0.02 at
+   0.69 GHz), and on 12 units K reached the same 4 GHz limit (0.21). With the bars the low
+   mode no longer sets the least K at any corner, but the second mode stays near 4 GHz. At tt
+   the case gives K of 0.321 at 3.89 GHz in normal mode and 0.035 at 3.98 GHz in test mode.
+   The worst corner is ff, with K of -0.165 at 4.17 GHz in test mode at the input tap, and
+   abs(Delta) rises to 1.152 at ss_cold. On the board ground at tt, where
+   VDD keeps no undamped bypass against the bench's 1 nH supply coil, S21 falls by 0.91 dB to
+   13.20 dB. Damping alone does not reach the case.
+   The change would add 16 resistors and 16 inner nets to spice/lna_rf.spice and 16 bars
+   beside the bypass array in the layout. The port list stays.
+
+1.20 Attempt 2: separate ground pin for the output side
+   A VSSO pin beside RFOUT took the sink's source, CPO and 4 bypass units from VDD, and the
+   other 12 units each got 3 of the bars of note 1.19 in parallel (65.8 ohm, 5.5 ohm in all)
+   to VSS. The case gives VSS and VSSO 1 nH each. At tt the least K is 0.788 at 0.767 GHz in
+   normal mode and 0.723 at 3.63 GHz in test mode. The worst corner is ff, with 0.521 at
+   0.750 GHz in normal mode and 0.405 at 3.89 GHz in test mode at the input tap. abs(Delta)
+   stays below 0.993. Ls still returns to the VSS coil with 12 bypass units on it, so the low
+   mode stays in normal mode, and the follower's drain still draws from VDD, which those units
+   tie to VSS.
+   The change would add VSSO to the ports of lna_rf, lna_buf and lna and to every bench's
+   XDUT line, 12 resistors of 3 bars each, and a pin with its own bond at RFOUT.
+
+1.21 Attempt 3: input ground pin and output supply pair
+   The macro gets three ground pins and a second supply pin, and each ground pin gets its own
+   1 nH in the case. The table gives what each pin returns.
+
+   ======  ===========================================================================
+   Pin     Returns
+   ======  ===========================================================================
+   VSSI    Ls, the bodies of M1 and M2, CPI and XCB (VB1)
+   VSS     the load, bias, detector and comparators, and 4 bypass units from VDD, each
+           in series with one bar of note 1.19 (49 ohm in all)
+   VDDO    the follower's drain, fed from the supply through its own 1 nH coil
+   VSSO    the sink's source, CPO and 12 bypass units from VDDO
+   ======  ===========================================================================
+
+   The follower's output current then returns through the VSSO and VDDO bonds rather than
+   through VSS or VSSI. Scratch sweeps of the same split set the core bypass. 8 units with 4,
+   2 and 1 bars gave K of 0.68, 0.83 and 1.05 in test mode at ff, and 4 units with one bar
+   1.12. A split without VDDO (follower drain on VDD, 4 units to VSSO, the other 12 damped)
+   gave 1.16 at tt but 0.77 at ss_cold. The table gives the case with this split at every
+   corner.
+
+   =========  ======  ======================  ============
+   Corner     Mode    Least K                 abs(Delta)
+   =========  ======  ======================  ============
+   tt         normal  1.206 at 10 GHz         0.9922
+   tt         test    1.153 at 10 GHz         0.9921
+   ss         normal  1.202 at 10 GHz         0.9926
+   ss         test    1.059 at 6.68 GHz       0.9925
+   ss_cold    normal  1.170 at 10 GHz         0.9923
+   ss_cold    test    1.067 at 6.76 GHz       0.9922
+   ff         normal  1.199 at 10 GHz         0.9916
+   ff         test    1.120 at 10 GHz         0.9916
+   =========  ======  ======================  ============
+
+   Every corner meets both rows, and the worst is ss in test mode at the output tap. Several
+   corners find their least K at the 10 GHz end of the sweep. In-band S21 in the case falls to
+   10.28 to 11.12 dB, because the VSSI bond adds to Ls. The margin rests on the VSSI bond.
+   At ss_cold in test mode 1.5 nH on every ground pin gives 0.29, 1.5 nH on VSSI alone 0.33,
+   on VSS or VSSO alone 1.10 and 1.12, and 0.5 nH on VSSI 1.24. Keeping the bodies of M1 and
+   M2 on VSS gives K of 1.14 or more at tt, ss_cold and ff, but in-band S21 of 7.6 to 8.0 dB in
+   the case.
+   The change would add VSSI, VDDO and VSSO to the ports of lna_rf and lna, a body pin to
+   lna_core, VDDO and VSSO to lna_buf, a VSSI pin to lna_bias for XCB, and the new pins to
+   every bench's XDUT line, with VDDO fed like VDD. In the layout VSSI is the VSS pin beside
+   GATE and SRC, the core VSS pin goes with DRN and VDD, and VDDO and VSSO flank RFOUT with the
+   follower and 12 bypass units beside them. The substrate taps of M1 and M2 go to VSSI in a
+   region drawn over 81/53, because Magic otherwise joins two grounds that both tap the
+   substrate. The scratch model takes the bond wires without mutual inductance and the
+   substrate as separate nets.
+
+1.22 Cost on the board ground and recommendation
+   The locked rows were run at tt on the board ground with each attempt (new ground pins on
+   the board ground, VDDO through its own 1 nH coil). The table gives them beside the present
+   extraction.
+
+   =======================  ===========  ===========  ===========  ===========
+   Row at tt                Present      Attempt 1    Attempt 2    Attempt 3
+   =======================  ===========  ===========  ===========  ===========
+   s21                      14.11 dB     13.20 dB     13.97 dB     13.52 dB
+   s11                      -21.41 dB    -20.80 dB    -20.96 dB    -22.21 dB
+   nf                       2.696 dB     2.737 dB     2.695 dB     2.749 dB
+   k_normal                 2.336        2.336        2.336        2.074
+   k_test                   2.331        2.331        2.331        2.074
+   power                    20.44 mW     20.44 mW     20.44 mW     20.47 mW
+   case, worst least K      -0.418       -0.165       0.405        1.059
+   =======================  ===========  ===========  ===========  ===========
+
+   With attempt 3 on the board ground the least K at ss, ss_cold and ff is 2.547, 1.834 and
+   1.273 (1.507 before), the last at 28 MHz, and S21 at ff is 13.12 dB.
+   Attempt 3 is the fix to build into the redraw, because it is the only one that meets the
+   case at every corner in both modes, and it costs 0.59 dB of S21 and 0.05 dB of NF at tt.
+   The VSSI pin should carry two bonds or a down-bond, because its inductance sets the margin.
+   The case patch must then put its 1 nH on each of VSSI, VSS and VSSO. The redraw's
+   extraction must be run through the case again before vss_bond_stability is closed, since
+   the figures above come from edited copies of the present extraction.
+
 2. Detector and Comparator
 ==========================
 
