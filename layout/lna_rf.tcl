@@ -165,10 +165,12 @@ proc cuts {m w h} {
 proc via {a b x0 y0 x1 y1 {path ""}} {
     global count
     for {set m $a} {$m < $b} {incr m} {
-        at $x0 $y0 $x1 $y1
+        # The kit's via 4 grows metal 5 by 0.12 um, so its box is kept inside
+        set d [expr {$m == 4 ? 0.12 : 0.0}]
+        at [expr {$x0+$d}] [expr {$y0+$d}] [expr {$x1-$d}] [expr {$y1-$d}]
         sky130::via${m}_draw
         if {$path ne ""} {
-            dict incr count($path) via$m [cuts $m [expr {$x1-$x0}] [expr {$y1-$y0}]]
+            dict incr count($path) via$m [cuts $m [expr {$x1-$x0-2*$d}] [expr {$y1-$y0-2*$d}]]
         }
     }
 }
@@ -270,7 +272,9 @@ proc edges {name} {
 }
 
 # Metal 1 of a source/drain stripe widened to a via 1 column along it
-proc stripevia {x y0 y1} {
+proc stripevia {x ya yb} {
+    set y0 [expr {min($ya, $yb)}]
+    set y1 [expr {max($ya, $yb)}]
     rect m1 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y1
     rect via1 [expr {$x-0.13}] [expr {$y0+0.05}] [expr {$x+0.13}] [expr {$y1-0.05}]
 }
@@ -582,6 +586,8 @@ proc devrow {entries side y x} {
 
 # Resistors side by side from x, each lead to its track. Returns the right edge.
 proc resrow {names side y x} {
+    global rail
+    array unset rail
     foreach name $names {
         lassign [resistor $name $x $side $y] right heads
         set jog 0
@@ -690,14 +696,15 @@ rect m4 $gr -1.5 [expr {$hx+0.17}] 1.5
 via 1 3 [expr {$hx-0.17}] [expr {$yv-0.3}] [expr {$hx+0.17}] [expr {$yv+0.3}]
 lassign [list $yv [expr {$yv - 1.2}] [expr {$yv - 2.4}]] tvb1 tmidr tvcas
 rect m2 {*}[lrange $vb1 0 2] [expr {$tvb1 + 0.3}]
-via 2 3 [expr {$xv-0.15}] [expr {$tvb1-0.3}] [expr {$xv+0.15}] [expr {$tvb1+0.3}]
+rect m2 [lindex $vb1 0] [expr {$tvb1-0.35}] [expr {$xv+0.5}] [expr {$tvb1+0.35}]
+via 2 3 [expr {$xv+0.2}] [expr {$tvb1-0.3}] [expr {$xv+0.5}] [expr {$tvb1+0.3}]
 lassign $midr x0 y0 x1 y1
 rect m2 $x0 $y0 $x1 [expr {$tmidr + 0.3}]
 via 2 3 $x0 [expr {$tmidr-0.3}] $x1 [expr {$tmidr+0.3}]
 lassign $m2join x0 y0 x1 y1
 via 1 2 $x0 [expr {$tvcas-0.15}] $x1 [expr {$tvcas+0.15}]
 via 2 3 $x0 [expr {$tvcas-0.15}] [expr {$x1+0.3}] [expr {$tvcas+0.15}]
-set corein [dict create VB1 [lindex $vb1 0] MIDR [lindex $midr 0] VCAS $x0]
+set corein [dict create VB1 [expr {$xv+0.15}] MIDR [lindex $midr 0] VCAS $x0]
 
 # ============================================================================
 # Drain load
@@ -715,7 +722,7 @@ via 1 2 $x0 20.57 $x1 20.83
 rect m1 [expr {[lindex $ring1 0] - 0.115}] [lindex $ring1 3] [expr {[lindex $ring1 0] + 0.115}] 20.7
 
 # ---- Drain resistors from LOADT up to the DC block's plate -----------------------
-set x 14.0
+set x 14.5
 set ytop [expr {[lindex $ring2 3] + 1.0}]
 foreach name {XRD1 XRD2} {
     lassign [resistor $name $x 1 $ytop] right heads
@@ -752,13 +759,14 @@ rect m3 $x0 $b0 [expr {$x0 + 4.0}] [expr {[lindex $cd_plate 3] + 8.0}]
 lassign $m2join x0 y0 x1 y1
 set yv [expr {[lindex $ring2 1] - 1.85}]
 via 1 2 $x0 [expr {$y1 - 0.3}] $x1 $y1
-rect m2 $x0 [expr {$y1 - 0.3}] $x1 [expr {$yv + 0.3}]
-via 2 4 $x0 [expr {$yv - 0.3}] [expr {$x1 + 0.3}] [expr {$yv + 0.3}]
+rect m2 $x0 [expr {$y1 - 0.3}] $x1 [expr {$yv + 0.35}]
+rect m2 $x0 [expr {$yv - 0.35}] [expr {$x1 + 0.7}] [expr {$yv + 0.35}]
+via 2 4 [expr {$x1 + 0.1}] [expr {$yv - 0.3}] [expr {$x1 + 0.7}] [expr {$yv + 0.3}]
 lassign [resistor XRG -40.0 1 [expr {[lindex $ring2 3] + 1.5}]] right heads
 lassign $heads n0 hx ya yb n1 hx2 yc yd
 set ym [expr {($ya + $yb) / 2.0}]
 via 1 4 [expr {$hx-0.17}] [expr {$ym-0.3}] [expr {$hx+0.17}] [expr {$ym+0.3}]
-rect m4 [expr {$hx-0.3}] [expr {$yv-0.3}] [expr {$x1+0.3}] [expr {$yv+0.3}]
+rect m4 [expr {$hx-0.3}] [expr {$yv-0.3}] [expr {$x1+0.7}] [expr {$yv+0.3}]
 rect m4 [expr {$hx-0.3}] [expr {$yv-0.3}] [expr {$hx+0.3}] [expr {$ym+0.3}]
 via 1 2 [expr {$hx2-0.15}] [expr {$ym-0.3}] [expr {$hx2+0.15}] [expr {$ym+0.3}]
 lassign $mt_join a0 b0 a1 b1
@@ -786,12 +794,12 @@ set cdland [moved $cd_land]
 set bx 38.0
 set ptop [expr {$tvb1 + 0.6}]
 set bbot [band {VB1 MIDR VCAS IBIAS VBS PB CR VBD PT VBC ENB PK DET_EN VSS} $ptop]
-set r [devrow {XPD_1 XPR_1 XPC_1 XPD_2 XPR_2 XPK XPR_3 XPD_3 XPC_2 XPR_4 XPD_4 XPC_3 XPR_5 XPD_5 XPT XIP XPS XPTS} \
-           1 [expr {$ptop + 2.0}] $bx]
-set bvdd [moved $r]
-set x [resrow {XRS XRC} 1 [expr {$ptop + 2.0}] [expr {[lindex $r 2] + 1.5}]]
 set r [devrow {XMN XM2R XMC XIN XMO XMB} -1 [expr {$bbot - 1.7}] $bx]
 set bvss [moved $r]
+set r [devrow {XPD_1 XPR_1 XPC_1 XPD_2 XPR_2 XPK XPR_3 XPD_3 XPC_2 XPR_4 XPD_4 XPC_3 XPR_5 XPD_5 XPT XIP XPS XPTS} \
+           1 [expr {$ptop + 2.0}] [expr {[lindex $r 2] + 1.0}]]
+set bvdd [moved $r]
+set x [resrow {XRS XRC} 1 [expr {$ptop + 2.0}] [expr {[lindex $r 2] + 1.5}]]
 set xend 148.0
 dict for {net y} $ty {
     set x0 [expr {[dict exists $corein $net] ? [dict get $corein $net] : $bx - 1.0}]
@@ -910,18 +918,21 @@ set bands {}
 set rings {}
 
 # Strips: name, left edge, top of the array, bar side, and where the bar and
-# the plate go: a drop, the VDET port column (P), the VSS column (V), up to the shield (S), right into
-# the next strip's plate (N), or an anchor kept for the top cell (K)
+# the plate go: a drop, the VDET port column (P), the VSS column (V), up to the
+# shield (S), right into the next strip's plate (N), or an anchor kept for the
+# top cell (K). A bar or plate that lies beside band A lands on its drop above
+# or below the band, at the height given last, because the port and supply
+# tracks cross the drops there.
 set strips {
     {XCI  -115 -3.4  top    K D}
-    {XCP  -115 -17.4 bottom D S}
-    {XCSO -40  -17.4 top    K D}
-    {XCCD -115 -30.4 top    D D}
+    {XCP  -115 -17.4 bottom D S -18.4}
+    {XCSO -40  -17.4 top    K D -      -18.4}
+    {XCCD -115 -30.4 top    D D -38.0  -44.0}
     {XCBL -115 -49.0 top    D N}
     {XCF  -60  -49.0 bottom P V}
 }
 foreach strip $strips {
-    lassign $strip name xl ytop side bardest platedest
+    lassign $strip name xl ytop side bardest platedest yland ylead
     lassign $mim($name) w nx ny top bottom
     set hx [expr {$nx * ($w + 3.06) / 2.0}]
     set hy [expr {$ny * ($w + 1.6) / 2.0}]
@@ -929,22 +940,26 @@ foreach strip $strips {
     set anchor($name) [moved $land]
     lassign $land a0 b0 a1 b1
     set ybar [expr {($b0 + $b1) / 2.0}]
+    if {$yland in {"" -}} {
+        set yland $ybar
+    }
     if {$bardest eq "P"} {
         rect m4 $a0 $b0 -3.2 $b1
         via 2 4 -3.6 [expr {$ybar-0.3}] -3.2 [expr {$ybar+0.3}]
     } elseif {$bardest eq "D"} {
         set x [dict get $dropx $top]
         rect m4 $a0 $b0 [expr {$x + 0.3}] $b1
-        via 2 4 [expr {$x-0.3}] [expr {$ybar-0.3}] [expr {$x+0.3}] [expr {$ybar+0.3}]
-        dict lappend barys $top $ybar
+        rect m4 [expr {$x-0.3}] [expr {min($ybar, $yland)-0.3}] [expr {$x+0.3}] [expr {max($ybar, $yland)+0.3}]
+        via 2 4 [expr {$x-0.3}] [expr {$yland-0.3}] [expr {$x+0.3}] [expr {$yland+0.3}]
+        dict lappend barys $top $yland
     }
     lassign $plate p0 q0 p1 q1
-    set yp [expr {$q1 - 1.0}]
+    set yp [expr {$ylead eq "" ? $q1 - 1.0 : $ylead}]
     switch $platedest {
         D {
             set x [dict get $dropx $bottom]
             rect m3 $p1 [expr {$yp-0.5}] [expr {$x + 0.3}] [expr {$yp+0.5}]
-            via 2 3 [expr {$x-0.3}] [expr {$yp-0.3}] [expr {$x+0.3}] [expr {$yp+0.5}]
+            via 2 3 [expr {$x-0.3}] [expr {$yp-0.3}] [expr {$x+0.3}] [expr {$yp+0.3}]
             dict lappend barys $bottom $yp
         }
         V {
@@ -1099,13 +1114,13 @@ strap VSS 5 {*}$trunk
 via 3 5 2.0 [lindex $vss 1] [expr {$x0 - 1.0}] [lindex $vss 3] VSS
 via 4 5 $s0 [expr {$t1 - 4.4}] $s1 $t1 VSS
 lassign $bvss x0 y0 x1 y1
-via 1 5 [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x0 + 0.6}] [expr {$y0 + 0.6}]
+via 1 5 [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x0 + 0.8}] [expr {$y0 + 0.8}]
 lassign $track(VSS) a0 b0 a1 b1
 via 1 3 $a0 $b0 [expr {$a0 + 0.6}] $b1
-rect m1 $a0 $y1 [expr {$a0 + 0.6}] $b1
+rect m1 $a0 $y1 [expr {$x0 + 0.115}] $b1
 lassign $detvss x0 y0 x1 y1
-rect m2 $x0 $y0 $x1 [expr {$y1 + 3.0}]
-via 2 5 [expr {$x0 - 0.3}] [expr {$y1 + 1.8}] [expr {$x0 + 0.9}] [expr {$y1 + 3.0}]
+rect m2 $x0 $y0 [expr {$x1 + 1.8}] [expr {$y1 + 1.8}]
+via 2 5 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x1 + 1.8}] [expr {$y1 + 1.8}]
 
 # VSS of the load, the bias capacitors and the bypass on metal 3
 lassign $loadring x0 y0 x1 y1
@@ -1119,24 +1134,26 @@ lassign [lindex $biasplates end] c0 d0 c1 d1
 rect m3 $a0 [expr {$b0 + 2.0}] $c1 [expr {$b0 + 3.0}]
 rect m3 $a0 $b1 [expr {$a0 + 3.0}] [expr {[lindex $cv_plate 1] + 1.0}]
 lassign $cgplate a0 b0 a1 b1
-rect m3 [expr {$a0 + 2.0}] [expr {[lindex $loadring 3] - 2.0}] [expr {$a0 + 4.0}] $b0
-via 1 3 [expr {$a0 + 2.0}] [expr {[lindex $loadring 3] - 0.3}] [expr {$a0 + 4.0}] [expr {[lindex $loadring 3] + 0.3}]
+lassign $loadring x0 y0 x1 y1
+rect m3 [expr {$x0 + 3.0}] [expr {$y1 - 0.3}] [expr {$x0 + 5.0}] $b0
+via 1 3 [expr {$x0 + 3.0}] [expr {$y1 - 0.3}] [expr {$x0 + 5.0}] [expr {$y1 + 0.3}]
 
 # ---- VDD: metal 5 spine from the bypass's bar down to the detector ----------------------
 lassign $cv_land a0 b0 a1 b1
-set spine [list 200.0 [expr {[lindex $detvdd 3] + 6.0}] 204.0 $b1]
+set spine [list 200.0 [expr {[lindex $trunk 3] + 1.8}] 204.0 $b1]
 strap VDD 5 {*}$spine
-via 4 5 200.0 $b0 204.0 $b1 VDD
+via 4 5 200.0 [expr {$b0 - 1.2}] 204.0 $b1 VDD
 lassign $fvdd x0 y0 x1 y1
 strap VDD 5 200.0 $y0 [expr {$x0 + 4.0}] $y1
 via 4 5 $x0 $y0 [expr {$x0 + 4.0}] $y1 VDD
 lassign $bvdd x0 y0 x1 y1
-via 1 5 [expr {$x0 - 0.6}] [expr {$y1 - 0.6}] [expr {$x0 + 0.6}] [expr {$y1 + 0.6}]
-rect m5 [expr {$x0 - 0.6}] [expr {$y1 - 0.6}] 204.0 [expr {$y1 + 0.6}]
+via 1 5 [expr {$x0 - 0.8}] [expr {$y1 - 0.8}] [expr {$x0 + 0.8}] [expr {$y1 + 0.8}]
+rect m5 [expr {$x0 - 0.8}] [expr {$y1 - 0.8}] 204.0 [expr {$y1 + 0.8}]
 lassign $detvdd x0 y0 x1 y1
-rect m2 $x0 $y0 $x1 [expr {$y1 + 7.2}]
-rect m2 $x0 [expr {$y1 + 6.0}] 201.2 [expr {$y1 + 7.2}]
-via 2 5 200.0 [expr {$y1 + 6.0}] 201.2 [expr {$y1 + 7.2}]
+set y2 [expr {[lindex $spine 1] + 1.6}]
+rect m2 $x0 $y0 $x1 $y2
+rect m2 $x0 [lindex $spine 1] 201.6 $y2
+via 2 5 200.0 [lindex $spine 1] 201.6 $y2
 rect m4 44.0 $b0 $a0 $b1
 pin VDD m4 44.0 $b0 50.0 $yh
 
@@ -1178,7 +1195,7 @@ via 3 4 [expr {$a1 - 0.6}] $b0 $a1 $b1
 rect m4 [expr {$a1 - 0.6}] $b0 $f1 $b1
 rect m4 $f0 [expr {min($b0, $g0)}] $f1 [expr {max($b1, $g1)}]
 via 2 4 $f0 $g0 $f1 $g1
-foreach {net x} {IBIAS 184.0 VBC 186.0} {
+foreach {net x} {IBIAS 186.4 VBC 187.2} {
     lassign $track($net) a0 b0 a1 b1
     via 2 3 [expr {$x - 0.3}] $b0 [expr {$x + 0.3}] $b1
     rect m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $b1
