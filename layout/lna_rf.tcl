@@ -16,13 +16,13 @@ load lna_rf
 # Units of one mirror device (XPD_1 ...) are joined again by LVS.
 
 array set dev {
-    XM1   {nfet 450  0.15 90  MID   GATE   SRC}
+    XM1   {nfet 450  0.15 180 MID   GATE   SRC}
     XM2   {nfet 225  0.15 45  DRN   VCAS   MID}
     XMT   {nfet 265  1    53  LOADT LOADG  VSS}
     XMF   {nfet 200  0.15 40  VDD   DRN    OUT}
     XMS   {nfet 340  0.5  68  OUT   VBS    VSS}
     XMR   {nfet 5    0.5  1   IBIAS IBIAS  VSS}
-    XM1R  {nfet 5    0.15 1   MIDR  VB1    VSS}
+    XM1R  {nfet 5    0.15 2   MIDR  VB1    VSS}
     XMN   {nfet 2.8  0.5  1   PB    IBIAS  VSS}
     XM2R  {nfet 2.5  0.15 1   VB1   VCAS   MIDR}
     XMC   {nfet 1.25 0.15 1   VCAS  VCAS   CR}
@@ -149,7 +149,7 @@ proc grow {r d} {
     return [list [expr {$x0-$d}] [expr {$y0-$d}] [expr {$x1+$d}] [expr {$y1+$d}]]
 }
 
-foreach path {GATE SRC DRN VDD OUT VSS} { set count($path) {} }
+foreach path {GATE SRC MID DRN VDD OUT VSS} { set count($path) {} }
 
 # Cuts that Magic writes in a via box: border, cut and space of each layer
 array set cutrule {1 {0.055 0.15 0.17} 2 {0.04 0.2 0.2} 3 {0.06 0.2 0.2} 4 {0.19 0.8 0.8}}
@@ -199,20 +199,24 @@ proc pin {name layer x0 y0 x1 y1} {
 # Tap ring on the given centre line, contacted up to metal 1 on every side.
 # The kit's guard ring fills its whole inside with well, so it is not used.
 proc ring {kind x0 y0 x1 y1} {
-    lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] tap cont
-    foreach {a b c d dir} [list $x0 $y0 $x1 $y0 h  $x0 $y1 $x1 $y1 h  $x0 $y0 $x0 $y1 v  $x1 $y0 $x1 $y1 v] {
-        if {$kind eq "n"} {
-            rect nwell [expr {$a-0.6}] [expr {$b-0.6}] [expr {$c+0.6}] [expr {$d+0.6}]
-        }
-        rect $tap [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
-        rect li   [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
-        rect m1   [expr {$a-0.115}] [expr {$b-0.115}] [expr {$c+0.115}] [expr {$d+0.115}]
-        set e [expr {$dir eq "h" ? {0.3 -0.085 0.45 -0.085} : {-0.085 0.3 -0.085 0.45}}]
-        lassign $e ex ey fx fy
-        rect $cont [expr {$a+$ex}] [expr {$b+$ey}] [expr {$c-$ex}] [expr {$d-$ey}]
-        at [expr {$a+$fx}] [expr {$b+$fy}] [expr {$c-$fx}] [expr {$d-$fy}]
-        sky130::mcon_draw
+    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        tapline $kind $a $b $c $d
     }
+}
+
+# One side of a ring, a straight tap on its centre line
+proc tapline {kind a b c d} {
+    lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] tap cont
+    if {$kind eq "n"} {
+        rect nwell [expr {$a-0.6}] [expr {$b-0.6}] [expr {$c+0.6}] [expr {$d+0.6}]
+    }
+    rect $tap [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
+    rect li   [expr {$a-0.145}] [expr {$b-0.145}] [expr {$c+0.145}] [expr {$d+0.145}]
+    rect m1   [expr {$a-0.115}] [expr {$b-0.115}] [expr {$c+0.115}] [expr {$d+0.115}]
+    lassign [expr {$b == $d ? {0.3 -0.085 0.45 -0.085} : {-0.085 0.3 -0.085 0.45}}] ex ey fx fy
+    rect $cont [expr {$a+$ex}] [expr {$b+$ey}] [expr {$c-$ex}] [expr {$d-$ey}]
+    at [expr {$a+$fx}] [expr {$b+$fy}] [expr {$c-$fx}] [expr {$d-$fy}]
+    sky130::mcon_draw
 }
 
 # Generated cell with its centre at (cx, cy), optionally upside down
@@ -350,31 +354,40 @@ proc gate {name {side left} {a 0} {b -1}} {
     return $join
 }
 
-# Gate band of M1 on one side (-1 below, 1 above): a poly bar that contacts
-# every finger at that end, metal 1 over the contacts, and via columns between
-# the leads of that side up to a metal 3 strap. Returns the strap.
-proc gateband {name side dirs} {
+# Poly bus over one end (side -1 below, 1 above) of fingers a to b, with two
+# poly contacts and one metal 1 contact at every finger. The contacts stand on
+# the generator's own, which alternate between the ends. Returns the metal 1 bar.
+proc polybus {name side a b} {
     global geo count
     dict with geo($name) {}
     set e [expr {$cy + $side * $w / 2.0}]
-    set f0 [finger $name 0]
-    set f1 [finger $name [expr {$nf-1}]]
-    set pa [expr {$e + $side*0.19}]
-    set pb [expr {$e + $side*0.36}]
-    rect poly [expr {$f0-0.165}] [expr {$e+$side*0.11}] [expr {$f1+0.165}] [expr {$e+$side*0.44}]
-    rect li [expr {$f0-0.165}] $pa [expr {$f1+0.165}] $pb
-    rect m1 [expr {$f0-0.2}] [expr {$e+$side*0.16}] [expr {$f1+0.2}] [expr {$e+$side*1.26}]
-    for {set k 0} {$k < $nf} {incr k} {
+    set f0 [finger $name $a]
+    set f1 [finger $name $b]
+    rect poly [expr {$f0-0.165}] [expr {$e+$side*0.11}] [expr {$f1+0.165}] [expr {$e+$side*0.78}]
+    rect li [expr {$f0-0.165}] [expr {$e+$side*0.19}] [expr {$f1+0.165}] [expr {$e+$side*0.70}]
+    set bar [list [expr {$f0-0.2}] [expr {$e+$side*0.16}] [expr {$f1+0.2}] [expr {$e+$side*1.26}]]
+    rect m1 {*}$bar
+    for {set k $a} {$k <= $b} {incr k} {
         set x [finger $name $k]
-        if {($k % 2 == 0) == ($side > 0)} {
-            rect pc [expr {$x-0.085}] $pa [expr {$x+0.085}] $pb
-            rect mcon [expr {$x-0.085}] $pa [expr {$x+0.085}] $pb
+        foreach y {0.19 0.53} {
+            rect pc [expr {$x-0.085}] [expr {$e+$side*$y}] [expr {$x+0.085}] [expr {$e+$side*($y+0.17)}]
         }
+        rect mcon [expr {$x-0.085}] [expr {$e+$side*0.19}] [expr {$x+0.085}] [expr {$e+$side*0.36}]
     }
-    dict incr count(GATE) licon $nf
-    dict incr count(GATE) mcon $nf
+    if {$name ne "XM1R"} {
+        dict incr count(GATE) licon [expr {2 * ($b - $a + 1)}]
+        dict incr count(GATE) mcon [expr {$b - $a + 1}]
+    }
+    return $bar
+}
 
-    # Columns at the stripes whose leads leave on the other side
+# Gate band of a row of M1: the poly bus, via columns at the stripes whose
+# leads leave on the other side, and a metal 3 strap from x0 to x1 over them
+proc gateband {name side dirs x0 x1} {
+    global geo
+    dict with geo($name) {}
+    set e [expr {$cy + $side * $w / 2.0}]
+    polybus $name $side 0 [expr {$nf-1}]
     set away [expr {$side < 0 ? "u" : "d"}]
     for {set k 1} {$k < $nf} {incr k} {
         if {[lindex $dirs $k] eq $away} {
@@ -382,8 +395,8 @@ proc gateband {name side dirs} {
             via 1 3 [expr {$x-0.15}] [expr {$e+$side*0.21}] [expr {$x+0.15}] [expr {$e+$side*1.21}] GATE
         }
     }
-    set strap [list [expr {$f0-0.3}] [expr {$e+$side*0.185}] [expr {$f1+0.3}] [expr {$e+$side*2.16}]]
-    dict set count(GATE) m1 1.10
+    set strap [list $x0 [expr {$e+$side*0.185}] $x1 [expr {$e+$side*2.16}]]
+    strap GATE 3 {*}$strap
     return $strap
 }
 
@@ -605,78 +618,115 @@ proc resrow {names side y x} {
 # ============================================================================
 # Input device, replica and cascode
 # ============================================================================
-# M1 is contacted at both ends of every finger. Its gate straps on metal 3 are
-# fed from both ends of the row. XM1R stands in M1's row between two dummy
-# fingers of its own diffusion, one tied to VSS and one to MIDR.
+# M1 is two rows of 90 fingers of 2.5 um. Their sources meet on one SRC bar
+# between the rows, their drains on MID bars above and below. Every finger is
+# contacted at both ends under a metal 3 gate strap. The four straps meet on
+# metal 4 at the left end and on metal 3 at the right end, and a metal 5 bar
+# over the top strap feeds the right end from the left. XM1R stands right of
+# the upper row between dummy fingers.
 
 origin 48.0 122.0
-device XM1 0 0
-set m1dirs [alternate 90]
-lassign [leads XM1 $m1dirs 2.66 3.0 2.66 2.5] src mid
-set gbot [gateband XM1 -1 $m1dirs]
-set gtop [gateband XM1 1 $m1dirs]
-set yb -2.5
+set gl -26.7
+set gr 22.2
+set gw 3.3
 set yt 2.5
-set tie [expr {$yb - 6.3}]
-dummy DM1 nfet 5 0.15 [expr {[finger XM1 0] - 1.44}] 0 $tie
+set tie -17.78
+foreach {name cy first} {XM1A 1.25 d XM1B -10.57 u} {
+    mos $name nfet 2.5 0.15 90 0 $cy
+    set m1dirs($name) [alternate 90 $first]
+}
+lassign [leads XM1A $m1dirs(XM1A) 2.66 4.0 2.66 2.5] src mida
+lassign [leads XM1B $m1dirs(XM1B) 2.66 2.5 2.66 4.0] midb src
+set straps {}
+foreach {name side} {XM1A -1 XM1A 1 XM1B -1 XM1B 1} {
+    lappend straps [gateband $name $side $m1dirs($name) $gl [expr {$gr + 1.5}]]
+}
 
-# ---- Replica between its dummies ---------------------------------------------
-mos XM1R nfet 5 0.15 3 [expr {[finger XM1 89] + 1.92}] 0
-lassign [leads XM1R {d d u u} 6.2 0.2 2.66 0.5] rvss midr
-via 1 2 [lindex $rvss 0] [expr {$tie-0.13}] [lindex $rvss 2] [expr {$tie+0.13}]
-set s0 [stripe XM1R 0]
-set s3 [stripe XM1R 3]
-rect m1 [expr {$s0-0.18}] [expr {$yb-0.42}] [expr {[finger XM1R 0]+0.145}] [expr {$yb-0.16}]
-via 1 2 [expr {$s0-0.13}] [expr {$yb-0.42}] [expr {$s0+0.13}] [expr {$yb-0.16}]
-rect m1 [expr {[finger XM1R 2]-0.145}] [expr {$yb-0.42}] [expr {$s3+0.18}] [expr {$yb-0.16}]
-via 1 2 [expr {$s3-0.13}] [expr {$yb-0.42}] [expr {$s3+0.13}] [expr {$yb-0.16}]
-rect m2 [expr {$s3-0.13}] [expr {$yb-0.47}] [expr {$s3+0.13}] $yb
-set xv [expr {([stripe XM1 90] + $s0) / 2.0}]
-rect m1 [expr {$xv-0.18}] [expr {$yt+0.16}] [expr {[finger XM1R 1]+0.145}] [expr {$yt+0.42}]
-via 1 2 [expr {$xv-0.13}] [expr {$yt+0.16}] [expr {$xv+0.13}] [expr {$yt+0.42}]
-set vb1 [list [expr {$xv-0.13}] [expr {$yt+0.16}] [expr {$xv+0.13}] [expr {$yt+7.0}]]
-rect m2 {*}$vb1
-set neighbours(XM1R) [list DM1R_left [finger XM1R 0] XM1R [finger XM1R 1] DM1R_right [finger XM1R 2]]
+# ---- Dummies and the replica ---------------------------------------------------
+set xd [expr {[finger XM1A 0] - 1.44}]
+set xr [expr {[finger XM1A 89] + 1.44}]
+mos XM1R nfet 2.5 0.15 2 [expr {$xr + 1.68}] 1.25
+set xr2 [expr {[finger XM1R 1] + 1.44}]
+foreach {name x cy} [list DM1A $xd 1.25 DM1B $xd -10.57 DM1B_right $xr -10.57 \
+                         DM1R_left $xr 1.25 DM1R_right $xr2 1.25] {
+    dummy $name nfet 2.5 0.15 $x $cy $tie
+}
+set neighbours(XM1R) [list XM1A DM1R_left $xr [finger XM1R 0] [finger XM1R 1] DM1R_right $xr2]
+lassign [leads XM1R {d u d} 1.5 0.5 2.66 0.5] rvss midr
+rect m2 [expr {$xr-0.37}] [lindex $rvss 1] [expr {$xr2+0.37}] [lindex $rvss 3]
+polybus XM1R -1 0 1
+polybus XM1R 1 0 1
+set xv [stripe XM1R 0]
+rect m1 [expr {$xv-0.18}] [expr {$yt+0.16}] [finger XM1R 0] [expr {$yt+1.26}]
+via 1 2 [expr {$xv-0.13}] [expr {$yt+0.3}] [expr {$xv+0.13}] [expr {$yt+1.1}]
 
-# ---- Cascode on the MID bar ------------------------------------------------------
+# ---- Cascode on the upper MID bar ------------------------------------------------
 lassign $dev(XM2) type w l nf
 set m2y [expr {$yt + 5.16 + 0.8 + $w / $nf / 2.0}]
 device XM2 0 $m2y
 lassign [leads XM2 [alternate 45] 0.8 2.5 1.0 2.5] m2src drn
 set m2join [gate XM2 right]
 lassign [edges XM2] x0 y0 x1 y1
-set ring1 [list [expr {[finger XM1 0] - 2.8}] $tie [expr {$s3 + 1.0}] [expr {$y1 + 4.1}]]
+set ring1 [list [expr {$xd - 1.36}] $tie [expr {$xr2 + 1.36}] [expr {$y1 + 4.1}]]
 ring p {*}$ring1
 
-# ---- Gate feed from both ends ---------------------------------------------------
-lassign $gbot x0 y0 x1 y1
-lassign $gtop a0 b0 a1 b1
-set gl [expr {$x0 - 4.4}]
-set gr [expr {$s3 + 1.3}]
-foreach {ya yc} [list $y0 $y1 $b0 $b1] {
-    strap GATE 3 $gl $ya [expr {$gr + 1.5}] $yc
-}
-foreach x [list $gl $gr] {
-    strap GATE 3 $x $y1 [expr {$x + 1.5}] $b1
-    via 3 4 $x [expr {$y1 + 0.2}] [expr {$x + 1.5}] [expr {$b1 - 0.2}] GATE
-}
-strap GATE 4 $gl -1.5 [expr {$gr + 1.5}] 1.5
-set gatefeed [moved [list $gl [expr {$y1 + 0.2}] [expr {$gl + 1.5}] [expr {$b1 - 0.2}]]]
+# A tap across the middle keeps every finger within 15 um of the substrate tie
+lassign $src x0 y0 x1 y1
+tapline p [lindex $ring1 0] [expr {($y0 + $y1) / 2.0}] [lindex $ring1 2] [expr {($y0 + $y1) / 2.0}]
 
-# ---- SRC ---------------------------------------------------------------------
+# ---- MID bars joined on metal 4 at both ends ---------------------------------------
+lassign $mida a0 b0 a1 b1
+lassign $midb c0 d0 c1 d1
+foreach x [list $a0 [expr {$a1 - 2.0}]] {
+    via 2 4 $x [expr {$b0+0.05}] [expr {$x+2.0}] [expr {$b1-0.05}] MID
+    via 2 4 $x [expr {$d0+0.05}] [expr {$x+2.0}] [expr {$d1-0.05}] MID
+    strap MID 4 $x [expr {$d0+0.05}] [expr {$x+2.0}] [expr {$b1-0.05}]
+}
+dict set count(MID) m2 [format %.2f [expr {$b1 - $b0}]]
+
+# ---- Gate feed from both ends ---------------------------------------------------
+set ys {}
+foreach r $straps {
+    lassign $r x0 y0 x1 y1
+    via 3 4 $gl $y0 [expr {$gl + $gw}] $y1 GATE
+    lappend ys $y0 $y1
+}
+set g0 [tcl::mathfunc::min {*}$ys]
+set g1 [tcl::mathfunc::max {*}$ys]
+strap GATE 4 $gl $g0 [expr {$gl + $gw}] $g1
+strap GATE 3 $gr $g0 [expr {$gr + 3.8}] $g1
+lassign [lindex $straps 1] x0 y0 x1 y1
+set yf0 [expr {$y0 + 0.15}]
+set yf1 [expr {$y1 - 0.15}]
+via 3 5 $gr $yf0 [expr {$gr + 3.8}] $yf1 GATE
+strap GATE 5 $gl $yf0 [expr {$gr + 3.8}] $yf1
+
+# ---- SRC, with XCGS and the GATE, SRC and VSS pins on the left edge ----------------
 lassign $src x0 y0 x1 y1
 via 2 3 $x0 [expr {$y0+0.05}] $x1 [expr {$y1-0.05}] SRC
-set srcstrap [list [expr {$gl - 14.0}] [expr {$yb - 8.66}] $x1 [expr {$y1 + 0.06}]]
-strap SRC 3 {*}$srcstrap
+strap SRC 3 [expr {$gl - 2.2}] $y0 $x1 $y1
+strap SRC 4 [expr {$a0 + 2.5}] $y0 [expr {$a1 - 2.5}] $y1 1
+# Metal 5 over the SRC bar stands 1.6 um clear of the VSS trunk below and of
+# the gate feed above
+strap SRC 5 -47.6 -5.4 $x1 1.2
+via 4 5 [expr {$a0 + 2.5}] -5.4 [expr {$a1 - 2.5}] $y1 SRC
+via 3 5 -47.0 -5.4 -43.0 1.04 SRC
 dict set count(SRC) m2 [format %.2f [expr {$y1 - $y0}]]
 lassign $mim(XCGS) w
-set xcg [expr {$gl - 7.0 - $w / 2.0}]
-lassign [caps XCGS $xcg [expr {$yb - 8.66 + ($w + 1.6) / 2.0 + 0.6}] top] cgs_plate cgs_land
-set gatepin [moved $cgs_land]
-set srcpin [moved $srcstrap]
+set hx [expr {($w + 3.06) / 2.0}]
+lassign [caps XCGS [expr {$gl - 1.6 - $hx}] [expr {($y0 + $y1) / 2.0}] top] cgs_plate cgs_land
+lassign $cgs_plate a0 b0 a1 b1
+rect m3 -47.0 $b0 $a1 $b1
+pin SRC m3 -48.0 $b0 -47.0 $b1
 lassign $cgs_land a0 b0 a1 b1
-rect m4 $a0 $b0 $gl $b1
-rect m4 $gl $b0 [expr {$gl + 1.5}] 1.5
+# Metal 4 stays under 3 um here, so the bar does not count as wide metal
+set b1 [expr {$b0 + 1.76}]
+pin GATE m4 -48.0 [expr {$b0 - 1.2}] [expr {$gl + $gw}] $b1
+via 4 5 -47.6 $b0 [expr {$gl + $gw}] $b1 GATE
+strap GATE 5 -47.6 $b0 [expr {$gl + $gw}] [expr {$b0 + 5.0}]
+set x0 [lindex $ring1 0]
+via 1 3 [expr {$x0 - 0.2}] -17.5 [expr {$x0 + 0.4}] -14.5
+pin VSS m3 -48.0 -17.5 [expr {$x0 + 0.4}] -14.5
 
 # ---- DRN and VCAS ----------------------------------------------------------------
 lassign $drn x0 y0 x1 y1
@@ -686,25 +736,28 @@ dict set count(DRN) m2 [format %.2f [expr {$y1 - $y0}]]
 set drnstrap [moved [list $x0 [expr {$y1 + 1.0}] $x1 [expr {$y1 + 3.0}]]]
 
 # ---- Gate bias resistor and the replica's nets -------------------------------------
-# XRB stands right of the ring, between the VB1 track and the gate feed
-lassign [resistor XRB 28.4 1 -1.0] right heads
+# XRB stands right of the ring, its GATE end on the right gate strap and its
+# VB1 end on the VB1 track
+lassign [resistor XRB [expr {[lindex $ring1 2] + 1.2}] 1 -1.0] right heads
 lassign $heads n0 hx ya yb n1 hx2 yc yd
 set yg [expr {($ya + $yb) / 2.0}]
 set yv [expr {($yc + $yd) / 2.0}]
-via 1 4 [expr {$hx-0.17}] [expr {$yg-0.3}] [expr {$hx+0.17}] [expr {$yg+0.3}]
-rect m4 $gr -1.5 [expr {$hx+0.17}] 1.5
+via 1 3 [expr {$hx-0.17}] [expr {$yg-0.3}] [expr {$hx+0.17}] [expr {$yg+0.3}]
+rect m3 $gr [expr {$yg-0.3}] [expr {$hx+0.17}] [expr {$yg+0.3}]
 via 1 3 [expr {$hx-0.17}] [expr {$yv-0.3}] [expr {$hx+0.17}] [expr {$yv+0.3}]
 lassign [list $yv [expr {$yv - 1.2}] [expr {$yv - 2.4}]] tvb1 tmidr tvcas
-rect m2 {*}[lrange $vb1 0 2] [expr {$tvb1 + 0.3}]
-rect m2 [lindex $vb1 0] [expr {$tvb1-0.35}] [expr {$xv+0.5}] [expr {$tvb1+0.35}]
-via 2 3 [expr {$xv+0.2}] [expr {$tvb1-0.3}] [expr {$xv+0.5}] [expr {$tvb1+0.3}]
+rect m2 [expr {$xv-0.13}] [expr {$yt+0.3}] [expr {$xv+0.13}] [expr {$tvb1+0.3}]
+via 2 3 [expr {$xv-0.15}] [expr {$tvb1-0.3}] [expr {$xv+0.15}] [expr {$tvb1+0.3}]
 lassign $midr x0 y0 x1 y1
+set xm [expr {($x0 + $x1) / 2.0}]
 rect m2 $x0 $y0 $x1 [expr {$tmidr + 0.3}]
-via 2 3 $x0 [expr {$tmidr-0.3}] $x1 [expr {$tmidr+0.3}]
+via 2 3 [expr {$xm-0.15}] [expr {$tmidr-0.3}] [expr {$xm+0.15}] [expr {$tmidr+0.3}]
 lassign $m2join x0 y0 x1 y1
 via 1 2 $x0 [expr {$tvcas-0.15}] $x1 [expr {$tvcas+0.15}]
 via 2 3 $x0 [expr {$tvcas-0.15}] [expr {$x1+0.3}] [expr {$tvcas+0.15}]
-set corein [dict create VB1 [expr {$xv+0.15}] MIDR [lindex $midr 0] VCAS $x0]
+set corein [dict create VB1 [expr {$xv-0.15}] MIDR [expr {$xm-0.15}] VCAS $x0]
+set corering [moved $ring1]
+set vss [moved [list -48.0 -17.5 [expr {[lindex $ring1 0] + 0.4}] -14.5]]
 
 # ============================================================================
 # Drain load
@@ -781,7 +834,6 @@ via 2 4 [expr {$hx2-0.3}] [expr {$ym+1.2}] [expr {$hx2+0.3}] [expr {$ym+1.8}]
 rect m4 [expr {$hx2-0.3}] [expr {$ym+1.2}] [expr {$hx2+0.3}] $b1
 rect m4 [expr {$hx2-0.3}] $b0 [expr {$a0+2.0}] $b1
 set cgplate [moved $cg_plate]
-set corering [moved $ring1]
 set loadring [moved $ring2]
 set cdland [moved $cd_land]
 
@@ -846,7 +898,7 @@ rect m2 [expr {[stripe XMS 69]-0.13}] [expr {$yt+1.0}] [expr {[stripe XMS 70]+0.
 rect m1 [expr {[finger XMS 68]-0.15}] [expr {$yt+0.16}] [expr {[finger XMS 69]+0.15}] [expr {$yt+0.42}]
 via 1 2 [expr {[stripe XMS 69]-0.13}] [expr {$yt+0.16}] [expr {[stripe XMS 69]+0.13}] [expr {$yt+0.42}]
 set ibias [moved [list [expr {[stripe XMS 69]-0.13}] [expr {$yt+1.0}] [expr {[stripe XMS 70]+0.13}] [expr {$yt+1.6}]]]
-set neighbours(XMR) [list XMS [finger XMS 67] XMR [finger XMS 68] DXMR [finger XMS 69]]
+set neighbours(XMR) [list XMS XMS [finger XMS 67] [finger XMS 68] [finger XMS 68] DXMR [finger XMS 69]]
 set ring3 [list [expr {[stripe XMS 0] - 2.6}] $tie [expr {[stripe XMS 70] + 1.0}] [expr {$yt + 5.2}]]
 ring p {*}$ring3
 lassign $sink_vss x0 y0 x1 y1
@@ -1095,23 +1147,12 @@ pin PAD m4 0 $b0 $a0 $b1
 lassign $ci_plate a0 b0 a1 b1
 pin LGA m3 0 [expr {($b0 + $b1) / 2.0 - 2.0}] $a0 [expr {($b0 + $b1) / 2.0 + 2.0}]
 
-# ---- GATE, SRC and VSS on the input edge -----------------------------------------------
-lassign $gatepin a0 b0 a1 b1
-pin GATE m4 0 $b0 $a0 $b1
-lassign $srcpin a0 b0 a1 b1
-pin SRC m3 0 $b0 $a0 $b1
-lassign $corering x0 y0 x1 y1
-set vss [list 0 [expr {$b0 - 4.0}] [expr {$x0 + 0.4}] [expr {$b0 - 0.5}]]
-rect m1 [expr {$x0 - 0.2}] [lindex $vss 1] [expr {$x0 + 0.2}] $y0
-via 1 3 [expr {$x0 - 0.2}] [lindex $vss 1] [expr {$x0 + 0.4}] [lindex $vss 3]
-pin VSS m3 {*}$vss
-
 # ---- VSS trunk on metal 5 from the pin to the sink's star point -----------------------
 # Only the sink returns its current here; the other blocks join at their rings.
 lassign $star s0 t0 s1 t1
 set trunk [list 2.0 [expr {$t0 - 8.0}] $s1 $t1]
 strap VSS 5 {*}$trunk
-via 3 5 2.0 [lindex $vss 1] [expr {$x0 - 1.0}] [lindex $vss 3] VSS
+via 3 5 2.0 [lindex $vss 1] [expr {[lindex $corering 0] - 1.0}] [lindex $vss 3] VSS
 via 4 5 $s0 [expr {$t1 - 4.4}] $s1 $t1 VSS
 lassign $bvss x0 y0 x1 y1
 via 1 5 [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x0 + 0.8}] [expr {$y0 + 0.8}]
@@ -1230,10 +1271,11 @@ foreach name [lsort [array names pins]] {
     puts [format "port %-8s %5.1f um from the edge" $name $d]
 }
 foreach name {XM1R XMR} {
-    lassign $neighbours($name) left lx self sx right rx
-    puts [format "replica %-5s between %s and %s at %.2f um pitch" $name $left $right [expr {$sx - $lx}]]
+    lassign $neighbours($name) row left lx first last right rx
+    puts [format "replica %-4s in the row of %s, between %s and %s, fingers %.2f and %.2f um from them" \
+              $name $row $left $right [expr {$first - $lx}] [expr {$rx - $last}]]
 }
-foreach path {GATE SRC DRN OUT VDD VSS} {
+foreach path {GATE SRC MID DRN OUT VDD VSS} {
     puts "path $path: $count($path)"
 }
 

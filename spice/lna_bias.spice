@@ -33,12 +33,13 @@ XPK   PK    PB    VDD VDD  sky130_fd_pr__pfet_01v8  L=1     W=5    nf=1
 +     ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * ---- M1 replica ---------------------------------------------------------------
-* One 5 um finger of M1 (90 fingers) and half a finger of M2. The cascode at
-* VCAS holds the replica drain near the drain voltage of M1. XPR feeds 53 uA,
-* 6 percent over 1/90 of 4.5 mA, because the loss of Ls drops about 7 mV at the
-* source of M1.
-XM1R  MIDR  VB1   VSS VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=5    nf=1
-+     ad=1.45   as=1.45   pd=10.58  ps=10.58
+* Two 2.5 um fingers of M1 (180 fingers) and half a finger of M2. The cascode
+* at VCAS holds the replica drain near the drain voltage of M1. XPR feeds
+* 53 uA, 6 percent over 1/90 of 4.5 mA, because the loss of Ls drops about
+* 7 mV at the source of M1.
+* Two fingers keep M1's finger width, which M1 halved for its gate resistance
+XM1R  MIDR  VB1   VSS VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=5    nf=2
++     ad=0.725  as=1.45   pd=5.58   ps=11.16
 XM2R  VB1   VCAS  MIDR VSS sky130_fd_pr__nfet_01v8  L=0.15  W=2.5  nf=1
 +     ad=0.725  as=0.725  pd=5.58   ps=5.58
 XCB   VB1   VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
