@@ -365,7 +365,7 @@ proc polybus {name side a b} {
     set f1 [finger $name $b]
     rect poly [expr {$f0-0.165}] [expr {$e+$side*0.11}] [expr {$f1+0.165}] [expr {$e+$side*0.78}]
     rect li [expr {$f0-0.165}] [expr {$e+$side*0.19}] [expr {$f1+0.165}] [expr {$e+$side*0.70}]
-    set bar [list [expr {$f0-0.2}] [expr {$e+$side*0.16}] [expr {$f1+0.2}] [expr {$e+$side*1.26}]]
+    set bar [list [expr {$f0-0.2}] [expr {$e+$side*0.16}] [expr {$f1+0.2}] [expr {$e+$side*0.82}]]
     rect m1 {*}$bar
     for {set k $a} {$k <= $b} {incr k} {
         set x [finger $name $k]
@@ -388,14 +388,16 @@ proc gateband {name side dirs x0 x1} {
     dict with geo($name) {}
     set e [expr {$cy + $side * $w / 2.0}]
     polybus $name $side 0 [expr {$nf-1}]
+    # A column at every fourth stripe, short and under a narrow strap, keeps
+    # the gate's coupling to the leads that cross the band small
     set away [expr {$side < 0 ? "u" : "d"}]
     for {set k 1} {$k < $nf} {incr k} {
-        if {[lindex $dirs $k] eq $away} {
+        if {[lindex $dirs $k] eq $away && $k % 4 < 2} {
             set x [stripe $name $k]
-            via 1 3 [expr {$x-0.15}] [expr {$e+$side*0.21}] [expr {$x+0.15}] [expr {$e+$side*1.21}] GATE
+            via 1 3 [expr {$x-0.15}] [expr {$e+$side*0.21}] [expr {$x+0.15}] [expr {$e+$side*0.77}] GATE
         }
     }
-    set strap [list $x0 [expr {$e+$side*0.185}] $x1 [expr {$e+$side*2.16}]]
+    set strap [list $x0 [expr {$e+$side*0.185}] $x1 [expr {$e+$side*0.985}]]
     strap GATE 3 {*}$strap
     return $strap
 }
@@ -677,10 +679,10 @@ tapline p [lindex $ring1 0] [expr {($y0 + $y1) / 2.0}] [lindex $ring1 2] [expr {
 # ---- MID bars joined on metal 4 at both ends ---------------------------------------
 lassign $mida a0 b0 a1 b1
 lassign $midb c0 d0 c1 d1
-foreach x [list $a0 [expr {$a1 - 2.0}]] {
-    via 2 4 $x [expr {$b0+0.05}] [expr {$x+2.0}] [expr {$b1-0.05}] MID
-    via 2 4 $x [expr {$d0+0.05}] [expr {$x+2.0}] [expr {$d1-0.05}] MID
-    strap MID 4 $x [expr {$d0+0.05}] [expr {$x+2.0}] [expr {$b1-0.05}]
+foreach x [list $a0 [expr {$a1 - 1.2}]] {
+    via 2 4 $x [expr {$b0+0.05}] [expr {$x+1.2}] [expr {$b1-0.05}] MID
+    via 2 4 $x [expr {$d0+0.05}] [expr {$x+1.2}] [expr {$d1-0.05}] MID
+    strap MID 4 $x [expr {$d0+0.05}] [expr {$x+1.2}] [expr {$b1-0.05}]
 }
 dict set count(MID) m2 [format %.2f [expr {$b1 - $b0}]]
 
@@ -691,13 +693,12 @@ foreach r $straps {
     via 3 4 $gl $y0 [expr {$gl + $gw}] $y1 GATE
     lappend ys $y0 $y1
 }
+lassign [lindex $straps 1] x0 yf0 x1 y1
+set yf1 [expr {$yf0 + 1.7}]
 set g0 [tcl::mathfunc::min {*}$ys]
-set g1 [tcl::mathfunc::max {*}$ys]
+set g1 [tcl::mathfunc::max $yf1 {*}$ys]
 strap GATE 4 $gl $g0 [expr {$gl + $gw}] $g1
 strap GATE 3 $gr $g0 [expr {$gr + 3.8}] $g1
-lassign [lindex $straps 1] x0 y0 x1 y1
-set yf0 [expr {$y0 + 0.15}]
-set yf1 [expr {$y1 - 0.15}]
 via 3 5 $gr $yf0 [expr {$gr + 3.8}] $yf1 GATE
 strap GATE 5 $gl $yf0 [expr {$gr + 3.8}] $yf1
 
@@ -706,18 +707,17 @@ lassign $src x0 y0 x1 y1
 via 2 3 $x0 [expr {$y0+0.05}] $x1 [expr {$y1-0.05}] SRC
 strap SRC 3 [expr {$gl - 2.2}] $y0 $x1 $y1
 strap SRC 4 [expr {$a0 + 2.5}] $y0 [expr {$a1 - 2.5}] $y1 1
-# Metal 5 over the SRC bar stands 1.6 um clear of the VSS trunk below and of
-# the gate feed above
-strap SRC 5 -47.6 -5.4 $x1 1.2
-via 4 5 [expr {$a0 + 2.5}] -5.4 [expr {$a1 - 2.5}] $y1 SRC
-via 3 5 -47.0 -5.4 -43.0 1.04 SRC
+# Metal 5 stays over the SRC bar, off the gate straps
+strap SRC 5 [expr {$gl - 2.2}] [expr {$y0 + 0.25}] $x1 [expr {$y1 - 0.25}]
+via 4 5 [expr {$a0 + 2.5}] [expr {$y0 + 0.25}] [expr {$a1 - 2.5}] [expr {$y1 - 0.25}] SRC
+via 3 5 [expr {$gl - 1.9}] [expr {$y0 + 0.25}] [expr {$gl - 0.45}] [expr {$y1 - 0.25}] SRC
 dict set count(SRC) m2 [format %.2f [expr {$y1 - $y0}]]
 lassign $mim(XCGS) w
 set hx [expr {($w + 3.06) / 2.0}]
 lassign [caps XCGS [expr {$gl - 1.6 - $hx}] [expr {($y0 + $y1) / 2.0}] top] cgs_plate cgs_land
 lassign $cgs_plate a0 b0 a1 b1
-rect m3 -47.0 $b0 $a1 $b1
-pin SRC m3 -48.0 $b0 -47.0 $b1
+rect m3 -47.0 -14.0 $a1 $b1
+pin SRC m3 -48.0 -14.0 -47.0 $b1
 lassign $cgs_land a0 b0 a1 b1
 # Metal 4 stays under 3 um here, so the bar does not count as wide metal
 set b1 [expr {$b0 + 1.76}]
@@ -1150,8 +1150,12 @@ pin LGA m3 0 [expr {($b0 + $b1) / 2.0 - 2.0}] $a0 [expr {($b0 + $b1) / 2.0 + 2.0
 # ---- VSS trunk on metal 5 from the pin to the sink's star point -----------------------
 # Only the sink returns its current here; the other blocks join at their rings.
 lassign $star s0 t0 s1 t1
-set trunk [list 2.0 [expr {$t0 - 8.0}] $s1 $t1]
+set trunk [list 78.0 [expr {$t0 - 8.0}] $s1 $t1]
 strap VSS 5 {*}$trunk
+# Under M1 the trunk runs low, clear of the gate straps and of the SRC and MID bars
+lassign $vss v0 w0 v1 w1
+strap VSS 5 2.0 [expr {$w0 - 8.5}] 80.0 [expr {$w0 - 0.5}]
+strap VSS 5 2.0 [expr {$w0 - 8.5}] [expr {$v1 - 1.0}] $w1
 via 3 5 2.0 [lindex $vss 1] [expr {[lindex $corering 0] - 1.0}] [lindex $vss 3] VSS
 via 4 5 $s0 [expr {$t1 - 4.4}] $s1 $t1 VSS
 lassign $bvss x0 y0 x1 y1
