@@ -609,6 +609,153 @@ a private kind-analog configuration that holds the blocks as cells.
    det_gain_mm from 0.206 to 0.521 dB (0.295 dB without mismatch), where the first six samples
    of the m-joined record of results/mismatch-det-tt.csv spread from 0.104 to 0.736 dB.
 
+5.20 Floorplan of the flat drawing
+   lna_rf is drawn flat in its top cell by layout/lna_rf.tcl, 314.1 x 313.6 um (98,511 um2),
+   with every port on an edge, so that the coils and the bond wires reach the core without
+   leads of their own. PAD and LGA sit on the left edge above Cin, and GATE, SRC and VSS beside
+   M1. DRN and VDD share the top edge, RFOUT is alone on the right edge, opposite the input,
+   and the bias and detector ports stand on the bottom edge under the detector. The detector's
+   tap strips keep PAD at the top, then a grounded metal 3 and metal 4 bar and the grounded
+   plates of XCP, and the RFOUT cells below them, so that no PAD bar runs beside an RFOUT bar.
+   The VSS trunk on metal 5 runs from the VSS pin below M1 to the sink, and only the sink and
+   its reference return their current on it. The ports as the script printed them are listed
+   below.
+
+   =====================================================  ======  ====================
+   Ports                                                  Edge    Distance to the edge
+   =====================================================  ======  ====================
+   PAD, LGA, GATE, SRC, VSS                               left    0.0 um
+   DRN, VDD                                               top     0.0 um
+   RFOUT                                                  right   0.0 um
+   IBIAS, VBC, VDET, DET_EN, SEL_OUT, SEL_IN              bottom  0.0 um
+   =====================================================  ======  ====================
+
+   M1 is 180 fingers of 2.5 um in two mirrored rows of 90. The sources of both rows meet on one
+   SRC bar between the rows, and the drains on MID bars above and below, joined on metal 4 at
+   both ends of the rows. Every finger is contacted at both ends on a continuous poly bus with
+   two rows of poly contacts. Each of the four buses has via columns at every fourth stripe up
+   to a 0.8 um metal 3 strap. The straps meet a 3.3 um metal 4 bar at the left end and a 3.8 um
+   metal 3 bar at the right end, and a metal 5 bar over the top strap feeds the right end from
+   the GATE feed. A substrate tap runs between the rows, because the rows would otherwise lie
+   more than 15 um from a tap (LU.2). The replicas stand in the rows of their originals, as
+   printed by the script in the table below.
+
+   =======  ============  ======================================  ===================
+   Replica  Row           Neighbours                              Finger spacing
+   =======  ============  ======================================  ===================
+   XM1R     M1, upper     dummy fingers DM1R_left and DM1R_right  1.44 um each side
+   XMR      sink XMS      the sink's last finger and dummy DXMR   0.79 um each side
+   =======  ============  ======================================  ===================
+
+   The gate and source resistances are estimates from the drawn widths and the kit's sheet and
+   cut values (poly 48.2 ohm/sq, one poly contact 152 ohm), because the extraction carries
+   capacitance only. The channel term is R_sheet * W_f / L / 12 / nf for a finger contacted at
+   both ends. The straps and feeds were solved as a resistor network with the current drawn
+   evenly at the via columns, and the source strap with the current entering evenly along the
+   SRC bar.
+
+   ===============================================  ==========
+   Gate term                                        Resistance
+   ===============================================  ==========
+   Channel poly, 180 fingers of 2.5 um              0.37 ohm
+   Poly contacts, 720                               0.21 ohm
+   Metal 1 contacts, 360                            0.03 ohm
+   Via columns, 90 of one via 1 and one via 2       0.09 ohm
+   Straps, end bars, metal 5 bar and GATE feed      0.36 ohm
+   Total at the GATE port                           1.05 ohm
+   ===============================================  ==========
+
+   The source from the SRC port to the stripes comes to 0.18 ohm: 0.15 ohm in the strap of
+   metals 3, 4 and 5 over the SRC bar and 0.04 ohm in the leads and cuts of the stripes. The
+   table below gives each current path's narrowest strap and its cuts as the script counted
+   them, with the least margin against the kit's limits at 90 C.
+
+   ======  =======  ==========================================  =================  ======
+   Path    Current  Cuts                                        Narrowest strap    Margin
+   ======  =======  ==========================================  =================  ======
+   SRC     4.5 mA   via2 1080, via3 954, via4 48                metal 2, 4.0 um    2.5
+   MID     2.3 mA   via2 36, via3 36 (each end of the join)     metal 4, 1.2 um    3.6
+   DRN     4.5 mA   via2 318, via3 111                          metal 2, 2.5 um    1.6
+   OUT     6.8 mA   via2 864, via3 30                           metal 2, 3.8 um    1.6
+   VDD     6.8 mA   via2 414, via3 414, via4 8                  metal 2, 3.8 um    1.6
+   VSS     6.8 mA   via2 1215, via3 2254, via4 79               metal 2, 3.8 um    1.6
+   ======  =======  ==========================================  =================  ======
+
+   The rows at tt on the extraction (``make extracted``, then ``signoff sim signoff/lna.toml sp
+   sp_test noise power --corner tt --samples 0 -j 1``) are compared below with the extraction of
+   the drawing before this one.
+
+   ==========  ===============  ==================  ==========
+   Row         This drawing     Previous drawing    Limit
+   ==========  ===============  ==================  ==========
+   S21         13.46 dB         14.11 dB            >= 11 dB
+   S11         -22.57 dB        -21.41 dB           <= -9 dB
+   NF          3.01 dB          2.70 dB             <= 4.5 dB
+   K, normal   11.07            2.34                >= 1
+   Power       20.46 mW         20.44 mW            <= 21 mW
+   ==========  ===============  ==================  ==========
+
+   The 0.65 dB of S21 and 0.31 dB of NF come from the gate's four contact buses and their straps,
+   which the extraction gives 180 fF against 66 fF on the previous gate (48 fF to MID, 67 fF to
+   SRC and 64 fF to VSS). On the schematic the new finger width moves S21 by 0.08 dB and NF by
+   less than 0.01 dB. The extraction carries no resistance, so neither figure holds the gate
+   resistance, about 20 ohm on the previous drawing (review finding E4) and 1.05 ohm now.
+
+5.21 Plate leads across band A
+   The TO plate of XCSO and the SW plate of XCCD were led to their drops at heights inside band
+   A, where the port and supply tracks cross the drops, so TO was shorted to SEL_IN and SW to
+   VSS. Every bar and plate beside band A now lands on its drop above or below the band.
+
+5.22 Bias rows on one column
+   The bias nfet row started at the same x as the pfet row, so the gate lead of XMN and the lead
+   of the XPD diode shared a column and IBIAS was shorted to PB. The nfet row now stands left of
+   the pfet row, and the IBIAS and VBC port columns were moved clear of XRC's leads, which had
+   shorted IBIAS to VSS.
+
+5.23 Resistor leads on a row's rail
+   The resistor row after the detector's pfet row took that row's VDD rail for its VDD end,
+   where no ring runs, and XRL's VDD end stayed open. Resistor leads now go to their tracks.
+
+5.24 Via 1 grown outward below a band
+   On rows below a band the via 1 box of each stripe was taken from the far side of the stripe
+   and reached 0.05 um past the diffusion, which gave 1668 met1.2 and 298 via.5a errors. The
+   box is now ordered before it is drawn.
+
+5.25 Metal 5 slivers at via 4
+   The kit's via 4 grows metal 5 by 0.12 um past its box, which left slivers under 1.6 um
+   (met5.1), and the VDD spine ended 0.38 um above the VSS trunk (met5.2). Via 4 boxes are now
+   kept 0.12 um inside the metal, and the spine starts 1.8 um above the trunk.
+
+5.26 Floating plate of XCG
+   The VSS lead of XCG's bottom plate landed left of the load ring and reached nothing. It now
+   lands on the ring's top side.
+
+5.27 Sources of M1 open after the redraw
+   XCGS moved left with the wider gate bar, and the SRC strap still began at the old plate
+   edge, so the sources of both rows lost the SRC port. The strap now begins at the plate.
+
+5.28 Gate shorted to SRC by a via stack
+   The metal 4 of the SRC via stack beside the gate's left bar touched that bar. The stack
+   stands 0.45 um clear of it.
+
+5.29 Wide metal 4 at XCGS
+   The GATE feed joined XCGS's top-plate bar over a height above 3 um, and the plate's metal 4
+   strip then failed met4.5a. The feed's metal 4 stays under 3 um, and metal 5 carries the rest.
+
+5.30 Gate parasitics of the first both-ended draw
+   The first draw of the two rows had a 1.0 um via column at every free stripe under 2 um
+   straps, SRC metal 5 over the gate straps and the VSS trunk under the lower row. The
+   extraction gave the gate 268 fF, and S21 fell to 12.96 dB and NF rose to 3.28 dB at tt. The
+   columns now stand at every fourth stripe, 0.56 um tall, under 0.8 um straps, the trunk runs
+   below M1, and SRC metal 5 stays over the SRC bar, which brought the gate to 180 fF.
+
+5.31 Failures met before this record
+   A reused variable in the gate-strap loop left the SRC strap 1.1 um tall over the gate strap
+   and shorted GATE to SRC. The dummy procedure took M1's centre and shorted GATE, SRC and VSS.
+   Cin's PAD riser touched the strip bars (PAD to VSS). The DRN run to the follower crossed the
+   VSS bridge. XCF's VDET via landed on band B's DET_EN track. Each was fixed by moving the
+   shape that crossed.
+
 6. Model
 ========
 

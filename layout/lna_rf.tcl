@@ -98,22 +98,22 @@ array set mim {
     XCF  {6    6  1 VDET  VSS}
 }
 
-# Poly resistors: kind, segment length, segments, then the nets at the
-# track-facing end and at the far end. A snake's end segments carry the heads,
-# so its segments are drawn longer than an equal share of the length.
+# Poly resistors: kind, length of a bar, then the nets at the track-facing end
+# and at the far end. A snake gives its segments before the nets; its end
+# segments carry the heads, so they are drawn longer than an equal share.
 array set res {
-    XRD1 {5p73 2.2   1 LOADT LOADC}
-    XRD2 {5p73 2.2   1 LOADT LOADC}
+    XRD1 {5p73 2.2   LOADT LOADC}
+    XRD2 {5p73 2.2   LOADT LOADC}
+    XRB  {0p35 10    VB1   GATE}
+    XRBD {0p35 15    SB    VSS}
+    XRL  {2p85 11.5  VDET  VDD}
     XRG  {0p35 12.02 2 VCAS  LOADG}
-    XRB  {0p35 10    1 VB1   GATE}
     XRS  {0p35 13.45 4 IBIAS VBS}
     XRC  {0p35 10.02 2 CR    VSS}
     XRI  {0p35 12.91 8 TI    MI}
     XRO  {0p35 12.91 8 TO    MO}
     XRSW {0p35 7.02  2 SW    VSS}
     XRGD {0p35 7.02  2 VBL   DG}
-    XRBD {0p35 15    1 SB    VSS}
-    XRL  {2p85 11.5  1 VDET  VDD}
 }
 
 # ============================================================================
@@ -180,9 +180,11 @@ proc via {a b x0 y0 x1 y1 {path ""}} {
 proc strap {path layer x0 y0 x1 y1 {down 0}} {
     global count
     rect m$layer $x0 $y0 $x1 $y1
-    if {![dict exists $count($path) m$layer]} {
-        dict set count($path) m$layer [format %.2f [expr {min(abs($x1-$x0), abs($y1-$y0))}]]
+    set width [expr {min(abs($x1-$x0), abs($y1-$y0))}]
+    if {[dict exists $count($path) m$layer]} {
+        set width [expr {min($width, [dict get $count($path) m$layer])}]
     }
+    dict set count($path) m$layer [format %.2f $width]
     if {$down} {
         via [expr {$layer-1}] $layer $x0 $y0 $x1 $y1 $path
     }
@@ -464,6 +466,10 @@ proc caps {name cx cy {side top} {bar 2.4}} {
 proc resistor {name x side y} {
     global res
     lassign $res($name) kind l nx near far
+    if {[llength $res($name)] == 4} {
+        lassign $res($name) kind l near far
+        set nx 1
+    }
     set p [sky130::sky130_fd_pr__res_high_po_${kind}_defaults]
     dict set p l $l
     dict set p nx $nx
@@ -608,7 +614,7 @@ proc resrow {names side y x} {
         set jog 0
         foreach {net hx ya yb} $heads {
             lead $net $hx [expr {min($ya,$yb)}] [expr {max($ya,$yb)}] 0.15 mid $jog
-            if {[lindex $::res($name) 2] == 1} {
+            if {[llength $::res($name)] == 4} {
                 set jog [expr {$right - $hx + 0.9}]
             }
         }
