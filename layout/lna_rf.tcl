@@ -639,9 +639,12 @@ set gr 22.2
 set gw 3.3
 set yt 2.5
 set tie -17.78
+lassign $dev(XM1) type w l nf
+set fw [expr {$w / double($nf)}]
+set half [expr {$nf / 2}]
 foreach {name cy first} {XM1A 1.25 d XM1B -10.57 u} {
-    mos $name nfet 2.5 0.15 90 0 $cy
-    set m1dirs($name) [alternate 90 $first]
+    mos $name $type $fw $l $half 0 $cy
+    set m1dirs($name) [alternate $half $first]
 }
 lassign [leads XM1A $m1dirs(XM1A) 2.66 4.0 2.66 2.5] src mida
 lassign [leads XM1B $m1dirs(XM1B) 2.66 2.5 2.66 4.0] midb src
@@ -653,11 +656,12 @@ foreach {name side} {XM1A -1 XM1A 1 XM1B -1 XM1B 1} {
 # ---- Dummies and the replica ---------------------------------------------------
 set xd [expr {[finger XM1A 0] - 1.44}]
 set xr [expr {[finger XM1A 89] + 1.44}]
-mos XM1R nfet 2.5 0.15 2 [expr {$xr + 1.68}] 1.25
+lassign $dev(XM1R) type w l nf
+mos XM1R $type [expr {$w / double($nf)}] $l $nf [expr {$xr + 1.68}] 1.25
 set xr2 [expr {[finger XM1R 1] + 1.44}]
 foreach {name x cy} [list DM1A $xd 1.25 DM1B $xd -10.57 DM1B_right $xr -10.57 \
                          DM1R_left $xr 1.25 DM1R_right $xr2 1.25] {
-    dummy $name nfet 2.5 0.15 $x $cy $tie
+    dummy $name nfet $fw 0.15 $x $cy $tie
 }
 set neighbours(XM1R) [list XM1A DM1R_left $xr [finger XM1R 0] [finger XM1R 1] DM1R_right $xr2]
 lassign [leads XM1R {d u d} 1.5 0.5 2.66 0.5] rvss midr
