@@ -85,7 +85,7 @@ array set mim {
     XCV  {28   8  2 VDD   VSS}
     XCD  {23.3 3  3 DRN   LOADC}
     XCO  {23.3 3  3 OUT   RFOUT}
-    XCGS {11   1  1 GATE  SRC}
+    XCGS {10   1  1 GATE  SRC}
     XCC  {30   1  1 VCAS  VSS}
     XCG  {30   1  1 LOADG VSS}
     XCS  {30   1  1 VBS   VSS}

@@ -15,9 +15,11 @@ XM2   DRN  VCAS  MID  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=225  nf=45
 +     ad=33.35  as=33.35  pd=243.3  ps=243.3
 
 * ---- Gate-source capacitor --------------------------------------------------
-* 0.25 pF beside M1 lowers the gate swing for core IIP3. Keep it small, because
-* NF rises about 0.5 dB for every further 0.25 pF.
-XCGS  GATE SRC   sky130_fd_pr__cap_mim_m3_1  w=11  l=11
+* About 0.25 pF beside M1 lowers the gate swing for core IIP3. Keep it small,
+* because NF rises about 0.5 dB for every further 0.25 pF. The drawn gate bus
+* adds 67 fF from GATE to SRC, 39 fF more than the earlier drawing, so the
+* plate is 10 um rather than 11 um and the sum stays as it was.
+XCGS  GATE SRC   sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 
 * ---- Cascode gate bypass ------------------------------------------------------
 XCC   VCAS VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
