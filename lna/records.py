@@ -540,12 +540,18 @@ CASES += tuple(
     for bench in MODES for corner in CORNERS)
 
 # ---- Gate resistance of M1 in series with GATE
-GATE_OHMS = (0, 2, 20)
+# 1.5 ohm is the drawn gate of design note 5.20 rounded up to the next 0.5 ohm
+GATE_OHMS = (0, 1.5, 2, 20)
+
+
+def ohms_name(ohms):
+    return f"{ohms:g}".replace(".", "p")
+
 
 CASES += tuple(
-    Case(f"gate_r{ohms}_{corner}", "noise", corner, report=("nf_db",),
-         patch=f"tests/cases/gate_{ohms}ohm.patch" if ohms else "",
-         about=f"normal-mode NF with {ohms} ohm between the gate coil and GATE, on the "
+    Case(f"gate_r{ohms_name(ohms)}_{corner}", "noise", corner, report=("nf_db",),
+         patch=f"tests/cases/gate_{ohms_name(ohms)}ohm.patch" if ohms else "",
+         about=f"normal-mode NF with {ohms:g} ohm between the gate coil and GATE, on the "
                "extracted core whose extraction holds no gate resistance")
     for ohms in GATE_OHMS for corner in ("tt", "ss"))
 

@@ -472,22 +472,22 @@ def test_bond_wire_patch_applies_to_both_benches(tmp_path):
 
 def test_gate_cases_run_each_resistance_at_tt_and_ss_on_the_extraction():
     cases = {case.name: case for case in records.CASES}
-    for ohms in (0, 2, 20):
+    for name in ("0", "1p5", "2", "20"):
         for corner in ("tt", "ss"):
-            case = cases[f"gate_r{ohms}_{corner}"]
+            case = cases[f"gate_r{name}_{corner}"]
             assert (case.bench, case.corner, case.report) == ("noise", corner, ("nf_db",))
             assert not case.schematic and not case.expect
-            assert case.patch == (f"tests/cases/gate_{ohms}ohm.patch" if ohms else "")
+            assert case.patch == (f"tests/cases/gate_{name}ohm.patch" if name != "0" else "")
 
 
-@pytest.mark.parametrize("ohms", [2, 20])
-def test_gate_patch_puts_its_resistor_between_the_coil_and_gate(tmp_path, ohms):
-    patch = f"tests/cases/gate_{ohms}ohm.patch"
+@pytest.mark.parametrize("name, ohms", [("1p5", "1.5"), ("2", "2"), ("20", "20")])
+def test_gate_patch_puts_its_resistor_between_the_coil_and_gate(tmp_path, name, ohms):
+    patch = f"tests/cases/gate_{name}ohm.patch"
     assert "deliberate test case" in (PROJECT / patch).read_text().splitlines()[0]
     assert records.patched_files(PROJECT / patch) == ["spice/lna.spice"]
     deck = (applied(tmp_path, patch) / "spice/lna.spice").read_text()
     assert re.search(r"^XLG\s+LGA\s+GATER\s+coil\s+l=5\.1n\s*$", deck, re.MULTILINE)
-    assert re.search(rf"^RGATE\s+GATER\s+GATE\s+{ohms}\s*$", deck, re.MULTILINE)
+    assert re.search(rf"^RGATE\s+GATER\s+GATE\s+{re.escape(ohms)}\s*$", deck, re.MULTILINE)
     assert re.search(r"^XRF\s+PAD\s+LGA\s+GATE\s", deck, re.MULTILINE)
 
 
