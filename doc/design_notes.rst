@@ -784,13 +784,16 @@ a private kind-analog configuration that holds the blocks as cells.
 5.20 Resistance and current figures of the layout
    The extraction of lna_rf carries capacitance only, so the resistance of its wiring and the
    current density in its cuts and straps are worked out by hand from the shapes that
-   layout/lna_rf.tcl draws. Every figure of this note belongs to the drawing before its redraw
-   (pending row layout_v2). The redraw must bring M1's gate resistance below 2 ohm and its
-   source resistance below 0.2 ohm, and keep every cut and strap inside the kit's average
-   current limit at 90 C. layout/resistance.py holds the shapes, named as the layout script
-   draws them, and makes the sums, which ``python3 layout/resistance.py`` prints. With
-   ``--gds build/layout/lna_rf.gds`` it compares the cut count that Magic's rule gives for 18
-   drawn contact rectangles with the cuts in the GDS of ``make layout``, and every count agreed.
+   layout/lna_rf.tcl draws. Every figure of this note belongs to the two-row drawing in the
+   tree (note 5.21), and the previous column holds the drawing before the redraw, whose script
+   is layout/lna_rf.tcl at commit 35c06c8. The redraw was to bring M1's gate resistance below
+   2 ohm and its source resistance below 0.2 ohm, and keep every cut and strap inside the kit's
+   average current limit at 90 C. layout/resistance.py holds the shapes, named as the layout
+   script draws them, and makes the sums, which ``python3 layout/resistance.py`` prints. With
+   ``--gds build/layout/lna_rf.gds`` it compares the cut count that Magic's rule gives for 36
+   drawn contact rectangles, at least one on every array of every path, with the cuts in the
+   GDS of ``make layout``, and every count agreed. Its gate, SRC and VSS arrays add up to the
+   counts that the script prints on its "path" lines.
 
    The kit values are listed below. Sheets, cuts and limits are those of the nom technology LEF
    of sky130_fd_sc_hd, which gives no limit for licon. Poly and the contacts on poly and
@@ -821,182 +824,213 @@ a private kind-analog configuration that holds the blocks as cells.
    The sums use the following rules.
 
    * A contact rectangle of side d holds floor((d - 2*b + s)/(c + s)) cuts along that side,
-     with Magic's border b, cut c and space s (squares-grid in the cifoutput section).
+     with Magic's border b, cut c and space s (squares-grid in the cifoutput section). Via 4
+     boxes are taken 0.12 um inside the drawn metal, as the script draws them.
    * A finger of width W_f and length L has an effective poly resistance of
      R_sh*W_f/(3*L) when it is contacted at one end and R_sh*W_f/(12*L) at both ends, and the
-     nf fingers are in parallel.
+     fingers are in parallel.
    * A line of r ohm/um fed at one end, whose taps draw currents I_i, has an effective
      resistance of sum(r*dx_j*(I_j/I)^2) over its segments, I_j being the current of segment
      j, which is r*l/3 for many equal taps. Its drop to the furthest tap is sum(r*dx_j*I_j),
      r*l*I/2 for many equal taps.
+   * Wiring fed from more than one side is solved as a resistor network with the taps drawing
+     their currents, and its effective resistance is the dissipated power over I^2, the same
+     weighting as for a line. Metals stitched by via arrays over their whole length are taken
+     as one conductor.
+   * A strip entering a wider sheet is taken to widen at 45 degrees on each side until it
+     fills the sheet.
    * The current per cut is I/n and per um of strap I/w, and the ratio is taken against the
      limit. A via array is taken as one node over its own span, and a strap is measured to
-     the near edge of the array that it feeds.
+     the near edge of the array that it feeds. A bar drained by a via array over its whole
+     length carries its current across its length and is not listed.
 
-   The currents are those of tt on the extracted core. ``signoff sim signoff/lna.toml power
-   --corner tt --samples 0 --out build/sim-power-tt`` gave 11.31 mA of supply (20.44 mW). The
-   same deck and extracted cells, run by ngspice outside signoff with an operating point in
-   place of the transient and with ngbehavior=hsa as signoff sets it (note 1.13), gave 4.41 mA
-   in M1 and M2 and 6.77 mA in XMF and XMS.
+   The currents are those of tt on the extracted core of the previous drawing. ``signoff sim
+   signoff/lna.toml power --corner tt --samples 0 --out build/sim-power-tt`` gave 11.31 mA of
+   supply (20.44 mW). The same deck and extracted cells, run by ngspice outside signoff with an
+   operating point in place of the transient and with ngbehavior=hsa as signoff sets it (note
+   1.13), gave 4.41 mA in M1 and M2 and 6.77 mA in XMF and XMS. The supply of this drawing
+   reads 20.46 mW (note 5.21), so the same currents are kept.
 
-   M1's gate is fed from the GATE pin of lna_rf, at the foot of XRB, through the parts below.
-   The generator contacts the poly of fingers whose L is below 0.26 um at alternate ends, so
-   each of the 90 fingers has one licon and one mcon at one end, and each gate bar feeds 45 of
-   them.
+5.20.1 Gate of M1
+   M1's gate is fed from the GATE pin on the left edge. Every finger ends on a poly bus at both
+   ends, with two poly contacts and one mcon under a 0.66 um metal 1 bar. Via columns at every
+   fourth stripe rise to a 0.8 um metal 3 strap over each of the four buses. The straps are fed
+   at the left by a metal 4 bar and at the right by a metal 3 bar, which the metal 5 bar over
+   the top strap feeds from the pin. Each finger end draws from the nearest column. The parts
+   are given below, and the previous column sets each part of the previous drawing beside the
+   part that does its work now.
 
-   ===================  ===========================================  ====  ======
-   Part                 Drawn shapes                                 ohm   Redraw
-   ===================  ===========================================  ====  ======
-   GATE route, metal 4  8.6 um of 0.6 um, 13.5 um of 2 um, 6.3 um    1.04
-                        of the core's 6 um block
-   Via stack            via 1 4 over 0.4 x 0.6 um: 2 via1, 1 via2,   9.07
-                        1 via3
-   Join, metal 1        0.3 um, 2.475 um from the stack to each bar  0.52
-   Gate bars, metal 1   0.23 um over 43.8 um, fed from the left      4.06
-                        end, two in parallel
-   Fingers              channel poly 535.6 ohm, 0.11 um stub         8.14
-                        35.3 ohm, licon 152 ohm and mcon 9.3 ohm
-                        each, 90 in parallel (channel poly alone
-                        5.95 ohm)
-   Total                                                             22.8
-   ===================  ===========================================  ====  ======
+   =========================  ==========================================  =====  ========
+   Part                       Drawn shapes                                ohm    Previous
+   =========================  ==========================================  =====  ========
+   GATE pin, metals 4 and 5   21.3 um from the edge to the left bar,      0.09   1.04
+                              metal 4 of 2.96 um beside metal 5 of 5 um
+   Left bar and via3          metal 4 of 3.3 um down the four straps,     0.05
+                              16 via3 on each strap
+   Right feed                 metal 5 of 1.7 um over 45.6 um, via 3 5     0.06
+                              over 3.8 x 1.7 um (36 via3, 2 via4), metal
+                              3 bar of 3.8 um
+   Straps, metal 3            four of 0.8 um, x -23.4 to 22.2, fed at     0.11   4.58
+                              both ends
+   Via columns                90 columns of one via1 and one via2         0.09   9.07
+   Bus bars, metal 1          0.66 um, from each column to its fingers    0.002
+   Fingers                    180 in parallel: channel poly 66.9 ohm      0.71   8.14
+                              (0.37), two 0.11 um stubs of 35.3 ohm
+                              (0.10), two licons and one mcon at each
+                              end (0.24)
+   Total                                                                  1.11   22.8
+   =========================  ==========================================  =====  ========
 
-   The total is 23.5 ohm at the high poly sheet. Note that the 90 fingers alone give 2.58 ohm
-   when each is contacted at both ends with one licon (1.49 ohm of channel poly, 0.90 ohm of
-   contacts), so a gate below 2 ohm also needs more than one licon at each finger end or
-   shorter fingers. At L 0.15 um the layout script must draw the second end itself, because
-   the generator alternates the contacts.
+   The previous drawing's 4.58 ohm are its two metal 1 gate bars and their join, and its 9.07
+   ohm the single via stack that fed them. The total is 1.17 ohm at the high poly sheet, so the
+   gate is below the 2 ohm target, and 0.71 ohm of it sits in the fingers.
 
-   M1's source runs from the 46 even stripes to the SRC bar of metal 2, which one via2 array
-   drains at its left third, and on metal 3 through the plate of XCGS to the SRC pin.
+5.20.2 Source of M1
+   The even stripes of both rows meet on the SRC bar of metal 2 between the rows, under via2
+   over its whole length. Metal 3 and metal 5 run over the bar from the metal 3 sheet of XCGS's
+   plate, metal 4 over its middle, and metal 5 is tied to metal 3 at the left end and through
+   metal 4. The source leaves the strap at its left end into the sheet, which ends in the SRC
+   pin on the left edge.
 
-   ==================  =====================================  ====  ======
-   Part                Drawn shapes                           ohm   Redraw
-   ==================  =====================================  ====  ======
-   Diffusion contacts  14 licons of 185 ohm on each stripe    0.29
-   mcon and via1       14 mcons and 15 via1 on each stripe    0.02
-   Stripes             metal 1 and 2 of 0.26 um over 5 um,    0.02
-                       metal 2 alone over 0.6 um
-   SRC bar, metal 2    1 um over 43.46 um, drained from       0.61
-                       x = -12.285 to -8.285 um
-   via2                20 cuts over 4 x 1 um                  0.17
-   Metal 3             4 um strip over 4 um, XCGS plate as a  0.18
-                       4 um column over 11.4 um
-   Total above the li                                         1.00
-   Total                                                      1.29
-   ==================  =====================================  ====  ======
+   =====================  ==========================================  =====  ========
+   Part                   Drawn shapes                                ohm    Previous
+   =====================  ==========================================  =====  ========
+   Diffusion contacts     7 licons of 185 ohm on each of 92 stripes   0.29   0.29
+   mcon and via1          7 mcons and 7 via1 on each stripe           0.02   0.02
+   Stripes                metal 1 and 2 of 0.26 um over 2.5 um,       0.02   0.02
+                          metal 2 alone over 2.66 um
+   via2                   1080 cuts over the bar                      0.003  0.17
+   Strap over the bar     metal 2 and 3 of 4 um, metal 4 from -18.75  0.11   0.61
+                          to 18.75 um, metal 5 of 3.5 um, drained at
+                          the left end
+   Sheet to the pin       metal 3 of 14.54 um over 19.1 um, entered   0.08   0.18
+                          by the 4 um strap
+   Total above the li                                                 0.23   1.00
+   Total                                                              0.52   1.29
+   =====================  ==========================================  =====  ========
 
-   The diffusion contacts already fill the generator's stripes, so the straps and arrays can
-   change only the 1.00 ohm above the li.
+   The source misses the 0.2 ohm target, by 0.03 ohm above the li and by 0.32 ohm in all. The
+   diffusion contacts fill the generator's stripes, so their 0.29 ohm is set by the finger
+   count and width and no strap can lower it.
 
+   The estimate made while drawing gave 1.05 ohm at the gate and 0.18 ohm at the source, because
+   it left out the finger poly between the diffusion and each bus (0.10 ohm) at the gate and the
+   diffusion contacts and the sheet from the strap to the pin at the source.
+
+5.20.3 Current density
    The table below gives the current per cut and per um of strap on every path of the core and
-   of the follower. The stripe rows hold the stripe with two fingers, which carries the most,
-   and source and drain stripes are alike. The follower's rows run from the VDD pin of lna_rf
-   over the metal 5 trunk into lna_buf, and from the sink's sources through the VSS pin of
-   lna_buf and metal 3 of lna_rf to the VSS pin of lna_rf. In the XMS VSS sheet the ring's
-   metal 1 (0.23 um), tied along it by via1, carries the rest of the 6.77 mA at the same
-   density.
+   of the follower at tt. The stripe rows hold the stripe with two fingers, which carries the
+   most, and source and drain stripes are alike. The follower's rows run from the VDD pin over
+   XCV's top bar and the metal 5 spine to XMF, and from the sink's sources over the star point
+   and the metal 5 trunk to the VSS pin. The previous column gives the ratio of the path that
+   did the same work on the previous drawing.
 
-   ==================================  =====  =============  ====  ================  =====  =====  ============
-   Path                                Layer  Cuts or width  mA    mA per cut or um  Limit  Ratio  Redraw ratio
-   ==================================  =====  =============  ====  ================  =====  =====  ============
-   M1 stripe, 2 fingers                licon  14             0.10  0.007             none
-   M1 stripe, 2 fingers                mcon   14             0.10  0.007             0.36   0.02
-   M1 stripe, 2 fingers                via1   15             0.10  0.007             0.29   0.02
-   M1 stripe, 2 fingers                m2     0.26 um        0.10  0.377             2.8    0.13
-   M1 SRC bar, right of its via2       m2     1 um           3.09  3.087             2.8    1.10
-   M1 SRC via2, 4 x 1 um               via2   20             4.41  0.221             0.48   0.46
-   SRC metal 3 to XCGS plate and pin   m3     4 um           4.41  1.103             6.8    0.16
-   M1 MID bar, outside M2's bar        m2     1 um           1.18  1.176             2.8    0.42
-   M2 stripe, 2 fingers                licon  14             0.20  0.014             none
-   M2 stripe, 2 fingers                mcon   14             0.20  0.014             0.36   0.04
-   M2 stripe, 2 fingers                via1   15             0.20  0.013             0.29   0.05
-   M2 stripe, 2 fingers                m2     0.26 um        0.20  0.754             2.8    0.27
-   M2 DRN bar via2, 21.38 x 1 um       via2   106            4.41  0.042             0.48   0.09
-   DRN metal 3, 21.38 um               m3     21.38 um       4.41  0.206             6.8    0.03
-   DRN via3, 21.38 x 1.2 um            via3   159            4.41  0.028             0.48   0.06
-   DRN metal 4 bar of XCD to the pin   m4     2.4 um         4.41  1.838             6.8    0.27
-   VDD pin to trunk, metal 5           m5     1.6 um         6.77  4.231             10.17  0.42
-   VDD trunk, metal 5                  m5     2 um           6.77  3.385             10.17  0.33
-   VDD stack at lna_buf, 1.4 x 1.4 um  via4   1              6.77  6.770             2.49   2.72
-   VDD stack at lna_buf, 1.4 x 1.4 um  via3   9              6.77  0.752             0.48   1.57
-   VDD stack at lna_buf, 1.4 x 1.4 um  via2   9              6.77  0.752             0.48   1.57
-   VDD pin of lna_buf                  m2     2 um           6.77  3.385             2.8    1.21
-   VDD sheet over XMF                  m2     2.8 um         6.77  2.418             2.8    0.86
-   XMF VDD bar, right of the sheet     m2     1 um           1.35  1.354             2.8    0.48
-   XMF stripe, 2 fingers               licon  14             0.34  0.024             none
-   XMF stripe, 2 fingers               mcon   14             0.34  0.024             0.36   0.07
-   XMF stripe, 2 fingers               via1   15             0.34  0.023             0.29   0.08
-   XMF stripe, 2 fingers               m2     0.26 um        0.34  1.302             2.8    0.46
-   OUT sheet                           m2     19.46 um       6.77  0.348             2.8    0.12
-   XMS OUT bar, outside the sheet      m2     1 um           2.19  2.190             2.8    0.78
-   XMS stripe, 2 fingers               licon  14             0.20  0.014             none
-   XMS stripe, 2 fingers               mcon   14             0.20  0.014             0.36   0.04
-   XMS stripe, 2 fingers               via1   15             0.20  0.013             0.29   0.05
-   XMS stripe, 2 fingers               m2     0.26 um        0.20  0.766             2.8    0.27
-   XMS VSS sheet at its left end       m2     1.2 um         5.68  4.734             2.8    1.69
-   VSS pin of lna_buf                  m2     2 um           6.77  3.385             2.8    1.21
-   VSS via2 at lna_buf, 1 x 2 um       via2   10             6.77  0.677             0.48   1.41
-   VSS strap to XCV, metal 3           m3     1 um           6.77  6.770             6.8    0.996
-   core VSS strap to the pin           m3     4 um           6.77  1.692             6.8    0.25
-   ==================================  =====  =============  ====  ================  =====  =====  ============
+   ==================================  =====  =============  =====  ================  =====  =====  ========
+   Path                                Layer  Cuts or width  mA     mA per cut or um  Limit  Ratio  Previous
+   ==================================  =====  =============  =====  ================  =====  =====  ========
+   M1 stripe, 2 fingers                licon  7              0.049  0.007             none
+   M1 stripe, 2 fingers                mcon   7              0.049  0.007             0.36   0.02   0.02
+   M1 stripe, 2 fingers                via1   7              0.049  0.007             0.29   0.02   0.02
+   M1 stripe, 2 fingers                m2     0.26 um        0.049  0.188             2.8    0.07   0.13
+   SRC via2 over the bar               via2   1080           4.41   0.004             0.48   0.01   0.46
+   SRC bar, metal 2 at its left end    m2     4 um           0.97   0.242             2.8    0.09   1.10
+   SRC metal 3 into the sheet          m3     4 um           4.41   1.103             6.8    0.16   0.16
+   SRC via 3 5 at the left             via3   24             0.87   0.036             0.48   0.08
+   SRC via 3 5 at the left             via4   2              0.87   0.433             2.49   0.17
+   SRC via4 column over metal 4        via4   2              0.13   0.064             2.49   0.03
+   SRC metal 5                         m5     3.5 um         1.12   0.319             10.17  0.03
+   MID lower bar to one end            m2     2.5 um         1.10   0.441             2.8    0.16
+   MID join at one bar end             via2   18             1.10   0.061             0.48   0.13
+   MID join at one bar end             via3   18             1.10   0.061             0.48   0.13
+   MID join, metal 4                   m4     1.2 um         1.10   0.919             6.8    0.14
+   MID upper bar outside M2's sources  m2     2.5 um         1.69   0.676             2.8    0.24   0.42
+   M2 stripe, 2 fingers                licon  14             0.196  0.014             none
+   M2 stripe, 2 fingers                mcon   14             0.196  0.014             0.36   0.04   0.04
+   M2 stripe, 2 fingers                via1   15             0.196  0.013             0.29   0.05   0.05
+   M2 stripe, 2 fingers                m2     0.26 um        0.196  0.754             2.8    0.27   0.27
+   DRN via2 over the bar               via2   318            4.41   0.014             0.48   0.03   0.09
+   DRN metal 3 column to the pin       m3     4 um           4.41   1.103             6.8    0.16   0.27
+   VDD pin, metal 4 to XCV's bar       m4     1.2 um         6.77   5.642             6.8    0.83
+   XCV top bar, metal 4                m4     2.4 um         6.77   2.821             6.8    0.41
+   VDD spine's via4 at XCV             via4   2              6.77   3.385             2.49   1.36   2.72
+   VDD spine, metal 5                  m5     4 um           6.77   1.692             10.17  0.17
+   VDD bar to the follower, metal 5    m5     5 um           6.77   1.354             10.17  0.13
+   VDD via4 at the follower            via4   6              6.77   1.128             2.49   0.45
+   VDD metal 4 below its via4          m4     4 um           6.77   1.692             6.8    0.25
+   VDD via3 over XMF's bar             via3   414            6.77   0.016             0.48   0.03   1.57
+   VDD via2 over XMF's bar             via2   414            6.77   0.016             0.48   0.03   1.57
+   XMF stripe, 2 fingers               licon  14             0.338  0.024             none
+   XMF stripe, 2 fingers               mcon   14             0.338  0.024             0.36   0.07   0.07
+   XMF stripe, 2 fingers               via1   15             0.338  0.023             0.29   0.08   0.08
+   XMF stripe, 2 fingers               m2     0.26 um        0.338  1.302             2.8    0.46   0.46
+   OUT via2 over XMF's bar             via2   432            6.77   0.016             0.48   0.03
+   OUT metal 3 strap                   m3     19.46 um       6.77   0.348             6.8    0.05   0.12
+   OUT via2 over the sink's bar        via2   432            6.77   0.016             0.48   0.03
+   XMS OUT bar outside its via2        m2     3.8 um         2.19   0.576             2.8    0.21   0.78
+   XMS stripe, 2 fingers               licon  14             0.199  0.014             none
+   XMS stripe, 2 fingers               mcon   14             0.199  0.014             0.36   0.04   0.04
+   XMS stripe, 2 fingers               via1   15             0.199  0.013             0.29   0.05   0.05
+   XMS stripe, 2 fingers               m2     0.26 um        0.199  0.766             2.8    0.27   0.27
+   VSS star, via2                      via2   1215           6.77   0.006             0.48   0.01   1.41
+   VSS star, via3                      via3   1890           6.77   0.004             0.48   0.01
+   VSS star, via4                      via4   66             6.77   0.103             2.49   0.04
+   VSS trunk, metal 5                  m5     13.6 um        6.77   0.498             10.17  0.05
+   VSS bar to the pin, metal 5         m5     8 um           6.77   0.846             10.17  0.08
+   VSS pin stack                       via4   13             6.77   0.521             2.49   0.21
+   VSS pin stack                       via3   364            6.77   0.019             0.48   0.04
+   VSS pin, metal 3                    m3     3 um           6.77   2.257             6.8    0.33   0.996
+   ==================================  =====  =============  =====  ================  =====  =====  ========
 
-   Seven paths of the follower stand above their limits: the one via4 cut of its VDD stack
-   (2.72 times), the via2 and via3 of that stack (1.57), the XMS VSS sheet (1.69), the via2
-   of its VSS stack (1.41), and the VDD and VSS pins of lna_buf (1.21). In the core the SRC
-   bar carries 1.10 times the metal 2 limit right of its via2 array. The 1 um metal 3 strap of
-   the follower's VSS sits at 0.996 of its limit.
+   One path stands above its limit. The VDD spine meets XCV's top bar through via 4 5 over 4 x
+   2.4 um, which holds 2 via4 cuts, and these carry the follower's 6.77 mA at 1.36 times the
+   limit. The bias and detector currents join the spine below that stack and raise the ratio a
+   little further. The 1.2 um metal 4 from the VDD pin to XCV's bar follows at 0.83. Every path
+   of the core is below 0.25, and every other path of the follower below 0.5. Of the seven
+   paths of the previous drawing above their limits, only the supply's via4 has a counterpart
+   above the limit now.
 
+5.20.4 Follower's VSS return
    The follower's VSS return drops as follows at 6.77 mA.
 
-   =================================  =========================================  ============
-   Step                               Drawn shapes                               mV
-   =================================  =========================================  ============
-   XMS VSS sheet                      metal 2 of 1.2 um and the ring's metal 1,  0 to 15.97
-                                      53.98 um, fed from its left end
-   VSS pin of lna_buf, metal 2        3.0 um of 2 um to its via2                 1.27
-   via2                               10 cuts over 1 x 2 um                      2.31
-   Strap, metal 3                     53.1 um of 1 um down to the XCV plate      16.90
-   XCV plate                          35.6 um along its top edge between the     0.86
-                                      1 um and 4 um straps
-   Core strap, metal 3                3.0 um of 4 um up to the VSS pin           0.24
-   Sink fingers, nearest to furthest                                             21.6 to 37.6
-   =================================  =========================================  ============
+   ==================  ==============================================  ===========
+   Step                Drawn shapes                                    mV
+   ==================  ==============================================  ===========
+   Star point          metals 2 to 5 stitched over the sink's VSS      0 to 0.22
+                       bar, 53.98 um, fed from its left end
+   Star cuts           1215 via2, 1890 via3 and 66 via4                0.07
+   Trunk, metal 5      13.6 um tall, 132.2 um from the star to x 80    1.88
+   Bar, metal 5        8 um tall, 57.2 um to the pin's stack           1.38
+   Pin stack           364 via3 and 13 via4 over 20.84 x 3 um          0.26
+   VSS pin, metal 3    3 um tall, 2 um to the edge                     0.21
+   Sink fingers                                                        3.80 to 4.02
+   ==================  ==============================================  ===========
 
-   The plate is taken as a half-plane with two edge contacts, each a strip of width w taken as
-   a radius of w/4. Over the sink's fingers the drop averages 32.3 mV.
+   Over the sink's fingers the drop averages 3.94 mV. The previous drawing dropped 21.6 to
+   37.6 mV, 32.3 mV on average.
 
+5.20.5 Noise figure of the gate resistance
    The cost in noise figure comes from screen cases that put a plain resistor between the gate
-   coil and the GATE pin of lna_rf (tests/cases/gate_2ohm.patch and gate_20ohm.patch), so that
-   XCGS and XRB stand behind it as well. ``python3 -m lna.records cases gate_r0_tt gate_r0_ss
-   gate_r2_tt gate_r2_ss gate_r20_tt gate_r20_ss`` ran the noise bench on the extracted core
-   and recorded the rows of results/screen-cases.csv given below.
+   coil and the GATE pin of lna_rf (tests/cases/gate_1p5ohm.patch and its 2 and 20 ohm
+   siblings), so that XCGS and XRB stand behind it as well. The drawn gate of 1.11 ohm is
+   rounded up to 1.5 ohm. ``python3 -m lna.records cases --jobs 2 gate_r1p5_tt gate_r1p5_ss``
+   ran the noise bench with it on this drawing's extraction (``make extracted``), and
+   ``signoff sim signoff/lna.toml noise --corner tt --samples 0 -j 1 --out build/sim-noise-tt``
+   and the same at ss gave the 0 ohm row on the same extraction. The 0, 2 and 20 ohm rows of
+   results/screen-cases.csv (cases gate_r0, gate_r2 and gate_r20) ran on the previous
+   drawing's extraction.
 
-   =================  ===========  ===========
-   Gate resistance    NF at tt     NF at ss
-   =================  ===========  ===========
-   0 ohm              2.70 dB      3.35 dB
-   2 ohm              2.86 dB      3.53 dB
-   20 ohm             4.14 dB      4.94 dB
-   =================  ===========  ===========
+   =================  ===============  ===============  ==================  ==================
+   Gate resistance    NF at tt, this   NF at ss, this   NF at tt, previous  NF at ss, previous
+   =================  ===============  ===============  ==================  ==================
+   0 ohm              2.89 dB          3.62 dB          2.70 dB             3.35 dB
+   1.5 ohm            3.01 dB          3.76 dB
+   2 ohm                                                2.86 dB             3.53 dB
+   20 ohm                                               4.14 dB             4.94 dB
+   =================  ===============  ===============  ==================  ==================
 
-   The 2 ohm target costs 0.16 dB at tt and 0.18 dB at ss. At 20 ohm row nf (at most 4.5 dB) is
-   missed at ss, so the drawn gate of 22.8 ohm would fail it there.
-
-   The figures are checked against the estimates of review findings E4 and E5 as follows.
-
-   * The gate's 22.8 ohm agrees with the estimate of about 20 ohm within an estimate's
-     rounding, and three quarters of it sit in the single-cut via stack and the fingers.
-   * The 20 ohm case costs 1.45 dB at tt where the review expected about 0.4 dB, because 20
-     ohm in the input loop adds 0.4 to the noise factor (0.85 dB from 2.70 dB alone) and also
-     lowers S21 at tt from 14.1 to 12.7 dB (``signoff sim signoff/lna.toml sp --corner tt
-     --samples 0`` in the patched copy build/cases/gate_r20_tt, against the stability_sp_tt
-     case), so the later stages count more.
-   * The via4 cut carries 2.72 times its limit where the review gave 2.2, because the review
-     took the follower at 5.5 mA and the sink now holds 68 copies (note 1.15).
-   * The VSS return drops 21.6 to 37.6 mV where the review gave about 24 mV, because the
-     review took 5.5 mA, at which these shapes give 17.5 to 30.5 mV and 26.2 mV on average
-     over the sink's fingers.
+   The drawn gate costs 0.12 dB at tt and 0.14 dB at ss, and row nf (at most 4.5 dB) keeps
+   0.74 dB at ss. The previous drawing's 22.8 ohm lay beyond the 20 ohm case, which already
+   missed row nf at ss.
 
 5.21 Floorplan of the flat drawing
    lna_rf is drawn flat in its top cell by layout/lna_rf.tcl, 314.1 x 313.6 um (98,511 um2),
@@ -1036,39 +1070,9 @@ a private kind-analog configuration that holds the blocks as cells.
    XMR      sink XMS      the sink's last finger and dummy DXMR   0.79 um each side
    =======  ============  ======================================  ===================
 
-   The gate and source resistances are estimates from the drawn widths and the kit's sheet and
-   cut values (poly 48.2 ohm/sq, one poly contact 152 ohm), because the extraction carries
-   capacitance only. The channel term is R_sheet * W_f / L / 12 / nf for a finger contacted at
-   both ends. The straps and feeds were solved as a resistor network with the current drawn
-   evenly at the via columns, and the source strap with the current entering evenly along the
-   SRC bar.
-
-   ===============================================  ==========
-   Gate term                                        Resistance
-   ===============================================  ==========
-   Channel poly, 180 fingers of 2.5 um              0.37 ohm
-   Poly contacts, 720                               0.21 ohm
-   Metal 1 contacts, 360                            0.03 ohm
-   Via columns, 90 of one via 1 and one via 2       0.09 ohm
-   Straps, end bars, metal 5 bar and GATE feed      0.36 ohm
-   Total at the GATE port                           1.05 ohm
-   ===============================================  ==========
-
-   The source from the SRC port to the stripes comes to 0.18 ohm: 0.15 ohm in the strap of
-   metals 3, 4 and 5 over the SRC bar and 0.04 ohm in the leads and cuts of the stripes. The
-   table below gives each current path's narrowest strap and its cuts as the script counted
-   them, with the least margin against the kit's limits at 90 C.
-
-   ======  =======  ==========================================  =================  ======
-   Path    Current  Cuts                                        Narrowest strap    Margin
-   ======  =======  ==========================================  =================  ======
-   SRC     4.5 mA   via2 1080, via3 954, via4 48                metal 2, 4.0 um    2.5
-   MID     2.3 mA   via2 36, via3 36 (each end of the join)     metal 4, 1.2 um    3.6
-   DRN     4.5 mA   via2 318, via3 111                          metal 2, 2.5 um    1.6
-   OUT     6.8 mA   via2 864, via3 30                           metal 2, 3.8 um    1.6
-   VDD     6.8 mA   via2 414, via3 414, via4 8                  metal 2, 3.8 um    1.6
-   VSS     6.8 mA   via2 1215, via3 2254, via4 79               metal 2, 3.8 um    1.6
-   ======  =======  ==========================================  =================  ======
+   The gate and source resistances and the current on every path of this drawing are worked
+   out in note 5.20, and the script prints each path's cut counts and narrowest strap on its
+   "path" lines.
 
    The rows at tt on the extraction (``make extracted``, then ``signoff sim signoff/lna.toml sp
    sp_test noise power --corner tt --samples 0 -j 1``) are compared below with the extraction of
@@ -1088,7 +1092,7 @@ a private kind-analog configuration that holds the blocks as cells.
    which the extraction gives 180 fF against 66 fF on the previous gate (48 fF to MID, 67 fF to
    SRC and 64 fF to VSS). On the schematic the new finger width moves S21 by 0.08 dB and NF by
    less than 0.01 dB. The extraction carries no resistance, so neither figure holds the gate
-   resistance, about 20 ohm on the previous drawing (review finding E4) and 1.05 ohm now.
+   resistance, 22.8 ohm on the previous drawing and 1.11 ohm now (note 5.20).
 
 5.22 Plate leads across band A
    The TO plate of XCSO and the SW plate of XCCD were led to their drops at heights inside band

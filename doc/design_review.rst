@@ -386,9 +386,9 @@ severity, fix and the test or run that answers it.
        SRC strap. The gate and source resistances are computed in a design note and kept
        below 2 ohm and 0.2 ohm.
      - Answered by the next layout revision, with the design note, DRC and LVS. Pending as
-       layout_v2. Design note 5.20 gives the drawing before the redraw: 22.8 ohm at the gate,
-       1.00 ohm at the source above the li, the SRC bar at 1.10 times its limit, and NF of
-       4.14 dB at tt and 4.94 dB at ss with 20 ohm before GATE (screen cases gate_r*).
+       layout_v2. Design note 5.20 gives 1.11 ohm at the gate (22.8 ohm before the redraw)
+       and 0.52 ohm at the source, 0.23 ohm above the li (1.29 and 1.00 ohm before). The gate
+       costs 0.12 dB of NF at tt and 0.14 dB at ss (screen cases gate_r1p5).
    * - E5
      - The follower's 5.5 mA passes a single via4 cut (2.2 times the kit's limit) and
        undersized via2 and via3 arrays, and its VSS return drops about 24 mV from the sink's
@@ -398,9 +398,10 @@ severity, fix and the test or run that answers it.
        sink and its reference on one star point.
      - Answered by the next layout revision, with a design note giving the current per via
        and per um at each drop. Pending as layout_v2. With the sink at 68 copies the follower
-       carries 6.8 mA, 2.7 times the limit of its one via4 cut. Design note 5.20 gives every
-       path of the drawing before the redraw, with seven of the follower's above their limits
-       and a VSS return drop of 21.6 to 37.6 mV.
+       carries 6.8 mA. Design note 5.20 gives every path: the two via4 cuts where the VDD
+       spine meets XCV carry 1.36 times their limit (one cut at 2.72 times before), every
+       other path is below its limit (seven above before), and the VSS return drops 3.8 to
+       4.0 mV (21.6 to 37.6 mV before).
    * - E6
      - layout/fingers.py joins fingers with m, but the kit scales mismatch by
        1/sqrt(l*w*mult) and m does not set mult. Each joined device then draws one finger's

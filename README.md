@@ -84,9 +84,10 @@ windows after each tap make at ss_cold and ff, and gives an NF of 2.665 dB with 
 and 2.664 dB without it (both on the schematic). Every case of that record ran on this tree.
 The gate_r cases put 0, 2 and 20 ohm between the gate coil and GATE (tests/cases/gate_2ohm.patch
 and gate_20ohm.patch) and give NF of 2.70, 2.86 and 4.14 dB at tt and 3.35, 3.53 and 4.94 dB at
-ss on the extracted core. Design note 5.20 gives the drawn gate of M1 as 22.8 ohm, and the
-resistance and current density of every path of the core and follower, from
-`python3 layout/resistance.py`.
+ss on the extracted core of the previous drawing. Design note 5.20 gives the drawn gate of M1
+as 1.11 ohm (22.8 ohm before the redraw), and the resistance and current density of every path
+of the core and follower, from `python3 layout/resistance.py`. Case gate_r1p5 gives 3.01 dB at
+tt and 3.76 dB at ss on the redrawn extraction, 0.12 and 0.14 dB above its plain noise bench.
 
 The same target runs sp and sp_test at the four locked corners on the extracted core, once as
 the locked rows run them and once with a 1 nH ground bond wire (the lumped coil, Q of 10) in
