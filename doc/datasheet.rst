@@ -373,8 +373,10 @@ stress. The layout's known weaknesses (the replicas outside their rows, M1's gat
 follower's vias and VSS return, the tap array's shielding and the port floorplan) are listed
 in the design review and in signoff/pending (layout_v2). Design note 5.20 works out their
 resistance and current density by hand: 1.11 ohm at M1's gate (22.8 ohm before the redraw),
-which costs 0.12 dB of NF at tt and 0.14 dB at ss on the extracted core, and two via4 cuts
-carrying 1.36 times their limit in the follower's supply (one cut at 2.72 times before).
+which costs 0.12 dB of NF at tt and 0.14 dB at ss on the extracted core, 0.175 ohm at its
+source above the li, and every cut and strap at 0.58 of its current limit or less, the
+highest being the first of ten via4 cuts in the follower's supply (one cut at 2.72 times the
+limit before).
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``,
 flow/), on a 70 x 70 um die, with no routing or KLayout DRC violation and positive setup and

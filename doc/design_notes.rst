@@ -790,7 +790,7 @@ a private kind-analog configuration that holds the blocks as cells.
    2 ohm and its source resistance below 0.2 ohm, and keep every cut and strap inside the kit's
    average current limit at 90 C. layout/resistance.py holds the shapes, named as the layout
    script draws them, and makes the sums, which ``python3 layout/resistance.py`` prints. With
-   ``--gds build/layout/lna_rf.gds`` it compares the cut count that Magic's rule gives for 36
+   ``--gds build/layout/lna_rf.gds`` it compares the cut count that Magic's rule gives for 40
    drawn contact rectangles, at least one on every array of every path, with the cuts in the
    GDS of ``make layout``, and every count agreed. Its gate, SRC and VSS arrays add up to the
    counts that the script prints on its "path" lines.
@@ -838,7 +838,12 @@ a private kind-analog configuration that holds the blocks as cells.
      weighting as for a line. Metals stitched by via arrays over their whole length are taken
      as one conductor.
    * A strip entering a wider sheet is taken to widen at 45 degrees on each side until it
-     fills the sheet.
+     fills the sheet, and a metal stitched to the sheet counts where the widening strip has
+     reached it. On the SRC sheet a grid solution of the same shapes on 0.4 um cells
+     (tests/test_resistance.py), all current entering through the 4 um strip, gives 0.049 ohm,
+     as this rule does.
+   * A via array fed along a bar from one end is solved as a ladder of bar, cuts and the
+     metal above, and the cut nearest the feed is listed beside the mean.
    * The current per cut is I/n and per um of strap I/w, and the ratio is taken against the
      limit. A via array is taken as one node over its own span, and a strap is measured to
      the near edge of the array that it feeds. A bar drained by a via array over its whole
@@ -888,9 +893,12 @@ a private kind-analog configuration that holds the blocks as cells.
 5.20.2 Source of M1
    The even stripes of both rows meet on the SRC bar of metal 2 between the rows, under via2
    over its whole length. Metal 3 and metal 5 run over the bar from the metal 3 sheet of XCGS's
-   plate, metal 4 over its middle, and metal 5 is tied to metal 3 at the left end and through
-   metal 4. The source leaves the strap at its left end into the sheet, which ends in the SRC
-   pin on the left edge.
+   plate, and metal 4 over its middle with via4 up to metal 5. The source leaves the strap at
+   its left end in two ways. Metal 3 enters the sheet at x -27.2, and metal 5 comes down to it
+   through a stack of 16 via4 and 144 via3 over the full height of the sheet, left of the gate's
+   metal 4 bar. The sheet ends in the SRC pin on the left edge and is lined with metals 4 and 5
+   on three sides of XCGS (a column at the pin, a strip below XCGS and the stack), each 0.49 um
+   or more from XCGS's GATE plate and the GATE metal 4.
 
    =====================  ==========================================  =====  ========
    Part                   Drawn shapes                                ohm    Previous
@@ -900,18 +908,31 @@ a private kind-analog configuration that holds the blocks as cells.
    Stripes                metal 1 and 2 of 0.26 um over 2.5 um,       0.02   0.02
                           metal 2 alone over 2.66 um
    via2                   1080 cuts over the bar                      0.003  0.17
-   Strap over the bar     metal 2 and 3 of 4 um, metal 4 from -18.75  0.11   0.61
+   Strap over the bar     metal 2 and 3 of 4 um, metal 4 from -18.75  0.09   0.61
                           to 18.75 um, metal 5 of 3.5 um, drained at
-                          the left end
-   Sheet to the pin       metal 3 of 14.54 um over 19.1 um, entered   0.08   0.18
-                          by the 4 um strap
-   Total above the li                                                 0.23   1.00
-   Total                                                              0.52   1.29
+                          the left end by metal 3 and by metal 5
+                          through 16 via4
+   Sheet to the pin       metal 3 of 14.54 um over 20.8 um, metals 4  0.04   0.18
+                          and 5 at the pin (5.6 um), below XCGS
+                          (3.1 and 1.9 um) and in the stack (3.05 um)
+   Total above the li                                                 0.175  1.00
+   Total                                                              0.47   1.29
    =====================  ==========================================  =====  ========
 
-   The source misses the 0.2 ohm target, by 0.03 ohm above the li and by 0.32 ohm in all. The
-   diffusion contacts fill the generator's stripes, so their 0.29 ohm is set by the finger
-   count and width and no strap can lower it.
+   Above the li the source is 0.175 ohm, 0.025 ohm inside the 0.2 ohm target. The drawing
+   before the lined sheet gave 0.23 ohm (0.11 ohm in the strap and 0.08 ohm in the sheet). In
+   all the source is 0.47 ohm, which misses the target by 0.27 ohm. The diffusion contacts fill
+   the generator's stripes, so their 0.29 ohm is set by the finger count and width and no strap
+   can lower it.
+
+   The lining adds 4.0 fF from SRC to GATE (65.7 to 69.8 fF of wiring), 4.2 fF from SRC to
+   VSS (28.9 to 33.1 fF) and 0.04 fF from SRC to MID (121.2 to 121.3 fF) in the extraction of
+   ``make extracted``, summed over the wiring capacitors of build/extracted/lna_rf.spice.
+   ``signoff sim signoff/lna.toml sp sp_test noise power iip3 --corner tt --samples 0 -j 2``
+   on that extraction gave S21 of 13.648 dB, S11 of -25.47 dB, NF of 2.901 dB, K of 10.47
+   (normal) and 8.00 (test), 20.46 mW and IIP3 of -3.03 dBm, against 13.668 dB, -25.50 dB,
+   2.891 dB, 10.42, 7.96, 20.46 mW and -3.09 dBm before the lining. The extraction holds no
+   resistance, so these rows carry the added capacitance and not the lower source resistance.
 
    The estimate made while drawing gave 1.05 ohm at the gate and 0.18 ohm at the source, because
    it left out the finger poly between the diffusion and each bus (0.10 ohm) at the gate and the
@@ -933,12 +954,12 @@ a private kind-analog configuration that holds the blocks as cells.
    M1 stripe, 2 fingers                via1   7              0.049  0.007             0.29   0.02   0.02
    M1 stripe, 2 fingers                m2     0.26 um        0.049  0.188             2.8    0.07   0.13
    SRC via2 over the bar               via2   1080           4.41   0.004             0.48   0.01   0.46
-   SRC bar, metal 2 at its left end    m2     4 um           0.97   0.242             2.8    0.09   1.10
-   SRC metal 3 into the sheet          m3     4 um           4.41   1.103             6.8    0.16   0.16
-   SRC via 3 5 at the left             via3   24             0.87   0.036             0.48   0.08
-   SRC via 3 5 at the left             via4   2              0.87   0.433             2.49   0.17
-   SRC via4 column over metal 4        via4   2              0.13   0.064             2.49   0.03
-   SRC metal 5                         m5     3.5 um         1.12   0.319             10.17  0.03
+   SRC bar, metal 2 at its left end    m2     4 um           0.73   0.181             2.8    0.06   1.10
+   SRC metal 3 into the sheet          m3     4 um           2.66   0.664             6.8    0.10   0.16
+   SRC stack into the sheet            via3   144            1.75   0.012             0.48   0.03
+   SRC stack into the sheet            via4   16             1.75   0.110             2.49   0.04
+   SRC via4 column over metal 4        via4   2              0.12   0.061             2.49   0.02
+   SRC metal 5                         m5     3.5 um         1.75   0.501             10.17  0.05
    MID lower bar to one end            m2     2.5 um         1.10   0.441             2.8    0.16
    MID join at one bar end             via2   18             1.10   0.061             0.48   0.13
    MID join at one bar end             via3   18             1.10   0.061             0.48   0.13
@@ -950,9 +971,10 @@ a private kind-analog configuration that holds the blocks as cells.
    M2 stripe, 2 fingers                m2     0.26 um        0.196  0.754             2.8    0.27   0.27
    DRN via2 over the bar               via2   318            4.41   0.014             0.48   0.03   0.09
    DRN metal 3 column to the pin       m3     4 um           4.41   1.103             6.8    0.16   0.27
-   VDD pin, metal 4 to XCV's bar       m4     1.2 um         6.77   5.642             6.8    0.83
+   VDD pin, metal 4 to XCV's bar       m4     2.4 um         6.77   2.821             6.8    0.41
    XCV top bar, metal 4                m4     2.4 um         6.77   2.821             6.8    0.41
-   VDD spine's via4 at XCV             via4   2              6.77   3.385             2.49   1.36   2.72
+   VDD spine's via4 at XCV             via4   10             6.77   0.677             2.49   0.27   2.72
+   VDD spine's via4, first cut         via4   1              1.44   1.441             2.49   0.58
    VDD spine, metal 5                  m5     4 um           6.77   1.692             10.17  0.17
    VDD bar to the follower, metal 5    m5     5 um           6.77   1.354             10.17  0.13
    VDD via4 at the follower            via4   6              6.77   1.128             2.49   0.45
@@ -981,13 +1003,15 @@ a private kind-analog configuration that holds the blocks as cells.
    VSS pin, metal 3                    m3     3 um           6.77   2.257             6.8    0.33   0.996
    ==================================  =====  =============  =====  ================  =====  =====  ========
 
-   One path stands above its limit. The VDD spine meets XCV's top bar through via 4 5 over 4 x
-   2.4 um, which holds 2 via4 cuts, and these carry the follower's 6.77 mA at 1.36 times the
-   limit. The bias and detector currents join the spine below that stack and raise the ratio a
-   little further. The 1.2 um metal 4 from the VDD pin to XCV's bar follows at 0.83. Every path
-   of the core is below 0.25, and every other path of the follower below 0.5. Of the seven
-   paths of the previous drawing above their limits, only the supply's via4 has a counterpart
-   above the limit now.
+   Every path keeps at least 1.5 times its limit in hand. The VDD spine meets XCV's top bar
+   through via 4 5 over 16 x 2.4 um from x 194 to 210, which holds 10 via4 cuts at 0.27 of the
+   limit on average. The bar brings the current from the left, so the first cut carries 1.44
+   mA, 0.58 of the limit, and the last 0.24 mA. The bias and detector currents join the spine
+   below that stack and raise these ratios a little. The metal 4 from the VDD pin to XCV's bar
+   is 2.4 um, as wide as the bar, at 0.41. Before this the stack held 2 cuts at 1.36 times the
+   limit and the pin's metal 4 was 1.2 um at 0.83. Every path of the core is below 0.25, and
+   every other path of the follower below 0.5. Of the seven paths of the previous drawing above
+   their limits, none has a counterpart above the limit now.
 
 5.20.4 Follower's VSS return
    The follower's VSS return drops as follows at 6.77 mA.

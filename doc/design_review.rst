@@ -387,7 +387,7 @@ severity, fix and the test or run that answers it.
        below 2 ohm and 0.2 ohm.
      - Answered by the next layout revision, with the design note, DRC and LVS. Pending as
        layout_v2. Design note 5.20 gives 1.11 ohm at the gate (22.8 ohm before the redraw)
-       and 0.52 ohm at the source, 0.23 ohm above the li (1.29 and 1.00 ohm before). The gate
+       and 0.47 ohm at the source, 0.175 ohm above the li (1.29 and 1.00 ohm before). The gate
        costs 0.12 dB of NF at tt and 0.14 dB at ss (screen cases gate_r1p5).
    * - E5
      - The follower's 5.5 mA passes a single via4 cut (2.2 times the kit's limit) and
@@ -398,10 +398,10 @@ severity, fix and the test or run that answers it.
        sink and its reference on one star point.
      - Answered by the next layout revision, with a design note giving the current per via
        and per um at each drop. Pending as layout_v2. With the sink at 68 copies the follower
-       carries 6.8 mA. Design note 5.20 gives every path: the two via4 cuts where the VDD
-       spine meets XCV carry 1.36 times their limit (one cut at 2.72 times before), every
-       other path is below its limit (seven above before), and the VSS return drops 3.8 to
-       4.0 mV (21.6 to 37.6 mV before).
+       carries 6.8 mA. Design note 5.20 gives every path: each is at 0.58 of its limit or
+       less, the highest being the first of the ten via4 cuts where the VDD spine meets XCV
+       (seven paths above their limits before, one via4 at 2.72 times), and the VSS return
+       drops 3.8 to 4.0 mV (21.6 to 37.6 mV before).
    * - E6
      - layout/fingers.py joins fingers with m, but the kit scales mismatch by
        1/sqrt(l*w*mult) and m does not set mult. Each joined device then draws one finger's

@@ -720,14 +720,32 @@ strap SRC 4 [expr {$a0 + 2.5}] $y0 [expr {$a1 - 2.5}] $y1 1
 # Metal 5 stays over the SRC bar, off the gate straps
 strap SRC 5 [expr {$gl - 2.2}] [expr {$y0 + 0.25}] $x1 [expr {$y1 - 0.25}]
 via 4 5 [expr {$a0 + 2.5}] [expr {$y0 + 0.25}] [expr {$a1 - 2.5}] [expr {$y1 - 0.25}] SRC
-via 3 5 [expr {$gl - 1.9}] [expr {$y0 + 0.25}] [expr {$gl - 0.45}] [expr {$y1 - 0.25}] SRC
 dict set count(SRC) m2 [format %.2f [expr {$y1 - $y0}]]
 lassign $mim(XCGS) w
 set hx [expr {($w + 3.06) / 2.0}]
 lassign [caps XCGS [expr {$gl - 1.6 - $hx}] [expr {($y0 + $y1) / 2.0}] top] cgs_plate cgs_land
 lassign $cgs_plate a0 b0 a1 b1
-rect m3 -47.0 -14.0 $a1 $b1
+set sheet [expr {$gl - 0.5}]
+rect m3 -47.0 -14.0 $sheet $b1
 pin SRC m3 -48.0 -14.0 -47.0 $b1
+
+# Metals 4 and 5 on three sides of XCGS, stitched to the sheet and clear of
+# the GATE plate. Each side is its own via box, so the cut arrays never meet,
+# and the right side's via3 starts clear of XCGS's own plate contacts.
+# Metal 4 is painted 5 nm past the via3 boxes, whose own metal 4 reaches that
+# far, to keep steps out of the wide metal's outline.
+set m4right [expr {$sheet + 0.005}]
+set m4top [expr {$b1 + 0.005}]
+rect m4 -47.605 -14.005 $m4right -10.895
+rect m4 -47.605 -14.005 -41.995 $m4top
+rect m4 -30.25 -14.005 $m4right $m4top
+rect m5 -47.6 -12.8 $sheet -10.9
+foreach {c0 c1 top} [list -47.6 -42.0 $b1  -41.6 -30.65 -10.9  -30.25 $sheet $b1] {
+    via 4 5 $c0 -12.8 $c1 $top SRC
+}
+foreach {c0 c1 top} [list -47.6 -42.0 $b1  -41.6 -30.65 -10.9  [expr {$a1 + 0.06}] $sheet $b1] {
+    via 3 4 $c0 -14.0 $c1 $top SRC
+}
 lassign $cgs_land a0 b0 a1 b1
 # Metal 4 stays under 3 um here, so the bar does not count as wide metal
 set b1 [expr {$b0 + 1.76}]
@@ -1197,7 +1215,7 @@ via 1 3 [expr {$x0 + 3.0}] [expr {$y1 - 0.3}] [expr {$x0 + 5.0}] [expr {$y1 + 0.
 lassign $cv_land a0 b0 a1 b1
 set spine [list 200.0 [expr {[lindex $trunk 3] + 1.8}] 204.0 $b1]
 strap VDD 5 {*}$spine
-via 4 5 200.0 [expr {$b0 - 1.2}] 204.0 $b1 VDD
+via 4 5 194.0 [expr {$b0 - 1.2}] 210.0 $b1 VDD
 lassign $fvdd x0 y0 x1 y1
 strap VDD 5 200.0 $y0 [expr {$x0 + 4.0}] $y1
 via 4 5 $x0 $y0 [expr {$x0 + 4.0}] $y1 VDD
@@ -1209,8 +1227,8 @@ set y2 [expr {[lindex $spine 1] + 1.6}]
 rect m2 $x0 $y0 $x1 $y2
 rect m2 $x0 [lindex $spine 1] 201.6 $y2
 via 2 5 200.0 [lindex $spine 1] 201.6 $y2
-rect m4 44.0 $b0 $a0 $b1
-pin VDD m4 44.0 $b0 50.0 $yh
+rect m4 44.0 [expr {$b0 - 1.2}] $a0 $b1
+pin VDD m4 44.0 [expr {$b0 - 1.2}] 50.0 $yh
 
 # ---- DRN: up the strap to the edge, and across to the follower's gate ---------------------
 lassign $drnup x0 y0 x1 y1

@@ -369,25 +369,44 @@ def gate(sheet=POLY_SHEET):
 # ---- Source of M1 ------------------------------------------------------------------------
 # Core: the even stripes of both rows meet on the SRC bar of metal 2, 4 um tall
 # from -21.73 to 21.73, under via2 over its length. Metal 3 of 4 um runs over
-# the bar from -28.9, metal 4 over -18.75 to 18.75 with via3 and via4, and metal
-# 5 of 3.5 um from -28.9, tied to metal 3 at the left by via 3 5 over 1.45 x
-# 3.5 um. At x -28.9 the strap meets the metal 3 sheet of -47 to -28.9, y -14
-# to 0.54, that holds XCGS's plate and ends in the SRC pin at the left edge.
+# the bar from the sheet's edge at -27.2, metal 4 over -18.75 to 18.75 with via3
+# and via4, and metal 5 of 3.5 um from -28.9. The metal 3 sheet of XCGS's plate
+# runs from the pin at the left edge (x -48) to -27.2, y -14 to 0.54. Metals 4
+# and 5 line it on three sides of XCGS, each side its own via box: a left column
+# from -47.6 to -42, a bottom strip up to -10.9 and a right stack from -30.25,
+# where the metal 5 over the bar comes down. The right stack's via3 starts at
+# -28.84, clear of XCGS's own plate contacts.
 
 SRC_BAR    = (-21.73, 21.73, 4.0)
-SRC_M3     = (-28.9, 4.0)           # start, height
+SRC_LEAD   = (-27.2, 4.0, -6.66)    # sheet edge, height and foot of the metal 3 over the bar
 SRC_M4     = (-18.75, 18.75)
 SRC_M5     = 3.5
-SRC_STACK  = (-28.6, -27.15)        # via 3 5 at the left
-SRC_SHEET  = (19.1, 3.2, 7.34)      # to the pin's edge, room above and below the strap
+SRC_STACK  = {"via3": (-28.84, -27.2, -14.0, 0.54), "via4": (-30.25, -27.2, -12.8, 0.54)}
+SRC_SIDES  = {"left column": {"via3": (-47.6, -42.0, -14.0, 0.54), "via4": (-47.6, -42.0, -12.8, 0.54)},
+              "bottom strip": {"via3": (-41.6, -30.65, -14.0, -10.9),
+                               "via4": (-41.6, -30.65, -12.8, -10.9)}}
+SRC_PIN    = -48.0
+SRC_PLANE  = {"m3": [(-48.0, -27.2, -14.0, 0.54)],
+              "m4": [(-47.6, -42.0, -14.0, 0.54), (-42.0, -30.25, -14.0, -10.9),
+                     (-30.25, -27.2, -14.0, 0.54)],
+              "m5": [(-47.6, -42.0, -12.8, 0.54), (-42.0, -30.25, -12.8, -10.9)]}
+SHEET_STEP = 0.25
 M1_SOURCE_STRIPES = range(0, M1.nf + 1, 2)
 
 
+def box_cuts(layer, box):
+    x0, x1, y0, y1 = box
+    return stack(layer, layer, x1 - x0, y1 - y0)[layer]
+
+
 def source_cuts():
+    sides = {name: {layer: box_cuts(layer, box) for layer, box in boxes.items()}
+             for name, boxes in SRC_SIDES.items()}
     return {"bar": cut_count("via2", SRC_BAR[1] - SRC_BAR[0], SRC_BAR[2] - 0.1),
             "middle": {**stack("via3", "via3", SRC_M4[1] - SRC_M4[0], SRC_BAR[2]),
                        **stack("via4", "via4", SRC_M4[1] - SRC_M4[0], SRC_M5)},
-            "left": stack("via3", "via4", SRC_STACK[1] - SRC_STACK[0], SRC_M5)}
+            "stack": {layer: box_cuts(layer, box) for layer, box in SRC_STACK.items()},
+            **sides}
 
 
 def via4_columns():
@@ -401,7 +420,7 @@ def via4_columns():
 
 def low_ohms_per_um(x):
     """Metals 2, 3 and 4 stitched over the bar, as one conductor."""
-    conductance = SRC_M3[1] / SHEET["m3"]
+    conductance = SRC_LEAD[1] / SHEET["m3"]
     if SRC_BAR[0] <= x <= SRC_BAR[1]:
         conductance += SRC_BAR[2] / SHEET["m2"]
     if SRC_M4[0] <= x <= SRC_M4[1]:
@@ -409,37 +428,54 @@ def low_ohms_per_um(x):
     return 1.0 / conductance
 
 
+def sheet_ohms_per_um(x):
+    """The lined sheet at x, each layer counted where the metal 3 entering at the
+    edge has spread to it at 45 degrees on each side."""
+    edge, height, foot = SRC_LEAD
+    spread = edge - x
+    low = max(foot - spread, SRC_PLANE["m3"][0][2])
+    high = min(foot + height + spread, SRC_PLANE["m3"][0][3])
+    conductance = 0.0
+    for layer, rectangles in SRC_PLANE.items():
+        for x0, x1, y0, y1 in rectangles:
+            if x0 <= x <= x1:
+                conductance += max(min(y1, high) - max(y0, low), 0.0) / SHEET[layer]
+    return 1.0 / conductance
+
+
+def sheet_points():
+    edge = SRC_LEAD[0]
+    count = round((edge - SRC_PIN) / SHEET_STEP)
+    return [SRC_PIN + index * SHEET_STEP for index in range(count)] + [edge]
+
+
+def stack_x():
+    x0, x1, _, _ = SRC_STACK["via4"]
+    points = sheet_points()
+    return min(points, key=lambda x: abs(x - (x0 + x1) / 2))
+
+
 def source_network(current=1.0):
     cuts = source_cuts()
     columns, per_column = via4_columns()
     stripes = {M1.stripe(k): 2 * M1.share(k) * current / M1_FINGERS for k in M1_SOURCE_STRIPES}
-    network = Network("exit")
+    network = Network(f"sheet@{SRC_PIN:.3f}")
+    strap = "strap, metals 2 to 5"
 
-    network.add("exit", f"low@{SRC_STACK[1]:.3f}", bar_ohms("m3", SRC_STACK[0] - SRC_M3[0], SRC_M3[1]),
-                "strap, metals 2 to 5")
-    points = sorted({SRC_STACK[1], SRC_BAR[0], *SRC_M4, *stripes, *columns})
-    chain(network, "low", points, low_ohms_per_um, "strap, metals 2 to 5")
-    chain(network, "m5", [SRC_STACK[1], *columns], lambda x: SHEET["m5"] / SRC_M5,
-          "strap, metals 2 to 5")
-    network.add(f"low@{SRC_STACK[1]:.3f}", f"m5@{SRC_STACK[1]:.3f}", stack_ohms(cuts["left"]),
-                "strap, metals 2 to 5")
+    chain(network, "sheet", sheet_points(), sheet_ohms_per_um, "sheet")
+    network.add(f"sheet@{SRC_LEAD[0]:.3f}", f"low@{SRC_LEAD[0]:.3f}", 1e-6, strap)
+    points = sorted({SRC_LEAD[0], SRC_BAR[0], *SRC_M4, *stripes, *columns})
+    chain(network, "low", points, low_ohms_per_um, strap)
+
+    # Metal 5 comes down through the right stack's via4, then its via3
+    stack = stack_x()
+    chain(network, "m5", [stack, *columns], lambda x: SHEET["m5"] / SRC_M5, strap)
+    network.add(f"m5@{stack:.3f}", f"sheet@{stack:.3f}", stack_ohms(cuts["stack"]), strap)
     for x in columns:
-        network.add(f"low@{x:.3f}", f"m5@{x:.3f}", CUTS["via4"].ohms / per_column,
-                    "strap, metals 2 to 5")
+        network.add(f"low@{x:.3f}", f"m5@{x:.3f}", CUTS["via4"].ohms / per_column, strap)
     for x, value in stripes.items():
         network.draw(f"low@{x:.3f}", value)
     return network.solve(), columns, per_column
-
-
-def spreading_strip(length, width, above, below, sheet, steps=20000):
-    """Strip of width entering a sheet that widens at 45 degrees on each side,
-    with room above and below, as far as length."""
-    total = 0.0
-    step = length / steps
-    for index in range(steps):
-        x = (index + 0.5) * step
-        total += sheet * step / (width + min(x, above) + min(x, below))
-    return total
 
 
 def source():
@@ -447,13 +483,14 @@ def source():
     weight = 2 * stripe_weight(M1, M1_SOURCE_STRIPES, M1_FINGERS)
     cuts = source_cuts()
     network, _, _ = source_network()
+    groups = network.power_by_group()
     parts = {
         "licon": per_stripe["licon"] * weight,
         "mcon and via1": (per_stripe["mcon"] + per_stripe["via1"]) * weight,
         "stripes": per_stripe["metal"] * weight,
         "via2": CUTS["via2"].ohms / cuts["bar"],
-        "strap": network.power_by_group()["strap, metals 2 to 5"],
-        "sheet": spreading_strip(SRC_SHEET[0], SRC_M3[1], SRC_SHEET[1], SRC_SHEET[2], SHEET["m3"]),
+        "strap": groups["strap, metals 2 to 5"],
+        "sheet": groups["sheet"],
     }
     parts["above li"] = sum(value for name, value in parts.items() if name != "licon")
     parts["total"] = parts["above li"] + parts["licon"]
@@ -461,25 +498,28 @@ def source():
 
 
 def source_currents():
-    """Largest currents in the strap at I_CORE: left stack, a via4 column, metal
-    5, and metal 2 of the bar at its left end."""
-    network, columns, _ = source_network(I_CORE)
+    """Largest currents at I_CORE: the right stack, a via4 column, metal 5, metal
+    3 into the sheet, and metal 2 of the bar at its left end."""
+    network, columns, per_column = source_network(I_CORE)
     cuts = source_cuts()
-    left = network.current(f"low@{SRC_STACK[1]:.3f}", f"m5@{SRC_STACK[1]:.3f}",
-                           stack_ohms(cuts["left"]))
-    column = max(abs(network.current(f"low@{x:.3f}", f"m5@{x:.3f}",
-                                     CUTS["via4"].ohms / per_side("via4", SRC_M5 - 0.24)))
+    stack = stack_x()
+    down = network.current(f"m5@{stack:.3f}", f"sheet@{stack:.3f}", stack_ohms(cuts["stack"]))
+    column = max(abs(network.current(f"low@{x:.3f}", f"m5@{x:.3f}", CUTS["via4"].ohms / per_column))
                  for x in columns)
-    points = [SRC_STACK[1], *columns]
+    points = [stack, *columns]
     m5 = max(abs(network.current(f"m5@{a:.3f}", f"m5@{b:.3f}", SHEET["m5"] / SRC_M5 * (b - a)))
              for a, b in zip(points, points[1:]))
+
+    # Metal 3 alone from the sheet's edge to the bar
+    a, b = SRC_LEAD[0], SRC_BAR[0]
+    lead = abs(network.current(f"low@{a:.3f}", f"low@{b:.3f}", low_ohms_per_um((a + b) / 2) * (b - a)))
 
     # Metal 2's share of the stitched conductor just inside the bar's left end
     a, b = SRC_BAR[0], M1.stripe(0)
     per_um = low_ohms_per_um((a + b) / 2)
     low = abs(network.current(f"low@{a:.3f}", f"low@{b:.3f}", per_um * (b - a)))
     m2 = low * SRC_BAR[2] / SHEET["m2"] * per_um
-    return {"left": left, "column": column, "m5": m5, "m2": m2}
+    return {"stack": abs(down), "column": column, "m5": m5, "lead": lead, "m2": m2}
 
 
 # ---- Follower's VSS return -----------------------------------------------------------------
@@ -567,8 +607,9 @@ def stripe_paths(path, device, row, current, fingers, kind):
 # column to the DRN pin. Follower: OUT bars of 3.8 um, via2 over -9.73 to 9.73
 # on both and a metal 3 strap between them; XMF's VDD bar of 18.5 um under via2
 # and via3, metal 4 of 18.5 um with via4 over its left 4 um. Top level: the VDD
-# pin's metal 4 of 1.2 um to XCV's 2.4 um top bar at x 66.6, via 4 5 over 4 x
-# 2.4 um at x 200, a 4 um metal 5 spine and a 5 um metal 5 bar to the follower.
+# pin's metal 4 of 2.4 um to XCV's 2.4 um top bar at x 66.6, via 4 5 over 16 x
+# 2.4 um from x 194 to 210 on the bar, a 4 um metal 5 spine from x 200 and a
+# 5 um metal 5 bar to the follower.
 
 MID_BAR   = 2.5
 MID_JOIN  = (1.2, 2.4)
@@ -577,8 +618,29 @@ DRN_BAR   = (21.38, 2.5)
 DRN_EXIT  = 4.0
 OUT_SPAN  = (-9.73, 9.73, 3.8)
 VDD_BAR   = (18.5, 3.8)
-VDD_TOP   = {"pin m4": 1.2, "XCV bar": 2.4, "spine": (4.0, 2.4), "spine m5": 4.0,
+VDD_TOP   = {"pin m4": 2.4, "XCV bar": 2.4, "spine": (16.0, 2.4), "spine m5": 4.0,
              "follower m5": 5.0, "follower": (4.0, 5.0)}
+SPINE     = (194.0, 200.0, 204.0)   # via box start, spine's edges
+
+
+def spine_cuts():
+    """Current of each via4 between XCV's bar and the spine's head at I_FOLLOWER.
+    The bar brings the current from the left, and metal 5 takes it down the
+    spine's middle."""
+    width, height = VDD_TOP["spine"]
+    count = per_side("via4", width - 2 * VIA4_INSET)
+    pitch = CUTS["via4"].size + CUTS["via4"].space
+    middle = SPINE[0] + width / 2
+    xs = [middle + (index - (count - 1) / 2) * pitch for index in range(count)]
+    exit = (SPINE[1] + SPINE[2]) / 2
+    network = Network(f"m5@{exit:.3f}")
+    chain(network, "bar", xs, lambda x: SHEET["m4"] / VDD_TOP["XCV bar"], "bar")
+    chain(network, "m5", sorted([*xs, exit]), lambda x: SHEET["m5"] / height, "head")
+    for x in xs:
+        network.add(f"bar@{x:.3f}", f"m5@{x:.3f}", CUTS["via4"].ohms, "cuts")
+    network.draw(f"bar@{xs[0]:.3f}", I_FOLLOWER)
+    network.solve()
+    return [abs(network.current(f"bar@{x:.3f}", f"m5@{x:.3f}", CUTS["via4"].ohms)) for x in xs]
 
 
 def branches():
@@ -609,11 +671,11 @@ def branches():
         *stripe_paths(core, "M1", M1, I_CORE, M1_FINGERS, "source"),
         Branch(core, "SRC via2 over the bar", "via2", source_cuts_["bar"], I_CORE),
         Branch(core, "SRC bar, metal 2 at its left end", "m2", SRC_BAR[2], strap["m2"]),
-        Branch(core, "SRC metal 3 at the sheet", "m3", SRC_M3[1], I_CORE),
-        Branch(core, "SRC via 3 5 at the left, via3", "via3", source_cuts_["left"]["via3"],
-               strap["left"]),
-        Branch(core, "SRC via 3 5 at the left, via4", "via4", source_cuts_["left"]["via4"],
-               strap["left"]),
+        Branch(core, "SRC metal 3 into the sheet", "m3", SRC_LEAD[1], strap["lead"]),
+        Branch(core, "SRC right stack, via3", "via3", source_cuts_["stack"]["via3"],
+               strap["stack"]),
+        Branch(core, "SRC right stack, via4", "via4", source_cuts_["stack"]["via4"],
+               strap["stack"]),
         Branch(core, "SRC via4 column over metal 4", "via4", per_side("via4", SRC_M5 - 0.24),
                strap["column"]),
         Branch(core, "SRC metal 5", "m5", SRC_M5, strap["m5"]),
@@ -631,6 +693,7 @@ def branches():
         Branch(follower, "VDD pin, metal 4 to XCV's bar", "m4", VDD_TOP["pin m4"], I_FOLLOWER),
         Branch(follower, "XCV top bar, metal 4", "m4", VDD_TOP["XCV bar"], I_FOLLOWER),
         Branch(follower, "VDD spine's via4 at XCV", "via4", spine, I_FOLLOWER),
+        Branch(follower, "VDD spine's via4 at XCV, first cut", "via4", 1, max(spine_cuts())),
         Branch(follower, "VDD spine, metal 5", "m5", VDD_TOP["spine m5"], I_FOLLOWER),
         Branch(follower, "VDD bar to the follower, metal 5", "m5", VDD_TOP["follower m5"],
                I_FOLLOWER),
@@ -683,11 +746,11 @@ def drawn():
     column = M1.stripe(1)
     finger = M1.finger(0)
     gate_stack = core(GATE_RIGHT[0], 2.685, GATE_RIGHT[1], 4.385)
-    src_left = core(SRC_STACK[0], -6.41, SRC_STACK[1], -2.91)
+    src_box = lambda box: core(box[0], box[2], box[1], box[3])
     src_middle = core(SRC_M4[0], -6.41, SRC_M4[1], -2.91)
     star = follower(SINK_BAR[0], -13.1, SINK_BAR[1], -7.5)
     vss_pin = (VSS_PIN[0], 104.5, VSS_PIN[1], 107.5)
-    spine = (200.0, 311.2, 204.0, 313.6)
+    spine = (SPINE[0], 311.2, SPINE[0] + VDD_TOP["spine"][0], 313.6)
     at_follower = (230.75, 147.8, 234.75, 152.8)
     return [
         ("M1 stripe 2", "licon", core(x - 0.085, 0.06, x + 0.085, 2.44)),
@@ -704,8 +767,10 @@ def drawn():
         ("SRC bar", "via2", core(SRC_BAR[0], -6.61, SRC_BAR[1], -2.71)),
         ("SRC metal 4", "via3", core(SRC_M4[0], -6.66, SRC_M4[1], -2.66)),
         ("SRC metal 4", "via4", inset(src_middle)),
-        ("SRC left stack", "via3", src_left),
-        ("SRC left stack", "via4", inset(src_left)),
+        ("SRC right stack", "via3", src_box(SRC_STACK["via3"])),
+        ("SRC right stack", "via4", inset(src_box(SRC_STACK["via4"]))),
+        *((f"SRC {name}", layer, src_box(box) if layer == "via3" else inset(src_box(box)))
+          for name, boxes in SRC_SIDES.items() for layer, box in boxes.items()),
         ("MID join", "via2", core(-21.25, 5.21, -20.05, 7.61)),
         ("MID join", "via3", core(-21.25, -16.93, -20.05, -14.53)),
         ("M2 stripe 2", "licon", core(M2.stripe(2) - 0.085, 8.52, M2.stripe(2) + 0.085, 13.4)),
