@@ -326,8 +326,8 @@ The drawn and extracted core was read as netlists, layout script, GDS, benches a
 three reviewers side by side (circuit, layout and extraction, verification), and its benches
 were run on a scratch copy. Figures marked as estimates are hand calculations from the drawn
 widths and the kit's sheet values. Every finding below was accepted. E3, E4, E5, E12 and the
-layout half of E11 are answered by the next layout revision of lna_rf, not by this tree, and
-they stay in signoff/pending as layout_v2. The table gives each finding with its failing case,
+layout half of E11 are answered by the redrawn lna_rf (design notes 5.20 to 5.32). What that
+drawing still leaves open stands in signoff/pending. The table gives each finding with its failing case,
 severity, fix and the test or run that answers it.
 
 .. list-table::
@@ -374,8 +374,10 @@ severity, fix and the test or run that answers it.
        simulation sees it.
      - high
      - XM1R is drawn inside M1's diffusion between dummy fingers, and XMR inside the sink row.
-     - Answered by the next layout revision, with LVS and a listing of each replica's
-       neighbours from the layout script. Pending as layout_v2.
+     - Closed by the redraw. XM1R is two 2.5 um fingers in M1's upper row between dummy
+       fingers DM1R_left and DM1R_right, and XMR is a finger of the sink's own row between its
+       last finger and dummy DXMR, as ``make layout`` prints them. LVS matches in ``signoff run
+       signoff/lna_rf.toml`` (design note 5.21).
    * - E4
      - M1's gate is fed through single via cuts, 0.23 um metal 1 bars and poly contacted at
        one end, about 20 ohm at the gate (estimate) against a 50 ohm source. That adds
@@ -474,8 +476,12 @@ severity, fix and the test or run that answers it.
      - A floorplan with the RF ports on the edges (PAD and LGA, GATE and SRC beside a VSS
        pin, DRN and VDD together, RFOUT opposite) and the detector and bypass in the free
        space.
-     - Answered by the next layout revision, with DRC, LVS, the extracted rows and the port
-       distances printed by the layout script. Pending as layout_v2.
+     - Closed by the redraw. Every port lies on an edge (0.0 um, printed by ``make layout``):
+       PAD, LGA, GATE, SRC and VSS on the left, DRN and VDD on the top, RFOUT on the right and
+       the bias and detector ports on the bottom, in 314.1 x 313.6 um (98,511 um2 against
+       114,390 um2). DRC and LVS pass in ``signoff run signoff/lna_rf.toml`` and the locked
+       rows in ``signoff run signoff/lna.toml`` (design note 5.21). The layout script is still
+       1315 lines, which stands in signoff/pending.
    * - E13
      - The input window is absolute (the characterised tt reading of -7.3 mV, +/- 3 dB), but
        the extracted input reading moves from -4.3 to -12.5 mV between two points inside the

@@ -78,36 +78,39 @@ time). Every locked row is met there. The worst values are S21 13.07 dB (xfast_h
 (overshoot at most 1.6 %, tail headroom at least 109 mV at xfs). Row window_sigma holds 5.92 or
 more at every crossing (least at xslow_cold). Power reads 23.34 mW at xfast_cold_rc (1.98 V, -40 C),
 where the locked row, set at 1.8 V and typical, does not apply.
-`make cases` (results/screen-cases.csv) rejects a part with a 25 ohm pad leak,
-passes the good part with a 150 pF meter when the tester waits for it, keeps VDET inside the
-windows after each tap make at ss_cold and ff, and gives an NF of 2.665 dB with the tap network
-and 2.664 dB without it (both on the schematic). Every case of that record ran on this tree.
-The gate_r cases put 0, 2 and 20 ohm between the gate coil and GATE (tests/cases/gate_2ohm.patch
-and gate_20ohm.patch) and give NF of 2.70, 2.86 and 4.14 dB at tt and 3.35, 3.53 and 4.94 dB at
-ss on the extracted core of the previous drawing. Design note 5.20 gives the drawn gate of M1
-as 1.11 ohm (22.8 ohm before the redraw), and the resistance and current density of every path
-of the core and follower, from `python3 layout/resistance.py`. Case gate_r1p5 gives 3.01 dB at
-tt and 3.76 dB at ss on the redrawn extraction, 0.12 and 0.14 dB above its plain noise bench.
+`make cases` (results/screen-cases.csv, run on commit 29405b7 of the redrawn core) rejects a
+part with a 25 ohm pad leak, passes the good part with a 150 pF meter when the tester waits for
+it, keeps VDET inside the windows after each tap make at ss_cold and ff, and gives an NF of
+2.552 dB with the tap network and 2.548 dB without it (both on the schematic). The gate_r
+cases put 0, 1.5, 2 and 20 ohm between the gate coil and GATE (tests/cases/gate_1p5ohm.patch,
+gate_2ohm.patch and gate_20ohm.patch) and give NF of 2.89, 3.01, 3.05 and 4.37 dB at tt and
+3.62, 3.76, 3.80 and 5.23 dB at ss on the redrawn extraction. Design note 5.20 gives the drawn
+gate of M1 as 1.11 ohm (22.8 ohm before the redraw), so the gate costs about 0.13 dB of NF where
+it cost about 1.5 dB before, and the resistance and current density of every path of the core
+and follower, from `python3 layout/resistance.py`.
 
 The same target runs sp and sp_test at the four locked corners on the extracted core, once as
 the locked rows run them and once with a 1 nH ground bond wire (the lumped coil, Q of 10) in
 series with the macro's VSS (tests/cases/vss_coil.patch). Both benches print the frequency at
 which K is least (k_min_ghz), and sp_test gives the worse of its two taps. The table below gives
-the least K, its frequency and the greatest abs(Delta) from results/screen-cases.csv.
+the least K, its frequency and the greatest abs(Delta) of the redrawn core, from
+results/screen-cases.csv (`make cases` on commit 29405b7), with the drawing before the redraw
+(`make cases` on commit 12bbdeb) in brackets.
 
 | Corner | Normal mode | Test mode | Normal mode, VSS coil | Test mode, VSS coil |
 |---|---|---|---|---|
-| tt | 2.34 at 22 MHz, 0.9923 | 2.33 at 41 MHz, 0.9922 | -0.37 at 676 MHz, 0.9926 | -0.42 at 676 MHz, 0.9926 |
-| ss | 2.87 at 18 MHz, 0.9926 | 2.82 at 35 MHz, 0.9925 | -0.37 at 646 MHz, 0.9929 | -0.41 at 646 MHz, 0.9928 |
-| ss_cold | 2.13 at 20 MHz, 0.9923 | 2.09 at 38 MHz, 0.9922 | -0.33 at 638 MHz, 1.0605 | -0.36 at 638 MHz, 1.1124 |
-| ff | 1.51 at 27 MHz, 0.9917 | 1.55 at 49 MHz, 0.9917 | -0.35 at 692 MHz, 1.1225 | -0.40 at 692 MHz, 1.1973 |
+| tt | 10.42 at 1161 MHz, 0.9924 (2.34 at 22 MHz) | 7.97 at 1161 MHz, 0.9923 (2.33 at 41 MHz) | -0.31 at 676 MHz, 0.9927 (-0.37) | -0.35 at 676 MHz, 0.9927 (-0.42) |
+| ss | 15.84 at 1084 MHz, 0.9927 (2.87 at 18 MHz) | 11.67 at 1096 MHz, 0.9926 (2.82 at 35 MHz) | -0.30 at 653 MHz, 0.9930 (-0.37) | -0.32 at 646 MHz, 0.9929 (-0.41) |
+| ss_cold | 12.79 at 1096 MHz, 0.9924 (2.13 at 20 MHz) | 9.09 at 1109 MHz, 0.9924 (2.09 at 38 MHz) | -0.26 at 638 MHz, 0.9928 (-0.33) | -0.28 at 638 MHz, 0.9927 (-0.36) |
+| ff | 5.80 at 1245 MHz, 0.9918 (1.51 at 27 MHz) | 4.42 at 1245 MHz, 0.9918 (1.55 at 49 MHz) | -0.28 at 700 MHz, 1.1308 (-0.35) | -0.33 at 700 MHz, 1.2072 (-0.40) |
 
-With the bond wire the K rows are missed at every corner in both modes, and abs(Delta) exceeds 1
-at ss_cold and ff. In band S21 reads 11.56 to 12.70 dB and S11 rises to -9.31 to -8.58 dB. The
-macro does not hold K above 1 with a 1 nH common ground. The output tap's third cell on RFOUT
-(design note 2.26) lowered the least K without the coil from 1.80 to 1.51 at ff. The case stands in results/screen-cases.csv as a miss and in
-signoff/pending (vss_bond_stability), and design note 1.16 gives what scratch runs showed of its
-cause.
+The redraw keeps PAD and RFOUT apart, with grounded plates and a grounded bar between them in
+the tap strips, and raised the least K without the coil from 1.51 to 4.42. With the bond wire
+the K rows are still missed at every corner in both modes, and abs(Delta) exceeds 1 at ff. In
+band S21 reads 11.77 to 12.77 dB and S11 -11.12 to -9.96 dB. The case stands in
+results/screen-cases.csv as a miss and in signoff/pending (vss_bond_stability). Design note 1.16
+gives its cause, and notes 1.17 to 1.22 the attempts on edited copies of the earlier
+extraction, of which an input ground pin with an output supply pair meets the case.
 
 The tester's procedure is given below (Tester procedure), and the macro bench runs it.
 
