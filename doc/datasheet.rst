@@ -197,7 +197,7 @@ over the rms noise at the comparator input in the decision band (window bench).
      - 294 mV
      - 645 mV
 
-At the crossings (``make crossings``) window_sigma is 5.92 or more, least at xslow_cold.
+At the crossings (``make crossings``) window_sigma is 6.89 or more, least at xfs.
 
 4.1 Records
 -----------
@@ -214,35 +214,36 @@ The records below were run outside CI and are kept in results/ with the command 
    * - two-tone sweeps, -40 to -25 dBm (``make iip3``), follower at 6.8 mA
      - accepted at tt, ss and ff (IM3 slope 3.08 to 3.10, spread 0.74 to 0.80 dB), rejected at
        ss_cold (spread 1.03 dB, a listed miss)
-     - extracted layout
+     - extracted layout before the redraw
    * - crossings of supply, temperature and passives (``make crossings``)
-     - every locked row met at six crossings, S21 from 13.07 dB, IIP3 from -4.08 dBm, K from
-       1.31, PASS at each; window_sigma 5.92 or more (least at xslow_cold)
-     - extracted layout
+     - every locked row met at six crossings, S21 from 12.63 dB, IIP3 from -3.82 dBm, K from
+       5.80, PASS at each; window_sigma 6.89 or more (least at xfs); read errors 0.87 to
+       1.55 dB, past the 1.3 dB guard band (a listed miss)
+     - redrawn extracted layout
    * - mismatch, 30 samples (``make mismatch``)
      - det at tt worst 0.45 dB (fingers joined with mult); the macro screen at ss, 30 of 30
        PASS, readings at least 2.28 mV inside their windows, read errors 0.51 to 0.99 dB
-     - extracted layout
+     - extracted layout before the redraw
    * - screen cases (``make cases``)
      - 25 ohm pad leak and a part of S21 near 10 dB rejected at tt and ss, 150 pF meter passes,
        VDET inside the windows after each tap make at ss_cold and ff; K with a 1 nH ground bond
-       wire -0.33 to -0.42 near 0.66 GHz at every corner (a listed miss)
-     - extracted layout
+       wire -0.26 to -0.35 near 0.67 GHz at every corner (a listed miss)
+     - redrawn extracted layout
    * - detector law, compression, blocker and two-tone spectra (``make model-records``)
      - at tt, ss, ss_cold and ff: the detector law against the bench's readings at both taps;
        compression within 0.03 dB of its transistor points at P1dB and -6.25 dBm; the blocker at
        2.2 and 2.7 GHz within 0.5 dB; IM3 within 0.2 dB; IM5 3.6 to 10.3 dB below the transistors
        at -35 dBm per tone at every corner, and 3.4 dB above at -25 dBm at ff (3 dB allowed, a
        listed miss)
-     - model, with transistor points on the extracted layout
+     - model, with transistor points on the extracted layout before the redraw
 
 4.2 Plots
 ---------
 
 The plots are drawn by doc/plots.py (``make plots``) from the records in results/. S21, S11 and
-NF against frequency come from the curves bench on the extracted layout (``make curves``), the
-two-tone sweep from ``make iip3``, and the compression curve and the detector law from
-``make model-records``.
+NF against frequency come from the curves bench on the redrawn extracted layout (``make curves``
+on commit 29405b7), the two-tone sweep from ``make iip3``, and the compression curve and the
+detector law from ``make model-records``, both on the drawing before the redraw.
 
 .. image:: plots/s21_s11.png
    :width: 48%
@@ -335,7 +336,9 @@ The gain read is 10*log10(dVout/dVin) + Ktap. The input window rests on the char
 reading of the extracted core at tt, so that a part with a damaged pad, whose two taps fall
 alike, is rejected. The output window follows the part's own input reading, so the detector's
 conversion gain cancels there. Its lower edge is 11 dB raised by a guard band of 1.3 dB, the
-worst read error left over the corners and mismatch (design note 4.6).
+worst read error left over the corners and mismatch of the drawing before the redraw (design note
+4.6). The redrawn core reads up to 1.32 dB high at ss and 1.55 dB at a crossing, past that band,
+which stands in signoff/pending until the band or the tap ratio is set again.
 
 5.3 Load on VDET
 ----------------
@@ -353,15 +356,19 @@ The screen's decisions come from noiseless transients, so the noise at each deci
 estimate from .noise. The window bench (benches/window.sp) gives the rms noise across the
 comparator pair in the decision band and the distance of each settled reading to its window
 edges, and the row window_sigma holds that distance at 4 sigma or more. The README gives the
-figures at each corner and crossing, where the row holds at 5.92 or more.
+figures at each corner and crossing, where the row holds at 6.89 or more.
 
 6. Layout
 =========
 
 lna_rf is drawn by the Magic script layout/lna_rf.tcl from the kit's device generators and
-hand-placed wires, with every port labelled on metal and a single VSS. It measures 331 x 346 um.
-M1 sits in a guard ring, and every tap capacitor comes from one 6 um unit cell in one array,
-whose bottom row holds the VDET filter. ``signoff run signoff/lna_rf.toml`` finds zero DRC
+hand-placed wires, with every port labelled on metal at an edge of the macro and a single VSS.
+It measures 314.1 x 313.6 um. PAD, LGA, GATE, SRC and VSS lie on the left edge, DRN and VDD on
+the top, RFOUT on the right and the bias and detector ports on the bottom. M1 is 180 fingers of
+2.5 um in two mirrored rows in a guard ring, with every finger contacted at both ends, and its
+replica XM1R stands in M1's row between dummy fingers, as XMR does in the sink's row. The tap
+capacitors keep the PAD cells apart from the RFOUT cells, with grounded plates and a grounded bar
+between them. ``signoff run signoff/lna_rf.toml`` finds zero DRC
 errors in the kit's KLayout deck and in Magic's rules, matches LVS, and holds S21 on Magic's own
 flat extraction at every corner.
 
@@ -369,14 +376,14 @@ flat extraction at every corner.
    :width: 60%
 
 The extraction carries capacitance alone, with no wire or via resistance and no diffusion
-stress. The layout's known weaknesses (the replicas outside their rows, M1's gate feed, the
-follower's vias and VSS return, the tap array's shielding and the port floorplan) are listed
-in the design review and in signoff/pending (layout_v2). Design note 5.20 works out their
+stress. Design note 5.20 works out the drawing's
 resistance and current density by hand: 1.11 ohm at M1's gate (22.8 ohm before the redraw),
 which costs 0.12 dB of NF at tt and 0.14 dB at ss on the extracted core, 0.175 ohm at its
 source above the li, and every cut and strap at 0.58 of its current limit or less, the
 highest being the first of ten via4 cuts in the follower's supply (one cut at 2.72 times the
-limit before).
+limit before). M1's source misses its 0.2 ohm target at 0.465 ohm in all, of which 0.29 ohm
+lies in the diffusion contacts that M1's width sets, and the layout script's length and the
+records not yet made on the redrawn core stand in signoff/pending.
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (``make flow``,
 flow/), on a 70 x 70 um die, with no routing or KLayout DRC violation and positive setup and

@@ -1099,24 +1099,28 @@ a private kind-analog configuration that holds the blocks as cells.
    "path" lines.
 
    The rows at tt on the extraction (``make extracted``, then ``signoff sim signoff/lna.toml sp
-   sp_test noise power --corner tt --samples 0 -j 1``) are compared below with the extraction of
-   the drawing before this one.
+   sp_test noise power iip3 --corner tt --samples 0``) are compared below with the extraction of
+   the drawing before this one. The first column is the drawing with XCGS at 11 um, the second
+   the drawing in the tree, with XCGS at 10 um (note 5.34) and the VDD and SRC straps of note
+   5.20.
 
-   ==========  ===============  ==================  ==========
-   Row         This drawing     Previous drawing    Limit
-   ==========  ===============  ==================  ==========
-   S21         13.46 dB         14.11 dB            >= 11 dB
-   S11         -22.57 dB        -21.41 dB           <= -9 dB
-   NF          3.01 dB          2.70 dB             <= 4.5 dB
-   K, normal   11.07            2.34                >= 1
-   Power       20.46 mW         20.44 mW            <= 21 mW
-   ==========  ===============  ==================  ==========
+   ==========  ===============  ===============  ==================  ==========
+   Row         XCGS 11 um       This drawing     Previous drawing    Limit
+   ==========  ===============  ===============  ==================  ==========
+   S21         13.46 dB         13.65 dB         14.11 dB            >= 11 dB
+   S11         -22.57 dB        -25.47 dB        -21.41 dB           <= -9 dB
+   NF          3.01 dB          2.90 dB          2.70 dB             <= 4.5 dB
+   K, normal   11.07            10.47            2.34                >= 1
+   IIP3                         -3.03 dBm        -3.15 dBm           >= -10 dBm
+   Power       20.46 mW         20.46 mW         20.44 mW            <= 21 mW
+   ==========  ===============  ===============  ==================  ==========
 
-   The 0.65 dB of S21 and 0.31 dB of NF come from the gate's four contact buses and their straps,
-   which the extraction gives 180 fF against 66 fF on the previous gate (48 fF to MID, 67 fF to
-   SRC and 64 fF to VSS). On the schematic the new finger width moves S21 by 0.08 dB and NF by
-   less than 0.01 dB. The extraction carries no resistance, so neither figure holds the gate
-   resistance, 22.8 ohm on the previous drawing and 1.11 ohm now (note 5.20).
+   With XCGS at 11 um the 0.65 dB of S21 and 0.31 dB of NF came from the gate's four contact
+   buses and their straps, which the extraction gives 180 fF against 66 fF on the previous gate
+   (48 fF to MID, 67 fF to SRC and 64 fF to VSS). On the schematic the new finger width moves S21
+   by 0.08 dB and NF by less than 0.01 dB. The extraction carries no resistance, so neither
+   figure holds the gate resistance, 22.8 ohm on the previous drawing and 1.11 ohm now (note
+   5.20), which costs about 1.5 dB and 0.13 dB of NF (screen cases gate_r).
 
 5.22 Plate leads across band A
    The TO plate of XCSO and the SW plate of XCCD were led to their drops at heights inside band
@@ -1172,6 +1176,35 @@ a private kind-analog configuration that holds the blocks as cells.
    Cin's PAD riser touched the strip bars (PAD to VSS). The DRN run to the follower crossed the
    VSS bridge. XCF's VDET via landed on band B's DET_EN track. Each was fixed by moving the
    shape that crossed.
+
+5.33 Fault 2 did not draw on the redrawn core
+   RB written 100 times too small (res_high_po of 5.73 um at 0.6 um) patched both the schematic
+   and the resistor table of the redrawn script. The wide short bar then reached the right gate
+   strap and the SRC metal, and LVS found GATE shorted to SRC, so the planted copy failed to
+   build rather than on row nf. At 2.85 um and 0.55 um, and at 5.73 um and 2.2 or 4 um, it shorted
+   as well, and at 5.73 um and 10 um (about 580 ohm) it drew but gave NF of 4.39 dB at ss, inside
+   the limit. Fault 2 is now the input pad capacitance written as 15 pF for 150 fF
+   (tests/faults/cpi_pf.patch), a unit slip in spice/lna.spice, which row nf catches at every
+   corner (17.10 dB at tt, 18.16 dB at ss on the redrawn extraction).
+
+5.34 Gate-source capacitance of the redrawn gate
+   With the gate bus of note 5.31 the extraction gave 67 fF from GATE to SRC, against 28 fF on
+   the drawing before, which adds to XCGS. S21 at tt fell from 14.11 to 13.46 dB and NF rose from
+   2.70 to 3.01 dB. A sweep of XCGS on the extracted netlist at tt (``signoff sim
+   signoff/lna.toml sp noise --corner tt``, 9 to 11 um) gave the best S11 at 10 um, where the plate
+   and the wiring together hold the gate-source capacitance of the earlier drawing. XCGS is now
+   10 um, and S21 reads 13.67 dB, S11 -25.50 dB and NF 2.89 dB at tt. The remaining 0.44 dB of S21
+   comes from the gate's capacitance to MID and VSS.
+
+5.35 Read error after the redraw
+   The macro bench on the redrawn core reads the gain 1.11, 1.32, 0.88 and 1.07 dB above its
+   RFOUT gain at tt, ss, ss_cold and ff, against 0.59, 0.80, 0.29 and 0.32 dB before, and up to
+   1.55 dB at the crossings (xsf). det_gain rose alike, to 1.04 dB at ss. The likely cause, not yet
+   checked by a run, is the tap strips, which now keep the PAD cells apart from the RFOUT cells
+   with a grounded bar and grounded plates between them and so load the tap nodes otherwise
+   than the alternating row did. The guard band of note 4.6, 1.3 dB, no longer covers
+   the read error, which stands in signoff/pending (read_error_guard) until the tap ratio or
+   the guard band is set again from the redrawn core.
 
 6. Model
 ========

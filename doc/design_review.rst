@@ -96,11 +96,16 @@ that covers it in this tree. Where nothing covers it yet, the entry says so.
      - Fault 1 with Ls at half value left S11 inside its limit, and fault 2 as a missing bias
        bypass moved IIP3 by hundredths of a dB.
      - medium
-     - Fault 1 is Lg at half value. Fault 2 is RB written 100 times too small.
+     - Fault 1 is Lg at half value. Fault 2 was RB written 100 times too small, and is now
+       the input pad capacitance written 100 times too large.
      - Fault 1 is a [[fault]] entry on row s11. Planted once on the schematic, it moved S11 at
        tt from -25.05 to -8.40 dB (sp bench). Fault 2 (tests/faults/rb_small.patch) is a
        [[fault]] entry on row nf. Planted once on the extracted core, it moved NF from 2.71 to
-       6.60 dB at tt and to 7.13 dB at ss (noise bench), and the model's NF with it.
+       6.60 dB at tt and to 7.13 dB at ss (noise bench), and the model's NF with it. The
+       redrawn core cannot hold that slip without failing LVS, so fault 2
+       (tests/faults/cpi_pf.patch) writes CPI as 15 pF for 150 fF. Planted once on the
+       redrawn extraction, it moved NF to 17.10 dB at tt and 18.16 dB at ss (design note
+       5.33).
    * - R10
      - Mirrors at L = 0.15 um with unequal drain voltages copied about 20 percent high, which
        took normal-mode power to about 21.2 mW.
@@ -463,11 +468,13 @@ severity, fix and the test or run that answers it.
        a screen case.
      - Bench half: sp and sp_test print k_min_ghz beside k_min, and cases stability and
        vss_coil of ``make cases`` record both modes at tt, ss, ss_cold and ff in
-       results/screen-cases.csv. Without the coil K is least (1.51 to 2.87) between 18 and
-       49 MHz. With a 1 nH coil K falls to -0.33 to -0.42 near 0.66 GHz at every corner and
-       abs(Delta) reaches 1.20, a miss that stands in signoff/pending as
-       vss_bond_stability (design note 1.16). Layout half: answered by the next layout
-       revision, pending as layout_v2.
+       results/screen-cases.csv. Layout half: the redraw keeps the PAD cells of the tap strips
+       apart from the RFOUT cells with a grounded bar and grounded plates between them. On the
+       redrawn core (``make cases`` on commit 29405b7) K without the coil is least at 4.42 (ff,
+       test mode) near 1.2 GHz, against 1.51 before between 18 and 49 MHz. With a 1 nH coil K
+       is -0.26 to -0.35 near 0.67 GHz at every corner (-0.33 to -0.42 before) and abs(Delta)
+       reaches 1.21, a miss that stands in signoff/pending as vss_bond_stability (design notes
+       1.16 to 1.22).
    * - E12
      - The coil and supply ports sit 45 to 160 um inside the 331 x 346 um macro and 44 % of
        its area is empty, so Lg, Ls and the drain coil need leads of up to 0.12 nH that no

@@ -56,8 +56,20 @@ carries the same figures, typed out from that run's spec/values.csv.
 | seq_bench, seq_reset (no corner) | seq_tb.failures, seq_tb.unknown_outputs | 0, 0 | | | 0, 0 | RTL in Icarus, behavioural detector and comparators |
 | flow_setup, flow_hold, flow_drc (no corner) | seq_flow | >= 0 ns, >= 0 ns, 0 | | | 9.84 ns, 0.110 ns, 0 | routed sequencer, slow and fast Liberty, 5 % derate |
 
+The core is drawn flat in 314.1 x 313.6 um with every port on an edge: PAD, LGA, GATE, SRC and
+VSS on the left, DRN and VDD on the top, RFOUT on the right and the bias and detector ports on
+the bottom (design note 5.21, doc/plots/lna_rf.png). M1 is 180 fingers of 2.5 um in two mirrored
+rows, each finger contacted at both ends, and its replica XM1R stands in M1's row between dummy
+fingers, as XMR does in the sink's row. Worked out by hand from the drawn shapes (design note
+5.20, `python3 layout/resistance.py`), M1's gate is 1.11 ohm (22.8 ohm on the drawing before)
+and its source 0.175 ohm above the li and 0.465 ohm in all, and every cut and strap of the core
+and the follower stays within two thirds of the kit's current limit at 90 C. The capacitance-only
+extraction sees neither resistance, so the rows below do not hold them.
+
 The mismatch rows det_gain_mm (six samples at tt) and screen_mm (four samples at ss) are judged
-by `signoff run signoff/lna.toml`. results/mismatch-det-tt.csv (`make mismatch`) holds 30
+by `signoff run signoff/lna.toml`. The two 30-sample records below were made on the drawing
+before the redraw and have not been made again (signoff/pending, records_redraw).
+results/mismatch-det-tt.csv (`make mismatch`) holds 30
 samples of the det bench at tt on the extracted core with each transistor's fingers joined with
 mult (design note 5.19): all met by signoff's own verdicts, the worst (sample 6) at 0.45 dB
 against 0.28 dB nominal. results/mismatch-macro-ss.csv holds 30 samples of the macro bench at
@@ -66,17 +78,17 @@ tone-off level, output tap of 3 cells): all 30 latch PASS by signoff's own verdi
 input reading 2.28 to 3.05 mV and the output reading 5.56 to 7.96 mV inside their windows
 (7.3 and 17.8 times the 312 uV rms of the window bench at ss) and read errors of 0.51 to
 0.99 dB. The input reading moved by 0.19 mV rms over the samples.
-The open findings of the design review, the rejected ss_cold sweep and the instability with a
-ground bond wire stand in signoff/pending.
+What the redraw leaves open, the rejected ss_cold sweep, the read error against the guard
+band and the instability with a ground bond wire stand in signoff/pending.
 
-`make crossings` ran every bench at the six crossings on the extracted core with the follower
-at 6.8 mA and the output tap of 3 cells (results/crossings.csv, 55 minutes with two corners at a
-time). Every locked row is met there. The worst values are S21 13.07 dB (xfast_hot), NF 3.30 dB
-(xfs), S11 -16.61 dB (xslow_cold), IIP3 -4.08 dBm (xfast_cold_rc_lv), K 1.33 in normal mode and
-1.31 in test mode (both xfast_cold_rc), det_gain 0.78 dB (xfast_hot) and macro gain 12.74 dB
-(xfast_hot), with PASS at every crossing. The comparator bench holds its rows at every crossing
-(overshoot at most 1.6 %, tail headroom at least 109 mV at xfs). Row window_sigma holds 5.92 or
-more at every crossing (least at xslow_cold). Power reads 23.34 mW at xfast_cold_rc (1.98 V, -40 C),
+`make crossings` ran every bench at the six crossings on the redrawn extracted core
+(results/crossings.csv, made on commit 29405b7, 63 minutes with three corners at a time beside
+other runs). Every locked row is met there. The worst values are S21 12.63 dB (xslow_cold), NF
+3.54 dB (xfs), S11 -21.04 dB (xfast_hot), IIP3 -3.82 dBm (xfast_cold_rc_lv), K 7.94 in normal
+mode and 5.80 in test mode (both xfast_cold_rc), det_gain 1.07 dB (xsf) and macro gain 12.37 dB
+(xslow_cold), with PASS at every crossing. The comparator bench holds its rows at every crossing
+(overshoot at most 1.6 %, tail headroom at least 109 mV at xfs). Row window_sigma holds 6.89 or
+more at every crossing (least at xfs). Power reads 22.97 mW at xfast_cold_rc (1.98 V, -40 C),
 where the locked row, set at 1.8 V and typical, does not apply.
 `make cases` (results/screen-cases.csv, run on commit 29405b7 of the redrawn core) rejects a
 part with a 25 ohm pad leak, passes the good part with a 150 pF meter when the tester waits for
@@ -129,10 +141,11 @@ less the schematic value from `signoff sim signoff/lna.toml sp noise iip3 --corn
 `signoff run signoff/lna_rf.toml` judges the drawn core alone: DRC with zero errors, LVS
 matched, the s21 row on Magic's own flat extraction at every corner, and fault 3 (one via of the
 DRN strap left out, tests/faults/drn_via.patch) caught by LVS. Fault 1 (Lg at half value,
-tests/faults/lg_half.patch) is caught by row s11 in signoff/lna.toml. Fault 2 (RB written 100
-times too small, tests/faults/rb_small.patch) is caught by row nf: on a planted copy, the noise
-bench read 6.60 dB at tt and 7.13 dB at ss on the extracted core, and the model bench at tt read
-NF 6.527 dB (2.662 dB without the fault) and gain 9.625 dB (14.038 dB). Fault 4 (PASS latched on
+tests/faults/lg_half.patch) is caught by row s11 in signoff/lna.toml. Fault 2 (the input pad capacitance estimate written as 15 pF for 150 fF,
+tests/faults/cpi_pf.patch) is caught by row nf: on a planted copy of the redrawn core, the noise
+bench read 17.10 dB at tt and 18.16 dB at ss, and S21 fell below -1.3 dB at every corner. It
+replaces RB written 100 times too small, which the redrawn core cannot hold, because the wide
+short resistor then reaches the gate strap and SRC and fails LVS (design note 5.33). Fault 4 (PASS latched on
 in_ok or out_ok, tests/faults/pass_or.patch) is caught by row seq_bench, where the low-gain,
 leaky-pad and dead-output-tap parts pass.
 
@@ -140,7 +153,9 @@ The behavioural model lna/model.py cascades the core (source to DRN) and the fol
 RFOUT), each as complex gain, cubic and fifth-order terms of the fundamental, fitted from
 one-tone block runs at the corner being judged. It holds the noise figure from .noise and the
 detector law of each tap. The model bench runs the blocks and its own two-tone at -35 dBm per
-tone on the extracted core; `make model-records` (MODELCORNERS=tt,ss then ss_cold,ff, one run
+tone on the extracted core. The figures below and the model records are of the drawing before
+the redraw; the model row of the CI run below gives the redrawn core's agreement.
+`make model-records` (MODELCORNERS=tt,ss then ss_cold,ff, one run
 at a time beside other runs, follower at 6.8 mA, output tap of 3 cells) gave, model IIP3
 against the transistor two-tone:
 
@@ -162,7 +177,8 @@ within 0.5 dB at every corner. IM5 misses and stands in signoff/pending (model_r
 the spectral floor, and at -25 dBm per tone it reads 3.35 to 3.40 dB high at ff, against 3 dB. The datasheet, doc/datasheet.rst, gives every figure with its source and the
 tester's procedure.
 
-The two-tone sweeps of `make iip3` (-40 to -25 dBm per tone) on the extracted core are recorded
+The two-tone sweeps below are of the drawing before the redraw and have not been made again
+(signoff/pending, records_redraw). The two-tone sweeps of `make iip3` (-40 to -25 dBm per tone) on the extracted core are recorded
 in results/iip3-CORNER.csv, with the buffer's sink at 68 copies (6.8 mA) and the output tap of
 3 cells on RFOUT. They are accepted at tt, ss and ff and rejected at ss_cold, where the -25 dBm
 step widens the spread to 1.03 dB (design notes 1.12 and 1.15).
@@ -282,24 +298,25 @@ Mismatch moved the input reading by 0.19 mV rms at ss in the 30-sample record
 the output distance follows the part's own input reading. The least input distance over those
 samples, 2.28 mV, is 7.3 times the rms noise at ss.
 
-At the crossings (`make crossings` on this tree) the row holds at every crossing, least at
-xslow_cold, where the gain read of 13.25 dB lies 2.22 mV (5.92 sigma) from the output window's
-lower edge at 12.3 dB. The window bench's figures at each crossing are given below.
+At the crossings (`make crossings` on commit 29405b7, the redrawn core) the row holds at every
+crossing, least at xfs, where the input reading of -5.13 mV lies 2.35 mV (6.89 sigma) from the
+input window's edge. The window bench's figures at each crossing are given below.
 
 | Crossing | dV in | Distance, input | Gain read | Distance, output | Noise (rms) | window_sigma |
 |---|---|---|---|---|---|---|
-| xslow_cold | -7.19 mV | 4.41 mV | 13.25 dB | 2.22 mV | 376 uV | 5.92 |
-| xfast_hot | -5.02 mV | 2.25 mV | 13.95 dB | 2.93 mV | 316 uV | 7.11 |
-| xfast_cold_rc | -11.96 mV | 7.25 mV | 15.63 dB | 17.39 mV | 302 uV | 23.95 |
-| xfast_cold_rc_lv | -9.94 mV | 7.16 mV | 15.36 dB | 12.86 mV | 292 uV | 24.55 |
-| xfs | -4.79 mV | 2.01 mV | 14.27 dB | 3.48 mV | 336 uV | 5.99 |
-| xsf | -5.28 mV | 2.51 mV | 14.71 dB | 4.95 mV | 322 uV | 7.79 |
+| xslow_cold | -6.97 mV | 4.20 mV | 13.58 dB | 3.02 mV | 381 uV | 7.93 |
+| xfast_hot | -5.81 mV | 3.04 mV | 13.99 dB | 3.49 mV | 322 uV | 9.44 |
+| xfast_cold_rc | -12.24 mV | 6.96 mV | 15.91 dB | 20.00 mV | 309 uV | 22.52 |
+| xfast_cold_rc_lv | -10.46 mV | 7.69 mV | 15.52 dB | 14.51 mV | 298 uV | 25.83 |
+| xfs | -5.13 mV | 2.35 mV | 14.25 dB | 3.67 mV | 342 uV | 6.89 |
+| xsf | -5.65 mV | 2.88 mV | 14.77 dB | 5.46 mV | 327 uV | 8.79 |
 
-The macro bench at the crossings latched PASS at each, with gains read 0.26 (xslow_cold) to
-1.22 dB (xfast_hot) above its own RFOUT gain. The guard band of 1.3 dB is set from the four
-locked corners and mismatch (below); at xfast_hot the read error of 1.22 dB alone takes most of
-it, so a part of 11 dB S21 there would read about 12.2 dB, 0.1 dB under the edge before
-mismatch. The low-gain case was run at tt and ss only.
+The macro bench at the crossings latched PASS at each, with gains read 0.87 (xfast_cold_rc_lv)
+to 1.55 dB (xsf) above its own RFOUT gain. These read errors, like those of the locked corners
+after the redraw (below), pass the guard band of 1.3 dB, which was set on the drawing before,
+so a part of 11 dB S21 at xsf would read about 12.55 dB and pass. This stands in
+signoff/pending (read_error_guard). The power-up settling at xslow_cold, 1278 ns, leaves 72 ns
+of the tester's 1350 ns wait. The low-gain case was run at tt and ss only.
 
 **Macro bench.** `signoff sim signoff/lna.toml macro --corner CORNER -j 1` runs the procedure
 above once on the whole macro (extracted lna_rf, comparators and top level as schematics, the
