@@ -1185,7 +1185,11 @@ a private kind-analog configuration that holds the blocks as cells.
    as well, and at 5.73 um and 10 um (about 580 ohm) it drew but gave NF of 4.39 dB at ss, inside
    the limit. Fault 2 is now the input pad capacitance written as 15 pF for 150 fF
    (tests/faults/cpi_pf.patch), a unit slip in spice/lna.spice, which row nf catches at every
-   corner (17.10 dB at tt, 18.16 dB at ss on the redrawn extraction).
+   corner (17.10 dB at tt, 18.16 dB at ss on the redrawn extraction). At 1.5 pF NF reached only
+   4.10 dB at ss. The model bench refuses the planted copy at tt, because its IM3 lies 19.3 dB
+   above the spectral floor, while a planted copy of fault 1 (Lg at half value) moved the
+   model's gain from 13.780 to 13.417 dB, its NF from 2.834 to 2.770 dB and its IIP3 from -2.952
+   to -2.550 dBm at tt.
 
 5.34 Gate-source capacitance of the redrawn gate
    With the gate bus of note 5.31 the extraction gave 67 fF from GATE to SRC, against 28 fF on

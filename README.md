@@ -145,7 +145,11 @@ tests/faults/lg_half.patch) is caught by row s11 in signoff/lna.toml. Fault 2 (t
 tests/faults/cpi_pf.patch) is caught by row nf: on a planted copy of the redrawn core, the noise
 bench read 17.10 dB at tt and 18.16 dB at ss, and S21 fell below -1.3 dB at every corner. It
 replaces RB written 100 times too small, which the redrawn core cannot hold, because the wide
-short resistor then reaches the gate strap and SRC and fails LVS (design note 5.33). Fault 4 (PASS latched on
+short resistor then reaches the gate strap and SRC and fails LVS (design note 5.33). The model
+bench refuses that planted copy, because its IM3 lies only 19.3 dB above the spectral floor, so
+fault 1 is the one that moves the model's figures: on a planted copy of Lg at half value the
+model bench at tt read gain 13.417 dB, NF 2.770 dB and IIP3 -2.550 dBm, against 13.780 dB,
+2.834 dB and -2.952 dBm without it. Fault 4 (PASS latched on
 in_ok or out_ok, tests/faults/pass_or.patch) is caught by row seq_bench, where the low-gain,
 leaky-pad and dead-output-tap parts pass.
 
