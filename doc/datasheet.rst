@@ -159,7 +159,7 @@ corners, the corner where it falls, its value at tt and its source. The RF figur
 extracted lna_rf (Magic's extraction, capacitance only, with each transistor's fingers joined with
 mult by layout/fingers.py), with the comparators from their schematic and the sequencer's RTL in
 ngspice's d_cosim where the macro bench runs. The figures are those of ``signoff run
-signoff/lna.toml`` in the clean-clone CI run of commit 35c06c8 (SIGNOFF PASS), and the table was
+signoff/lna.toml`` in the clean-clone CI run of commit 1e456e9 (SIGNOFF PASS), and the table was
 typed out from its spec/values.csv by doc/datasheet_table.py. Every row is met.
 
 .. include:: results_table.rst
@@ -180,10 +180,10 @@ over the rms noise at the comparator input in the decision band (window bench).
      - ff
    * - window_sigma
      - >= 4
-     - 17.7
-     - 8.1
-     - 21.4
-     - 12.2
+     - 18.3
+     - 9.0
+     - 21.2
+     - 16.5
    * - comparator_loop (overshoot)
      - <= 20 %
      - 2.4 %

@@ -14,86 +14,86 @@
    * - s21
      - sp.s21_db
      - >= 11 dB
-     - 13.67 dB
+     - 13.43 dB
      - ff
-     - 14.11
+     - 13.65
      - extracted layout
    * - nf
      - noise.nf_db
      - <= 4.5 dB
-     - 3.351 dB
+     - 3.635 dB
      - ss
-     - 2.696
+     - 2.901
      - extracted layout
    * - s11
      - sp.s11_db
      - <= -9 dB
-     - -15.26 dB
+     - -20.29 dB
      - ff
-     - -21.41
+     - -25.47
      - extracted layout
    * - iip3
      - iip3.iip3_dbm
      - >= -10 dBm
-     - -4.763 dBm
+     - -4.498 dBm
      - ss
-     - -3.145
+     - -3.031
      - extracted layout
    * - k_normal
      - sp.k_min
      - >= 1
-     - 1.507
+     - 5.835
      - ff
-     - 2.336
+     - 10.47
      - extracted layout
    * - delta_normal
      - sp.delta_max
+     - <= 1
+     - 0.9927
+     - ss
+     - 0.9924
+     - extracted layout
+   * - k_test
+     - sp_test.k_min
+     - >= 1
+     - 4.444
+     - ff
+     - 8.003
+     - extracted layout
+   * - delta_test
+     - sp_test.delta_max
      - <= 1
      - 0.9926
      - ss
      - 0.9923
      - extracted layout
-   * - k_test
-     - sp_test.k_min
-     - >= 1
-     - 1.552
-     - ff
-     - 2.331
-     - extracted layout
-   * - delta_test
-     - sp_test.delta_max
-     - <= 1
-     - 0.9925
-     - ss
-     - 0.9922
-     - extracted layout
    * - det_gain
      - det.gain_err_db
      - <= 1.5 dB
-     - 0.5118 dB
+     - 1.028 dB
      - ss
-     - 0.2769
+     - 0.8836
      - extracted layout
    * - power
      - power.p_mw
      - <= 21 mW
-     - 20.44 mW
+     - 20.46 mW
      - tt
-     - 20.44
+     - 20.46
      - extracted layout
    * - main_typ
      - macro.gain_db
      - >= 11 dB
-     - 13.75 dB
+     - 13.39 dB
      - tt
-     - 13.75
+     - 13.39
      - extracted layout, schematic comparators, RTL in ngspice
    * - main
      - macro.gain_db
      - >= 11 dB
-     - 13.35 dB
+     - 13.20 dB
      - ff
-     - 13.75
+     - 13.39
      - extracted layout, schematic comparators, RTL in ngspice
    * - screen
      - macro.pass
@@ -105,8 +105,8 @@
    * - det_gain_mm
      - det.gain_err_db
      - <= 1.5 dB
-     - 0.4500 dB
-     - tt sample 6
+     - 1.058 dB
+     - tt sample 5
      - 6 samples
      - extracted layout, mismatch samples
    * - screen_mm
@@ -119,9 +119,9 @@
    * - model_iip3
      - model.iip3_err_db
      - <= 1 dB
-     - 0.2400 dB
+     - 0.1660 dB
      - ss_cold
-     - 0.1450
+     - 0.08900
      - model, against a transistor two-tone on the extracted layout
    * - seq_bench
      - seq_tb.failures
@@ -174,12 +174,12 @@ The stretch rows below are printed and gate nothing.
    * - iip3_typ
      - iip3.iip3_dbm
      - >= -5 dBm
-     - -3.145 dBm
+     - -3.031 dBm
      - tt
      - extracted layout
    * - p1db
      - p1db.ip1db_dbm
      - >= -18 dBm
-     - -15.09 dBm
+     - -14.74 dBm
      - ss
      - extracted layout

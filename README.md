@@ -32,27 +32,27 @@ Magic's extraction through `signoff extract` and joins each transistor's fingers
 The comparators and the top level stay schematic. The table below gives each locked row's worst
 value over the four locked corners (tt, ss, ss_cold and ff) and its value at tt. The figures
 come from `signoff run signoff/lna.toml` in the clean-clone CI run of this tree's design
-(commit 35c06c8, extracted lna_rf), which ended SIGNOFF PASS with its spec rows in 22.3 minutes
-on 8 cores. doc/datasheet.rst
+(commit 1e456e9, the redrawn lna_rf extracted), which ended SIGNOFF PASS with its spec rows in
+25.4 minutes on 8 cores shared with other runs. doc/datasheet.rst
 carries the same figures, typed out from that run's spec/values.csv.
 
 | Row | Figure | Limit | Worst value | Corner | At tt | Source |
 |---|---|---|---|---|---|---|
-| s21 | sp.s21_db | >= 11 dB | 13.67 dB | ff | 14.11 dB | extracted |
-| nf | noise.nf_db | <= 4.5 dB | 3.35 dB | ss | 2.70 dB | extracted |
-| s11 | sp.s11_db | <= -9 dB | -15.26 dB | ff | -21.41 dB | extracted |
-| iip3 | iip3.iip3_dbm | >= -10 dBm | -4.76 dBm | ss | -3.15 dBm | extracted |
-| k_normal | sp.k_min | >= 1 | 1.51 | ff | 2.34 | extracted |
-| delta_normal | sp.delta_max | <= 1 | 0.9926 | ss | 0.9923 | extracted |
-| k_test | sp_test.k_min | >= 1 | 1.55 | ff | 2.33 | extracted |
-| delta_test | sp_test.delta_max | <= 1 | 0.9925 | ss | 0.9922 | extracted |
-| det_gain | det.gain_err_db | <= 1.5 dB | 0.51 dB | ss | 0.28 dB | extracted |
-| power (tt only) | power.p_mw | <= 21 mW | | | 20.44 mW | extracted |
-| main_typ, main | macro.gain_db | >= 11 dB | 13.35 dB | ff | 13.75 dB | extracted, comparators schematic, RTL in Icarus |
+| s21 | sp.s21_db | >= 11 dB | 13.43 dB | ff | 13.65 dB | extracted |
+| nf | noise.nf_db | <= 4.5 dB | 3.63 dB | ss | 2.90 dB | extracted |
+| s11 | sp.s11_db | <= -9 dB | -20.29 dB | ff | -25.47 dB | extracted |
+| iip3 | iip3.iip3_dbm | >= -10 dBm | -4.50 dBm | ss | -3.03 dBm | extracted |
+| k_normal | sp.k_min | >= 1 | 5.84 | ff | 10.47 | extracted |
+| delta_normal | sp.delta_max | <= 1 | 0.9927 | ss | 0.9924 | extracted |
+| k_test | sp_test.k_min | >= 1 | 4.44 | ff | 8.00 | extracted |
+| delta_test | sp_test.delta_max | <= 1 | 0.9926 | ss | 0.9923 | extracted |
+| det_gain | det.gain_err_db | <= 1.5 dB | 1.03 dB | ss | 0.88 dB | extracted |
+| power (tt only) | power.p_mw | <= 21 mW | | | 20.46 mW | extracted |
+| main_typ, main | macro.gain_db | >= 11 dB | 13.20 dB | ff | 13.39 dB | extracted, comparators schematic, RTL in Icarus |
 | screen | macro.pass | 1 | 1 | every corner | 1 | same |
-| iip3_typ (stretch, tt) | iip3.iip3_dbm | >= -5 dBm | | | -3.15 dBm | extracted |
-| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -15.09 dBm | ss | -14.13 dBm | extracted |
-| model_iip3 | model.iip3_err_db | <= 1 dB | 0.240 dB | ss_cold | 0.145 dB | model against extracted |
+| iip3_typ (stretch, tt) | iip3.iip3_dbm | >= -5 dBm | | | -3.03 dBm | extracted |
+| p1db (stretch) | p1db.ip1db_dbm | >= -18 dBm | -14.74 dBm | ss | -13.86 dBm | extracted |
+| model_iip3 | model.iip3_err_db | <= 1 dB | 0.166 dB | ss_cold | 0.089 dB | model against extracted |
 | seq_bench, seq_reset (no corner) | seq_tb.failures, seq_tb.unknown_outputs | 0, 0 | | | 0, 0 | RTL in Icarus, behavioural detector and comparators |
 | flow_setup, flow_hold, flow_drc (no corner) | seq_flow | >= 0 ns, >= 0 ns, 0 | | | 9.84 ns, 0.110 ns, 0 | routed sequencer, slow and fast Liberty, 5 % derate |
 
@@ -126,17 +126,17 @@ extraction, of which an input ground pin with an output supply pair meets the ca
 
 The tester's procedure is given below (Tester procedure), and the macro bench runs it.
 
-Extraction moved the RF figures as below, each the extracted value (CI run of commit 35c06c8)
-less the schematic value from `signoff sim signoff/lna.toml sp noise iip3 --corner tt,ss
---schematic` on the same tree.
+Extraction moved the RF figures as below, each the extracted value of the redrawn core (CI run
+of commit 1e456e9) less the schematic value from `signoff sim signoff/lna.toml sp noise iip3
+--corner tt,ss --schematic --samples 0` on the same schematics.
 
 | Figure | Shift at tt | Shift at ss |
 |---|---|---|
-| S21 | +0.12 dB | +0.23 dB |
-| NF | +0.03 dB | +0.08 dB |
-| S11 | -0.55 dB | -1.85 dB |
-| IIP3 at -35 dBm | -1.15 dB | -1.43 dB |
-| Rollett K, least | 17.5 to 2.3 | 27.2 to 2.9 |
+| S21 | -0.48 dB | -0.43 dB |
+| NF | +0.35 dB | +0.49 dB |
+| S11 | -7.30 dB | -0.01 dB |
+| IIP3 at -35 dBm | -0.87 dB | -1.10 dB |
+| Rollett K, least | 16.4 to 10.5 | 25.4 to 15.9 |
 
 `signoff run signoff/lna_rf.toml` judges the drawn core alone: DRC with zero errors, LVS
 matched, the s21 row on Magic's own flat extraction at every corner, and fault 3 (one via of the
@@ -157,21 +157,19 @@ The behavioural model lna/model.py cascades the core (source to DRN) and the fol
 RFOUT), each as complex gain, cubic and fifth-order terms of the fundamental, fitted from
 one-tone block runs at the corner being judged. It holds the noise figure from .noise and the
 detector law of each tap. The model bench runs the blocks and its own two-tone at -35 dBm per
-tone on the extracted core. The figures below and the model records are of the drawing before
-the redraw; the model row of the CI run below gives the redrawn core's agreement.
-`make model-records` (MODELCORNERS=tt,ss then ss_cold,ff, one run
-at a time beside other runs, follower at 6.8 mA, output tap of 3 cells) gave, model IIP3
-against the transistor two-tone:
+tone on the extracted core. The model bench in the CI run of commit 1e456e9 gave, on the
+redrawn core, model IIP3 against the transistor two-tone:
 
 | Corner | Model IIP3 | Transistors | Error | Model gain | Model NF | Bench time |
 |---|---|---|---|---|---|---|
-| tt | -2.999 dBm | -3.145 dBm | 0.145 dB | 14.190 dB | 2.649 dB | 258 s |
-| ss | -4.638 dBm | -4.763 dBm | 0.124 dB | 14.909 dB | 3.286 dB | 262 s |
-| ss_cold | -3.657 dBm | -3.897 dBm | 0.240 dB | 14.934 dB | 2.174 dB | 244 s |
-| ff | -2.212 dBm | -2.332 dBm | 0.120 dB | 13.749 dB | 1.894 dB | 261 s |
+| tt | -3.012 dBm | -3.031 dBm | 0.089 dB | 13.760 dB | 2.844 dB | 202 s |
+| ss | -4.459 dBm | -4.498 dBm | 0.105 dB | 14.312 dB | 3.559 dB | 206 s |
+| ss_cold | -3.470 dBm | -3.529 dBm | 0.166 dB | 14.376 dB | 2.352 dB | 232 s |
+| ff | -2.322 dBm | -2.232 dBm | 0.011 dB | 13.543 dB | 2.052 dB | 225 s |
 
-The same target writes results/model-{detector,compression,blocker,twotone}-CORNER.csv, each
-with transistor points of its own beside it. The detector record holds each tap's law against
+`make model-records` writes results/model-{detector,compression,blocker,twotone}-CORNER.csv, each
+with transistor points of its own beside it. These records are of the drawing before the
+redraw (signoff/pending, records_redraw). The detector record holds each tap's law against
 the bench's own detector readings. The compression record cascades each stage's describing
 function from a one-tone run of -40 to 0 dBm (design note 6.6) and agrees with its transistor
 points at P1dB and at -6.25 dBm within 0.03 dB at every corner. The blocker record agrees
@@ -195,31 +193,32 @@ step widens the spread to 1.03 dB (design notes 1.12 and 1.15).
 | ff | 3.10 dB/dB | 0.80 dB | -2.17, -2.33, -2.56, -2.97 dBm | accepted |
 
 The run time of each bench at tt and ss on the extracted core, one ngspice thread each, in the
-CI run of commit 35c06c8 with eight runs side by side (from the run folders' file times), is
+CI run of commit 1e456e9, beside a second CI run and other records on the same 8 cores (from
+the run folders' file times), is
 given below.
 
 | Bench | Run time |
 |---|---|
-| sp, sp_test, noise, power, det_noise | 1 to 2 s each |
-| iip3 | 59 to 62 s |
-| p1db | 120 to 123 s |
-| det | 354 to 365 s, 363 to 389 s for the mismatch samples |
-| macro | 8.0 to 8.4 min (tester procedure) |
+| sp, sp_test, noise, power, det_noise | 1 to 4 s each |
+| iip3 | 131 to 134 s |
+| p1db | 119 to 144 s |
+| det | 533 to 540 s, 343 to 355 s for the mismatch samples |
+| macro | 12.5 to 13.0 min (tester procedure) |
 | window | 2.8 to 2.9 min |
-| cmp | 7 to 8 s |
-| model | 201 to 211 s a corner |
+| cmp | 7 to 7 s |
+| model | 202 to 232 s a corner |
 | seq_tb | about 1 s, Icarus |
-| seq_flow | 1.3 min, the stock OpenROAD flow on 2 cores |
+| seq_flow | 2.0 min, the stock OpenROAD flow on 2 cores |
 
-A whole `.ci/run` on a clean clone of commit 35c06c8, with an empty HOME and no `$PYTHON_EXE`,
-took 23.7 minutes with the clone on 8 cores (Magic, OpenROAD and pytest included), while three
-other jobs of up to three ngspice runs each shared the machine. The spec rows of `signoff run
-signoff/lna.toml` took 22.3 minutes of it. It ended SIGNOFF PASS for signoff/lna.toml, with
-faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml, with fault 3 caught, and
-gave no note of ngspice's transient fallback. The items of
-signoff/pending are the project's own (the open findings of the design review, the rejected
-ss_cold sweep, the model records' misses and the instability with a ground bond wire); none is
-a locked row.
+A whole `.ci/run` on a clean clone of commit 1e456e9, with an empty HOME and no `$PYTHON_EXE`,
+took 27.1 minutes with the clone on 8 cores, while a second whole CI run and other records
+shared the machine, so it is no measure of CI on 8 free cores (the clean-clone run of commit
+35c06c8, before the redraw, took 23.7 minutes beside three jobs). The spec rows of `signoff run
+signoff/lna.toml` took 25.4 minutes of it. It ended SIGNOFF PASS for signoff/lna.toml, with
+faults 1, 2 and 4 caught, and SIGNOFF PASS for signoff/lna_rf.toml, with fault 3 caught. The items of
+signoff/pending are the project's own (what the redraw leaves open, the read error against the
+guard band, the rejected ss_cold sweep, the model records' misses and the instability with a
+ground bond wire); none is a locked row.
 
 ## Tester procedure
 
@@ -249,36 +248,37 @@ edges below. Ktap is 11.29 dB, 20*log10(11/3), from benches/taps.inc.
 | output | VDET_off,out + dVin*10^((12.3 - Ktap)/10) and VDET_off,out + dVin*10^((19 - Ktap)/10) | gain read of 12.3 to 19 dB |
 
 **Guard band.** The lower edge of the output window is 11 dB raised by a guard band of
-1.3 dB, the worst read error left over the corners and mismatch. The macro bench reads the gain
-0.59, 0.80, 0.29 and 0.32 dB above its own RFOUT gain at tt, ss, ss_cold and ff. Mismatch was
-allowed up to 0.44 dB, from the 30-sample det record at tt with the fingers joined with m alone
-(worst 0.74 dB from S21 where the nominal part read 0.30 dB). The guard is 0.80 + 0.44 dB,
-rounded up to 0.1 dB, so a part whose S21 is 11 dB reads at most 12.3 dB and is rejected. With
-the fingers joined with mult the records on this tree stay inside it: the 30-sample macro record
-at ss (results/mismatch-macro-ss.csv) reads the gain 0.51 to 0.99 dB above its RFOUT gain
-(0.80 dB nominal, 0.11 dB rms), and the 30-sample det record at tt
-(results/mismatch-det-tt.csv) reads at worst 0.45 dB against 0.28 dB nominal. The window bench,
-with every level settled, reads 1.03 dB above the macro's RFOUT gain at ss.
+1.3 dB, the worst read error left over the corners and mismatch of the drawing before the
+redraw. There the macro bench read the gain 0.59, 0.80, 0.29 and 0.32 dB above its own RFOUT
+gain at tt, ss, ss_cold and ff, and mismatch was allowed up to 0.44 dB, from the 30-sample det
+record at tt with the fingers joined with m alone. The guard was 0.80 + 0.44 dB, rounded up to
+0.1 dB, so a part whose S21 is 11 dB read at most 12.3 dB and was rejected. The 30-sample
+records of that drawing stayed inside it (read errors of 0.51 to 0.99 dB at ss, det at worst
+0.45 dB at tt). The redrawn core reads 1.11, 1.32, 0.88 and 1.07 dB high at tt, ss, ss_cold and
+ff (macro bench below) and up to 1.55 dB at the crossings, past the band, so a part of 11 dB
+S21 at ss would read about 12.3 dB and could pass. This stands in signoff/pending
+(read_error_guard) until the band or the tap ratio is set again on the redrawn core.
 
 The waits come from the window bench (benches/window.sp, `make window`), which steps the
 extracted core through power-up, the tone and the tap make with long segments and prints the
 time after which the tester's reading, VDET averaged over the 30 ns before it, stays within
 1 % of the tap's own dV of each segment's final level (0.04 dB of gain read). Its figures,
-from `signoff sim signoff/lna.toml window --corner tt,ss,ss_cold,ff -j 4 --samples 0` on the
-extracted core, are given below. The tester's waits are 1350 ns after TEST, 700 ns after the tone for its tone-on
+from the window bench of the CI run of commit 1e456e9 on the redrawn extracted core, are
+given below. The tester's waits are 1350 ns after TEST, 700 ns after the tone for its tone-on
 reading and 550 ns after a tap make (design note 4.5).
 
 | Corner | Power-up | Tone, input tap | Tap make | Tone, output tap |
 |---|---|---|---|---|
-| tt | 776 ns | 407 ns | 395 ns | 424 ns |
-| ss | 1036 ns | 491 ns | 450 ns | 486 ns |
-| ss_cold | 899 ns | 497 ns | 414 ns | 482 ns |
-| ff | 656 ns | 401 ns | 366 ns | 400 ns |
+| tt | 764 ns | 395 ns | 376 ns | 414 ns |
+| ss | 836 ns | 481 ns | 436 ns | 493 ns |
+| ss_cold | 1174 ns | 489 ns | 401 ns | 488 ns |
+| ff | 586 ns | 394 ns | 341 ns | 391 ns |
 
 VDET itself carries the carrier's ripple, 128 uV peak to peak at the output tap at xfs in a
 scratch run, more than the 1 % band of about 48 uV there. Judged on VDET itself the tone at the
 output tap never settled within its 800 ns segment at ss and at three crossings, which the
-bench printed as 800 ns (design note 4.9). The waits are kept, and leave 100 to 314 ns of room.
+bench printed as 800 ns (design note 4.9). The waits are kept, and leave at least 114 ns of
+room at the corners (the tap make at ss) and 72 ns at xslow_cold (power-up).
 
 **Window budget.** The window bench reads each tap at -25 dBm with every level settled and
 runs .noise across the lower comparator's pair, filtered VDET against the filtered threshold,
@@ -286,19 +286,19 @@ from 690 kHz to 1 GHz. The low end is the inverse of the 1.45 us from a tap's to
 to its last sample (tdecide), below which the noise is held in the tester's own reading. The
 high end lies far past the corner of the comparator input filters, near 1 MHz (0.15 us).
 Row window_sigma holds the least distance over the rms noise at 4 or more. The table gives the
-figures of `signoff sim signoff/lna.toml window --corner CORNER -j 1` on the extracted core
+figures of the window bench in the CI run of commit 1e456e9 on the redrawn extracted core
 (distance to the nearer edge of each window).
 
 | Corner | dV in | Distance, input | dV out | Distance, output | Noise (rms) | Sigma, input | Sigma, output | window_sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt | -7.22 mV | 4.44 mV | -15.08 mV | 5.97 mV | 251 uV | 17.7 | 23.8 | 17.7 |
-| ss | -5.31 mV | 2.53 mV | -13.81 mV | 7.10 mV | 312 uV | 8.1 | 22.7 | 8.1 |
-| ss_cold | -9.27 mV | 6.49 mV | -22.47 mV | 10.77 mV | 304 uV | 21.4 | 35.4 | 21.4 |
-| ff | -9.15 mV | 6.37 mV | -16.22 mV | 4.67 mV | 382 uV | 16.7 | 12.2 | 12.2 |
+| tt | -7.45 mV | 4.67 mV | -16.13 mV | 6.72 mV | 255 uV | 18.3 | 26.3 | 18.3 |
+| ss | -5.63 mV | 2.86 mV | -14.32 mV | 7.21 mV | 319 uV | 9.0 | 22.6 | 9.0 |
+| ss_cold | -9.35 mV | 6.57 mV | -23.14 mV | 11.33 mV | 310 uV | 21.2 | 36.6 | 21.2 |
+| ff | -9.19 mV | 6.42 mV | -18.48 mV | 6.87 mV | 388 uV | 16.5 | 17.7 | 16.5 |
 
 The noise at the two taps agrees within 0.1 uV. The distances are those of the nominal part.
-Mismatch moved the input reading by 0.19 mV rms at ss in the 30-sample record
-(results/mismatch-macro-ss.csv), which the input distance at ss holds about 13 times over, and
+Mismatch moved the input reading by 0.19 mV rms at ss in the 30-sample record of the drawing
+before the redraw (results/mismatch-macro-ss.csv), which the input distance at ss holds about 13 times over, and
 the output distance follows the part's own input reading. The least input distance over those
 samples, 2.28 mV, is 7.3 times the rms noise at ss.
 
@@ -326,20 +326,20 @@ of the tester's 1350 ns wait. The low-gain case was run at tt and ss only.
 above once on the whole macro (extracted lna_rf, comparators and top level as schematics, the
 sequencer in Icarus). The good part latches PASS at every corner. Inside is the least distance
 of the lower comparator's filtered input from the window edges over the samples of each tap.
-The runs, on the tree with the output tap of 3 cells, took 8 to 10 min each, one ngspice run
-each beside six to eight other runs on the shared machine. The programme runs 4.8 us.
+The table gives the runs of the CI run of commit 1e456e9 on the redrawn core. The programme
+runs 4.8 us.
 
 | Corner | PASS | RFOUT gain | Gain read | Read error | dV in | dV out | Inside, input | Inside, output |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 13.75 dB | 14.35 dB | +0.59 dB | -7.58 mV | -15.33 mV | 4.65 mV | 5.71 mV |
-| ss | 1 | 14.41 dB | 15.21 dB | +0.80 dB | -5.64 mV | -13.92 mV | 2.74 mV | 6.58 mV |
-| ss_cold | 1 | 14.46 dB | 14.75 dB | +0.29 dB | -10.52 mV | -23.35 mV | 7.45 mV | 10.00 mV |
-| ff | 1 | 13.35 dB | 13.67 dB | +0.32 dB | -9.55 mV | -16.54 mV | 6.66 mV | 4.42 mV |
+| tt | 1 | 13.39 dB | 14.49 dB | +1.10 dB | -7.87 mV | -16.46 mV | 4.94 mV | 6.47 mV |
+| ss | 1 | 13.89 dB | 15.21 dB | +1.32 dB | -5.86 mV | -14.47 mV | 2.92 mV | 6.88 mV |
+| ss_cold | 1 | 13.99 dB | 14.85 dB | +0.86 dB | -10.49 mV | -23.80 mV | 7.42 mV | 10.52 mV |
+| ff | 1 | 13.20 dB | 14.23 dB | +1.03 dB | -9.61 mV | -18.93 mV | 6.72 mV | 6.73 mV |
 
-`signoff sim signoff/lna.toml macro --corner ss -j 3 --samples 4` (row screen_mm, 14.9 min)
-latched PASS in all four mismatch samples at ss, with the input reading 2.66 to 2.72 mV and
-the output reading 2.16 to 2.57 mV inside their windows and read errors of 0.63 to 0.95 dB,
-within the guard band's 0.78 + 0.44 dB.
+Row screen_mm in the same run latched PASS in all four mismatch samples at ss, with the input
+reading 2.61 to 3.20 mV and the output reading 4.97 to 8.23 mV inside their windows
+and read errors of 1.21 to 1.38 dB, which pass the guard band's 1.3 dB
+(signoff/pending, read_error_guard).
 
 The bench no longer runs the two screens with the output window moved wholly above and below
 the reading (design note 4.8). Rejection on the transistors is shown by the screen cases below,
@@ -347,12 +347,11 @@ and on the RTL by seq_tb, which also holds one sample out of three (passes) and 
 three (rejected).
 
 **Low-gain and leaky parts.** tests/cases/s21_10db.patch puts 220 ohm across the drain coil in
-spice/lna.spice, which S21 sees alike on the schematic and the extraction (sp bench on the
-patched extraction: 10.39 dB at tt and 10.61 dB at ss, worst over the band). The screen rejects
-it at both corners (results/screen-cases.csv): at tt the macro bench's RFOUT gain is 10.05 dB,
-the gain read 10.61 dB and the output reading 3.27 mV outside its window. At ss they are
-10.21 dB, 11.09 dB and 1.81 mV. The 25 ohm pad-leak case reads -1.85 mV at the input tap at tt,
-0.92 mV outside the input window, and is rejected. Every case of the record ran on this tree.
+spice/lna.spice, which S21 sees alike on the schematic and the extraction. The screen rejects it
+at both corners (results/screen-cases.csv, `make cases` on commit 29405b7 of the redrawn core):
+at tt the macro bench's RFOUT gain is 9.76 dB, the gain read 10.95 dB and the output reading
+2.69 mV outside its window. At ss they are 9.78 dB, 11.17 dB and 1.73 mV. The 25 ohm pad-leak
+case reads -1.94 mV at the input tap at tt, 0.86 mV outside the input window, and is rejected.
 
 **Comparator.** The cmp bench (benches/cmp.sp) drives one half comparator directly at its
 pair, biased from lna_rf's own VBC, with VDET's rest point as common mode and one side starved
