@@ -1184,7 +1184,7 @@ a private kind-analog configuration that holds the blocks as cells.
    build rather than on row nf. At 2.85 um and 0.55 um, and at 5.73 um and 2.2 or 4 um, it shorted
    as well, and at 5.73 um and 10 um (about 580 ohm) it drew but gave NF of 4.39 dB at ss, inside
    the limit. Fault 2 is now the input pad capacitance written as 15 pF for 150 fF
-   (tests/faults/cpi_pf.patch), a unit slip in spice/lna.spice, which row nf catches at every
+   (tests/faults/cpi_pf.patch), a slip of 100 times in spice/lna.spice, which row nf catches at every
    corner (17.10 dB at tt, 18.16 dB at ss on the redrawn extraction). At 1.5 pF NF reached only
    4.10 dB at ss. The model bench refuses the planted copy at tt, because its IM3 lies 19.3 dB
    above the spectral floor, while a planted copy of fault 1 (Lg at half value) moved the

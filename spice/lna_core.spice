@@ -7,7 +7,7 @@
 
 * ---- Input device and cascode -------------------------------------------------
 * gm/ID 14.5 at L 0.15, 10 uA/um, fT 18 GHz: 4.5 mA, Cgg about 0.55 pF
-* 180 fingers of 2.5 um in two rows of 90 keep the gate resistance below 1 ohm
+* 180 fingers of 2.5 um in two rows of 90 bring the gate resistance to 1.1 ohm
 XM1   MID  GATE  SRC  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=450  nf=180
 +     ad=65.25  as=66.7   pd=502.2  ps=513.36
 * 20 uA/um, gm/ID 11.5: half the width of M1 keeps the drain node small
